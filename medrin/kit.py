@@ -1,0 +1,53 @@
+import os
+from pathlib import Path
+
+NAME = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+LIBRARY = "SG13_dev"
+
+# LAYERS
+ACTIV = (1, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_LABEL = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_LABEL = (50, 25)
+
+# PCELL LAYERS LEFT OUT
+# The kit's pin shapes and device texts would add unnamed ports and stray names to the top cell.
+DROPPED = {(8, 2), (10, 2), (63, 0)}
+
+# RULES, UM
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+VIA_SIZE = 0.19
+VIA1_SPACE = 0.22
+VIA_SPACE = 0.22
+ENDCAP = 0.05
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def root():
+    """The kit's folder under PDK_ROOT, or KitError naming what is missing."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    folder = Path(pdk_root) / NAME
+    if not (folder / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib").is_dir():
+        raise KitError(f"no {NAME} kit with KLayout PCells under PDK_ROOT={pdk_root}")
+    return folder
+
+
+def klayout_path():
+    return root() / "libs.tech" / "klayout"
