@@ -21,9 +21,12 @@ METAL4 = (50, 0)
 METAL4_PIN = (50, 2)
 METAL4_LABEL = (50, 25)
 
-# PCELL LAYERS LEFT OUT
-# The kit's pin shapes and device texts would add unnamed ports and stray names to the top cell.
-DROPPED = {(8, 2), (10, 2), (63, 0)}
+# PCELL SHAPES LEFT OUT
+# The kit's Metal1 pin shapes would add unnamed ports to the top cell. The DRC decks find each npn13G2
+# by its device text and its emitter text and Metal2 pin, so those stay while the other texts go.
+DROPPED = {(8, 2)}
+DEVICE_TEXT = (63, 0)
+DEVICE_TEXTS_KEPT = {"npn13G2", "E"}
 
 # RULES, UM
 CONT_SIZE = 0.16

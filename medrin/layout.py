@@ -16,13 +16,15 @@ RING_LEFT = -2.9
 RING_BOTTOM = -2.88
 COLLECTOR_Y = 1.13
 BASE_Y = -1.14
+COLLECTOR_BAND_Y = 1.15
+BASE_BAND_Y = -1.16
 STRIP_VIAS_X = (-0.615, -0.205, 0.205, 0.615)
 EMITTER_VIAS_Y = (-0.41, 0.0, 0.41)
 EMITTER_PAD_HALF = 0.925
 DUMMY_STRIP_HALF = 0.12
 
 # ROUTING, UM
-BAND_WIDTH = 0.28
+BAND_WIDTH = 0.24
 TRACK_WIDTH = 0.4
 TRACK_OFFSETS = {"collector": 2.25, "base": 1.35, "emitter": 0.45}
 BUS_WIDTH = 0.7
@@ -54,7 +56,7 @@ def square(cell, layer, x, y, size):
 
 
 def unit_shapes():
-    """Polygons and labels of one kit unit, without the kit's pin shapes and device texts."""
+    """Polygons and labels of one kit unit, without the kit's Metal1 pins and stray device texts."""
     library = gdstk.read_gds(pcell.draw("npn13G2", UNIT_PARAMETERS))
     tops = library.top_level()
     if len(tops) != 1:
@@ -62,8 +64,15 @@ def unit_shapes():
     source = tops[0]
     source.flatten()
     polygons = [p for p in source.polygons if (p.layer, p.datatype) not in kit.DROPPED]
-    labels = [label for label in source.labels if (label.layer, label.texttype) not in kit.DROPPED]
+    labels = [label for label in source.labels if kept(label)]
     return polygons, labels
+
+
+def kept(label):
+    layer = (label.layer, label.texttype)
+    if layer == kit.DEVICE_TEXT:
+        return label.text in kit.DEVICE_TEXTS_KEPT
+    return layer not in kit.DROPPED
 
 
 def place_unit(cell, shapes, x, y):
@@ -115,10 +124,14 @@ def tie_dummy(cell, x, y):
 
 
 # SIGNAL ROUTING
-def band(cell, x, y, track_x):
-    """A Metal2 band from a unit's strip vias to its track, with Via1 on the strip and Via2 at the track."""
+def band(cell, x, strip_y, y, track_x):
+    """A Metal2 band from a unit's strip vias to its track, with Via1 on the strip and Via2 at the track.
+
+    The band sits a little off the strip centre, away from the emitter pad, to keep the wide-line
+    spacing to the pad.
+    """
     for offset in STRIP_VIAS_X:
-        square(cell, kit.VIA1, x + offset, y, kit.VIA_SIZE)
+        square(cell, kit.VIA1, x + offset, strip_y, kit.VIA_SIZE)
     reach = max(STRIP_VIAS_X) + kit.VIA_SIZE / 2 + kit.ENDCAP
     end = kit.VIA_SIZE / 2 + kit.ENDCAP
     left = min(x - reach, track_x - end)
@@ -211,8 +224,8 @@ def draw(name, rows, devices, left_group, right_group, dummies):
             if device is None:
                 continue
             x, y = unit_origin(column, row)
-            band(cell, x, y + COLLECTOR_Y, tracks[device.collector])
-            band(cell, x, y + BASE_Y, tracks[device.base])
+            band(cell, x, y + COLLECTOR_Y, y + COLLECTOR_BAND_Y, tracks[device.collector])
+            band(cell, x, y + BASE_Y, y + BASE_BAND_Y, tracks[device.base])
             emitter_vias(cell, tracks[device.emitter], y)
 
     # Ports
