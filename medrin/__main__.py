@@ -7,6 +7,7 @@ from pathlib import Path
 from . import build
 from .kit import KitError
 from .primitives import hbt_pair, hbt_quad
+from .symmetry import ReportError, report
 
 KINDS = {"hbt_pair": hbt_pair, "hbt_quad": hbt_quad}
 CELL_NAME = re.compile(r"(?P<kind>[a-z_]+?)_nx(?P<nx>\d+)(?:_d(?P<dummies>\d+))?$")
@@ -35,13 +36,23 @@ def main(arguments=None):
     cells = commands.add_parser("cells", help="build every cell listed in a signoff configuration")
     cells.add_argument("configuration", type=Path)
     cells.add_argument("folder", type=Path)
+    symmetry = commands.add_parser("symmetry", help="quad symmetry and offset table from extracted netlists")
+    symmetry.add_argument("configuration", type=Path)
+    symmetry.add_argument("extracted", type=Path)
+    symmetry.add_argument("cells", nargs="+")
     options = parser.parse_args(arguments)
 
     try:
-        for name in library_cells(options.configuration):
-            gds, spice = build(from_name(name), options.folder)
-            print(f"{name}: {gds} {spice}")
-    except (KitError, ValueError, KeyError, OSError) as error:
+        if options.command == "cells":
+            for name in library_cells(options.configuration):
+                gds, spice = build(from_name(name), options.folder)
+                print(f"{name}: {gds} {spice}")
+        else:
+            listed = library_cells(options.configuration)
+            if missing := [name for name in options.cells if name not in listed]:
+                raise ValueError(f"{', '.join(missing)} not listed in {options.configuration}")
+            print(report([from_name(name) for name in options.cells], options.extracted), end="")
+    except (KitError, ReportError, ValueError, KeyError, OSError) as error:
         print(f"medrin: {error}", file=sys.stderr)
         return 1
     return 0

@@ -31,6 +31,7 @@ BUS_WIDTH = 0.7
 BUS_PITCH = 1.2
 BUS_EDGE = 0.9
 CONTACT_PITCH = 0.5
+PIN_LENGTH = 1.0
 
 
 @dataclass(frozen=True)
@@ -154,6 +155,21 @@ def track_positions(column_x, left_group, right_group):
     return positions
 
 
+def bus_extent(columns, dummies):
+    """Left and right ends of the buses, flush with the outer collector tracks of the core."""
+    left = unit_origin(dummies, 0)[0] - TRACK_OFFSETS["collector"] - TRACK_WIDTH / 2
+    right = unit_origin(dummies + columns - 1, 0)[0] + TRACK_OFFSETS["collector"] + TRACK_WIDTH / 2
+    return left, right
+
+
+def port_x(side, bus_left, bus_right):
+    """Pin centre on a bus. The top buses take their pins at the right end so that the two emitter
+    routes are each other's image through the array centre."""
+    if side == "bottom":
+        return bus_left + PIN_LENGTH / 2
+    return bus_right - PIN_LENGTH / 2
+
+
 def bus_levels(bottom_row_y, top_row_y):
     """Bus centres: the emitter bus nearest the array, then base, then collector outermost."""
     bottom = bottom_row_y - PITCH_Y / 2 + BUS_EDGE
@@ -201,8 +217,7 @@ def draw(name, rows, devices, left_group, right_group, dummies):
     levels = bus_levels(unit_origin(0, 0)[1], unit_origin(0, total_rows - 1)[1])
     track_bottom = levels[("bottom", "collector")] - BUS_WIDTH / 2
     track_top = levels[("top", "collector")] + BUS_WIDTH / 2
-    bus_left = unit_origin(dummies, 0)[0] - TRACK_OFFSETS["collector"] - TRACK_WIDTH / 2
-    bus_right = unit_origin(dummies + core_columns - 1, 0)[0] + TRACK_OFFSETS["collector"] + TRACK_WIDTH / 2
+    bus_left, bus_right = bus_extent(core_columns, dummies)
     for side, group in (("bottom", left_group), ("top", right_group)):
         for role, net in group.items():
             y = levels[(side, role)]
@@ -230,11 +245,12 @@ def draw(name, rows, devices, left_group, right_group, dummies):
 
     # Ports
     for side, group in (("bottom", left_group), ("top", right_group)):
+        x = port_x(side, bus_left, bus_right)
         for role, net in group.items():
             y = levels[(side, role)]
-            rectangle(cell, kit.METAL4_PIN, bus_left, y - BUS_WIDTH / 2, bus_left + 1.0, y + BUS_WIDTH / 2)
-            cell.add(gdstk.Label(net, (bus_left + 0.5, y), layer=kit.METAL4_LABEL[0],
-                                 texttype=kit.METAL4_LABEL[1]))
+            rectangle(cell, kit.METAL4_PIN, x - PIN_LENGTH / 2, y - BUS_WIDTH / 2, x + PIN_LENGTH / 2,
+                      y + BUS_WIDTH / 2)
+            cell.add(gdstk.Label(net, (x, y), layer=kit.METAL4_LABEL[0], texttype=kit.METAL4_LABEL[1]))
     half = RING_WIDTH / 2
     rectangle(cell, kit.METAL1_PIN, xs[0] - half, ys[0] - half, xs[0] + half, ys[0] + half)
     cell.add(gdstk.Label("VSS", (xs[0], ys[0]), layer=kit.METAL1_LABEL[0], texttype=kit.METAL1_LABEL[1]))

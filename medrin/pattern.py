@@ -1,27 +1,32 @@
+import math
 from fractions import Fraction
-from math import isqrt
 
 DUMMY = "."
 
+# Unit pitch across over unit pitch down
+UNIT_ASPECT = 5.8 / 6.21
+
 
 def interleaved(devices, nx):
-    """The named ABBA pattern: rows filled in an ABCD DCBA order, every unit mirrored through the array centre."""
-    total = len(devices) * nx
+    """The named ABBA pattern: every column holds each device equally often, in order down even columns and in
+    reverse order down odd ones, so each device is its own image through the array centre.
+
+    Every column then carries the same load on each emitter track, which keeps the emitter-lead resistance
+    of the devices equal. The column count is the even divisor of nx that draws the squarest array.
+    """
     if nx % 2:
         raise ValueError(f"nx={nx}: the ABBA pattern needs an even nx; give an explicit pattern grid for an odd one")
     width = len(devices)
-    columns = min(c for c in range(width, total + 1, width) if total % c == 0 and c >= isqrt(total))
+    total = width * nx
+    choices = [columns for columns in range(2, nx + 1, 2) if nx % columns == 0]
+    columns = min(choices, key=lambda c: abs(math.log(c * UNIT_ASPECT / (total // c))))
     rows = total // columns
-    grid = [[None] * columns for _ in range(rows)]
-    order = devices + devices[::-1]
-
-    # Each row starts half a cycle on, so that every column alternates between two devices.
-    for n in range(total // 2):
-        row, column = divmod(n, columns)
-        letter = order[(column + row * width) % len(order)]
-        grid[row][column] = letter
-        grid[rows - 1 - row][columns - 1 - column] = letter
-    return ["".join(row) for row in grid]
+    grid = []
+    for row in range(rows):
+        forward = devices[row % width]
+        backward = devices[width - 1 - row % width]
+        grid.append("".join(forward if column % 2 == 0 else backward for column in range(columns)))
+    return grid
 
 
 def parse(pattern, devices, nx):

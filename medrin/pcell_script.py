@@ -1,20 +1,27 @@
 import json
+import sys
 
 import pya
+
+
+def fail(message):
+    print(message, file=sys.stderr)
+    raise SystemExit(1)
+
 
 request = json.loads(open(request_path).read())  # noqa: F821, set by klayout -rd
 layout = pya.Layout()
 layout.technology_name = request["technology"]
 library = pya.Library.library_by_name(request["library"])
 if library is None:
-    raise SystemExit(f"library {request['library']} is not loaded")
+    fail(f"library {request['library']} is not loaded")
 if request["device"] not in library.layout().pcell_names():
-    raise SystemExit(f"library {request['library']} has no PCell {request['device']}")
+    fail(f"library {request['library']} has no PCell {request['device']}")
 
 top = layout.create_cell(request["cell"])
 device = layout.create_cell(request["device"], request["library"], request["parameters"])
 if device is None or device.bbox().empty():
-    raise SystemExit(f"PCell {request['device']} drew nothing")
+    fail(f"PCell {request['device']} drew nothing")
 top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
 top.flatten(True)
 layout.write(output_path)  # noqa: F821, set by klayout -rd

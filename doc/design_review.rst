@@ -1,0 +1,182 @@
+Design review
+=============
+
+This is our table of the design review of the synapse plan. Each finding in
+that review, section Findings, has one row here. A row gives the case that
+fails, its severity, the fix we adopted in the plan and the test or run that
+covers it. So far the project holds the ``hbt_pair`` and ``hbt_quad``
+primitives, their pytest files, two planted faults and a signoff run of drc,
+lvs and pex on four of their cells. Where the covering test belongs to a part
+we have not built yet, the row says so and names the part.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - **R1** The output mirror limits bandwidth
+     - An hv pmos mirror that folds the two output currents puts its pole in
+       the x path. The 20 um x 4 um mirror reached only 16.6 to 18.3 MHz at
+       slow_hot_low before extraction, and a mirror small enough to be fast
+       adds about 1.1 % FS of offset at 3 sigma.
+     - High
+     - The synapse now gives a differential current pair, and the neuron
+       subtracts the two currents once per row. Bandwidth is planned at the
+       slow and hot corners, which are the worst.
+     - Not yet built: the ac bench at slow_hot_low and slow_hot_high, on the
+       schematic and after extraction, with its margin recorded.
+   * - **R2** Offset sized with no margin
+     - The quad alone sets the offset at x = w = 0, and the 30-seed probe read
+       4 to 6 % below the analytic figure. A design sized to exactly 2 % with
+       R_E = 2 kOhm and N_u = 27 gives 2.10 % FS for the quad, and a
+       40-sample estimate is itself about 11 % uncertain.
+     - High
+     - The sizing study takes N_u from the analytic sigma at the hot corners
+       with a factor of 1.18. The mirror is out of the signal path.
+     - In part by ``tests/test_symmetry.py``, which compares the quad-alone
+       offset sigma over 40 fixed seeds at typical with
+       :math:`(I_W/2) \cdot 0.1 \cdot 2 / \sqrt{n_x}`, as tabled in the
+       primitives document. Not yet built: the offset bench, with 300
+       samples at typical and hot outside CI and the 40-sample row in CI, and
+       the sizing study with one case just past the limit.
+   * - **R3** Offset sampled only at typical
+     - The emitter resistance r_e grows with temperature, so degeneration
+       removes less offset when hot. At 2 kOhm the per-unit 3 sigma rises from
+       10.4 % to 10.9 % FS at 85 C, and a design sized at typical lands near
+       2.1 % FS.
+     - Medium
+     - The locked offset row samples typ, slow_hot_high and fast_hot_high.
+     - Not yet built: the offset bench at those three corners in CI, and the
+       crossing runs at the other corners. The quad offset table runs at
+       typical without degeneration, so it does not cover this row.
+   * - **R4** The VB1 follower needs a gate above the supply
+     - With its body at the substrate, an hv nmos source follower needs a gate
+       of 3.08 to 3.66 V at slow_cold_low, against a 2.97 V supply. In a
+       stand-in chain the stack current fell to about a quarter, VB1 followed
+       VDD and the w pins dropped to 0.35 V, while the ideal bench sinks hid
+       this from every row.
+     - High
+     - VB1 now comes from an hv pmos current source into a shunt of three
+       diode-connected npn13G2. The sympy headroom model includes body effect
+       and VSD(sat), and keeps at least 0.2 V across every current source at
+       slow_cold_low.
+     - Not yet built: the sizing study's headroom model, operating points at
+       slow_cold_low and slow_cold_high that print each source's margin, the
+       check that VB1 moves by less than 50 mV between 2.97 V and 3.63 V, and
+       the dc bench case with hv nmos sinks at the compliance edge.
+   * - **R5** The noise bench reads zero
+     - ngspice ``.noise`` reports only a node voltage, and an output node held
+       by a 1.65 V source has no noise. The dynamic-range row would then pass
+       on a total of exactly zero with nothing measured.
+     - High
+     - Each output current is sensed by a 0 V source and a 1 V/A
+       current-controlled voltage source, and ``.noise`` runs on the
+       difference of those nodes. The post script fails on a total that is
+       zero, negative or not finite.
+     - Not yet built: the noise bench, with its check that a 20 kOhm resistor
+       into a short gives 0.9104 nA rms in 1 MHz, and a deck with a held
+       output node that must fail.
+   * - **R6** Input currents drawn the wrong way
+     - XP, XN, WP and WN are npn emitters, so current leaves the block there.
+       Driven as the old port table said, the output at x = w = 0.5 was
+       0.32 uA in place of 5 uA, and the quad VCE fell to about 6 mV.
+     - Medium
+     - The port table now says that the driver sinks each input current to
+       ground.
+     - Not yet built: a dc bench case at x = w = 0.5 whose output must lie
+       within 2 % of 5 uA, and the same case on the Verilog-A model from the
+       views.
+   * - **R7** Variants can trade away offset
+     - The kit draws one mismatch sample per npn13G2 instance whatever its Nx,
+       so fewer and larger instances raise the offset. Nine units of Nx = 3
+       give 3.5 % FS where 27 units of Nx = 1 give 2.0 %, with the same
+       nonlinearity and a slightly better pscore and area, and no variant ran
+       Monte Carlo.
+     - High
+     - The enumerator rejects any split with fewer instances per matched
+       device than N_u, and a variant ships only if it also meets the offset
+       and bandwidth rows. The HBT primitives already draw each device as nx
+       separate unit instances.
+     - Not yet built: the variants enumerator, with a case that offers 17
+       instances of Nx = 3 for a 51-unit device and must be rejected, and an
+       offset column on every row of the variants table.
+   * - **R8** A failed variant looks clean
+     - ``signoff run --only`` ends PARTIAL with exit code 0, and the synapse's
+       pending rows can cover a failing drc or lvs item. Parallel workers
+       under one configuration name would also share and empty one report
+       folder.
+     - Medium
+     - Each variant is judged item by item from ``report.json``. Any drc, lvs
+       or pex item that is not a pass fails it, and so does a missing report
+       or section. Each worker runs its own configuration named
+       ``synapse-$variant`` with ``-j 1``.
+     - In part by ``tests/faults/spacing_cut.patch``, which drc catches in the
+       signoff run of the primitive cells. Not yet built: the variants runner,
+       which must mark a variant copy carrying that patch as failed with its
+       DRC item named, and fail a variant whose ``report.json`` was deleted.
+   * - **R9** Area closes only below the offset unit count
+     - A kit npn13G2 unit takes 42.3 um2, or 36.0 um2 with shared ring lines.
+       At N_u = 51 the quad and its dummies alone take 9,580 to 11,250 um2
+       against the 10,000 um2 budget, so area could only close by cutting N_u.
+     - Medium, as area is a stretch row
+     - The quad shares its substrate ring lines, and area goes into the
+       feasibility plot. Area is recorded as an unmet stretch row rather than
+       cutting N_u.
+     - In part by ``hbt_pair`` and ``hbt_quad``, whose neighbouring units
+       share ring lines carrying a contacted p+ substrate mesh, and by the
+       signoff run of drc, lvs and pex on those cells at nx = 2 and nx = 16.
+       Not yet built: ``synapse.area_um2`` from signoff compared with the area
+       the sizing study predicts.
+   * - **R10** A variant takes minutes, not seconds
+     - The THD transient alone took 15.5 s on one core without parasitics and
+       about 30 s with a light RC stand-in, and Magic's resistance extraction
+       takes minutes on large cells. A variant does not fit in 60 s and needs
+       an estimated 2 to 3 minutes.
+     - Medium
+     - THD runs only on the few best variants by nonlinearity, with a fixed
+       short record. The variants table records each stage's time, and the
+       budget for one variant comes from a timed run.
+     - Not yet built: a one-variant run pinned to one core, with its stage
+       times in the variants table.
+
+Cases from the second review
+----------------------------
+
+A second review of the plan raised two cases, both in benches that are not
+yet built. It gave no severities, so the ones below are our own. Each rule
+stands in the pending row of the bench that will check it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - **Case 1** No row checks the multiplier gain
+     - Emitter degeneration lowers the offset in % FS only by lowering the
+       gain k by the same factor. With R_E = 2 kOhm and r_e = 5.2 kOhm, k is
+       0.72 and drifts from 0.69 to 0.76 over temperature, and swapped outputs
+       with k = -1 would pass every row as well.
+     - High
+     - The dc bench fails unless the fitted k, in units of 2 I_W, lies within
+       5 % of +1 at every corner.
+     - Not yet built: the dc bench. The rule stands in its pending row.
+   * - **Case 2** PSRR is undefined at a balance point
+     - At x = 0 or w = 0 the supply ripple cancels in IOUTN - IOUTP, so the
+       run can read a perfect figure. The ratio is also amperes over volts
+       and has no defined value in dB.
+     - Medium
+     - The ac bench runs the VDD case at x = w = 80 % of full scale, with the
+       loads following VDD/2. PSRR is
+       :math:`20 \log_{10} \frac{i_{fs} / V_{DD}}{|d(I_{OUTN} - I_{OUTP}) / dV_{DD}|}`.
+     - Not yet built: the ac bench. The rule stands in its pending row.
