@@ -73,7 +73,13 @@ def test_missing_extracted_netlist_fails(tmp_path):
         symmetry.report([m.hbt_quad(nx=2)], tmp_path)
 
 
-def test_simulation_of_garbled_netlist_fails(kit_present):
+def test_simulation_of_truncated_netlist_fails(kit_present):
+    with pytest.raises(ReportError, match="ngspice failed on seed 1"):
+        symmetry.offset_samples("hbt_quad_nx1", CASES / "truncated.spice", seeds=[1])
+
+
+def test_simulation_that_does_not_converge_fails(kit_present):
+    # The inductor shorts E1 to ground, so the quad sees 1.5 V across its base-emitter junctions.
     with pytest.raises(ReportError, match="ngspice failed on seed 1"):
         symmetry.offset_samples("hbt_quad_nx1", CASES / "unparsed_line.spice", seeds=[1])
 
@@ -91,3 +97,8 @@ def test_offset_sigma_against_hand_figure(kit_present):
     hand = 10e-6 / 2 * 0.1 * 2 / math.sqrt(2)
     assert statistics.stdev(samples) / hand == pytest.approx(1.0, abs=0.3)
     assert abs(statistics.mean(samples)) < hand
+
+
+def test_offset_that_no_seed_moves_fails(kit_present):
+    with pytest.raises(ReportError, match="mismatch did not act"):
+        symmetry.offset_samples("hbt_quad_nx1", CASES / "no_mismatch.spice", seeds=[1, 2])
