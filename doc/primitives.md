@@ -32,7 +32,7 @@ m.build(quad, "build/cells")
 We draw the unit with the kit's SG13_dev PCell in KLayout, cache it under build/pcells by its parameter string, and
 place flattened copies with gdstk. Units sit on a 5.8 um by 6.21 um pitch, so neighbouring units share one 0.5 um
 p+ ring line. Every ring line carries contacts and Metal1 at a 0.5 um pitch, and together they form one substrate
-mesh tied to VSS. The same mesh keeps every N+ area close to a substrate tie.
+mesh tied to VSS. The mesh keeps every N+ area within a few um of a substrate tie, well inside the 20 um of rule LU.b.
 
 - **Pattern.** The named pattern ABBA fills each column with every device equally often, top down in even columns
   and bottom up in odd ones. Each device is then its own image through the array centre, so all devices share one
