@@ -182,13 +182,19 @@ def offset_deck(cell_name, netlist, seed, corner_lib):
         f"IT2 e2 0 {I_W}",
         ".control",
         "op",
-        "print i(VC2)-i(VC1)",
+        "let offset = i(VC2) - i(VC1)",
+        "let collectors = -i(VC1) - i(VC2)",
+        "print offset collectors",
         "quit",
         ".endc",
         ".end", ""])
 
 
-RESULT = re.compile(r"^\s*i\(vc2\)\s*-\s*i\(vc1\)\s*=\s*(\S+)\s*$", re.I | re.M)
+RESULT = re.compile(r"^offset = (\S+)\s*$", re.M)
+TOTAL = re.compile(r"^collectors = (\S+)\s*$", re.M)
+
+# Collector currents over the two tails: alpha, which is below 1 and far above 0.9 for npn13G2
+ALPHA_RANGE = (0.9, 1.0)
 
 
 def offset_samples(cell_name, netlist, seeds=SEEDS, timeout=120):
@@ -213,11 +219,17 @@ def offset_samples(cell_name, netlist, seeds=SEEDS, timeout=120):
             except subprocess.TimeoutExpired:
                 raise ReportError(f"ngspice did not finish seed {seed} within {timeout} s") from None
             found = RESULT.findall(run.stdout)
-            if run.returncode != 0 or len(found) != 1 or re.search(r"(?im)^\s*error", run.stdout + run.stderr):
+            total = TOTAL.findall(run.stdout)
+            if run.returncode != 0 or len(found) != 1 or len(total) != 1 or \
+                    re.search(r"(?im)^\s*error", run.stdout + run.stderr):
                 tail = "\n".join((run.stdout + run.stderr).strip().splitlines()[-5:])
                 raise ReportError(f"ngspice failed on seed {seed}:\n{tail}")
+            alpha = float(total[0]) / (2 * I_W)
+            if not ALPHA_RANGE[0] < alpha < ALPHA_RANGE[1]:
+                raise ReportError(f"seed {seed}: the collectors carry {alpha:.3g} of the two tails, so the quad is "
+                                  f"not at its operating point")
             samples.append(float(found[0]))
-    if len(set(samples)) < 2:
+    if len(samples) > 1 and len(set(samples)) < 2:
         raise ReportError("every seed gave the same offset, so mismatch did not act")
     return samples
 

@@ -78,9 +78,10 @@ def test_simulation_of_truncated_netlist_fails(kit_present):
         symmetry.offset_samples("hbt_quad_nx1", CASES / "truncated.spice", seeds=[1])
 
 
-def test_simulation_that_does_not_converge_fails(kit_present):
-    # The inductor shorts E1 to ground, so the quad sees 1.5 V across its base-emitter junctions.
-    with pytest.raises(ReportError, match="ngspice failed on seed 1"):
+def test_quad_off_its_operating_point_fails(kit_present):
+    # The inductor shorts E1 to ground, so the quad sees 1.5 V across its base-emitter junctions. Some
+    # ngspice set-ups give up on it and others converge to milliamperes, so either message will do.
+    with pytest.raises(ReportError, match="ngspice failed on seed 1|seed 1: the collectors carry"):
         symmetry.offset_samples("hbt_quad_nx1", CASES / "unparsed_line.spice", seeds=[1])
 
 
