@@ -108,8 +108,7 @@ def emitter_network(cell):
             column_x = layout.unit_origin(column, 0)[0]
             track_x = layout.track_positions(column_x, cell.left_group, cell.right_group)[net]
             crossings.append(track_x)
-            top = ("track", column, bus_y)
-            resistors.append((("bus", track_x), top, VIA3_OHM / 2))
+            resistors.append((("bus", track_x), ("track", column, bus_y), VIA3_OHM / 2))
             stops = []
             for core_row, row in enumerate(cell.rows):
                 device = next((d for d in cell.devices if d.letter == row[core_column]), None)
@@ -156,7 +155,8 @@ def solve(resistors, injections):
 
 
 def emitter_resistance(cell, tail=I_W):
-    """Per device, the mean drop from the port to its units over its current, with every unit at tail / (2 nx)."""
+    """Per device, the mean drop from the port to its units over its own current, with the tail shared
+    equally by every unit on the emitter net."""
     table = {}
     for net, (resistors, units) in emitter_network(cell).items():
         share = tail / sum(len(nodes) for nodes in units.values())
