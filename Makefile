@@ -13,8 +13,7 @@ pytest: cells
 signoff: cells
 	signoff run $(CONFIG)
 
-test: cells
-	$(PYTHON) -m pytest -q tests
+test: pytest
 	signoff run $(CONFIG)
 
 # Quad symmetry and offset table for doc/primitives.md

@@ -32,6 +32,7 @@ BUS_PITCH = 1.2
 BUS_EDGE = 0.9
 CONTACT_PITCH = 0.5
 PIN_LENGTH = 1.0
+BUS_VIAS = (-0.205, 0.205)
 
 
 @dataclass(frozen=True)
@@ -45,6 +46,11 @@ class Device:
 
 def unit_origin(column, row):
     return column * PITCH_X, row * PITCH_Y
+
+
+def core_origin(core_row, core_column, core_rows, dummies):
+    """Origin of a core unit, with the pattern's row 0 at the top."""
+    return unit_origin(core_column + dummies, core_rows - 1 - core_row + dummies)
 
 
 def rectangle(cell, layer, x0, y0, x1, y1):
@@ -170,10 +176,10 @@ def port_x(side, bus_left, bus_right):
     return bus_right - PIN_LENGTH / 2
 
 
-def bus_levels(bottom_row_y, top_row_y):
+def bus_levels(core_rows, dummies):
     """Bus centres: the emitter bus nearest the array, then base, then collector outermost."""
-    bottom = bottom_row_y - PITCH_Y / 2 + BUS_EDGE
-    top = top_row_y + PITCH_Y / 2 - BUS_EDGE
+    bottom = unit_origin(0, 0)[1] - PITCH_Y / 2 + BUS_EDGE
+    top = unit_origin(0, core_rows + 2 * dummies - 1)[1] + PITCH_Y / 2 - BUS_EDGE
     levels = {}
     for n, role in enumerate(("collector", "base", "emitter")):
         levels[("bottom", role)] = bottom + n * BUS_PITCH
@@ -214,7 +220,7 @@ def draw(name, rows, devices, left_group, right_group, dummies):
     xs, ys = substrate_mesh(cell, columns, total_rows)
 
     # Tracks and buses
-    levels = bus_levels(unit_origin(0, 0)[1], unit_origin(0, total_rows - 1)[1])
+    levels = bus_levels(core_rows, dummies)
     track_bottom = levels[("bottom", "collector")] - BUS_WIDTH / 2
     track_top = levels[("top", "collector")] + BUS_WIDTH / 2
     bus_left, bus_right = bus_extent(core_columns, dummies)
@@ -231,7 +237,7 @@ def draw(name, rows, devices, left_group, right_group, dummies):
                 track_x = tracks[net]
                 rectangle(cell, kit.METAL3, track_x - TRACK_WIDTH / 2, track_bottom, track_x + TRACK_WIDTH / 2,
                           track_top)
-                for offset in (-0.205, 0.205):
+                for offset in BUS_VIAS:
                     square(cell, kit.VIA3, track_x, levels[(side, role)] + offset, kit.VIA_SIZE)
 
         for row in range(total_rows):

@@ -1,10 +1,9 @@
 import math
 from fractions import Fraction
 
-DUMMY = "."
+from .layout import PITCH_X, PITCH_Y
 
-# Unit pitch across over unit pitch down
-UNIT_ASPECT = 5.8 / 6.21
+DUMMY = "."
 
 
 def interleaved(devices, nx):
@@ -19,7 +18,7 @@ def interleaved(devices, nx):
     width = len(devices)
     total = width * nx
     choices = [columns for columns in range(2, nx + 1, 2) if nx % columns == 0]
-    columns = min(choices, key=lambda c: abs(math.log(c * UNIT_ASPECT / (total // c))))
+    columns = min(choices, key=lambda c: abs(math.log(c * PITCH_X / (total // c * PITCH_Y))))
     rows = total // columns
     grid = []
     for row in range(rows):

@@ -91,8 +91,7 @@ def emitter_network(cell):
 
     Returns, per emitter net, the list of (node, node, ohm) and the unit nodes by device letter.
     """
-    total_rows = len(cell.rows) + 2 * cell.dummies
-    levels = layout.bus_levels(layout.unit_origin(0, 0)[1], layout.unit_origin(0, total_rows - 1)[1])
+    levels = layout.bus_levels(len(cell.rows), cell.dummies)
     bus_left, bus_right = layout.bus_extent(len(cell.rows[0]), cell.dummies)
     sides = {cell.left_group["emitter"]: ("bottom", cell.left_group),
              cell.right_group["emitter"]: ("top", cell.right_group)}
@@ -108,13 +107,13 @@ def emitter_network(cell):
             column_x = layout.unit_origin(column, 0)[0]
             track_x = layout.track_positions(column_x, cell.left_group, cell.right_group)[net]
             crossings.append(track_x)
-            resistors.append((("bus", track_x), ("track", column, bus_y), VIA3_OHM / 2))
+            resistors.append((("bus", track_x), ("track", column, bus_y), VIA3_OHM / len(layout.BUS_VIAS)))
             stops = []
             for core_row, row in enumerate(cell.rows):
                 device = next((d for d in cell.devices if d.letter == row[core_column]), None)
                 if device is None or device.emitter != net:
                     continue
-                y = layout.unit_origin(0, total_rows - 1 - core_row - cell.dummies)[1]
+                y = layout.core_origin(core_row, core_column, len(cell.rows), cell.dummies)[1]
                 node = ("unit", column, y)
                 units.setdefault(device.letter, []).append(node)
                 stops.append(y)
