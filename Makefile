@@ -16,10 +16,14 @@ signoff: cells
 test: pytest
 	signoff run $(CONFIG)
 
-# Quad symmetry and offset table for doc/primitives.md
+# QUAD SYMMETRY
+# The tables of doc/primitives.md. The command fails on a base that couples unequally to the two
+# collectors or to the two emitters.
+QUADS := hbt_quad_nx2 hbt_quad_nx16 hbt_quad_nx88
+
 symmetry: cells
-	signoff extract $(CONFIG) hbt_quad_nx2 hbt_quad_nx16
-	$(PYTHON) -m medrin symmetry $(CONFIG) build/extracted hbt_quad_nx2 hbt_quad_nx16
+	signoff extract $(CONFIG) $(QUADS)
+	$(PYTHON) -m medrin symmetry $(CONFIG) build/extracted $(QUADS)
 
 clean:
 	rm -rf build

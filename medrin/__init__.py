@@ -1,5 +1,5 @@
-from .build import build
+from .build import BuildError, build
 from .kit import KitError
 from .primitives import hbt_pair, hbt_quad
 
-__all__ = ["build", "hbt_pair", "hbt_quad", "KitError"]
+__all__ = ["build", "hbt_pair", "hbt_quad", "BuildError", "KitError"]

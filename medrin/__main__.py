@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import build
+from .build import BuildError, build
 from .kit import KitError
 from .primitives import hbt_pair, hbt_quad
 from .symmetry import ReportError, report
@@ -25,9 +25,73 @@ def from_name(name):
     return cell
 
 
+class ConfigurationError(ValueError):
+    pass
+
+
+def library_table(configuration):
+    """The [library] table of a signoff configuration."""
+    try:
+        with open(configuration, "rb") as stream:
+            settings = tomllib.load(stream)
+    except OSError as error:
+        raise ConfigurationError(f"{configuration}: cannot read the [library] cells list: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigurationError(f"{configuration}: not TOML, so no [library] cells list: {error}") from None
+
+    library = settings.get("library")
+    if library is None:
+        raise ConfigurationError(f"{configuration}: no [library] table with a cells key")
+    if not isinstance(library, dict):
+        raise ConfigurationError(f"{configuration}: [library] is {library!r}, not a table with a cells key")
+    return library
+
+
 def library_cells(configuration):
-    with open(configuration, "rb") as stream:
-        return tomllib.load(stream)["library"]["cells"]
+    """The cell names listed under [library] cells of a signoff configuration."""
+    library = library_table(configuration)
+    if "cells" not in library:
+        raise ConfigurationError(f"{configuration}: [library] has no cells key")
+    names = library["cells"]
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise ConfigurationError(f"{configuration}: [library] cells must be a list of cell names, not {names!r}")
+    if not names:
+        raise ConfigurationError(f"{configuration}: [library] cells is empty")
+    return names
+
+
+def listed_cells(configuration):
+    """Every cell of [library] cells, or one error naming each name that is not a cell."""
+    cells, faults = [], []
+    for name in library_cells(configuration):
+        try:
+            cells.append(from_name(name))
+        except ValueError as error:
+            faults.append(f"{name}: {error}")
+    if faults:
+        raise ConfigurationError(f"{configuration}: [library] cells has names that medrin cannot build:\n  "
+                                 + "\n  ".join(faults))
+    return cells
+
+
+def layout_path(configuration):
+    """The [library] layout path, with {cell} standing for the cell name."""
+    path = library_table(configuration).get("layout")
+    if not isinstance(path, str) or "{cell}" not in path:
+        raise ConfigurationError(f"{configuration}: [library] layout must be a path with {{cell}} in it, not {path!r}")
+    return path
+
+
+def symmetry_report(options):
+    listed = library_cells(options.configuration)
+    if missing := [name for name in options.cells if name not in listed]:
+        raise ValueError(f"{', '.join(missing)} not listed in {options.configuration}")
+    cells = [from_name(name) for name in options.cells]
+    text, faults = report(cells, options.extracted, layout_path(options.configuration))
+    print(text, end="")
+    for fault in faults:
+        print(f"medrin: {fault}", file=sys.stderr)
+    return 1 if faults else 0
 
 
 def main(arguments=None):
@@ -44,15 +108,12 @@ def main(arguments=None):
 
     try:
         if options.command == "cells":
-            for name in library_cells(options.configuration):
-                gds, spice = build(from_name(name), options.folder)
-                print(f"{name}: {gds} {spice}")
+            for cell in listed_cells(options.configuration):
+                gds, spice = build(cell, options.folder)
+                print(f"{cell.name}: {gds} {spice}")
         else:
-            listed = library_cells(options.configuration)
-            if missing := [name for name in options.cells if name not in listed]:
-                raise ValueError(f"{', '.join(missing)} not listed in {options.configuration}")
-            print(report([from_name(name) for name in options.cells], options.extracted), end="")
-    except (KitError, ReportError, ValueError, KeyError, OSError) as error:
+            return symmetry_report(options)
+    except (KitError, BuildError, ReportError, ValueError, KeyError, OSError) as error:
         print(f"medrin: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,21 +1,99 @@
+import contextlib
+import datetime
+import re
 from pathlib import Path
 
 import gdstk
 
 from . import layout, netlist
+from .pcell import check_gds
+
+# Writing the same fixed time into every GDS makes a rebuild from the same parameters byte-identical.
+TIMESTAMP = datetime.datetime(2000, 1, 1)
+CELL_NAME = re.compile(r"\w+", re.ASCII)
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def check_cell(cell, folder):
+    if not all(hasattr(cell, attribute) for attribute in ("name", "rows", "devices")):
+        raise BuildError(f"cannot build {cell!r} into {folder}: it is not a medrin primitive cell "
+                         "with a name, rows and devices")
+    if not isinstance(cell.name, str) or not CELL_NAME.fullmatch(cell.name):
+        raise BuildError(f"cannot build into {folder}: the cell name {cell.name!r} is not a plain file name")
+
+
+def make_folder(folder):
+    """Create folder and any missing parents, and return the folders made, outermost first."""
+    missing = []
+    for each in [folder, *folder.parents]:
+        if each.is_dir():
+            break
+        if each.exists():
+            raise BuildError(f"cannot build into {folder}: {each} is a file, not a folder")
+        missing.append(each)
+
+    made = []
+    for each in reversed(missing):
+        try:
+            each.mkdir()
+            made.append(each)
+        except FileExistsError:
+            if not each.is_dir():
+                remove_folders(made)
+                raise BuildError(f"cannot build into {folder}: {each} is a file, not a folder") from None
+        except OSError as error:
+            remove_folders(made)
+            raise BuildError(f"cannot create the folder {each}: {error.strerror}") from None
+    return made
+
+
+def remove_folders(made):
+    """Remove the folders a build made, innermost first, and only while they are empty."""
+    for each in reversed(made):
+        with contextlib.suppress(OSError):
+            each.rmdir()
+
+
+def write_gds(top, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top)
+    library.write_gds(path, timestamp=TIMESTAMP)
+    check_gds(path.read_bytes())
 
 
 def build(cell, folder):
-    """Write NAME.gds and NAME.spice of a cell into folder; the GDS appears only when it is whole."""
+    """Write NAME.gds and NAME.spice of a cell into folder. Both appear together, and only when both are whole."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    top = layout.draw(cell.name, cell.rows, cell.devices, cell.left_group, cell.right_group, cell.dummies)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top)
+    check_cell(cell, folder)
+    made = make_folder(folder)
     gds = folder / f"{cell.name}.gds"
-    partial = gds.with_suffix(".gds.part")
-    library.write_gds(partial)
-    partial.replace(gds)
     spice = folder / f"{cell.name}.spice"
-    spice.write_text(netlist.write(cell))
+    gds_part = folder / f"{cell.name}.gds.part"
+    spice_part = folder / f"{cell.name}.spice.part"
+
+    try:
+        # draw, then write both parts
+        top = layout.draw(cell)
+        text = netlist.write(cell)
+        try:
+            spice_part.write_text(text)
+        except OSError as error:
+            raise BuildError(f"cannot write {spice_part}: {error.strerror}") from None
+        try:
+            write_gds(top, gds_part)
+        except (OSError, ValueError) as error:
+            raise BuildError(f"cannot write {gds_part}: {getattr(error, 'strerror', None) or error}") from None
+
+        # The netlist goes first, so that a GDS never stands without its SPICE.
+        spice_part.replace(spice)
+        gds_part.replace(gds)
+    except BaseException:
+        for part in (spice_part, gds_part):
+            with contextlib.suppress(OSError):
+                part.unlink(missing_ok=True)
+        remove_folders(made)
+        raise
     return gds, spice

@@ -4,6 +4,7 @@ from pathlib import Path
 NAME = "ihp-sg13g2"
 TECHNOLOGY = "sg13g2"
 LIBRARY = "SG13_dev"
+PYCELL_LIBRARY = Path("libs.tech", "klayout", "python", "sg13g2_pycell_lib")
 
 # LAYERS
 ACTIV = (1, 0)
@@ -20,6 +21,8 @@ VIA3 = (49, 0)
 METAL4 = (50, 0)
 METAL4_PIN = (50, 2)
 METAL4_LABEL = (50, 25)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
 
 # PCELL SHAPES LEFT OUT
 # The kit's Metal1 pin shapes would add unnamed ports to the top cell. The DRC decks find each npn13G2
@@ -47,7 +50,7 @@ def root():
     if not pdk_root:
         raise KitError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
     folder = Path(pdk_root) / NAME
-    if not (folder / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib").is_dir():
+    if not (folder / PYCELL_LIBRARY).is_dir():
         raise KitError(f"no {NAME} kit with KLayout PCells under PDK_ROOT={pdk_root}")
     return folder
 

@@ -25,14 +25,44 @@ DUMMY_STRIP_HALF = 0.12
 
 # ROUTING, UM
 BAND_WIDTH = 0.24
+BAND_VIA_STEP = 0.41
 TRACK_WIDTH = 0.4
-TRACK_OFFSETS = {"collector": 2.25, "base": 1.35, "emitter": 0.45}
+SLOTS = (-2.25, -1.35, -0.45, 0.45, 1.35, 2.25)
 BUS_WIDTH = 0.7
 BUS_PITCH = 1.2
 BUS_EDGE = 0.9
 CONTACT_PITCH = 0.5
 PIN_LENGTH = 1.0
 BUS_VIAS = (-0.205, 0.205)
+
+# TRACK AND BUS ORDER
+# Nets are named by role and group, group 0 being C1 B1 E1 (or CA BA EA). Odd columns swap the two
+# collectors and the two emitters, so that each base track runs beside each collector and each emitter
+# net for the same length. Columns of the right half take their order reversed. The two array edges then
+# carry different collectors, which keeps the collector wiring and the base coupling balanced at the
+# edges. The emitter tracks keep the two middle slots, which lie over the emitter pad.
+COLUMN_ORDERS = (
+    (("collector", 0), ("base", 0), ("emitter", 0), ("emitter", 1), ("base", 1), ("collector", 1)),
+    (("collector", 1), ("base", 0), ("emitter", 1), ("emitter", 0), ("base", 1), ("collector", 0)),
+)
+
+# Buses nearest the array first, for the left and the right half of the array. Each base bus lies
+# between the two collector buses or between the two emitter buses. Halfway along, the inner and outer
+# nets change places, so that each runs half its length on either level and every base track crosses
+# one bus of either net.
+BUS_ORDERS = {
+    "bottom": ((("collector", 1), ("base", 0), ("collector", 0)),
+               (("collector", 0), ("base", 0), ("collector", 1))),
+    "top": ((("emitter", 0), ("base", 1), ("emitter", 1)),
+            (("emitter", 1), ("base", 1), ("emitter", 0))),
+}
+
+# BUS TWIST, UM FROM THE MIDDLE COLUMN BOUNDARY
+# The net that moves inward crosses on a Metal3 strap on the boundary, which lies between two collector
+# tracks and clear of the emitter tracks. The net that moves outward crosses on a Metal5 bridge with its
+# Via4 a step either side.
+TWIST_STEP = 1.0
+TWIST_CLEARANCE = 0.45
 
 
 @dataclass(frozen=True)
@@ -131,8 +161,13 @@ def tie_dummy(cell, x, y):
 
 
 # SIGNAL ROUTING
-def band(cell, x, strip_y, y, track_x):
-    """A Metal2 band from a unit's strip vias to its track, with Via1 on the strip and Via2 at the track.
+def band_vias(strip_y, y, outward):
+    """Via2 centres of a band at its track: one on the band and one further from the emitter pad."""
+    return (y, y + outward * BAND_VIA_STEP)
+
+
+def band(cell, x, strip_y, y, track_x, outward):
+    """A Metal2 band from a unit's strip vias to its track, with Via1 on the strip and two Via2 at the track.
 
     The band sits a little off the strip centre, away from the emitter pad, to keep the wide-line
     spacing to the pad.
@@ -144,7 +179,10 @@ def band(cell, x, strip_y, y, track_x):
     left = min(x - reach, track_x - end)
     right = max(x + reach, track_x + end)
     rectangle(cell, kit.METAL2, left, y - BAND_WIDTH / 2, right, y + BAND_WIDTH / 2)
-    square(cell, kit.VIA2, track_x, y, kit.VIA_SIZE)
+    vias = band_vias(strip_y, y, outward)
+    rectangle(cell, kit.METAL2, track_x - end, min(vias) - end, track_x + end, max(vias) + end)
+    for via_y in vias:
+        square(cell, kit.VIA2, track_x, via_y, kit.VIA_SIZE)
 
 
 def emitter_vias(cell, track_x, y):
@@ -152,112 +190,195 @@ def emitter_vias(cell, track_x, y):
         square(cell, kit.VIA2, track_x, y + offset, kit.VIA_SIZE)
 
 
-def track_positions(column_x, left_group, right_group):
-    """Track x of every net in one column: the left group outward from the centre, the right group mirrored."""
-    positions = {}
-    for role, offset in TRACK_OFFSETS.items():
-        positions[left_group[role]] = column_x - offset
-        positions[right_group[role]] = column_x + offset
-    return positions
+def track_positions(core_column, column_x, groups, core_columns):
+    """Track x of every net in one core column."""
+    order = COLUMN_ORDERS[core_column % 2]
+    if column_half(core_column, core_columns):
+        order = order[::-1]
+    return {groups[group][role]: column_x + slot for (role, group), slot in zip(order, SLOTS)}
 
 
 def bus_extent(columns, dummies):
-    """Left and right ends of the buses, flush with the outer collector tracks of the core."""
-    left = unit_origin(dummies, 0)[0] - TRACK_OFFSETS["collector"] - TRACK_WIDTH / 2
-    right = unit_origin(dummies + columns - 1, 0)[0] + TRACK_OFFSETS["collector"] + TRACK_WIDTH / 2
+    """Left and right ends of the buses, flush with the outer tracks of the core."""
+    left = unit_origin(dummies, 0)[0] + SLOTS[0] - TRACK_WIDTH / 2
+    right = unit_origin(dummies + columns - 1, 0)[0] + SLOTS[-1] + TRACK_WIDTH / 2
     return left, right
 
 
 def port_x(side, bus_left, bus_right):
-    """Pin centre on a bus. The top buses take their pins at the right end so that the two emitter
-    routes are each other's image through the array centre."""
+    """Pin centre on a bus: the left end below the array, the right end above it."""
     if side == "bottom":
         return bus_left + PIN_LENGTH / 2
     return bus_right - PIN_LENGTH / 2
 
 
 def bus_levels(core_rows, dummies):
-    """Bus centres: the emitter bus nearest the array, then base, then collector outermost."""
+    """Centre y of the inner, middle and outer bus on each side."""
     bottom = unit_origin(0, 0)[1] - PITCH_Y / 2 + BUS_EDGE
     top = unit_origin(0, core_rows + 2 * dummies - 1)[1] + PITCH_Y / 2 - BUS_EDGE
-    levels = {}
-    for n, role in enumerate(("collector", "base", "emitter")):
-        levels[("bottom", role)] = bottom + n * BUS_PITCH
-        levels[("top", role)] = top - n * BUS_PITCH
-    return levels
+    return {"bottom": tuple(bottom + (2 - n) * BUS_PITCH for n in range(3)),
+            "top": tuple(top - (2 - n) * BUS_PITCH for n in range(3))}
 
 
-def draw(name, rows, devices, left_group, right_group, dummies):
-    """One flattened top cell: the pattern grid of units inside a border of dummy units.
+def column_half(core_column, core_columns):
+    return int(core_columns > 1 and core_column >= core_columns // 2)
 
-    rows lists the pattern top row first; left_group and right_group map collector, base and emitter
-    to the nets whose tracks run on the left and right of each column and whose buses lie below and
-    above the array.
+
+def twist_x(core_columns, dummies):
+    """The boundary between the two middle core columns, where the buses change places."""
+    return unit_origin(dummies + core_columns // 2, 0)[0] - PITCH_X / 2
+
+
+def bus_places(core_rows, dummies):
+    """Side and centre y of the bus of each (role, group) in each half of the array."""
+    levels = bus_levels(core_rows, dummies)
+    return {(key, half): (side, levels[side][n])
+            for side, halves in BUS_ORDERS.items() for half, order in enumerate(halves)
+            for n, key in enumerate(order)}
+
+
+def bus_segments(cell):
+    """Metal4 pieces of every bus as (net, side, y, x0, x1), and the crossings of the twist.
+
+    Each crossing is (side, strap net, bridge net, x). A side whose halves share one order, or an array of
+    one column, has straight buses.
     """
-    shapes = unit_shapes()
-    core_rows = len(rows)
-    core_columns = len(rows[0])
-    columns = core_columns + 2 * dummies
-    total_rows = core_rows + 2 * dummies
-    cell = gdstk.Cell(name)
-    by_letter = {device.letter: device for device in devices}
+    core_rows, core_columns = len(cell.rows), len(cell.rows[0])
+    left, right = bus_extent(core_columns, cell.dummies)
+    levels = bus_levels(core_rows, cell.dummies)
+    segments, crossings = [], []
+    for side, (first, second) in BUS_ORDERS.items():
+        ys = levels[side]
+        net = {key: cell.groups[key[1]][key[0]] for key in first}
+        if core_columns < 2 or first == second:
+            segments += [(net[key], side, y, left, right) for key, y in zip(first, ys)]
+            continue
+        x = twist_x(core_columns, cell.dummies)
+        half = TRACK_WIDTH / 2
+        strap, bridge = net[first[2]], net[first[0]]
+        segments += [(net[first[1]], side, ys[1], left, right),
+                     (bridge, side, ys[0], left, x - TWIST_CLEARANCE),
+                     (strap, side, ys[0], x - half, right),
+                     (strap, side, ys[2], left, x + half),
+                     (bridge, side, ys[2], x + TWIST_CLEARANCE, right)]
+        crossings.append((side, strap, bridge, x))
+    return segments, crossings
 
-    placed = {}
+
+def draw_twist(top, side, x, ys):
+    """Metal3 strap on x from the outer to the inner bus, and the Metal5 bridge from the inner bus a step
+    left of x to the outer bus a step right of it."""
+    inner, _, outer = ys
+    end = BUS_WIDTH / 2
+    rectangle(top, kit.METAL3, x - TRACK_WIDTH / 2, min(inner, outer) - end, x + TRACK_WIDTH / 2,
+              max(inner, outer) + end)
+    for y in (inner, outer):
+        for offset in BUS_VIAS:
+            square(top, kit.VIA3, x, y + offset, kit.VIA_SIZE)
+
+    start, stop = x - TWIST_STEP, x + TWIST_STEP
+    for via_x, y in ((start, inner), (stop, outer)):
+        for offset in BUS_VIAS:
+            square(top, kit.VIA4, via_x, y + offset, kit.VIA_SIZE)
+    # The bridge turns at the corner that keeps it off every base track.
+    corner_x, corner_y = (start, outer) if side == "bottom" else (stop, inner)
+    rectangle(top, kit.METAL5, corner_x - TRACK_WIDTH / 2, min(inner, outer) - end, corner_x + TRACK_WIDTH / 2,
+              max(inner, outer) + end)
+    rectangle(top, kit.METAL5, start - TRACK_WIDTH / 2, corner_y - end, stop + TRACK_WIDTH / 2, corner_y + end)
+
+
+def unit_vias(device, y):
+    """Via2 centres of one unit by net: its collector and base bands and its emitter pad."""
+    return {device.collector: band_vias(y + COLLECTOR_Y, y + COLLECTOR_BAND_Y, 1),
+            device.base: band_vias(y + BASE_Y, y + BASE_BAND_Y, -1),
+            device.emitter: tuple(y + offset for offset in EMITTER_VIAS_Y)}
+
+
+def track_span(vias, side, bus_y):
+    """Bottom and top of a track that runs from its bus edge to its farthest via."""
+    end = kit.VIA_SIZE / 2 + kit.ENDCAP
+    if side == "bottom":
+        return bus_y - BUS_WIDTH / 2, max(vias) + end
+    return min(vias) - end, bus_y + BUS_WIDTH / 2
+
+
+def column_tracks(cell, core_column):
+    """Per net of one core column: track x, its Via2 centres, its span and its bus y.
+
+    A net with no unit in the column, which only an explicit pattern gives, has no track there.
+    """
+    column = core_column + cell.dummies
+    column_x = unit_origin(column, 0)[0]
+    positions = track_positions(core_column, column_x, cell.groups, len(cell.rows[0]))
+    places = bus_places(len(cell.rows), cell.dummies)
+    half = column_half(core_column, len(cell.rows[0]))
+    by_letter = {device.letter: device for device in cell.devices}
+    vias = {net: [] for net in positions}
+    for core_row, row in enumerate(cell.rows):
+        device = by_letter.get(row[core_column])
+        if device is None:
+            continue
+        y = core_origin(core_row, core_column, len(cell.rows), cell.dummies)[1]
+        for net, centres in unit_vias(device, y).items():
+            vias[net].extend(centres)
+    tracks = {}
+    for ((role, group), place_half), (side, bus_y) in places.items():
+        net = cell.groups[group][role]
+        if place_half == half and vias[net]:
+            tracks[net] = (positions[net], sorted(vias[net]), track_span(vias[net], side, bus_y), bus_y)
+    return tracks
+
+
+def draw(cell):
+    """One flattened top cell: the pattern grid of units inside a border of dummy units."""
+    shapes = unit_shapes()
+    core_rows = len(cell.rows)
+    core_columns = len(cell.rows[0])
+    columns = core_columns + 2 * cell.dummies
+    total_rows = core_rows + 2 * cell.dummies
+    top = gdstk.Cell(cell.name)
+    by_letter = {device.letter: device for device in cell.devices}
+
     for row in range(total_rows):
         for column in range(columns):
             x, y = unit_origin(column, row)
-            place_unit(cell, shapes, x, y)
-            core_row = total_rows - 1 - row - dummies
-            core_column = column - dummies
-            letter = None
+            place_unit(top, shapes, x, y)
+            core_row = total_rows - 1 - row - cell.dummies
+            core_column = column - cell.dummies
+            device = None
             if 0 <= core_row < core_rows and 0 <= core_column < core_columns:
-                letter = rows[core_row][core_column]
-            device = by_letter.get(letter)
+                device = by_letter.get(cell.rows[core_row][core_column])
             if device is None:
-                tie_dummy(cell, x, y)
-            placed[(column, row)] = device
-
-    xs, ys = substrate_mesh(cell, columns, total_rows)
-
-    # Tracks and buses
-    levels = bus_levels(core_rows, dummies)
-    track_bottom = levels[("bottom", "collector")] - BUS_WIDTH / 2
-    track_top = levels[("top", "collector")] + BUS_WIDTH / 2
-    bus_left, bus_right = bus_extent(core_columns, dummies)
-    for side, group in (("bottom", left_group), ("top", right_group)):
-        for role, net in group.items():
-            y = levels[(side, role)]
-            rectangle(cell, kit.METAL4, bus_left, y - BUS_WIDTH / 2, bus_right, y + BUS_WIDTH / 2)
-
-    for column in range(dummies, dummies + core_columns):
-        column_x = unit_origin(column, 0)[0]
-        tracks = track_positions(column_x, left_group, right_group)
-        for side, group in (("bottom", left_group), ("top", right_group)):
-            for role, net in group.items():
-                track_x = tracks[net]
-                rectangle(cell, kit.METAL3, track_x - TRACK_WIDTH / 2, track_bottom, track_x + TRACK_WIDTH / 2,
-                          track_top)
-                for offset in BUS_VIAS:
-                    square(cell, kit.VIA3, track_x, levels[(side, role)] + offset, kit.VIA_SIZE)
-
-        for row in range(total_rows):
-            device = placed[(column, row)]
-            if device is None:
+                tie_dummy(top, x, y)
                 continue
-            x, y = unit_origin(column, row)
-            band(cell, x, y + COLLECTOR_Y, y + COLLECTOR_BAND_Y, tracks[device.collector])
-            band(cell, x, y + BASE_Y, y + BASE_BAND_Y, tracks[device.base])
-            emitter_vias(cell, tracks[device.emitter], y)
+            tracks = track_positions(core_column, x, cell.groups, core_columns)
+            band(top, x, y + COLLECTOR_Y, y + COLLECTOR_BAND_Y, tracks[device.collector], 1)
+            band(top, x, y + BASE_Y, y + BASE_BAND_Y, tracks[device.base], -1)
+            emitter_vias(top, tracks[device.emitter], y)
 
-    # Ports
-    for side, group in (("bottom", left_group), ("top", right_group)):
+    xs, ys = substrate_mesh(top, columns, total_rows)
+
+    # Tracks
+    for core_column in range(core_columns):
+        for net, (track_x, _, (bottom, upper), bus_y) in column_tracks(cell, core_column).items():
+            rectangle(top, kit.METAL3, track_x - TRACK_WIDTH / 2, bottom, track_x + TRACK_WIDTH / 2, upper)
+            for offset in BUS_VIAS:
+                square(top, kit.VIA3, track_x, bus_y + offset, kit.VIA_SIZE)
+
+    # Buses and ports
+    bus_left, bus_right = bus_extent(core_columns, cell.dummies)
+    segments, crossings = bus_segments(cell)
+    for net, side, y, x0, x1 in segments:
+        rectangle(top, kit.METAL4, x0, y - BUS_WIDTH / 2, x1, y + BUS_WIDTH / 2)
         x = port_x(side, bus_left, bus_right)
-        for role, net in group.items():
-            y = levels[(side, role)]
-            rectangle(cell, kit.METAL4_PIN, x - PIN_LENGTH / 2, y - BUS_WIDTH / 2, x + PIN_LENGTH / 2,
+        if x0 <= x - PIN_LENGTH / 2 and x + PIN_LENGTH / 2 <= x1:
+            rectangle(top, kit.METAL4_PIN, x - PIN_LENGTH / 2, y - BUS_WIDTH / 2, x + PIN_LENGTH / 2,
                       y + BUS_WIDTH / 2)
-            cell.add(gdstk.Label(net, (x, y), layer=kit.METAL4_LABEL[0], texttype=kit.METAL4_LABEL[1]))
+            top.add(gdstk.Label(net, (x, y), layer=kit.METAL4_LABEL[0], texttype=kit.METAL4_LABEL[1]))
+    levels = bus_levels(core_rows, cell.dummies)
+    for side, _, _, x in crossings:
+        draw_twist(top, side, x, levels[side])
     half = RING_WIDTH / 2
-    rectangle(cell, kit.METAL1_PIN, xs[0] - half, ys[0] - half, xs[0] + half, ys[0] + half)
-    cell.add(gdstk.Label("VSS", (xs[0], ys[0]), layer=kit.METAL1_LABEL[0], texttype=kit.METAL1_LABEL[1]))
-    return cell
+    rectangle(top, kit.METAL1_PIN, xs[0] - half, ys[0] - half, xs[0] + half, ys[0] + half)
+    top.add(gdstk.Label("VSS", (xs[0], ys[0]), layer=kit.METAL1_LABEL[0], texttype=kit.METAL1_LABEL[1]))
+    return top

@@ -24,4 +24,8 @@ if device is None or device.bbox().empty():
     fail(f"PCell {request['device']} drew nothing")
 top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
 top.flatten(True)
-layout.write(output_path)  # noqa: F821, set by klayout -rd
+
+# Leave the time out of the GDS, so that the same kit and parameters give the same bytes in the cache.
+options = pya.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(output_path, options)  # noqa: F821, set by klayout -rd

@@ -17,13 +17,11 @@ class Cell:
     rows: tuple
     dummies: int
     devices: tuple
-    left_group: dict = field(hash=False)
-    right_group: dict = field(hash=False)
+    groups: tuple = field(hash=False)
 
     @property
     def ports(self):
-        nets = list(self.left_group.values()) + list(self.right_group.values())
-        return sorted(set(nets), key=nets.index) + ["VSS"]
+        return [net for group in self.groups for net in group.values()] + ["VSS"]
 
     @property
     def units(self):
@@ -46,23 +44,22 @@ def cell_name(kind, nx, pattern, dummies):
     return name
 
 
-def primitive(kind, devices, nx, pattern, dummies, left_group, right_group):
+def primitive(kind, devices, nx, pattern, dummies, groups):
     check_size(nx, dummies)
     letters = [device.letter for device in devices]
     rows = patterns.parse(pattern, letters, nx)
-    return Cell(cell_name(kind, nx, pattern, dummies), kind, nx, tuple(rows), dummies, devices,
-                left_group, right_group)
+    return Cell(cell_name(kind, nx, pattern, dummies), kind, nx, tuple(rows), dummies, devices, groups)
 
 
 def hbt_pair(nx=2, pattern="ABBA", dummies=1):
     """Two matched npn13G2 devices of nx unit instances each, in common centroid inside dummy units."""
     return primitive("hbt_pair", PAIR_DEVICES, nx, pattern, dummies,
-                     {"collector": "CA", "base": "BA", "emitter": "EA"},
-                     {"collector": "CB", "base": "BB", "emitter": "EB"})
+                     ({"collector": "CA", "base": "BA", "emitter": "EA"},
+                      {"collector": "CB", "base": "BB", "emitter": "EB"}))
 
 
 def hbt_quad(nx=2, pattern="ABBA", dummies=1):
     """The cross-coupled npn13G2 quad: A and D share base B1, A and B emitter E1, A and C collector C1."""
     return primitive("hbt_quad", QUAD_DEVICES, nx, pattern, dummies,
-                     {"collector": "C1", "base": "B1", "emitter": "E1"},
-                     {"collector": "C2", "base": "B2", "emitter": "E2"})
+                     ({"collector": "C1", "base": "B1", "emitter": "E1"},
+                      {"collector": "C2", "base": "B2", "emitter": "E2"}))

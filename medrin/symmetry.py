@@ -11,11 +11,15 @@ import numpy as np
 
 from . import kit, layout
 
+# The layout and route figures of an emitter lead must agree this closely
+METHOD_GAP = 0.02
+
 # SHEET AND VIA RESISTANCE, OHM
 # Typical values of the kit's Magic extraction rules, since that extraction gives npn13G2 nets no resistance.
-METAL_SHEET = {"metal3": 0.088, "metal4": 0.088}
+METAL_SHEET = {"metal3": 0.088, "metal4": 0.088, "metal5": 0.088}
 VIA2_OHM = 9.0
 VIA3_OHM = 9.0
+VIA4_OHM = 9.0
 
 # QUAD OPERATING POINT
 I_W = 10e-6
@@ -32,7 +36,7 @@ class ReportError(RuntimeError):
     pass
 
 
-# COLLECTOR CAPACITANCE
+# WIRING CAPACITANCE
 def spice_number(text):
     match = SPICE_VALUE.match(text)
     if not match:
@@ -40,12 +44,12 @@ def spice_number(text):
     return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
 
 
-def net_capacitance(text, nets):
-    """Total wiring capacitance on each named net of an extracted netlist, in farads.
+def capacitors(text):
+    """Every capacitor of an extracted netlist as (net, net, farads).
 
-    Pieces of a net that resistance extraction splits off (NET__n) count towards NET.
+    Pieces of a net that resistance extraction splits off (NET__n) count as NET.
     """
-    totals = {net: 0.0 for net in nets}
+    found = []
     seen_subcircuit = False
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -61,17 +65,29 @@ def net_capacitance(text, nets):
                 value = spice_number(words[3])
             except ValueError:
                 raise ReportError(f"line {number}: capacitor value {words[3]!r} is not a number") from None
-            for node in words[1:3]:
-                base = node.split("__")[0]
-                if base in totals:
-                    totals[base] += value
+            found.append((words[1].split("__")[0], words[2].split("__")[0], value))
         else:
             raise ReportError(f"line {number}: unparsed netlist line {line.strip()!r}")
     if not seen_subcircuit:
         raise ReportError("the netlist holds no .subckt")
+    return found
+
+
+def net_capacitance(text, nets):
+    """Total wiring capacitance on each named net of an extracted netlist, in farads."""
+    totals = {net: 0.0 for net in nets}
+    for a, b, value in capacitors(text):
+        for node in {a, b}:
+            if node in totals:
+                totals[node] += value
     if empty := [net for net, total in totals.items() if total <= 0]:
         raise ReportError(f"no wiring capacitance on {', '.join(empty)}")
     return totals
+
+
+def coupling(text, first, second):
+    """Capacitance between two nets of an extracted netlist, in farads."""
+    return sum(value for a, b, value in capacitors(text) if {a, b} == {first, second})
 
 
 def largest_ratio(values):
@@ -85,7 +101,82 @@ def largest_ratio(values):
     return values[high] / values[low], high, low
 
 
+# BASE COUPLING
+# A base that couples more to one collector than to the other puts its signal into the output
+# difference, and one that couples unequally to the emitters does the same through the tails.
+COUPLING_LIMIT = 1.05
+
+
+def base_coupling(cell, text):
+    """Per device, the coupling of its base to its own and the other collector and emitter, in farads."""
+    collectors = [group["collector"] for group in cell.groups]
+    emitters = [group["emitter"] for group in cell.groups]
+    table = {}
+    for device in cell.devices:
+        other_collector = next(net for net in collectors if net != device.collector)
+        other_emitter = next(net for net in emitters if net != device.emitter)
+        table[device.letter] = {
+            "own collector": coupling(text, device.base, device.collector),
+            "other collector": coupling(text, device.base, other_collector),
+            "own emitter": coupling(text, device.base, device.emitter),
+            "other emitter": coupling(text, device.base, other_emitter)}
+    return table
+
+
+def pair_ratio(own, other):
+    """Larger over smaller of two couplings; infinite where one of them is missing."""
+    if not (math.isfinite(own) and math.isfinite(other)) or own < 0 or other < 0:
+        raise ReportError(f"couplings must be finite and not negative, not {own} and {other}")
+    if own == other == 0:
+        raise ReportError("the base couples to neither net, so the netlist carries no coupling")
+    if min(own, other) == 0:
+        return math.inf
+    return max(own, other) / min(own, other)
+
+
+def coupling_faults(cell, table):
+    """Messages for every device whose base couples to the two collectors or emitters more than 5 % apart."""
+    faults = []
+    for device in cell.devices:
+        row = table[device.letter]
+        for kind in ("collector", "emitter"):
+            own, other = row[f"own {kind}"], row[f"other {kind}"]
+            ratio = pair_ratio(own, other)
+            if ratio > COUPLING_LIMIT:
+                faults.append(f"{cell.name} device {device.letter}: base coupling to the {kind}s is "
+                              f"{own * 1e15:.2f} fF own and {other * 1e15:.2f} fF other, {ratio:.3f} apart, "
+                              f"past {COUPLING_LIMIT}")
+    return faults
+
+
 # EMITTER-LEAD RESISTANCE FROM THE DRAWN ROUTE
+def twist_resistors(cell, net, levels, crossings):
+    """The strap or bridge that joins the two halves of a bus, as resistors between bus nodes."""
+    resistors = []
+    for side, strap, bridge, x in crossings:
+        inner, _, outer = levels[side]
+        rise = abs(inner - outer)
+        if net == strap:
+            ohm = 2 * VIA3_OHM / len(layout.BUS_VIAS) + METAL_SHEET["metal3"] * rise / layout.TRACK_WIDTH
+            resistors.append((("bus", inner, x), ("bus", outer, x), ohm))
+        elif net == bridge:
+            step = layout.TWIST_STEP
+            ohm = (2 * VIA4_OHM / len(layout.BUS_VIAS) + METAL_SHEET["metal5"] * rise / layout.TRACK_WIDTH
+                   + METAL_SHEET["metal5"] * 2 * step / layout.BUS_WIDTH)
+            resistors.append((("bus", inner, x - step), ("bus", outer, x + step), ohm))
+    return resistors
+
+
+def bus_resistors(segments, nodes):
+    """Metal4 resistors between the nodes on each segment of a bus, in order along it."""
+    resistors = []
+    for y, x0, x1 in segments:
+        stops = sorted(node for node in nodes if node[1] == y and x0 <= node[2] <= x1)
+        for a, b in zip(stops, stops[1:]):
+            resistors.append((a, b, METAL_SHEET["metal4"] * (b[2] - a[2]) / layout.BUS_WIDTH))
+    return resistors
+
+
 def emitter_network(cell):
     """Resistors of each emitter net from its port to every unit's emitter pad, as layout.draw places them.
 
@@ -93,43 +184,44 @@ def emitter_network(cell):
     """
     levels = layout.bus_levels(len(cell.rows), cell.dummies)
     bus_left, bus_right = layout.bus_extent(len(cell.rows[0]), cell.dummies)
-    sides = {cell.left_group["emitter"]: ("bottom", cell.left_group),
-             cell.right_group["emitter"]: ("top", cell.right_group)}
+    all_segments, crossings = layout.bus_segments(cell)
     networks = {}
-    for net, (side, group) in sides.items():
-        bus_y = levels[(side, "emitter")]
+    for group in (0, 1):
+        net = cell.groups[group]["emitter"]
+        segments = [(y, x0, x1) for name, side, y, x0, x1 in all_segments if name == net]
+        side = next(side for name, side, *_ in all_segments if name == net)
+        resistors = twist_resistors(cell, net, levels, crossings)
+        nodes = {a for a, _, _ in resistors} | {b for _, b, _ in resistors}
         port_x = layout.port_x(side, bus_left, bus_right)
-        resistors = []
+        port = next(("bus", y, port_x) for y, x0, x1 in segments if x0 <= port_x <= x1)
+        nodes.add(port)
         units = {}
-        crossings = []
         for core_column in range(len(cell.rows[0])):
-            column = core_column + cell.dummies
-            column_x = layout.unit_origin(column, 0)[0]
-            track_x = layout.track_positions(column_x, cell.left_group, cell.right_group)[net]
-            crossings.append(track_x)
-            resistors.append((("bus", track_x), ("track", column, bus_y), VIA3_OHM / len(layout.BUS_VIAS)))
+            tracks = layout.column_tracks(cell, core_column)
+            if net not in tracks:
+                continue
+            track_x, _, _, bus_y = tracks[net]
+            crossing = ("bus", bus_y, track_x)
+            nodes.add(crossing)
+            resistors.append((crossing, ("track", core_column, bus_y), VIA3_OHM / len(layout.BUS_VIAS)))
             stops = []
             for core_row, row in enumerate(cell.rows):
                 device = next((d for d in cell.devices if d.letter == row[core_column]), None)
                 if device is None or device.emitter != net:
                     continue
                 y = layout.core_origin(core_row, core_column, len(cell.rows), cell.dummies)[1]
-                node = ("unit", column, y)
+                node = ("unit", core_column, y)
                 units.setdefault(device.letter, []).append(node)
                 stops.append(y)
-                resistors.append((("track", column, y), node, VIA2_OHM / len(layout.EMITTER_VIAS_Y)))
+                resistors.append((("track", core_column, y), node, VIA2_OHM / len(layout.EMITTER_VIAS_Y)))
             previous = bus_y
             for y in sorted(stops, key=lambda stop: abs(stop - bus_y)):
-                length = abs(y - previous)
-                resistors.append((("track", column, previous), ("track", column, y),
-                                  METAL_SHEET["metal3"] * length / layout.TRACK_WIDTH))
+                resistors.append((("track", core_column, previous), ("track", core_column, y),
+                                  METAL_SHEET["metal3"] * abs(y - previous) / layout.TRACK_WIDTH))
                 previous = y
-        previous = ("port",)
-        previous_x = port_x
-        for x in sorted(crossings, key=lambda crossing: abs(crossing - port_x)):
-            resistors.append((previous, ("bus", x), METAL_SHEET["metal4"] * abs(x - previous_x) / layout.BUS_WIDTH))
-            previous, previous_x = ("bus", x), x
-        networks[net] = (resistors, units)
+        resistors += bus_resistors(segments, nodes)
+        named = {port: ("port",)}
+        networks[net] = ([(named.get(a, a), named.get(b, b), ohm) for a, b, ohm in resistors], units)
     return networks
 
 
@@ -238,26 +330,62 @@ def hand_offset_sigma(nx, tail=I_W, unit_sigma=UNIT_AREA_SIGMA):
 
 
 # REPORT
-def report(cells, extracted):
-    """Markdown rows of the symmetry and matching table, one row a device, then one a quad."""
-    devices = ["| Cell | Device | Emitter | Emitter lead (ohm) | Collector | Collector C (fF) |",
-               "|---|---|---|---:|---|---:|"]
-    quads = ["| Cell | nx | Lead R ratio | Collector C ratio | Offset sigma (% FS) | Hand sigma (% FS) | Ratio |",
-             "|---|---:|---:|---:|---:|---:|---:|"]
+def lead_ratios(cell, leads):
+    """Largest lead ratio between the devices of one tail, and across all four devices."""
+    tails = [{d.letter: leads[d.letter] for d in cell.devices if d.emitter == group["emitter"]}
+             for group in cell.groups]
+    return max(largest_ratio(tail)[0] for tail in tails), largest_ratio(leads)[0]
+
+
+def check_methods(name, gap, worst):
+    if not gap <= METHOD_GAP:
+        raise ReportError(f"{name}: the emitter lead of device {worst} from the layout is {100 * gap:.2f} % off "
+                          f"the route model, past {100 * METHOD_GAP:g} %")
+
+
+def report(cells, extracted, layouts):
+    """Markdown tables of base coupling, emitter leads, collector wiring and offset, and every coupling
+    fault found."""
+    # Imported here because medrin.resistance builds on this module's solver.
+    from .resistance import emitter_leads, method_gap
+
+    couplings = ["| Cell | Device | Base | Own C | Other C | C ratio | Own E | Other E | E ratio |",
+                 "|---|---|---|---:|---:|---:|---:|---:|---:|"]
+    devices = ["| Cell | Device | Emitter | Lead, layout (ohm) | Lead, route (ohm) | Collector | Collector C (fF) |",
+               "|---|---|---|---:|---:|---|---:|"]
+    quads = ["| Cell | nx | Lead ratio in a tail | Lead ratio, all | Collector C ratio | Offset sigma (% FS) | "
+             "Hand sigma (% FS) | Ratio |",
+             "|---|---:|---:|---:|---:|---:|---:|---:|"]
+    faults = []
     for cell in cells:
         netlist = Path(extracted) / f"{cell.name}.spice"
         if not netlist.is_file():
             raise ReportError(f"no extracted netlist {netlist}")
-        collectors = sorted({device.collector for device in cell.devices})
-        capacitance = net_capacitance(netlist.read_text(), collectors)
-        resistance = emitter_resistance(cell)
+        text = netlist.read_text()
+        table = base_coupling(cell, text)
         for device in cell.devices:
-            devices.append(f"| {cell.name} | {device.letter} | {device.emitter} | {resistance[device.letter]:.3f} | "
-                           f"{device.collector} | {capacitance[device.collector] * 1e15:.2f} |")
-        lead_ratio = largest_ratio(resistance)[0]
+            row = table[device.letter]
+            figures = []
+            for kind in ("collector", "emitter"):
+                own, other = row[f"own {kind}"], row[f"other {kind}"]
+                figures.append(f"{own * 1e15:.2f} | {other * 1e15:.2f} | {pair_ratio(own, other):.4f}")
+            couplings.append(f"| {cell.name} | {device.letter} | {device.base} | {' | '.join(figures)} |")
+        faults += coupling_faults(cell, table)
+
+        collectors = sorted({device.collector for device in cell.devices})
+        capacitance = net_capacitance(text, collectors)
+        leads = emitter_leads(Path(str(layouts).format(cell=cell.name)), cell)
+        route = emitter_resistance(cell)
+        check_methods(cell.name, *method_gap(leads, route))
+        for device in cell.devices:
+            devices.append(f"| {cell.name} | {device.letter} | {device.emitter} | {leads[device.letter]:.3f} | "
+                           f"{route[device.letter]:.3f} | {device.collector} | "
+                           f"{capacitance[device.collector] * 1e15:.2f} |")
+        in_tail, overall = lead_ratios(cell, leads)
         capacitance_ratio = largest_ratio({d.letter: capacitance[d.collector] for d in cell.devices})[0]
         sigma = statistics.stdev(offset_samples(cell.name, netlist))
         hand = hand_offset_sigma(cell.nx)
-        quads.append(f"| {cell.name} | {cell.nx} | {lead_ratio:.4f} | {capacitance_ratio:.4f} | "
+        quads.append(f"| {cell.name} | {cell.nx} | {in_tail:.4f} | {overall:.4f} | {capacitance_ratio:.4f} | "
                      f"{100 * sigma / I_FS:.3f} | {100 * hand / I_FS:.3f} | {sigma / hand:.3f} |")
-    return "\n".join(devices) + "\n\n" + "\n".join(quads) + "\n"
+    text = "\n\n".join("\n".join(table) for table in (couplings, devices, quads)) + "\n"
+    return text, faults

@@ -1,6 +1,22 @@
+import re
+
 import pytest
 
+from medrin import __main__ as cli
 from medrin.__main__ import from_name, main
+
+
+@pytest.fixture
+def builds(monkeypatch):
+    """Record each cell the cells command would build, and build none."""
+    names = []
+
+    def build(cell, folder):
+        names.append(cell.name)
+        return folder / f"{cell.name}.gds", folder / f"{cell.name}.spice"
+
+    monkeypatch.setattr(cli, "build", build)
+    return names
 
 
 @pytest.mark.parametrize("name", ["hbt_pair_nx2", "hbt_quad_nx16", "hbt_quad_nx4_d2"])
@@ -21,7 +37,83 @@ def test_unlisted_cell_fails(tmp_path, capsys):
     assert "not listed" in capsys.readouterr().err
 
 
-def test_garbled_configuration_fails(tmp_path, capsys):
+def test_listed_cells_are_built(tmp_path, capsys, builds):
     configuration = tmp_path / "lib.toml"
-    configuration.write_text("[library\n")
-    assert main(["cells", str(configuration), str(tmp_path)]) == 1
+    configuration.write_text('[library]\ncells = ["hbt_pair_nx2", "hbt_quad_nx16"]\n')
+    assert main(["cells", str(configuration), str(tmp_path / "cells")]) == 0
+    assert builds == ["hbt_pair_nx2", "hbt_quad_nx16"]
+
+
+def test_every_name_is_checked_before_any_build(tmp_path, capsys, builds):
+    configuration = tmp_path / "lib.toml"
+    configuration.write_text('[library]\ncells = ["hbt_pair_nx2", "hbt_quad_nx3", "mos_mirror_nx2"]\n')
+    assert main(["cells", str(configuration), str(tmp_path / "cells")]) == 1
+    error = capsys.readouterr().err
+    assert f"{configuration}: [library] cells" in error
+    assert "hbt_quad_nx3" in error and "mos_mirror_nx2" in error
+    assert builds == []
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the [library] cells list"),
+    ("[library\n", "not TOML"),
+    ('include = "other.toml"\n', "no [library] table"),
+    ("library = 3\n", "[library] is 3"),
+    ('[library]\nlayout = "build/cells/{cell}.gds"\n', "[library] has no cells key"),
+    ('[library]\ncells = "hbt_pair_nx2"\n', "[library] cells must be a list"),
+    ('[library]\ncells = ["hbt_pair_nx2", 2]\n', "[library] cells must be a list"),
+    ("[library]\ncells = []\n", "[library] cells is empty"),
+])
+def test_configuration_fault_names_file_and_key(tmp_path, capsys, builds, text, message):
+    configuration = tmp_path / "lib.toml"
+    if text is not None:
+        configuration.write_text(text)
+    assert main(["cells", str(configuration), str(tmp_path / "cells")]) == 1
+    assert f"medrin: {configuration}: " in capsys.readouterr().err
+    with pytest.raises(cli.ConfigurationError, match=re.escape(message)):
+        cli.library_cells(configuration)
+    assert builds == []
+
+
+def test_configuration_folder_fails(tmp_path, capsys):
+    assert main(["cells", str(tmp_path), str(tmp_path / "cells")]) == 1
+    assert f"medrin: {tmp_path}: cannot read" in capsys.readouterr().err
+
+
+def test_folder_that_is_a_file_fails(tmp_path, capsys):
+    configuration = tmp_path / "lib.toml"
+    configuration.write_text('[library]\ncells = ["hbt_pair_nx2"]\n')
+    folder = tmp_path / "cells"
+    folder.write_text("")
+    assert main(["cells", str(configuration), str(folder)]) == 1
+    assert f"{folder} is a file" in capsys.readouterr().err
+
+
+@pytest.fixture
+def quad_configuration(tmp_path):
+    configuration = tmp_path / "lib.toml"
+    configuration.write_text('[library]\ncells = ["hbt_quad_nx2"]\nlayout = "cells/{cell}.gds"\n')
+    return configuration
+
+
+@pytest.mark.parametrize("faults, status", [([], 0), (["hbt_quad_nx2 device A: base coupling to the collectors"], 1)])
+def test_symmetry_fails_on_coupling_fault(quad_configuration, tmp_path, capsys, monkeypatch, faults, status):
+    seen = []
+
+    def report(cells, extracted, layouts):
+        seen.append(layouts)
+        return "| table |\n", faults
+
+    monkeypatch.setattr(cli, "report", report)
+    assert main(["symmetry", str(quad_configuration), str(tmp_path), "hbt_quad_nx2"]) == status
+    output = capsys.readouterr()
+    assert output.out == "| table |\n"
+    assert ("base coupling" in output.err) == bool(faults)
+    assert seen == ["cells/{cell}.gds"]
+
+
+def test_symmetry_needs_a_layout_path(tmp_path, capsys):
+    configuration = tmp_path / "lib.toml"
+    configuration.write_text('[library]\ncells = ["hbt_quad_nx2"]\nlayout = "cells/quad.gds"\n')
+    assert main(["symmetry", str(configuration), str(tmp_path), "hbt_quad_nx2"]) == 1
+    assert re.search(r"lib\.toml: \[library\] layout must be a path with \{cell\}", capsys.readouterr().err)

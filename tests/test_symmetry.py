@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import statistics
 from pathlib import Path
@@ -26,6 +27,56 @@ def test_garbled_netlist_fails(case, message):
         symmetry.net_capacitance((CASES / f"{case}.spice").read_text(), ["C1", "C2"])
 
 
+def test_coupling_sums_every_piece_of_a_net():
+    table = symmetry.base_coupling(m.hbt_quad(nx=2), (CASES / "coupling.spice").read_text())
+    assert table["A"]["own collector"] == pytest.approx(20e-15)
+    assert table["A"]["other collector"] == pytest.approx(20.5e-15)
+    assert table["D"]["own collector"] == pytest.approx(20.5e-15)
+    assert table["A"]["own emitter"] == pytest.approx(4e-15)
+    assert table["A"]["other emitter"] == pytest.approx(4.4e-15)
+    assert table["B"]["own collector"] == table["B"]["other collector"] == pytest.approx(8e-15)
+
+
+def test_coupling_faults_name_device_and_kind():
+    cell = m.hbt_quad(nx=2)
+    faults = symmetry.coupling_faults(cell, symmetry.base_coupling(cell, (CASES / "coupling.spice").read_text()))
+    # B1 sees E1 and E2 10 % apart; its collectors are 2.5 % apart and B2 is balanced.
+    assert len(faults) == 2
+    assert all("base coupling to the emitters" in fault for fault in faults)
+    assert {fault.split(":")[0] for fault in faults} == {"hbt_quad_nx2 device A", "hbt_quad_nx2 device D"}
+
+
+def coupling_table(own, other):
+    return {"A": {"own collector": own, "other collector": other, "own emitter": 1.0, "other emitter": 1.0}}
+
+
+@pytest.mark.parametrize("own, other", [(1.0501, 1.0), (1.0, 1.0501)])
+def test_coupling_just_past_limit_fails(own, other):
+    cell = dataclasses.replace(m.hbt_quad(nx=2), devices=m.hbt_quad(nx=2).devices[:1])
+    assert len(symmetry.coupling_faults(cell, coupling_table(own, other))) == 1
+
+
+@pytest.mark.parametrize("own, other", [(1.0499, 1.0), (1.0, 1.0499)])
+def test_coupling_just_within_limit_passes(own, other):
+    cell = dataclasses.replace(m.hbt_quad(nx=2), devices=m.hbt_quad(nx=2).devices[:1])
+    assert symmetry.coupling_faults(cell, coupling_table(own, other)) == []
+
+
+def test_missing_coupling_reads_as_unbalanced():
+    assert symmetry.pair_ratio(0.0, 1e-15) == math.inf
+
+
+@pytest.mark.parametrize("own, other", [(0.0, 0.0), (math.nan, 1e-15), (-1e-15, 1e-15)])
+def test_undecided_coupling_fails(own, other):
+    with pytest.raises(ReportError):
+        symmetry.pair_ratio(own, other)
+
+
+def test_garbled_coupling_netlist_fails():
+    with pytest.raises(ReportError, match="not a number"):
+        symmetry.base_coupling(m.hbt_quad(nx=2), (CASES / "garbled_value.spice").read_text())
+
+
 @pytest.mark.parametrize("values", [{"A": 2.0, "B": 3.0}, {"A": 3.0, "B": 2.0}])
 def test_largest_ratio_in_either_order(values):
     ratio, high, low = symmetry.largest_ratio(values)
@@ -44,23 +95,34 @@ def test_ratio_of_bad_table_fails(values):
 
 
 def test_emitter_lead_against_hand_figure():
-    # Pair nx=2: pattern AB/BA, EA bus at y 0.195 with its pin centre at x 3.85. A's units sit at
-    # (5.8, 12.42) on the track at x 5.35 and at (11.6, 6.21) on the track at x 11.15, 5 uA each.
+    # Pair nx=2, pattern AB/BA, pin of EA at x 13.55 on the outer right bus at y 20.835. A's unit at
+    # (11.6, 6.21) hangs on the track at x 11.15. A's unit at (5.8, 12.42) hangs on the track at x 5.35
+    # from the inner left bus at y 18.435, which the Metal5 bridge from x 9.7 to 7.7 joins.
     metal4 = 0.088 / 0.7
     metal3 = 0.088 / 0.4
-    first_crossing = 10e-6 * 1.5 * metal4
-    second_crossing = first_crossing + 5e-6 * 5.8 * metal4
-    top = first_crossing + 5e-6 * (4.5 + 12.225 * metal3 + 3.0)
-    bottom = second_crossing + 5e-6 * (4.5 + 6.015 * metal3 + 3.0)
-    hand = (top + bottom) / 2 / 10e-6
-    table = symmetry.emitter_resistance(m.hbt_pair(nx=2))
-    assert table["A"] == pytest.approx(hand, rel=1e-3)
-    assert table["B"] == pytest.approx(hand, rel=1e-3)
+    bridge = 2 * 4.5 + 2.4 * metal3 + 2.0 * metal4
+    shared = 10e-6 * 2.4 * metal4
+    right = shared + 5e-6 * (4.5 + 14.625 * metal3 + 3.0)
+    left = shared + 5e-6 * (1.45 * metal4 + bridge + 2.35 * metal4 + 4.5 + 6.015 * metal3 + 3.0)
+    hand = (right + left) / 2 / 10e-6
+    assert symmetry.emitter_resistance(m.hbt_pair(nx=2))["A"] == pytest.approx(hand, rel=1e-3)
 
 
-@pytest.mark.parametrize("nx", [2, 16])
-def test_quad_routes_are_balanced(nx):
-    assert symmetry.largest_ratio(symmetry.emitter_resistance(m.hbt_quad(nx=nx)))[0] == pytest.approx(1.0, abs=1e-6)
+@pytest.mark.parametrize("nx", [2, 16, 88])
+def test_quad_leads_are_balanced_in_each_tail(nx):
+    table = symmetry.emitter_resistance(m.hbt_quad(nx=nx))
+    assert table["A"] == pytest.approx(table["B"], rel=1e-9)
+    assert table["C"] == pytest.approx(table["D"], rel=1e-9)
+
+
+def test_methods_within_limit_pass():
+    symmetry.check_methods("hbt_quad_nx2", 0.0199, "A")
+
+
+@pytest.mark.parametrize("gap", [0.0201, math.nan])
+def test_methods_past_limit_fail(gap):
+    with pytest.raises(ReportError, match="device A"):
+        symmetry.check_methods("hbt_quad_nx2", gap, "A")
 
 
 def test_explicit_pattern_shows_unequal_leads():
@@ -70,7 +132,7 @@ def test_explicit_pattern_shows_unequal_leads():
 
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(ReportError, match="no extracted netlist"):
-        symmetry.report([m.hbt_quad(nx=2)], tmp_path)
+        symmetry.report([m.hbt_quad(nx=2)], tmp_path, tmp_path / "{cell}.gds")
 
 
 def test_simulation_of_truncated_netlist_fails(kit_present):

@@ -1,0 +1,345 @@
+import math
+from pathlib import Path
+
+import klayout.db as db
+import klayout.pex as pex
+
+from . import kit, layout
+from .symmetry import ReportError, solve
+
+METAL2, VIA2, METAL3, VIA3, METAL4 = kit.METAL2, kit.VIA2, kit.METAL3, kit.VIA3, kit.METAL4
+VIA4, METAL5 = kit.VIA4, kit.METAL5
+METAL4_PIN, METAL4_LABEL = kit.METAL4_PIN, kit.METAL4_LABEL
+
+# Magic type of each conductor, and of each via with the conductors below and above it
+CONDUCTORS = {METAL2: "allm2", METAL3: "allm3", METAL4: "allm4", METAL5: "allm5"}
+VIAS = {VIA2: ("via2", METAL2, METAL3), VIA3: ("via3", METAL3, METAL4), VIA4: ("via4", METAL4, METAL5)}
+
+# EMITTER PAD OF THE KIT UNIT, UM FROM THE UNIT ORIGIN
+PAD = (-0.925, -0.785, 0.925, 0.77)
+
+MAGIC_TECH = Path("libs.tech", "magic", "ihp-sg13g2.tech")
+TAIL = 10e-6
+PORT = ("port",)
+
+
+def layer_name(layer):
+    return f"{layer[0]}/{layer[1]}"
+
+
+# MAGIC SHEET AND VIA VALUES
+def magic_lines(path):
+    """Words of every line of a Magic tech file, its include files read in place."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"no Magic tech file {path}")
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "include" and len(words) == 2:
+            target = path.parent / words[1]
+            if not target.is_file():
+                target = path.parent / f"{words[1]}.tech"
+            yield from magic_lines(target)
+            continue
+        yield path, number, words
+
+
+def magic_value(path, number, words):
+    """Ohm of one resist or contact line, or None for types that Magic keeps out of extraction."""
+    if len(words) not in (3, 4):
+        raise ReportError(f"{path}:{number}: cannot parse {' '.join(words)!r}")
+    if words[2] == "None":
+        return None
+    try:
+        milliohm = float(words[2])
+    except ValueError:
+        raise ReportError(f"{path}:{number}: {words[0]} value {words[2]!r} is not a number") from None
+    if not math.isfinite(milliohm) or milliohm <= 0:
+        raise ReportError(f"{path}:{number}: {words[0]} value {words[2]} is not a positive resistance")
+    return milliohm / 1000
+
+
+def magic_values(tech=None):
+    """Sheet resistance of each resist type in ohm per square and resistance of each contact cut in ohm,
+    from the default style of the extract section."""
+    tech = Path(tech) if tech else kit.root() / MAGIC_TECH
+    tables = {"resist": {}, "contact": {}}
+    inside = False
+    style = None
+    active = True
+    for path, number, words in magic_lines(tech):
+        head = words[0]
+        if not inside:
+            inside = words == ["extract"]
+            continue
+        if head == "end":
+            break
+
+        # Magic extracts with the first style and the first of its variants unless told otherwise.
+        if head == "style":
+            if style is not None:
+                break
+            style = "".join(words[3:]).split(",")[0] if words[2:3] == ["variants"] else ""
+            active = True
+        elif head == "variants":
+            chosen = "".join(words[1:]).split(",")
+            active = style in chosen or "*" in chosen
+        elif head in tables and active:
+            types = words[1].split("/")[0].strip("()")
+            value = magic_value(path, number, words)
+            if value is None:
+                continue
+            if tables[head].setdefault(types, value) != value:
+                raise ReportError(f"{path}:{number}: a second {head} value for {types}")
+
+    if not inside:
+        raise ReportError(f"{tech}: no extract section")
+    needed = {"resist": CONDUCTORS.values(), "contact": [name for name, _, _ in VIAS.values()]}
+    for head, names in needed.items():
+        if missing := [name for name in names if name not in tables[head]]:
+            raise ReportError(f"{tech}: no {head} value for {', '.join(missing)} in the default extract style")
+    return tables["resist"], tables["contact"]
+
+
+# NETS OF THE DRAWN CELL
+class Drawing:
+    """The top cell of a GDS with Metal2 to Metal4 joined into nets named by the Metal4 labels."""
+
+    def __init__(self, gds_path, cell_name):
+        self.path = Path(gds_path)
+        if not self.path.is_file():
+            raise ReportError(f"no GDS {self.path}")
+        self.layout = db.Layout()
+        self.layout.read(str(self.path))
+        self.top = self.layout.cell(cell_name)
+        if self.top is None:
+            raise ReportError(f"{self.path}: no cell {cell_name}")
+        self.indexes = {}
+        for layer in (METAL4_PIN, METAL4_LABEL):
+            index = self.layout.find_layer(*layer)
+            if index is None:
+                raise ReportError(f"{self.path}: no layer {layer_name(layer)}")
+            self.indexes[layer] = index
+        # A conductor or via layer that the cell does not draw, such as Metal5 without a bus twist, is
+        # taken as empty.
+        for layer in (*CONDUCTORS, *VIAS):
+            self.indexes[layer] = self.layout.layer(*layer)
+
+        self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+        self.layers = {layer: self.netlist.make_layer(self.indexes[layer], layer_name(layer))
+                       for layer in (*CONDUCTORS, *VIAS)}
+        labels = self.netlist.make_text_layer(self.indexes[METAL4_LABEL], "labels")
+        for region in self.layers.values():
+            self.netlist.connect(region)
+        for via, (_, bottom, upper) in VIAS.items():
+            self.netlist.connect(self.layers[bottom], self.layers[via])
+            self.netlist.connect(self.layers[via], self.layers[upper])
+        self.netlist.connect(self.layers[METAL4], labels)
+        self.netlist.extract_netlist()
+
+    def pins(self, name):
+        """Pin shapes under the labels of a port, and the net they sit on."""
+        texts = db.Texts(self.top.begin_shapes_rec(self.indexes[METAL4_LABEL]))
+        spots = [text.position() for text in texts.each() if text.string == name]
+        if not spots:
+            raise ReportError(f"{self.path}: no label {name} on layer {layer_name(METAL4_LABEL)}")
+        shapes = list(db.Region(self.top.begin_shapes_rec(self.indexes[METAL4_PIN])).merged().each())
+        pins = []
+        nets = set()
+        for spot in spots:
+            where = f"label {name} at {spot.to_dtype(self.layout.dbu)}"
+            under = [pin for pin in shapes if pin.inside(spot)]
+            if not under:
+                raise ReportError(f"{self.path}: {where} sits on no pin of layer {layer_name(METAL4_PIN)}")
+            for pin in under:
+                if pin not in pins:
+                    pins.append(pin)
+            net = self.netlist.probe_net(self.layers[METAL4], spot)
+            if net is None:
+                raise ReportError(f"{self.path}: {where} is off layer {layer_name(METAL4)}")
+            if net.name != name:
+                raise ReportError(f"{self.path}: the net under {where} carries the labels {net.name}")
+            nets.add(net.cluster_id)
+        if len(nets) > 1:
+            raise ReportError(f"{self.path}: the labels {name} sit on {len(nets)} separate nets")
+        return pins, net
+
+    def shapes(self, net):
+        return {layer: self.netlist.shapes_of_net(net, region, True).merged() for layer, region in self.layers.items()}
+
+
+def emitter_units(cell, net):
+    """(letter, x, y) of every unit whose emitter is on net, origins in um."""
+    letters = {device.letter for device in cell.devices if device.emitter == net}
+    units = []
+    for core_row, row in enumerate(cell.rows):
+        for core_column, letter in enumerate(row):
+            if letter in letters:
+                x, y = layout.core_origin(core_row, core_column, len(cell.rows), cell.dummies)
+                units.append((letter, x, y))
+    return units
+
+
+def emitter_geometry(drawing, cell, net):
+    """Shapes of one emitter net, its pins and the emitter pad of each of its units."""
+    pins, found = drawing.pins(net)
+    shapes = drawing.shapes(found)
+    dbu = drawing.layout.dbu
+    if not (db.Region(pins) - shapes[METAL4]).is_empty():
+        raise ReportError(f"{drawing.path}: a pin of {net} reaches beyond its {layer_name(METAL4)}")
+    units = emitter_units(cell, net)
+    if not units:
+        raise ReportError(f"{cell.name}: no unit has its emitter on {net}")
+    pads = {}
+    for letter, x, y in units:
+        pad = db.DBox(x + PAD[0], y + PAD[1], x + PAD[2], y + PAD[3])
+        if not (db.Region(pad.to_itype(dbu)) - shapes[METAL2]).is_empty():
+            raise ReportError(f"{drawing.path}: {net} does not reach the emitter pad of unit {letter} at "
+                              f"({x:.3f}, {y:.3f}) um")
+        pads[("unit", letter, x, y)] = pad
+    return shapes, pins, pads
+
+
+# RESISTOR NETWORK
+def extractor_tech(resist, contact, cuts):
+    tech = pex.RExtractorTech()
+    # Keep the elements as drawn, since the pad nodes are merged afterwards and a series chain that
+    # simplification folds through a pad could not be split again.
+    tech.skip_simplify = True
+    for layer, name in CONDUCTORS.items():
+        conductor = pex.RExtractorTechConductor()
+        conductor.layer = layer[0]
+        conductor.resistance = resist[name]
+        conductor.algorithm = pex.Algorithm.SquareCounting
+        tech.add_conductor(conductor)
+    for layer, (name, bottom, upper) in VIAS.items():
+        if cuts[layer] is None:
+            continue
+        via = pex.RExtractorTechVia()
+        via.cut_layer = layer[0]
+        via.bottom_conductor = bottom[0]
+        via.top_conductor = upper[0]
+        # Magic gives ohm per cut while the extractor takes ohm times cut area.
+        via.resistance = contact[name] * cuts[layer]
+        via.merge_distance = 0
+        tech.add_via(via)
+    return tech
+
+
+def cut_area(drawing, net, layer, region):
+    """Area of one cut in um2, or None where the net has no cut on the layer."""
+    areas = {polygon.area() for polygon in region.each()}
+    if not areas:
+        return None
+    if len(areas) != 1:
+        raise ReportError(f"{drawing.path}: {net} has cuts of {len(areas)} sizes on layer {layer_name(layer)}, "
+                          "and the Magic value holds for one cut size")
+    return areas.pop() * drawing.layout.dbu ** 2
+
+
+class Nodes:
+    """Node names of an extracted network, with shorted nodes joined."""
+
+    def __init__(self, pads):
+        self.pads = pads
+        self.parent = {}
+
+    def name(self, node, units):
+        if node.type() == pex.RNode.PolygonPort:
+            return PORT if node.layer() == METAL4[0] else units[node.port_index()]
+        # The emitter pad is one node, so every Metal2 node on it is that unit's node.
+        if node.layer() == METAL2[0]:
+            centre = node.location().center()
+            for unit, pad in self.pads.items():
+                if pad.contains(centre):
+                    return unit
+        return ("node", node.object_id())
+
+    def find(self, node):
+        while self.parent.get(node, node) != node:
+            node = self.parent[node]
+        return node
+
+    def join(self, a, b):
+        kept, dropped = sorted((self.find(a), self.find(b)), key=lambda node: (node != PORT, node[0] == "node"))
+        if kept != dropped:
+            self.parent[dropped] = kept
+
+
+def reached(resistors, start):
+    neighbours = {}
+    for a, b, _ in resistors:
+        neighbours.setdefault(a, []).append(b)
+        neighbours.setdefault(b, []).append(a)
+    found = {start}
+    frontier = [start]
+    while frontier:
+        for other in neighbours.get(frontier.pop(), []):
+            if other not in found:
+                found.add(other)
+                frontier.append(other)
+    return found
+
+
+def emitter_network(drawing, net, geometry, resist, contact):
+    """Resistors of one emitter net from its pin to every unit's emitter pad, and the node of each unit."""
+    shapes, pins, pads = geometry
+    cuts = {layer: cut_area(drawing, net, layer, shapes[layer]) for layer in VIAS}
+    dbu = drawing.layout.dbu
+    ports = {METAL4[0]: pins, METAL2[0]: [pad.to_itype(dbu) for pad in pads.values()]}
+    network = pex.RNetExtractor(dbu).extract(extractor_tech(resist, contact, cuts),
+                                             {layer[0]: region for layer, region in shapes.items()}, {}, ports)
+
+    nodes = Nodes(pads)
+    units = list(pads)
+    elements = [(nodes.name(element.a(), units), nodes.name(element.b(), units), element.resistance())
+                for element in network.each_element()]
+    for a, b, ohm in elements:
+        if ohm == 0:
+            nodes.join(a, b)
+    resistors = [(nodes.find(a), nodes.find(b), ohm) for a, b, ohm in elements if nodes.find(a) != nodes.find(b)]
+
+    joined = reached(resistors, PORT)
+    for unit in units:
+        where = f"unit {unit[1]} at ({unit[2]:.3f}, {unit[3]:.3f}) um"
+        if nodes.find(unit) == PORT:
+            raise ReportError(f"{drawing.path}: the extracted network of {net} shorts {where} to its pin")
+        if nodes.find(unit) not in joined:
+            raise ReportError(f"{drawing.path}: the extracted network of {net} does not join {where} to its pin")
+    by_device = {}
+    for unit in units:
+        by_device.setdefault(unit[1], []).append(nodes.find(unit))
+    return [resistor for resistor in resistors if resistor[0] in joined], by_device
+
+
+def emitter_leads(gds_path, cell, tail=TAIL, tech=None):
+    """Per device, the mean drop from its emitter pin to its units over its own current, in ohm, with the
+    tail shared equally by every unit on the emitter net and the drawn Metal2 to Metal4 as the lead."""
+    drawing = Drawing(gds_path, cell.name)
+    nets = dict.fromkeys(device.emitter for device in cell.devices)
+    geometry = {net: emitter_geometry(drawing, cell, net) for net in nets}
+    resist, contact = magic_values(tech)
+    table = {}
+    for net in nets:
+        resistors, by_device = emitter_network(drawing, net, geometry[net], resist, contact)
+        share = tail / sum(len(units) for units in by_device.values())
+        voltages = solve(resistors, {unit: share for units in by_device.values() for unit in units})
+        for letter, units in by_device.items():
+            table[letter] = float(sum(voltages[unit] for unit in units) / len(units) / (share * len(units)))
+    if bad := {letter: ohm for letter, ohm in table.items() if not math.isfinite(ohm) or ohm <= 0}:
+        raise ReportError(f"{drawing.path}: emitter leads without a positive finite figure: {bad}")
+    if unplaced := [device.letter for device in cell.devices if device.letter not in table]:
+        raise ReportError(f"{cell.name}: no unit of {', '.join(unplaced)} in the pattern rows")
+    return {device.letter: table[device.letter] for device in cell.devices}
+
+
+# TWO METHODS
+def method_gap(extracted, modelled):
+    """Largest relative difference of the extracted figures from the route model, and its device."""
+    if not extracted or set(extracted) != set(modelled):
+        raise ReportError(f"the two tables name different devices: {sorted(extracted)} and {sorted(modelled)}")
+    gaps = {letter: abs(extracted[letter] - modelled[letter]) / modelled[letter] for letter in extracted}
+    worst = max(gaps, key=gaps.get)
+    return float(gaps[worst]), worst
