@@ -5,8 +5,8 @@ This is our table of the design review of the synapse plan. Each finding in
 that review, section Findings, has one row here. A row gives the case that
 fails, its severity, the fix we adopted in the plan and the test or run that
 covers it. So far the project holds the ``hbt_pair`` and ``hbt_quad``
-primitives, their pytest files, two planted faults and a signoff run of drc,
-lvs and pex on four of their cells. Where the covering test belongs to a part
+primitives, their pytest files, three planted faults and a signoff run of drc,
+lvs and pex on five of their cells. Where the covering test belongs to a part
 we have not built yet, the row says so and names the part.
 
 Findings
@@ -131,7 +131,8 @@ Findings
        cutting N_u.
      - In part by ``hbt_pair`` and ``hbt_quad``, whose neighbouring units
        share ring lines carrying a contacted p+ substrate mesh, and by the
-       signoff run of drc, lvs and pex on those cells at nx = 2 and nx = 16.
+       signoff run of drc, lvs and pex on those cells at nx = 2 and nx = 16
+       and on ``hbt_quad_nx88``.
        Not yet built: ``synapse.area_um2`` from signoff compared with the area
        the sizing study predicts.
    * - **R10** A variant takes minutes, not seconds
@@ -180,3 +181,39 @@ stands in the pending row of the bench that will check it.
        loads following VDD/2. PSRR is
        :math:`20 \log_{10} \frac{i_{fs} / V_{DD}}{|d(I_{OUTN} - I_{OUTP}) / dV_{DD}|}`.
      - Not yet built: the ac bench. The rule stands in its pending row.
+
+Later findings
+--------------
+
+The review's later findings R11 to R18 came from a second reading of the plan,
+from schematic probes and from a look at the landed quad layout. This table
+holds R14, which the quad layout answers. R11 to R13 and R15 to R18 concern
+the sizing study and the benches, and get their rows with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - **R14** Wiring couples each base unequally to the two collectors
+     - In the first ``hbt_quad_nx16`` each device's collector, base and
+       emitter tracks ran side by side over the whole array. B1 coupled
+       47.5 fF to C1 and 1.5 fF to C2, while the per-net totals matched
+       within 0.2 % and hid it.
+     - High
+     - Odd columns swap the two collectors and the two emitters, the right
+       half reverses each column's order, each base bus lies between the two
+       buses of the other kind, and the inner and outer buses change places
+       halfway along. The symmetry report tables the coupling of each base
+       to both collectors and both emitters.
+     - ``make symmetry``, which fails past 5 % on ``hbt_quad`` at nx = 2, 16
+       and 88 and is a ``[[fault]]`` entry with the planted
+       ``tests/faults/side_by_side.patch``. ``tests/test_layout.py`` checks
+       the equal track lengths beside each base, and ``tests/test_symmetry.py``
+       the coupling sums and the limit. The figures are in the primitives
+       document.
+

@@ -316,7 +316,7 @@ def emitter_network(drawing, net, geometry, resist, contact):
 
 def emitter_leads(gds_path, cell, tail=TAIL, tech=None):
     """Per device, the mean drop from its emitter pin to its units over its own current, in ohm, with the
-    tail shared equally by every unit on the emitter net and the drawn Metal2 to Metal4 as the lead."""
+    tail shared equally by every unit on the emitter net and the drawn Metal2 to Metal5 as the lead."""
     drawing = Drawing(gds_path, cell.name)
     nets = dict.fromkeys(device.emitter for device in cell.devices)
     geometry = {net: emitter_geometry(drawing, cell, net) for net in nets}

@@ -15,7 +15,8 @@ m.build(quad, "build/cells")        # writes hbt_quad_nx2.gds and hbt_quad_nx2.s
 
 - Python 3.11 with the packages in pyproject.toml
 - the IHP SG13G2 kit under `PDK_ROOT`
-- KLayout, ngspice, Magic and Netgen on PATH
+- KLayout, ngspice, Magic and Netgen on PATH (the klayout Python package, for its resistance extractor, comes
+  with pyproject.toml)
 - `signoff`, the sign-off command that judges every layout, netlist and bench
 
 ## Fresh machine
@@ -26,7 +27,8 @@ make cells      # every cell listed in signoff/synapse.toml, into build/cells
 make test       # builds the cells, runs pytest, then signoff run signoff/synapse.toml
 ```
 
-`make symmetry` extracts the listed quads and prints the symmetry and matching table kept in doc/primitives.md.
+`make symmetry` extracts the quads, prints the coupling, emitter-lead and offset tables kept in doc/primitives.md, and
+fails when a base couples to the two collectors or the two emitters more than 5 % apart.
 
 ## Sign-off
 
