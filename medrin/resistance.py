@@ -105,7 +105,7 @@ def magic_values(tech=None):
 
 # NETS OF THE DRAWN CELL
 class Drawing:
-    """The top cell of a GDS with Metal2 to Metal4 joined into nets named by the Metal4 labels."""
+    """The top cell of a GDS with Metal2 to Metal5 joined into nets named by the Metal4 labels."""
 
     def __init__(self, gds_path, cell_name):
         self.path = Path(gds_path)
