@@ -253,6 +253,9 @@ def bus_segments(cell):
         if core_columns < 2 or first == second:
             segments += [(net[key], side, y, left, right) for key, y in zip(first, ys)]
             continue
+        if second != first[::-1]:
+            raise ValueError(f"the {side} buses of the right half must be those of the left half with the inner "
+                             f"and outer bus exchanged, not {second}")
         x = twist_x(core_columns, cell.dummies)
         half = TRACK_WIDTH / 2
         strap, bridge = net[first[2]], net[first[0]]

@@ -121,3 +121,10 @@ def test_two_via2_on_every_strip(tmp_path, kit_present):
     top = gdstk.read_gds(gds).top_level()[0]
     units = len(cell.devices) * cell.nx
     assert len(rectangles(top, kit.VIA2)) == units * (2 + 2 + len(layout.EMITTER_VIAS_Y))
+
+
+def test_bus_orders_that_are_no_twist_fail(monkeypatch):
+    first, _ = layout.BUS_ORDERS["bottom"]
+    monkeypatch.setitem(layout.BUS_ORDERS, "bottom", (first, (first[1], first[0], first[2])))
+    with pytest.raises(ValueError, match="bottom buses of the right half"):
+        layout.bus_segments(m.hbt_quad(nx=2))
