@@ -5,7 +5,7 @@ import klayout.db as db
 import klayout.pex as pex
 
 from . import kit, layout
-from .symmetry import ReportError, solve
+from .symmetry import ReportError, device_leads
 
 METAL2, VIA2, METAL3, VIA3, METAL4 = kit.METAL2, kit.VIA2, kit.METAL3, kit.VIA3, kit.METAL4
 VIA4, METAL5 = kit.VIA4, kit.METAL5
@@ -323,11 +323,7 @@ def emitter_leads(gds_path, cell, tail=TAIL, tech=None):
     resist, contact = magic_values(tech)
     table = {}
     for net in nets:
-        resistors, by_device = emitter_network(drawing, net, geometry[net], resist, contact)
-        share = tail / sum(len(units) for units in by_device.values())
-        voltages = solve(resistors, {unit: share for units in by_device.values() for unit in units})
-        for letter, units in by_device.items():
-            table[letter] = float(sum(voltages[unit] for unit in units) / len(units) / (share * len(units)))
+        table.update(device_leads(*emitter_network(drawing, net, geometry[net], resist, contact), tail))
     if bad := {letter: ohm for letter, ohm in table.items() if not math.isfinite(ohm) or ohm <= 0}:
         raise ReportError(f"{drawing.path}: emitter leads without a positive finite figure: {bad}")
     if unplaced := [device.letter for device in cell.devices if device.letter not in table]:

@@ -245,15 +245,20 @@ def solve(resistors, injections):
     return dict(zip(nodes, np.linalg.solve(conductance, current)))
 
 
+def device_leads(resistors, units, tail):
+    """Per device of one emitter net, the mean drop from the port to its units over its own current, with
+    the tail shared equally by every unit on the net."""
+    share = tail / sum(len(nodes) for nodes in units.values())
+    voltages = solve(resistors, {node: share for nodes in units.values() for node in nodes})
+    return {letter: float(sum(voltages[node] for node in nodes) / len(nodes) / (share * len(nodes)))
+            for letter, nodes in units.items()}
+
+
 def emitter_resistance(cell, tail=I_W):
-    """Per device, the mean drop from the port to its units over its own current, with the tail shared
-    equally by every unit on the emitter net."""
+    """Per device, the emitter lead of the drawn route."""
     table = {}
-    for net, (resistors, units) in emitter_network(cell).items():
-        share = tail / sum(len(nodes) for nodes in units.values())
-        voltages = solve(resistors, {node: share for nodes in units.values() for node in nodes})
-        for letter, nodes in units.items():
-            table[letter] = sum(voltages[node] for node in nodes) / len(nodes) / (share * len(nodes))
+    for resistors, units in emitter_network(cell).values():
+        table.update(device_leads(resistors, units, tail))
     return table
 
 

@@ -120,8 +120,8 @@ def test_unreached_pad_fails(tmp_path):
 # MAGIC TECH FILE
 def test_kit_values(kit_present):
     resist, contact = resistance.magic_values()
-    assert [resist[name] for name in ("allm2", "allm3", "allm4")] == pytest.approx([0.088] * 3)
-    assert [contact[name] for name in ("via2", "via3")] == pytest.approx([VIA_OHM] * 2)
+    assert [resist[name] for name in ("allm2", "allm3", "allm4", "allm5")] == pytest.approx([0.088] * 4)
+    assert [contact[name] for name in ("via2", "via3", "via4")] == pytest.approx([VIA_OHM] * 3)
 
 
 @pytest.mark.parametrize("replacement, message", [(r"\g<1>8,8", "'8,8' is not a number"),
