@@ -1,12 +1,35 @@
-PYTHON ?= python3
+VENV ?= $(abspath .venv)
+PYTHON ?= $(VENV)/bin/python
 CONFIG := signoff/synapse.toml
 CELLS := build/cells
 
-.PHONY: cells test pytest signoff symmetry clean
+# The benches' post scripts run as python3 under signoff, so the venv comes first on PATH.
+export PATH := $(VENV)/bin:$(PATH)
 
-cells:
+.PHONY: synapse cells test pytest signoff symmetry gain clean
+
+# SET-UP
+# The venv is made once, when missing. It has no prerequisite, so that a copy of the project (as the fault runs
+# make) never reinstalls into it. CI passes PYTHON and brings its own.
+ifeq ($(PYTHON),$(VENV)/bin/python)
+SETUP := $(VENV)/bin/medrin
+endif
+
+$(VENV)/bin/medrin:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# BUILD
+synapse: $(SETUP)
+	$(PYTHON) -m medrin build synapse build/synapse
 	$(PYTHON) -m medrin cells $(CONFIG) $(CELLS)
 
+cells: $(SETUP)
+	$(PYTHON) -m medrin cells $(CONFIG) $(CELLS)
+
+# TEST AND SIGN-OFF
 pytest: cells
 	$(PYTHON) -m pytest -q tests
 
@@ -24,6 +47,11 @@ QUADS := hbt_quad_nx2 hbt_quad_nx16 hbt_quad_nx88
 symmetry: cells
 	signoff extract $(CONFIG) $(QUADS)
 	$(PYTHON) -m medrin symmetry $(CONFIG) build/extracted $(QUADS)
+
+# SYNAPSE GAIN
+# The dc bench and its post at typ on the built netlist; the post fails unless k lies within 5 % of +1.
+gain: cells
+	$(PYTHON) -m medrin.study gain --netlist $(CELLS)/synapse.spice
 
 clean:
 	rm -rf build

@@ -2,11 +2,13 @@ import argparse
 import re
 import sys
 import tomllib
+import warnings
 from pathlib import Path
 
 from .build import BuildError, build
 from .kit import KitError
 from .primitives import hbt_pair, hbt_quad
+from .multiplier import synapse
 from .symmetry import ReportError, report
 
 KINDS = {"hbt_pair": hbt_pair, "hbt_quad": hbt_quad}
@@ -14,10 +16,12 @@ CELL_NAME = re.compile(r"(?P<kind>[a-z_]+?)_nx(?P<nx>\d+)(?:_d(?P<dummies>\d+))?
 
 
 def from_name(name):
-    """The cell a library name stands for, such as hbt_quad_nx16 or hbt_pair_nx2_d2."""
+    """The cell a library name stands for, such as hbt_quad_nx16, hbt_pair_nx2_d2 or synapse."""
+    if name == "synapse":
+        return synapse()
     match = CELL_NAME.match(name)
     if not match or match["kind"] not in KINDS:
-        raise ValueError(f"cell name {name!r} is not KIND_nxN or KIND_nxN_dD with KIND one of {', '.join(KINDS)}")
+        raise ValueError(f"cell name {name!r} is not synapse, KIND_nxN or KIND_nxN_dD with KIND one of {', '.join(KINDS)}")
     dummies = int(match["dummies"]) if match["dummies"] else 1
     cell = KINDS[match["kind"]](nx=int(match["nx"]), dummies=dummies)
     if cell.name != name:
@@ -95,11 +99,14 @@ def symmetry_report(options):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m medrin")
+    parser = argparse.ArgumentParser(prog="medrin")
     commands = parser.add_subparsers(dest="command", required=True)
     cells = commands.add_parser("cells", help="build every cell listed in a signoff configuration")
     cells.add_argument("configuration", type=Path)
     cells.add_argument("folder", type=Path)
+    one = commands.add_parser("build", help="build one cell by its library name")
+    one.add_argument("name")
+    one.add_argument("folder", type=Path)
     symmetry = commands.add_parser("symmetry", help="quad symmetry and offset table from extracted netlists")
     symmetry.add_argument("configuration", type=Path)
     symmetry.add_argument("extracted", type=Path)
@@ -107,10 +114,15 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        if options.command == "cells":
-            for cell in listed_cells(options.configuration):
-                gds, spice = build(cell, options.folder)
-                print(f"{cell.name}: {gds} {spice}")
+        if options.command in ("cells", "build"):
+            chosen = listed_cells(options.configuration) if options.command == "cells" else [from_name(options.name)]
+            for cell in chosen:
+                with warnings.catch_warnings(record=True) as caught:
+                    warnings.simplefilter("always")
+                    gds, spice = build(cell, options.folder)
+                print(f"{cell.name}: {' '.join(str(path) for path in (gds, spice) if path)}")
+                for warning in caught:
+                    print(f"medrin: {warning.message}", file=sys.stderr)
         else:
             return symmetry_report(options)
     except (KitError, BuildError, ReportError, ValueError, KeyError, OSError) as error:
@@ -119,5 +131,9 @@ def main(arguments=None):
     return 0
 
 
-if __name__ == "__main__":
+def entry():
     sys.exit(main())
+
+
+if __name__ == "__main__":
+    entry()

@@ -1,11 +1,12 @@
 import contextlib
 import datetime
 import re
+import warnings
 from pathlib import Path
 
 import gdstk
 
-from . import layout, netlist
+from . import layout, multiplier, netlist
 from .pcell import check_gds
 
 # Writing the same fixed time into every GDS makes a rebuild from the same parameters byte-identical.
@@ -17,8 +18,14 @@ class BuildError(RuntimeError):
     pass
 
 
+# Views that the synapse does not have until its layout is drawn
+SYNAPSE_UNWRITTEN = ("GDS", "LEF", "Verilog-A", "xschem symbol")
+
+
 def check_cell(cell, folder):
-    if not all(hasattr(cell, attribute) for attribute in ("name", "rows", "devices")):
+    if isinstance(cell, multiplier.Synapse):
+        pass
+    elif not all(hasattr(cell, attribute) for attribute in ("name", "rows", "devices")):
         raise BuildError(f"cannot build {cell!r} into {folder}: it is not a medrin primitive cell "
                          "with a name, rows and devices")
     if not isinstance(cell.name, str) or not CELL_NAME.fullmatch(cell.name):
@@ -64,10 +71,30 @@ def write_gds(top, path):
     check_gds(path.read_bytes())
 
 
+def build_schematic(cell, folder):
+    """Write NAME.spice alone, and warn which views are not written."""
+    made = make_folder(folder)
+    spice = folder / f"{cell.name}.spice"
+    spice_part = folder / f"{cell.name}.spice.part"
+    try:
+        spice_part.write_text(multiplier.netlist(cell))
+        spice_part.replace(spice)
+    except OSError as error:
+        spice_part.unlink(missing_ok=True)
+        remove_folders(made)
+        raise BuildError(f"cannot write {spice}: {error.strerror}") from None
+    warnings.warn(f"{cell.name}: wrote the SPICE netlist only; not written: {', '.join(SYNAPSE_UNWRITTEN)}, "
+                  "because the synapse layout is not drawn yet", stacklevel=3)
+    return None, spice
+
+
 def build(cell, folder):
-    """Write NAME.gds and NAME.spice of a cell into folder. Both appear together, and only when both are whole."""
+    """Write NAME.gds and NAME.spice of a cell into folder. Both appear together, and only when both are whole.
+    The synapse has no layout yet, so it gets its SPICE netlist alone and the GDS path is None."""
     folder = Path(folder)
     check_cell(cell, folder)
+    if isinstance(cell, multiplier.Synapse):
+        return build_schematic(cell, folder)
     made = make_folder(folder)
     gds = folder / f"{cell.name}.gds"
     spice = folder / f"{cell.name}.spice"

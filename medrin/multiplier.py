@@ -1,0 +1,164 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .layout import UNIT_PARAMETERS
+
+SIZING_FILE = Path(__file__).with_name("synapse_sizing.toml")
+PORTS = ("VDD", "VSS", "XP", "XN", "WP", "WN", "IBIAS", "IOUTP", "IOUTN")
+I_BIAS = 10e-6
+
+
+@dataclass(frozen=True)
+class Synapse:
+    """The four-quadrant translinear synapse, as the sizing study chose it."""
+    name: str
+    kind: str
+    i_fs: float
+    supply: float
+    sizing: dict
+
+    @property
+    def ports(self):
+        return list(PORTS)
+
+    def __getitem__(self, key):
+        return self.sizing[key]
+
+
+def read_table(path, what):
+    """A TOML file, or ValueError naming it and what it should have held."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise ValueError(f"cannot read the {what} {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: not TOML: {error}") from None
+
+
+def read_sizing(path=SIZING_FILE):
+    return read_table(path, "synapse sizing")
+
+
+def synapse(i_fs=20e-6, supply=3.3, sizing=None):
+    """The synapse cell at full-scale current i_fs and nominal supply, with the sizing study's devices."""
+    table = dict(sizing) if sizing is not None else read_sizing()
+    for key, value in (("i_fs", i_fs), ("supply", supply)):
+        if not math.isclose(table.get(key, math.nan), value, rel_tol=1e-9):
+            raise ValueError(f"the synapse is sized for {key} = {table.get(key)}, not {value}; "
+                             "run the sizing study for another point")
+    return Synapse("synapse", "synapse", i_fs, supply, table)
+
+
+# NETLIST
+def npn_units(prefix, collector, base, emitter, count):
+    parameters = " ".join(f"{key}={value}" for key, value in UNIT_PARAMETERS.items())
+    return [f"X{prefix}{n} {collector} {base} {emitter} VSS npn13G2 {parameters}" for n in range(1, count + 1)]
+
+
+def mos(name, drain, gate, source, body, device, width, length, fingers=1):
+    line = f"X{name} {drain} {gate} {source} {body} {device} w={width:g}u l={length:g}u"
+    return line + (f" ng={fingers}" if fingers != 1 else "")
+
+
+def mirror_units(prefix, drain, count, size):
+    return [mos(f"{prefix}{n}", drain, "IBIAS", "VDD", "VDD", "sg13_hv_pmos", size["w"], size["l"])
+            for n in range(1, count + 1)]
+
+
+def resistor_segments(prefix, start, end, squares, segments, width):
+    """An rppd resistor as equal straight segments in series, each with its own terminals."""
+    length = squares * width / segments
+    nodes = [start] + [f"{prefix}_{n}" for n in range(1, segments)] + [end]
+    return [f"XR{prefix}{n} {nodes[n - 1]} {nodes[n]} VSS rppd w={width:g}u l={length:g}u b=0"
+            for n in range(1, segments + 1)]
+
+
+def netlist(cell, wiring=0.0):
+    """The schematic of the synapse, one instance for every unit. wiring adds a capacitor of that many farads per
+    quad unit on the collector and x nets, for the sizing study only; the signed-off netlist has none."""
+    s = cell.sizing
+    mirror, booster, cascode, reference = s["mirror"], s["booster"], s["cascode"], s["reference"]
+    kind = cascode["kind"]
+    unit = I_BIAS / mirror["ibias_units"]
+    reference_drain = "VCG" if kind == "plain" else "REF"
+    lines = [f"* synapse: i_fs = {cell.i_fs * 1e6:g} uA at {cell.supply:g} V, written by medrin.multiplier "
+             "from medrin/synapse_sizing.toml",
+             f".subckt synapse {' '.join(PORTS)}"]
+
+    # BIAS MIRROR
+    lines += mirror_units("MPB", "IBIAS", mirror["ibias_units"], mirror)
+    lines += mirror_units("MPV", "VB1", round((2 * s["i_x"] + s["i_shunt"]) / unit), mirror)
+    lines += mirror_units("MPR", reference_drain, round(s["i_ref"] / unit), mirror)
+    if kind == "regulated":
+        lines += mirror_units("MPN", "NB", round(booster["i_bias"] / unit), mirror)
+
+    # VB1 SHUNT AND X PAIR
+    x_emitter = {"XP": "XP", "XN": "XN"}
+    degeneration = s.get("r_e", 0)
+    if degeneration:
+        x_emitter = {"XP": "XPE", "XN": "XNE"}
+        x_resistor = degeneration * s["i_w"] / 2 / s["i_x"]
+        lines += [f"RDXP XPE XP {x_resistor:g}", f"RDXN XNE XN {x_resistor:g}"]
+    lines += npn_units("QS1_", "VB1", "VB1", "S1", s["n_shunt"])
+    lines += npn_units("QS2_", "S1", "S1", "S2", s["n_shunt"])
+    lines += npn_units("QS3_", "S2", "S2", "VSS", s["n_shunt"])
+    lines += npn_units("QXP", "VB1", "VB1", x_emitter["XP"], s["n_x"])
+    lines += npn_units("QXN", "VB1", "VB1", x_emitter["XN"], s["n_x"])
+
+    # QUAD
+    n = s["n_unit"]
+    for letter, collector, base, tail in (("A", "C1", "XP", "WP"), ("B", "C2", "XN", "WP"),
+                                          ("C", "C1", "XN", "WN"), ("D", "C2", "XP", "WN")):
+        emitter = tail
+        if degeneration:
+            emitter = f"E{letter}"
+            lines.append(f"RD{letter} E{letter} {tail} {degeneration:g}")
+        lines += npn_units(f"Q{letter}", collector, base, emitter, n)
+
+    # COLLECTOR REFERENCE
+    if kind == "plain":
+        # The replica runs at the cascodes' current density, so their sources settle at the reference drop.
+        replica_w = cascode["w"] * s["i_ref"] / s["i_w"]
+        lines.append(mos("MR", "VCG", "VCG", "REF", "VSS", "sg13_hv_nmos", replica_w, cascode["l"], cascode["ng"]))
+    # A diode under the resistor makes REF fall about 1 mV/K, which follows the collector window: its lower
+    # edge sits highest when cold and the cascodes' VDS(sat) grows when hot.
+    lines += resistor_segments("REF", "REF", "RD", reference["squares"], reference["segments"], reference["width"])
+    lines += npn_units("QR", "RD", "RD", "VSS", reference["diode_units"])
+
+    # BOOSTERS
+    gates = {"P": "VCG", "N": "VCG"}
+    if kind == "regulated":
+        lines.append(mos("MNB", "NB", "NB", "VSS", "VSS", "sg13_hv_nmos", booster["bias_w"], booster["tail_l"]))
+        tail_w = booster["bias_w"] * booster["i_tail"] / booster["i_bias"]
+        capacitor = booster["cc_side"]
+        for side, collector in (("P", "C1"), ("N", "C2")):
+            lines += [
+                mos(f"MT{side}", f"T{side}", "NB", "VSS", "VSS", "sg13_hv_nmos", tail_w, booster["tail_l"]),
+                mos(f"MI{side}", f"D{side}", "REF", f"T{side}", "VSS", "sg13_hv_nmos", booster["input_w"],
+                    booster["input_l"]),
+                mos(f"MF{side}", f"G{side}", collector, f"T{side}", "VSS", "sg13_hv_nmos", booster["input_w"],
+                    booster["input_l"]),
+                mos(f"ML{side}", f"D{side}", f"D{side}", "VDD", "VDD", "sg13_hv_pmos", booster["load_w"],
+                    booster["load_l"]),
+                mos(f"MO{side}", f"G{side}", f"D{side}", "VDD", "VDD", "sg13_hv_pmos", booster["load_w"],
+                    booster["load_l"]),
+                f"XC{side} G{side} Z{side} cap_cmim w={capacitor:g}u l={capacitor:g}u",
+            ]
+            lines += resistor_segments(f"Z{side}", f"Z{side}", "VSS", booster["rz_squares"], 1, booster["rz_width"])
+            gates[side] = f"G{side}"
+
+    # CASCODES
+    for side, collector, output in (("P", "C1", "IOUTP"), ("N", "C2", "IOUTN")):
+        if kind == "none":
+            lines.append(f"V{side}OUT {output} {collector} 0")
+        else:
+            lines.append(mos(f"MC{side}", output, gates[side], collector, "VSS", "sg13_hv_nmos", cascode["w"],
+                             cascode["l"], cascode["ng"]))
+
+    if wiring:
+        lines += [f"CWIRE{net} {net} VSS {wiring * 2 * n:.6g}" for net in ("C1", "C2", "XP", "XN")]
+    lines += [".ends synapse", ""]
+    return "\n".join(lines)

@@ -1,0 +1,402 @@
+import argparse
+import concurrent.futures
+import copy
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+from . import kit, measure
+from . import multiplier
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "synapse.limits.toml"
+STUDY_CORNER = "slow_hot_low"
+WIRING = 3.4e-15
+I_BIAS = 10e-6
+RUN_LIMIT = 1800
+BOLTZMANN_OVER_Q = 8.617333e-5
+SMALL_SIGNAL = 0.05
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*(\S+)", re.I)
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+# CORNERS AND HEADER
+def corners(limits=LIMITS):
+    try:
+        with open(limits, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"cannot read the corners of {limits}: {error}") from None
+    found = {corner["name"]: corner for corner in table.get("corner", [])}
+    if not found:
+        raise StudyError(f"{limits} has no [[corner]] entries")
+    return found
+
+
+def header(corner, mismatch=False, seed=1):
+    models = kit.root() / "libs.tech" / "ngspice" / "models"
+    statistics = "_mismatch" if mismatch else ""
+    process = corner["process"]
+    hbt = {"tt": "typ"}.get(process, corner.get("hbt", "typ"))
+    return "\n".join([
+        f"* {corner['name']}: {process}, hbt {hbt}, {corner['vdd']} V, {corner['temp']} C",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}{statistics}",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}{statistics}",
+        f".option seed={seed}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        "",
+    ])
+
+
+# NGSPICE RUN
+def run(deck, name):
+    """Run one deck on one thread in its own folder and return the figures it printed."""
+    root = kit.root()
+    folder = Path(tempfile.mkdtemp(prefix=f"medrin_{name}_"))
+    try:
+        shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+        (folder / "run.sp").write_text(deck)
+        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        try:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                    env=environment, timeout=RUN_LIMIT)
+        except FileNotFoundError:
+            raise StudyError("ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise StudyError(f"{name}: ngspice ran past {RUN_LIMIT} s") from None
+        output = result.stdout + result.stderr
+        errors = [line for line in output.splitlines()
+                  if re.match(r"\s*(Error|.*simulation\(s\) aborted|.*could not find)", line, re.I)
+                  and "osdi" not in line.lower()]
+        if result.returncode or errors:
+            raise StudyError(f"{name}: ngspice failed: {(errors or output.splitlines()[-3:])[0]}")
+        figures = {}
+        for line in result.stdout.splitlines():
+            if match := FIGURE.match(line):
+                try:
+                    figures[match[1].lower()] = float(match[2])
+                except ValueError:
+                    continue
+        return figures
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def parallel(jobs, workers):
+    """Run (function, arguments) jobs in worker processes, one ngspice thread each, in order."""
+    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]
+
+
+# BENCH TEXT
+NODESET = """.nodeset v(xdut.vb1)=2.0 v(xdut.s1)=1.33 v(xdut.s2)=0.67 v(xp)=1.33 v(xn)=1.33 v(wp)=0.75 v(wn)=0.75
++ v(xdut.c1)=1.18 v(xdut.c2)=1.18 v(xdut.ref)=1.18 v(xdut.gp)=2.1 v(xdut.gn)=2.1 v(ibias)=2.2
+"""
+
+
+def drivers(cell, x, w, ac):
+    i_x, i_w = cell["i_x"], cell["i_w"]
+    x_ac = " ac 1" if ac else ""
+    x_ac_n = " ac 1 180" if ac else ""
+    return "\n".join([
+        "XDUT VDD 0 XP XN WP WN IBIAS IOUTP IOUTN synapse",
+        "VDD VDD 0 {vdd}",
+        "VOUTP IOUTP 0 {vdd/2}",
+        "VOUTN IOUTN 0 {vdd/2}",
+        f"IBIAS IBIAS 0 {I_BIAS:g}",
+        f"IXP XP 0 dc {i_x * (1 + x):g}{x_ac}",
+        f"IXN XN 0 dc {i_x * (1 - x):g}{x_ac_n}",
+        f"IWP WP 0 {i_w * (1 + w):g}",
+        f"IWN WN 0 {i_w * (1 - w):g}",
+        ".option klu rshunt=1e12 reltol=1e-5 abstol=1e-14",
+        NODESET,
+    ])
+
+
+def ac_deck(cell, corner, wiring=WIRING, x=0.0, w=1.0):
+    return header(corner) + multiplier.netlist(cell, wiring) + drivers(cell, x, w, ac=True) + """
+.control
+ac dec 40 1e4 1e9
+let output = i(voutn) - i(voutp)
+let gain = vdb(output) - vdb(output)[0]
+meas ac bandwidth when gain=-3 fall=1
+meas ac peaking max gain
+echo "bandwidth_mhz = $&bandwidth"
+echo "peaking_db = $&peaking"
+.endc
+.end
+"""
+
+
+def bandwidth(cell, corner, wiring=WIRING, x=0.0, w=1.0):
+    figures = run(ac_deck(cell, corner, wiring, x, w), f"ac_{corner['name']}")
+    if "bandwidth_mhz" not in figures or "peaking_db" not in figures:
+        raise StudyError(f"ac at {corner['name']}: no -3 dB point below 1 GHz")
+    return figures["bandwidth_mhz"] / 1e6, figures["peaking_db"]
+
+
+# OPERATING POINT
+NODES = ("VB1", "S1", "S2", "C1", "C2", "REF", "GP", "GN", "TP", "TN", "NB")
+PINS = ("XP", "XN", "WP", "WN", "IBIAS")
+QUAD = {"A": ("C1", "XP", "WP"), "B": ("C2", "XN", "WP"), "C": ("C1", "XN", "WN"), "D": ("C2", "XP", "WN")}
+SOURCES = {"MPV1": "pmos", "MPR1": "pmos", "MPN1": "pmos", "MTP": "nmos", "MTN": "nmos", "MOP": "pmos",
+           "MON": "pmos", "MCP": "nmos", "MCN": "nmos"}
+
+
+def op_deck(cell, corner, x=0.0, w=0.0):
+    lines = [header(corner), multiplier.netlist(cell), drivers(cell, x, w, ac=False), ".control", "op"]
+    for node in NODES:
+        lines.append(f'echo "v_{node.lower()} = $&v(xdut.{node.lower()})"')
+    for pin in PINS:
+        lines.append(f'echo "v_{pin.lower()} = $&v({pin.lower()})"')
+    kind = cell["cascode"]["kind"]
+    skipped = {"regulated": (), "plain": ("MT", "MO", "MPN"), "none": ("MT", "MO", "MPN", "MC")}[kind]
+    for name, kind in SOURCES.items():
+        if name.startswith(skipped):
+            continue
+        device = f"@n.xdut.x{name.lower()}.nsg13_hv_{kind}"
+        lines += [f"let vds_{name.lower()} = abs({device}[vds])",
+                  f"let vdss_{name.lower()} = {device}[vdss]",
+                  f'echo "vds_{name.lower()} = $&vds_{name.lower()}"',
+                  f'echo "vdss_{name.lower()} = $&vdss_{name.lower()}"']
+    lines += ['echo "i_outp = $&i(voutp)"', 'echo "i_outn = $&i(voutn)"', 'echo "i_vdd = $&i(vdd)"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def operating_point(cell, corner, x=0.0, w=0.0):
+    """Node voltages, quad VBC and VCE, and each current source's margin above its saturation voltage."""
+    kind = cell["cascode"]["kind"]
+    skipped = {"regulated": (), "plain": ("MT", "MO", "MPN"), "none": ("MT", "MO", "MPN", "MC")}[kind]
+    names = [name for name in SOURCES if not name.startswith(skipped)]
+    figures = run(op_deck(cell, corner, x, w), f"op_{corner['name']}")
+    needed = [f"v_{node.lower()}" for node in NODES + PINS] + [f"vds_{name.lower()}" for name in names]
+    if missing := [name for name in needed if name not in figures]:
+        raise StudyError(f"operating point at {corner['name']}: no figure for {', '.join(missing)}")
+    voltage = {node: figures[f"v_{node.lower()}"] for node in NODES + PINS}
+    quad = {}
+    for letter, (collector, base, emitter) in QUAD.items():
+        quad[letter] = {"vce": voltage[collector] - voltage[emitter], "vbc": voltage[base] - voltage[collector]}
+    margins = {name: figures[f"vds_{name.lower()}"] - figures[f"vdss_{name.lower()}"] for name in names}
+    return {"voltage": voltage, "quad": quad, "margins": margins,
+            "supply_ua": -(figures["i_vdd"] + figures["i_outp"] + figures["i_outn"]) * 1e6,
+            "output_ua": (figures["i_outp"] - figures["i_outn"]) * 1e6}
+
+
+def worst_margin(margins):
+    """The current source with the least margin above its saturation voltage."""
+    if not margins:
+        raise StudyError("no current source margins to judge")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
+# REMEDY CASES
+def variant(cell, **changes):
+    sizing = copy.deepcopy(cell.sizing)
+    for key, value in changes.items():
+        if key == "kind":
+            sizing["cascode"]["kind"] = value
+        else:
+            sizing[key] = value
+    return multiplier.Synapse(cell.name, cell.kind, cell.i_fs, cell.supply, sizing)
+
+
+def remedy_cases(cell):
+    cases = []
+    for kind in ("plain", "regulated"):
+        for i_x in (10e-6, 20e-6, 40e-6):
+            cases.append((f"{kind} cascode, I_X = {i_x * 1e6:g} uA", variant(cell, kind=kind, i_x=i_x)))
+    cases.append(("no cascode, I_X = 20 uA", variant(cell, kind="none", i_x=20e-6)))
+    return cases
+
+
+# BENCH AND POST ON A NETLIST
+def bench_run(netlist_text, bench, corner, mismatch=False, seed=1, post=True):
+    """Run benches/BENCH.sp on a synapse netlist in its own folder, as signoff would at one corner, then either
+    its post script, giving (exit code, output, error text), or medrin.measure's figures from the raw files."""
+    root = kit.root()
+    deck = Path("benches") / f"{bench}.sp"
+    folder = Path(tempfile.mkdtemp(prefix=f"medrin_{bench}_"))
+    try:
+        shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+        (folder / "cells.spice").write_text(netlist_text)
+        (folder / "run.sp").write_text(header(corner, mismatch, seed) + ".include cells.spice\n" + deck.read_text())
+        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        try:
+            subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment,
+                           timeout=RUN_LIMIT)
+        except subprocess.TimeoutExpired:
+            raise StudyError(f"{bench} at {corner['name']}: ngspice ran past {RUN_LIMIT} s") from None
+        if post:
+            script = Path("benches") / f"{bench}_post.py"
+            result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
+                                    env=dict(environment, SIGNOFF_DIR=str(folder)))
+            return result.returncode, result.stdout, result.stderr
+        return raw_figures(bench, folder)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def raw_figures(bench, folder):
+    try:
+        if bench == "dc":
+            _, grid = measure.read_raw(folder / "dc_grid.raw")
+            fit = measure.plane_fit(measure.vector(grid, measure.INPUT_X), measure.vector(grid, measure.INPUT_W),
+                                    measure.output_current(grid), measure.I_W)
+            return {"gain_k": fit.k, "nonlinearity_pct_fs": 100 * fit.deviation / measure.I_FS}
+        _, point = measure.read_raw(folder / "offset.raw")
+        return {"offset_pct_fs": measure.offset_pct_fs(point, measure.I_FS)}
+    except measure.MeasureError as error:
+        raise StudyError(str(error)) from None
+
+
+def printed(text):
+    return {match[1]: float(match[2]) for line in text.splitlines() if (match := FIGURE.match(line))}
+
+
+# DEGENERATION CASE
+def degeneration_case(cell, resistance=2e3, seeds=range(1, 11), workers=4):
+    """Fitted k and the rms mismatch offset over the same seeds, without and with R_E in the quad emitters and the
+    x pair degenerated to the same current-resistance product, at typ."""
+    corner = corners()["typ"]
+    degenerated = variant(cell, r_e=resistance)
+    jobs = [(bench_run, (multiplier.netlist(each), "dc", corner, False, 1, False)) for each in (cell, degenerated)]
+    jobs += [(bench_run, (multiplier.netlist(each), "offset", corner, True, seed, False))
+             for each in (cell, degenerated) for seed in seeds]
+    jobs += [(operating_point, (each, corner, SMALL_SIGNAL, SMALL_SIGNAL)) for each in (cell, degenerated)]
+    figures = parallel(jobs, workers)
+    count = len(seeds)
+    plain = [figure["offset_pct_fs"] for figure in figures[2:2 + count]]
+    loaded = [figure["offset_pct_fs"] for figure in figures[2 + count:2 + 2 * count]]
+    full_scale = 2 * cell["i_w"] * 1e6 * SMALL_SIGNAL ** 2
+    return {"k": (figures[0]["gain_k"], figures[1]["gain_k"]),
+            "k_small_signal": tuple(point["output_ua"] / full_scale for point in figures[-2:]),
+            "offset_rms": (rms(plain), rms(loaded))}
+
+
+def rms(values):
+    return (sum(value * value for value in values) / len(values)) ** 0.5
+
+
+# TABLES
+def remedy_table(cell, workers):
+    corner = corners()[STUDY_CORNER]
+    cases = remedy_cases(cell)
+    results = parallel([(bandwidth, (case, corner)) for _, case in cases], workers)
+    lines = [f"| Case at {STUDY_CORNER}, {WIRING * 1e15:g} fF of wiring per unit | Bandwidth, MHz | Peaking, dB |",
+             "|---|---|---|"]
+    lines += [f"| {name} | {figure:.1f} | {peaking:.2f} |" for (name, _), (figure, peaking) in zip(cases, results)]
+    return "\n".join(lines)
+
+
+def damping_table(cell, workers):
+    table = corners()
+    names = list(table)
+    results = parallel([(bandwidth, (cell, table[name], WIRING, 0.8, 0.8)) for name in names], workers)
+    lines = ["| Corner | Bandwidth at x = w = 0.8, MHz | Peaking, dB |", "|---|---|---|"]
+    lines += [f"| {name} | {figure:.1f} | {peaking:.2f} |" for name, (figure, peaking) in zip(names, results)]
+    return "\n".join(lines)
+
+
+def bandwidth_table(cell, workers):
+    table = corners()
+    names = list(table)
+    results = parallel([(bandwidth, (cell, table[name])) for name in names], workers)
+    lines = ["| Corner | Bandwidth, MHz | Peaking, dB |", "|---|---|---|"]
+    lines += [f"| {name} | {figure:.1f} | {peaking:.2f} |" for name, (figure, peaking) in zip(names, results)]
+    return "\n".join(lines)
+
+
+def op_table(cell, workers, x=0.0, w=0.0):
+    table = corners()
+    names = list(table)
+    results = parallel([(operating_point, (cell, table[name], x, w)) for name in names], workers)
+    sources = list(results[0]["margins"])
+    lines = ["| Corner | VB1 | XP | WP | C1 | REF | VBC max | VCE min | VCE max | Worst source margin | Supply, uA |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, result in zip(names, results):
+        voltage, quad, margins = result["voltage"], result["quad"], result["margins"]
+        worst, _ = worst_margin(margins)
+        lines.append(f"| {name} | {voltage['VB1']:.3f} | {voltage['XP']:.3f} | {voltage['WP']:.3f} | "
+                     f"{voltage['C1']:.3f} | {voltage['REF']:.3f} | "
+                     f"{max(device['vbc'] for device in quad.values()):.3f} | "
+                     f"{min(device['vce'] for device in quad.values()):.3f} | "
+                     f"{max(device['vce'] for device in quad.values()):.3f} | "
+                     f"{margins[worst]:.3f} ({worst}) | {result['supply_ua']:.1f} |")
+    lines += ["", "| Corner | " + " | ".join(sources) + " |", "|---|" + "---|" * len(sources)]
+    for name, result in zip(names, results):
+        lines.append(f"| {name} | " + " | ".join(f"{result['margins'][source]:.3f}" for source in sources) + " |")
+    return "\n".join(lines)
+
+
+def degeneration_table(cell, workers, resistance=2e3):
+    result = degeneration_case(cell, resistance, workers=workers)
+    corner = corners()["typ"]
+    r_e = 2 * BOLTZMANN_OVER_Q * (corner["temp"] + 273.15) / cell["i_w"]
+    expected = r_e / (r_e + resistance)
+    k, small, offset = result["k"], result["k_small_signal"], result["offset_rms"]
+    return "\n".join([
+        f"| Figure at typ | R_E = 0 | R_E = {resistance / 1e3:g} kohm | Ratio | r_e/(r_e + R_E) |",
+        "|---|---|---|---|---|",
+        f"| fitted k | {k[0]:.4f} | {k[1]:.4f} | {k[1] / k[0]:.3f} | {expected:.3f} |",
+        f"| gain at x = w = {SMALL_SIGNAL:g} | {small[0]:.4f} | {small[1]:.4f} | {small[1] / small[0]:.3f} | "
+        f"{expected:.3f} |",
+        f"| rms offset over 10 seeds, % FS | {offset[0]:.3f} | {offset[1]:.3f} | {offset[1] / offset[0]:.3f} | "
+        f"{expected:.3f} |"])
+
+
+def gain_check(netlist):
+    """The dc bench and its post at typ on a built netlist, for the gain fault: the post's exit code."""
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise StudyError(f"cannot read the built netlist {netlist}: {error.strerror}") from None
+    code, output, error = bench_run(text, "dc", corners()["typ"])
+    print(output + error, end="")
+    return code
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m medrin.study")
+    parser.add_argument("table", choices=("remedies", "bandwidth", "damping", "op", "op_full_scale", "degeneration",
+                                          "gain"))
+    parser.add_argument("--netlist", type=Path, default=Path("build/cells/synapse.spice"))
+    parser.add_argument("--workers", type=int, default=4)
+    options = parser.parse_args(arguments)
+    cell = multiplier.synapse()
+    try:
+        if options.table == "remedies":
+            print(remedy_table(cell, options.workers))
+        elif options.table == "bandwidth":
+            print(bandwidth_table(cell, options.workers))
+        elif options.table == "damping":
+            print(damping_table(cell, options.workers))
+        elif options.table == "op":
+            print(op_table(cell, options.workers))
+        elif options.table == "gain":
+            return gain_check(options.netlist)
+        elif options.table == "op_full_scale":
+            print(op_table(cell, options.workers, 0.8, 0.8))
+        else:
+            print(degeneration_table(cell, options.workers))
+    except (StudyError, kit.KitError) as error:
+        print(f"medrin.study: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

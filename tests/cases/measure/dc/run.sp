@@ -1,0 +1,23 @@
+* synapse dc stand-in for the measure tests, written by tests/cases/measure/make_cases.py
+.include cells.spice
+.param vdd=3.3
+VDD VDD 0 {vdd}
+VOUTP IOUTP 0 {vdd/2}
+VOUTN IOUTN 0 {vdd/2}
+VBIAS IBIAS 0 0.8
+VX x 0 0
+VW w 0 0
+BXP XP 0 V = 1.6 + 0.05 * v(x)
+BXN XN 0 V = 1.6 - 0.05 * v(x)
+BWP WP 0 V = 1.6 + 0.05 * v(w)
+BWN WN 0 V = 1.6 - 0.05 * v(w)
+XDUT VDD 0 XP XN WP
++ WN IBIAS IOUTP IOUTN synapse
+.control
+set filetype=ascii
+dc VX -0.8 0.8 0.8 VW -0.8 0.8 0.8
+write dc_grid.raw all
+dc VX -1 1 2 VW -1 1 2
+write dc_full.raw all
+.endc
+.end

@@ -1,0 +1,195 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from medrin import measure
+from medrin.measure import MeasureError
+
+CASES = Path(__file__).with_name("cases") / "measure"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# PLANE FIT AND GAIN
+def test_plane_fit_returns_gain_offset_and_deviation():
+    x, w = (grid.ravel() for grid in np.meshgrid([-0.8, 0.0, 0.8], [-0.8, 0.0, 0.8]))
+    out = 0.97 * 2 * measure.I_W * x * w + 0.3e-6
+    bump = 0.2e-6
+    out[(x == 0.8) & (w == 0.0)] += bump
+
+    # On this grid x * w sums to zero, so a bump where x * w = 0 leaves k alone, lifts c by
+    # bump / 9 and stands 8 / 9 of bump above the plane.
+    fit = measure.plane_fit(x, w, out, measure.I_W)
+    assert fit.k == pytest.approx(0.97, abs=1e-9)
+    assert fit.c == pytest.approx(0.3e-6 + bump / 9, abs=1e-15)
+    assert fit.deviation == pytest.approx(8 * bump / 9, abs=1e-15)
+    assert fit.at == (0.8, 0.0)
+
+
+def test_plane_fit_without_varying_product_fails():
+    with pytest.raises(MeasureError, match="undecided"):
+        measure.plane_fit([0.0, 0.0, 0.0], [0.1, 0.5, 0.8], [1e-6, 2e-6, 3e-6], measure.I_W)
+
+
+@pytest.mark.parametrize("k", [0.949, 1.051, -1.0, -0.98, float("nan")])
+def test_gain_out_of_range_fails(k):
+    with pytest.raises(MeasureError, match="outside 1"):
+        measure.check_gain(k)
+
+
+@pytest.mark.parametrize("k", [0.951, 1.049])
+def test_gain_in_range_passes(k):
+    measure.check_gain(k)
+
+
+# VCE AND SUPPLY
+PORTS = {"vdd": "vdd", "vss": "0", "ioutp": "ioutp"}
+TERMINALS = [("xqa1", "c1", "b1", "vss"), ("xqb1", "ioutp", "b2", "e2")]
+
+
+@pytest.mark.parametrize("first, second, device", [(1.4, 1.2, "xqa1"), (1.2, 1.4, "xqb1")])
+def test_vce_max_picks_the_larger_device(first, second, device):
+    # xqa1 has its emitter on a port tied to ground, xqb1 its collector on a port net.
+    vectors = {"v(xdut.c1)": np.array([first - 0.3, first]),
+               "v(ioutp)": np.array([1.65, 1.65]),
+               "v(xdut.e2)": np.array([1.65 - second, 0.9])}
+    assert measure.vce_max(vectors, TERMINALS, "XDUT", PORTS) == (pytest.approx(max(first, second)), device)
+
+
+def test_vce_with_missing_node_fails():
+    vectors = {"v(xdut.c1)": np.array([1.0]), "v(ioutp)": np.array([1.65])}
+    with pytest.raises(MeasureError, match=r"v\(xdut.e2\) for the emitter of xqb1"):
+        measure.vce_max(vectors, TERMINALS, "xdut", PORTS)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_supply_current_picks_the_largest_point(order):
+    points = [(-150e-6, -40e-6, -45e-6), (-160e-6, -50e-6, -48e-6)]
+    supply, load_p, load_n = (np.array([points[index][column] for index in order]) for column in range(3))
+    vectors = {"i(vdd)": supply, "i(voutp)": load_p, "i(voutn)": load_n}
+    assert measure.supply_current(vectors, "vdd", ["voutp", "voutn"]) == pytest.approx(258e-6)
+
+
+def test_offset_needs_one_point():
+    vectors = {"i(voutp)": np.array([-50e-6, -51e-6]), "i(voutn)": np.array([-50e-6, -49e-6])}
+    with pytest.raises(MeasureError, match="one operating point"):
+        measure.offset_pct_fs(vectors, measure.I_FS)
+
+
+# RAW FILES
+def test_ngspice_raw_file_reads_right():
+    plot, vectors = measure.read_raw(CASES / "dc" / "dc_grid.raw")
+    assert plot == "DC transfer characteristic"
+    assert len(vectors) == 23
+    assert vectors["v(x)"] == pytest.approx([-0.8, 0.0, 0.8] * 3)
+    assert vectors["v(w)"] == pytest.approx(np.repeat([-0.8, 0.0, 0.8], 3))
+    assert vectors["v(xdut.xt1.e1)"] == pytest.approx([0.3] * 9)
+    assert vectors["i(vdd)"][4] == pytest.approx(-(30e-6 + (3.3 - 197 / 70) / 20e3))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text[:text.rindex("\t")], "truncated: point 8 holds 22 of 23"),
+    (lambda text: text.replace("\t3.000000000000000e-01", "\t3.0000000000O0000e-01", 1), "is not a number"),
+    (lambda text: text.replace("No. Variables: 23", "No. Variables: 24"), "states 24 variables, but 23"),
+    (lambda text: text.replace("No. Points: 9", "No. Points: 10"), "truncated: it ends after 9 of 10"),
+    (lambda text: text.replace("\tv(xn)\t", "\tv(xp)\t"), "v\\(xp\\) is listed twice"),
+    (lambda text: text.replace("Flags: real", "Flags: complex"), "only real values"),
+    (lambda text: text.replace("Values:", "Binary:"), "binary raw file"),
+])
+def test_damaged_raw_file_fails(tmp_path, edit, message):
+    damaged = tmp_path / "dc_grid.raw"
+    damaged.write_text(edit((CASES / "dc" / "dc_grid.raw").read_text()))
+    with pytest.raises(MeasureError, match=message) as error:
+        measure.read_raw(damaged)
+    assert str(damaged) in str(error.value)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read the raw file .*absent.raw"):
+        measure.read_raw(tmp_path / "absent.raw")
+
+
+# NETLISTS
+def test_npn_terminals_expand_nested_subcircuit():
+    terminals = measure.npn_terminals((CASES / "hierarchy.spice").read_text(), "TOP")
+    assert terminals == [("xq0", "tail", "in", "vss"),
+                         ("xp1.xq1", "outp", "xp1.b1", "tail"),
+                         ("xp1.xq2", "outn", "xp1.b1", "tail")]
+
+
+def test_npn_terminals_without_cell_or_devices_fail():
+    with pytest.raises(MeasureError, match="no subcircuit absent"):
+        measure.npn_terminals((CASES / "hierarchy.spice").read_text(), "absent")
+    with pytest.raises(MeasureError, match="bias holds no npn13G2"):
+        measure.npn_terminals(".subckt bias a b\nR1 a b 1k\nXM1 a b b b sg13_lv_nmos w=1u\n.ends bias\n", "bias")
+
+
+def test_instance_nets_follow_the_deck():
+    deck = (CASES / "dc" / "run.sp").read_text()
+    ports = measure.cell_ports((CASES / "dc" / "cells.spice").read_text(), "synapse")
+    nets = measure.instance_nets(deck, "xdut", "synapse", ports)
+    assert nets == {"vdd": "vdd", "vss": "0", "xp": "xp", "xn": "xn", "wp": "wp", "wn": "wn",
+                    "ibias": "ibias", "ioutp": "ioutp", "ioutn": "ioutn"}
+    with pytest.raises(MeasureError, match="connects 9 pins, synapse has 8"):
+        measure.instance_nets(deck, "xdut", "synapse", ports[:-1])
+    with pytest.raises(MeasureError, match="no instance XOTHER"):
+        measure.instance_nets(deck, "XOTHER", "synapse", ports)
+
+
+# POST SCRIPTS
+def post(script, folder):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=60)
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines() if not line.startswith("#"))
+    return run, {name: float(value) for name, value in figures.items()}
+
+
+def test_dc_post_prints_figures():
+    run, figures = post("dc_post.py", CASES / "dc")
+    assert run.returncode == 0, run.stderr
+
+    # The stand-in draws 30 uA in its tail, 24.3 uA in its collector resistor and 110 uA through the
+    # loads at x = +1. Its w feedthrough is 0.4 % FS, and its tail device sits at 3.0 V.
+    assert figures == pytest.approx({"supply_current_ua": 30 + (3.3 - 197 / 70) / 20e3 * 1e6 + 110,
+                                     "nonlinearity_pct_fs": 0.4, "vce_max_v": 3.0, "gain_k": 0.98}, rel=1e-5)
+    assert "largest VCE on xt1.xqt1" in run.stdout
+
+
+def test_offset_post_prints_figures():
+    run, figures = post("offset_post.py", CASES / "offset")
+    assert run.returncode == 0, run.stderr
+    assert figures == pytest.approx({"offset_pct_fs": 0.5, "vce_max_v": 3.0}, rel=1e-5)
+
+
+def test_dc_post_with_low_gain_fails():
+    run, figures = post("dc_post.py", CASES / "dc_low_gain")
+    assert run.returncode != 0
+    assert "k = 0.9 " in run.stderr and len(run.stderr.splitlines()) == 1
+    assert figures == {}
+
+
+@pytest.mark.parametrize("script, case, raw", [("dc_post.py", "dc", "dc_full.raw"),
+                                               ("offset_post.py", "offset", "offset.raw")])
+def test_post_without_raw_file_fails(tmp_path, script, case, raw):
+    folder = tmp_path / case
+    shutil.copytree(CASES / case, folder)
+    (folder / raw).unlink()
+    run, figures = post(script, folder)
+    assert run.returncode != 0
+    assert raw in run.stderr and len(run.stderr.splitlines()) == 1
+    assert figures == {}
+
+
+@pytest.mark.parametrize("script", ["dc_post.py", "offset_post.py"])
+def test_post_without_run_folder_fails(script):
+    run, figures = post(script, None)
+    assert run.returncode != 0
+    assert "SIGNOFF_DIR is not set" in run.stderr
+    assert figures == {}

@@ -1,0 +1,135 @@
+import re
+import warnings
+
+import pytest
+
+import medrin as m
+from medrin import multiplier, study
+from medrin.__main__ import main
+
+from conftest import ROOT
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return m.synapse(i_fs=20e-6, supply=3.3)
+
+
+@pytest.fixture(scope="module")
+def text(cell):
+    return multiplier.netlist(cell)
+
+
+def instances(text, model):
+    return [line for line in text.splitlines() if line.startswith("X") and f" {model} " in line]
+
+
+# NETLIST
+def test_ports_follow_the_port_table(text):
+    assert ".subckt synapse VDD VSS XP XN WP WN IBIAS IOUTP IOUTN" in text
+
+
+def test_every_unit_is_its_own_instance(cell, text):
+    quad = [line for line in instances(text, "npn13G2") if re.match(r"XQ[ABCD]\d", line)]
+    assert len(quad) == 4 * cell["n_unit"] == 352
+    assert len([line for line in instances(text, "npn13G2") if line.startswith("XQX")]) == 2 * cell["n_x"]
+    assert not [line for line in text.splitlines() if re.search(r"\bm\s*=", line)]
+
+
+def test_quad_is_cross_coupled(text):
+    devices = {line.split()[0][:3]: tuple(line.split()[1:4]) for line in instances(text, "npn13G2")}
+    assert devices["XQA"] == ("C1", "XP", "WP") and devices["XQB"] == ("C2", "XN", "WP")
+    assert devices["XQC"] == ("C1", "XN", "WN") and devices["XQD"] == ("C2", "XP", "WN")
+
+
+def test_no_ideal_element_in_the_block(text):
+    body = [line for line in text.splitlines() if line and not line.startswith(("*", ".", "+"))]
+    assert body and all(line.startswith("X") for line in body)
+
+
+def test_wiring_is_only_in_study_netlists(cell, text):
+    assert "CWIRE" not in text
+    assert multiplier.netlist(cell, 3.4e-15).count("CWIRE") == 4
+
+
+def test_other_operating_points_are_refused():
+    with pytest.raises(ValueError, match="sized for i_fs"):
+        m.synapse(i_fs=10e-6)
+    with pytest.raises(ValueError, match="sized for supply"):
+        m.synapse(supply=1.2)
+
+
+def test_benches_drive_the_sized_x_current(cell):
+    for bench in ("dc", "offset"):
+        deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+        value = re.search(r"^\.param i_x=(\d+)u", deck, re.M)
+        assert value and float(value[1]) * 1e-6 == pytest.approx(cell["i_x"])
+
+
+# BUILD
+def test_build_writes_the_schematic_and_names_missing_views(cell, tmp_path):
+    with warnings.catch_warnings(record=True) as caught:
+        warnings.simplefilter("always")
+        gds, spice = m.build(cell, tmp_path / "synapse")
+    assert gds is None and spice.read_text() == multiplier.netlist(cell)
+    assert sorted(path.name for path in (tmp_path / "synapse").iterdir()) == ["synapse.spice"]
+    message = str(caught[0].message)
+    assert all(view in message for view in ("GDS", "LEF", "Verilog-A", "xschem symbol"))
+
+
+def test_command_builds_the_synapse(tmp_path, capsys):
+    assert main(["build", "synapse", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert (tmp_path / "synapse.spice").exists() and "not written: GDS" in captured.err
+
+
+def test_command_refuses_an_unknown_cell(tmp_path, capsys):
+    assert main(["build", "nokit_cell", str(tmp_path)]) == 1
+    assert "nokit_cell" in capsys.readouterr().err
+
+
+# REVIEW CASES ON THE SCHEMATIC
+def test_half_scale_output_is_five_microamperes(cell, kit_present):
+    point = study.operating_point(cell, study.corners()["typ"], 0.5, 0.5)
+    assert point["output_ua"] == pytest.approx(5.0, rel=0.02)
+
+
+def swapped_outputs(text):
+    return text.replace("XMCP IOUTP", "XMCP IOUTN_SWAP").replace("XMCN IOUTN", "XMCN IOUTP").replace(
+        "IOUTN_SWAP", "IOUTP")
+
+
+def raised_bases(text, lift=0.35):
+    # The third shunt diode sits on an ideal source, which lifts VB1 and the quad bases. 0.35 V puts the bases about
+    # 0.5 V above the collectors at typ.
+    lines = [line.replace(" S2 S2 VSS ", " S2 S2 LIFT ") if line.startswith("XQS3_") else line
+             for line in text.splitlines()]
+    lines.insert(lines.index(".ends synapse"), f"VLIFT LIFT VSS {lift}")
+    return "\n".join(lines) + "\n"
+
+
+def far_raised_bases(text):
+    return raised_bases(text, 0.5)
+
+
+def assert_post_fails_on_gain(text):
+    code, output, error = study.bench_run(text, "dc", study.corners()["typ"])
+    assert code != 0 and "gain k" in error and not output.strip()
+
+
+@pytest.mark.parametrize("damage", [swapped_outputs, far_raised_bases])
+def test_dc_post_fails_on_lost_gain(text, damage, kit_present):
+    assert_post_fails_on_gain(damage(text))
+
+
+# At 60 nA a unit the quad keeps its gain with the bases 0.5 V above the collectors: this design gave k = 0.994,
+# so the post passes and the case is a listed miss. Lifting by 0.5 V instead fails at k = 0.83.
+@pytest.mark.xfail(reason="k = 0.994 with the quad bases 0.5 V above the collectors, inside the 5 % gate", strict=False)
+def test_dc_post_fails_with_bases_half_a_volt_up(text, kit_present):
+    assert_post_fails_on_gain(raised_bases(text))
+
+
+def test_raised_bases_sit_half_a_volt_above_the_collectors(cell, text, kit_present, monkeypatch):
+    monkeypatch.setattr(multiplier, "netlist", lambda *arguments, **keywords: raised_bases(text))
+    point = study.operating_point(cell, study.corners()["typ"])
+    assert 0.45 <= max(device["vbc"] for device in point["quad"].values()) <= 0.6

@@ -1,14 +1,18 @@
 # Medrin
 
 Medrin is a Python library of IHP SG13G2 layout primitives and the analog computing cells built from them. Its first
-cell will be the synapse, a four-quadrant current-mode translinear multiplier. This release holds the foundation and
-the two matched npn13G2 primitives that the synapse's quad is made of.
+cell is the synapse, a four-quadrant current-mode translinear multiplier. This release holds the two matched npn13G2
+primitives that the synapse's quad is made of, and the sized synapse schematic with its dc and offset benches. The
+synapse layout is not drawn yet.
 
 ```python
 import medrin as m
 
 quad = m.hbt_quad(nx=2, pattern="ABBA", dummies=1)
 m.build(quad, "build/cells")        # writes hbt_quad_nx2.gds and hbt_quad_nx2.spice
+
+syn = m.synapse(i_fs=20e-6, supply=3.3)
+m.build(syn, "build/synapse")       # writes synapse.spice, and warns that GDS, LEF, Verilog-A and symbol are not written
 ```
 
 ## What the project needs
@@ -22,10 +26,15 @@ m.build(quad, "build/cells")        # writes hbt_quad_nx2.gds and hbt_quad_nx2.s
 ## Fresh machine
 
 ```sh
-python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]'
-make cells      # every cell listed in signoff/synapse.toml, into build/cells
-make test       # builds the cells, runs pytest, then signoff run signoff/synapse.toml
+make synapse    # makes .venv, installs medrin into it, writes build/synapse and every cell of signoff/synapse.toml
+make test       # runs pytest, then signoff run signoff/synapse.toml
 ```
+
+After `. .venv/bin/activate` the `medrin` command is on PATH, for example `medrin build synapse build/synapse`.
+
+`python -m medrin.sizing` rewrites medrin/synapse_sizing.toml from the sympy analysis and prints its figures per
+corner. `python -m medrin.study op`, `remedies`, `bandwidth`, `damping` and `degeneration` print the ngspice tables
+of the sizing note, and `make gain` runs the dc bench and its gain check at typ on the built netlist.
 
 `make symmetry` extracts the quads, prints the coupling, emitter-lead and offset tables kept in doc/primitives.md, and
 fails when a base couples to the two collectors or the two emitters more than 5 % apart.
@@ -39,6 +48,7 @@ items, and every one of them stands in signoff/pending with its reason. `.ci/run
 | Document | Content |
 |---|---|
 | doc/primitives.md | the HBT pair and quad, their layout and the symmetry and matching table |
+| doc/sizing.md | the synapse circuit, its operating points, the bandwidth remedies and the chosen point |
 | doc/design_review.rst | each design review finding, its fix and the test that covers it |
 | signoff/synapse.limits.toml | the locked specification, copied with `rsync -rl --exclude pending` from the lock |
 | signoff/pending | what is not met or not built yet |
