@@ -29,6 +29,8 @@ BWN WN 0 I = {i_w}*(1 - v(w))
 + v(xdut.c1)=1.18 v(xdut.c2)=1.18 v(xdut.ref)=1.18 v(xdut.gp)=2.1 v(xdut.gn)=2.1 v(ibias)=2.2
 
 .control
+* This ngspice build runs two OpenMP threads a run unless told; one is as fast here.
+set num_threads=1
 set filetype=ascii
 save all
 dc VX -0.8 0.8 0.1 VW -0.8 0.8 0.1

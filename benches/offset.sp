@@ -23,6 +23,8 @@ IWN WN 0 {i_w}
 + v(xdut.c1)=1.18 v(xdut.c2)=1.18 v(xdut.ref)=1.18 v(xdut.gp)=2.1 v(xdut.gn)=2.1 v(ibias)=2.2
 
 .control
+* This ngspice build runs two OpenMP threads a run unless told; one is as fast here.
+set num_threads=1
 set filetype=ascii
 save all
 op

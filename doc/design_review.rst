@@ -5,9 +5,12 @@ This is our table of the design review of the synapse plan. Each finding in
 that review, section Findings, has one row here. A row gives the case that
 fails, its severity, the fix we adopted in the plan and the test or run that
 covers it. So far the project holds the ``hbt_pair`` and ``hbt_quad``
-primitives, their pytest files, three planted faults and a signoff run of drc,
-lvs and pex on five of their cells. Where the covering test belongs to a part
-we have not built yet, the row says so and names the part.
+primitives, the sized synapse schematic with its dc and offset benches, their
+pytest files, four planted faults and a signoff run of drc, lvs and pex on five
+primitive cells. The synapse rows run on its schematic, as its layout is not
+drawn yet. Where the covering test belongs to a part we have not built yet, the
+row says so and names the part. The runs named here are those of the sizing
+note, at commit 3f137d9.
 
 Findings
 --------
@@ -40,12 +43,12 @@ Findings
      - High
      - The sizing study takes N_u from the analytic sigma at the hot corners
        with a factor of 1.18. The mirror is out of the signal path.
-     - In part by ``tests/test_symmetry.py``, which compares the quad-alone
-       offset sigma over 40 fixed seeds at typical with
-       :math:`(I_W/2) \cdot 0.1 \cdot 2 / \sqrt{n_x}`, as tabled in the
-       primitives document. Not yet built: the offset bench, with 300
-       samples at typical and hot outside CI and the 40-sample row in CI, and
-       the sizing study with one case just past the limit.
+     - The offset bench: its 40-sample row in CI at typ, slow_hot_high and
+       fast_hot_high, and ``signoff sim ... offset --schematic --samples 300``
+       at those corners outside CI, set against the sizing figure in the
+       sizing note. ``tests/test_sizing.py`` holds N_u = 85 failing the sizing
+       rule and 86 passing it. ``tests/test_symmetry.py`` compares the
+       quad-alone offset sigma over 40 seeds with the analytic figure.
    * - **R3** Offset sampled only at typical
      - The emitter resistance r_e grows with temperature, so degeneration
        removes less offset when hot. At 2 kOhm the per-unit 3 sigma rises from
@@ -53,9 +56,10 @@ Findings
        2.1 % FS.
      - Medium
      - The locked offset row samples typ, slow_hot_high and fast_hot_high.
-     - Not yet built: the offset bench at those three corners in CI, and the
-       crossing runs at the other corners. The quad offset table runs at
-       typical without degeneration, so it does not cover this row.
+     - The offset bench at those three corners in CI. The synapse has no
+       degeneration, so the offset no longer moves with temperature; the
+       300-sample runs gave the same sigma at all three corners. Not yet run:
+       the crossing corners outside CI.
    * - **R4** The VB1 follower needs a gate above the supply
      - With its body at the substrate, an hv nmos source follower needs a gate
        of 3.08 to 3.66 V at slow_cold_low, against a 2.97 V supply. In a
@@ -67,10 +71,13 @@ Findings
        diode-connected npn13G2. The sympy headroom model includes body effect
        and VSD(sat), and keeps at least 0.2 V across every current source at
        slow_cold_low.
-     - Not yet built: the sizing study's headroom model, operating points at
-       slow_cold_low and slow_cold_high that print each source's margin, the
-       check that VB1 moves by less than 50 mV between 2.97 V and 3.63 V, and
-       the dc bench case with hv nmos sinks at the compliance edge.
+     - ``medrin.sizing``'s headroom and window model, and
+       ``python -m medrin.study op``, which prints every source's margin over
+       PSP's vdss, VB1 and the quad VBC and VCE at all nine corners. VB1
+       moves by at most 2 mV between the supplies. ``python -m medrin.study
+       sinks`` drives the inputs through hv nmos sinks at the edge of the
+       compliance range. ``tests/test_study.py`` compares the operating point
+       with the analysis at slow_cold_low.
    * - **R5** The noise bench reads zero
      - ngspice ``.noise`` reports only a node voltage, and an output node held
        by a 1.65 V source has no noise. The dynamic-range row would then pass
@@ -90,9 +97,9 @@ Findings
      - Medium
      - The port table now says that the driver sinks each input current to
        ground.
-     - Not yet built: a dc bench case at x = w = 0.5 whose output must lie
-       within 2 % of 5 uA, and the same case on the Verilog-A model from the
-       views.
+     - ``tests/test_multiplier.py``, whose case at x = w = 0.5 must give an
+       output within 2 % of 5 uA at typ. Not yet built: the same case on the
+       Verilog-A model from the views.
    * - **R7** Variants can trade away offset
      - The kit draws one mismatch sample per npn13G2 instance whatever its Nx,
        so fewer and larger instances raise the offset. Nine units of Nx = 3
@@ -171,7 +178,9 @@ stands in the pending row of the bench that will check it.
      - High
      - The dc bench fails unless the fitted k, in units of 2 I_W, lies within
        5 % of +1 at every corner.
-     - Not yet built: the dc bench. The rule stands in its pending row.
+     - ``benches/dc_post.py``, which fails outside 1 +- 0.05, with its
+       just-past cases in ``tests/test_measure.py``, the R11 cases below and
+       the ``swapped_outputs`` fault.
    * - **Case 2** PSRR is undefined at a balance point
      - At x = 0 or w = 0 the supply ripple cancels in IOUTN - IOUTP, so the
        run can read a perfect figure. The ratio is also amperes over volts
@@ -186,9 +195,10 @@ Later findings
 --------------
 
 The review's later findings R11 to R18 came from a second reading of the plan,
-from schematic probes and from a look at the landed quad layout. This table
-holds R14, which the quad layout answers. R11 to R13 and R15 to R18 concern
-the sizing study and the benches, and get their rows with those parts.
+from schematic probes and from a look at the landed quad layout. R14 is
+answered by the quad layout, and R11 to R13 and R16 to R18 by the sizing study
+and the dc and offset benches. R15 concerns the ac bench and gets its row with
+it.
 
 .. list-table::
    :header-rows: 1
@@ -216,4 +226,63 @@ the sizing study and the benches, and get their rows with those parts.
        the equal track lengths beside each base, and ``tests/test_symmetry.py``
        the coupling sums and the limit. The figures are in the primitives
        document.
-
+   * - **R11** Quad bases above the collectors lose the gain
+     - With the bases 0.5 V above the collectors the base current doubled and
+       k fell to 0.55 to 0.92 in the plan's probe, while no row checked k.
+     - High
+     - VB1 sits at three VBE, the collector at a reference inside the window,
+       and the dc post fails unless k lies within 5 % of +1.
+     - ``tests/test_multiplier.py``: a netlist copy with swapped outputs and
+       one with VB1 lifted by 0.5 V (quad VBC about 0.65 V, k = 0.83) both
+       fail the post on k. Listed miss: with VB1 lifted by 0.35 V, which puts
+       the bases 0.5 V above the collectors, this design keeps k = 0.994 and
+       the post passes, so that case is an expected failure in the file. The
+       ``swapped_outputs`` fault runs ``make gain`` on a patched build.
+   * - **R12** Degeneration buys no offset
+     - With R_E in the quad and the x pair degenerated to match, gain and
+       offset fall by the same factor.
+     - High
+     - No degeneration. N_u = 88 from 2 % / 1.233, and the k rule of R11.
+     - ``python -m medrin.study degeneration`` with R_E = 2 kOhm at typ: the
+       small-signal gain falls by 0.727 and the rms offset over ten seeds by
+       0.726, against r_e/(r_e + R_E) = 0.721. Listed miss: the k fitted over
+       +-0.8 falls by only 0.832, 15 % off the factor, because the
+       degenerated surface bends over the larger tails.
+   * - **R13** The unit count takes the bandwidth to the limit
+     - At N_u = 80 with 3.4 fF of wiring per unit the plan's probe gave
+       21.4 MHz at slow_hot_low.
+     - High
+     - A regulated cascode with a lead-compensated booster and I_X = 20 uA.
+     - ``python -m medrin.study remedies``: seven cases at slow_hot_low with
+       the estimated wiring, each beside its analytic figure. The chosen
+       point gives 34.9 MHz with 0.46 dB of peaking. ``tests/test_study.py``
+       compares the ngspice and analytic bandwidth there. Not yet built: the
+       ac bench at slow_hot_low and slow_hot_high after extraction.
+   * - **R16** A regulated cascode can saturate the quad
+     - A booster that holds the collector at its own VGS left the quad 8 to
+       28 mV of VCE.
+     - High
+     - The booster compares the collector with REF, an rppd drop above a
+       diode, which stays inside the window at all nine corners.
+     - ``python -m medrin.study op`` and ``op_full_scale`` (quad VCE at
+       least 0.344 V, VBC at most 0.275 V, k from 0.993 to 0.999 in the dc
+       bench), and ``python -m medrin.study damping``, which gives at most
+       0.32 dB of peaking at x = w = 0.8, where the weaker collector carries
+       3.6 uA.
+   * - **R17** The 40-sample margin left out the mean
+     - A design at N_u = 80 fails about 9 % of 40-seed sets.
+     - Medium
+     - N_u from 2 % / 1.233, giving 86, and 88 chosen. Seeds are never chosen.
+     - The offset row in CI, and the 300-sample runs of R2 against the
+       analytic sigma.
+   * - **R18** VB1 moves by 0.47 V over the corners
+     - With the three-VBE shunt VB1 runs from 1.79 V to 2.26 V, and the quad
+       runs below the VBE range of the kit's HBT model fit.
+     - Medium
+     - The budget is stated as VBC, VCE and window limits, the bandwidth is
+       judged with the real bias chain, and the sizing note names the model
+       range.
+     - ``python -m medrin.study op``, which prints VB1 (1.745 V to 2.225 V),
+       every quad VBC and VCE and each source's margin at all nine corners,
+       and the remedy and bandwidth tables, which run with the real bias
+       chain.

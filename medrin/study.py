@@ -10,10 +10,13 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 from . import kit, measure
 from . import multiplier
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "synapse.limits.toml"
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
 STUDY_CORNER = "slow_hot_low"
 WIRING = 3.4e-15
 I_BIAS = 10e-6
@@ -60,29 +63,45 @@ def header(corner, mismatch=False, seed=1):
 
 
 # NGSPICE RUN
-def run(deck, name):
-    """Run one deck on one thread in its own folder and return the figures it printed."""
-    root = kit.root()
+# This ngspice build runs two OpenMP threads a run unless num_threads says otherwise, and one is as fast here.
+ONE_THREAD = "set num_threads=1\n"
+
+
+def make_run_folder(name, files):
+    """A scratch run folder with the kit's .spiceinit, set to one thread, and the given files."""
     folder = Path(tempfile.mkdtemp(prefix=f"medrin_{name}_"))
+    spiceinit = (kit.root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + ONE_THREAD)
+    for file_name, text in files.items():
+        (folder / file_name).write_text(text)
+    return folder
+
+
+def ngspice(folder, name):
+    """Run run.sp in folder and return ngspice's exit code and output, or StudyError if it cannot run."""
+    environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
-        shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-        (folder / "run.sp").write_text(deck)
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                    env=environment, timeout=RUN_LIMIT)
-        except FileNotFoundError:
-            raise StudyError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise StudyError(f"{name}: ngspice ran past {RUN_LIMIT} s") from None
-        output = result.stdout + result.stderr
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                env=environment, timeout=RUN_LIMIT)
+    except FileNotFoundError:
+        raise StudyError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"{name}: ngspice ran past {RUN_LIMIT} s") from None
+    return result.returncode, result.stdout + result.stderr
+
+
+def run(deck, name):
+    """Run one deck in its own folder and return the figures it printed."""
+    folder = make_run_folder(name, {"run.sp": deck})
+    try:
+        code, output = ngspice(folder, name)
         errors = [line for line in output.splitlines()
                   if re.match(r"\s*(Error|.*simulation\(s\) aborted|.*could not find)", line, re.I)
                   and "osdi" not in line.lower()]
-        if result.returncode or errors:
+        if code or errors:
             raise StudyError(f"{name}: ngspice failed: {(errors or output.splitlines()[-3:])[0]}")
         figures = {}
-        for line in result.stdout.splitlines():
+        for line in output.splitlines():
             if match := FIGURE.match(line):
                 try:
                     figures[match[1].lower()] = float(match[2])
@@ -94,7 +113,7 @@ def run(deck, name):
 
 
 def parallel(jobs, workers):
-    """Run (function, arguments) jobs in worker processes, one ngspice thread each, in order."""
+    """Run (function, arguments) jobs in worker processes, in order."""
     with concurrent.futures.ProcessPoolExecutor(workers) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]
@@ -227,23 +246,19 @@ def remedy_cases(cell):
 def bench_run(netlist_text, bench, corner, mismatch=False, seed=1, post=True):
     """Run benches/BENCH.sp on a synapse netlist in its own folder, as signoff would at one corner, then either
     its post script, giving (exit code, output, error text), or medrin.measure's figures from the raw files."""
-    root = kit.root()
-    deck = Path("benches") / f"{bench}.sp"
-    folder = Path(tempfile.mkdtemp(prefix=f"medrin_{bench}_"))
+    name = f"{bench}_{corner['name']}"
     try:
-        shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-        (folder / "cells.spice").write_text(netlist_text)
-        (folder / "run.sp").write_text(header(corner, mismatch, seed) + ".include cells.spice\n" + deck.read_text())
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        try:
-            subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment,
-                           timeout=RUN_LIMIT)
-        except subprocess.TimeoutExpired:
-            raise StudyError(f"{bench} at {corner['name']}: ngspice ran past {RUN_LIMIT} s") from None
+        deck = (BENCHES / f"{bench}.sp").read_text()
+    except OSError as error:
+        raise StudyError(f"cannot read the {bench} bench: {error.strerror}") from None
+    folder = make_run_folder(name, {"cells.spice": netlist_text,
+                                    "run.sp": header(corner, mismatch, seed) + ".include cells.spice\n" + deck})
+    try:
+        ngspice(folder, name)
         if post:
-            script = Path("benches") / f"{bench}_post.py"
+            script = BENCHES / f"{bench}_post.py"
             result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
-                                    env=dict(environment, SIGNOFF_DIR=str(folder)))
+                                    env=dict(os.environ, SIGNOFF_DIR=str(folder)))
             return result.returncode, result.stdout, result.stderr
         return raw_figures(bench, folder)
     finally:
@@ -289,6 +304,115 @@ def degeneration_case(cell, resistance=2e3, seeds=range(1, 11), workers=4):
 
 def rms(values):
     return (sum(value * value for value in values) / len(values)) ** 0.5
+
+
+# INPUT SINK CASE
+W_COMPLIANCE = 0.6
+X_COMPLIANCE = 1.0
+SINK_LENGTH = 2.0
+
+# The narrowest widths on a 0.1 um grid whose vdss plus 50 mV stays at or below the compliance voltage at 1.8 times
+# the pin's bias, with the sink's drain held at that voltage, at all nine corners. slow_hot_low and slow_hot_high
+# are the worst: 1.7 um gives 0.543 V at 18 uA (1.6 um gives 0.557 V), and 1.0 um gives 0.9498 V at 36 uA (0.9 um
+# gives 0.9995 V). The X width clears by 0.2 mV only; with the drain at 1.5 V instead, vdss reads 0.9505 V and the
+# search lands on 1.1 um.
+W_SINK_WIDTH = 1.7
+X_SINK_WIDTH = 1.0
+
+SINK_PINS = ("XP", "XN", "WP", "WN")
+IDEAL_SINK = re.compile(r"^B(XP|XN|WP|WN) \1 0 I = (.+)$", re.M)
+
+
+def sink_width(pin):
+    return X_SINK_WIDTH if pin.startswith("X") else W_SINK_WIDTH
+
+
+def saturation_voltage(pin):
+    return f"@n.xsink{pin.lower()}.nsg13_hv_nmos[vdss]"
+
+
+def sink_deck(bench_text):
+    """benches/dc.sp with each ideal pin sink replaced by an sg13_hv_nmos mirror whose diode carries that current."""
+    found = IDEAL_SINK.findall(bench_text)
+    if sorted(pin for pin, _ in found) != sorted(SINK_PINS):
+        raise StudyError(f"the dc bench has sinks for {', '.join(pin for pin, _ in found) or 'no pins'}, "
+                         f"not one each for {', '.join(SINK_PINS)}")
+
+    def mirror(match):
+        pin, current = match.groups()
+        size = f"w={sink_width(pin):g}u l={SINK_LENGTH:g}u"
+        return "\n".join([f"B{pin} 0 G{pin} I = {current}",
+                          f"XDIODE{pin} G{pin} G{pin} 0 0 sg13_hv_nmos {size}",
+                          f"XSINK{pin} {pin} G{pin} 0 0 sg13_hv_nmos {size}"])
+
+    text = IDEAL_SINK.sub(mirror, bench_text)
+    if text.count("\nsave all\n") != 1:
+        raise StudyError("the dc bench has no single 'save all' line to add the sink saturation voltages to")
+    saves = "save " + " ".join(saturation_voltage(pin) for pin in SINK_PINS)
+    return text.replace("\nsave all\n", f"\nsave all\n{saves}\n")
+
+
+def sink_margins(grid):
+    """Each sink's least VDS - vdss over the sweep, with its source at ground."""
+    margins = {}
+    for pin in SINK_PINS:
+        # ngspice writes a saved device parameter to the raw file wrapped as a voltage, v(@n...[vdss]).
+        name = saturation_voltage(pin)
+        saved = [grid[key] for key in (name, f"v({name})") if key in grid]
+        if not saved:
+            raise StudyError(f"the raw file has no vector {name}")
+        try:
+            drain = measure.vector(grid, f"v({pin.lower()})")
+        except measure.MeasureError as error:
+            raise StudyError(str(error)) from None
+        margin = drain - saved[0]
+        if not len(margin) or not np.all(np.isfinite(margin)):
+            raise StudyError(f"the {pin} sink has no finite margin over the sweep")
+        margins[pin] = float(np.min(margin))
+    return margins
+
+
+def sink_case(cell, corner):
+    """Fitted k, nonlinearity and the least sink margin with the pins sunk by sg13_hv_nmos mirrors."""
+    try:
+        deck = sink_deck((BENCHES / "dc.sp").read_text())
+    except OSError as error:
+        raise StudyError(f"cannot read the dc bench: {error.strerror}") from None
+    name = f"sinks_{corner['name']}"
+    folder = make_run_folder(name, {"cells.spice": multiplier.netlist(cell),
+                                    "run.sp": header(corner) + ".include cells.spice\n" + deck})
+    try:
+        code, output = ngspice(folder, name)
+        if code:
+            raise StudyError(f"{name}: ngspice stopped with code {code}: {' '.join(output.splitlines()[-3:])}")
+
+        figures = raw_figures("dc", folder)
+        try:
+            _, grid = measure.read_raw(folder / "dc_grid.raw")
+        except measure.MeasureError as error:
+            raise StudyError(str(error)) from None
+        _, figures["pin_margin_v"] = worst_margin(sink_margins(grid))
+        return figures
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def edge_saturation(cell, corner):
+    """vdss of one W and one X sink at 1.8 times its bias with its drain at the compliance voltage."""
+    lines = [header(corner), ".option klu"]
+    control = [".control", "op"]
+    for pin, edge, current in (("WP", W_COMPLIANCE, 1.8 * cell["i_w"]), ("XP", X_COMPLIANCE, 1.8 * cell["i_x"])):
+        size = f"w={sink_width(pin):g}u l={SINK_LENGTH:g}u"
+        lines += [f"I{pin} 0 G{pin} {current:g}",
+                  f"XDIODE{pin} G{pin} G{pin} 0 0 sg13_hv_nmos {size}",
+                  f"XSINK{pin} {pin} G{pin} 0 0 sg13_hv_nmos {size}",
+                  f"V{pin} {pin} 0 {edge:g}"]
+        control += [f"let vdss_{pin.lower()} = {saturation_voltage(pin)}",
+                    f'echo "vdss_{pin.lower()} = $&vdss_{pin.lower()}"']
+    figures = run("\n".join(lines + control + [".endc", ".end", ""]), f"edge_{corner['name']}")
+    if missing := [pin for pin in ("wp", "xp") if f"vdss_{pin}" not in figures]:
+        raise StudyError(f"edge sinks at {corner['name']}: no vdss for {', '.join(missing)}")
+    return {"W": figures["vdss_wp"], "X": figures["vdss_xp"]}
 
 
 # TABLES
@@ -358,6 +482,23 @@ def degeneration_table(cell, workers, resistance=2e3):
         f"{expected:.3f} |"])
 
 
+def sink_table(cell, workers):
+    table = corners()
+    names = list(table)
+    netlist = multiplier.netlist(cell)
+    jobs = [(bench_run, (netlist, "dc", table[name], False, 1, False)) for name in names]
+    jobs += [(sink_case, (cell, table[name])) for name in names]
+    results = parallel(jobs, workers)
+    ideal, mirrored = results[:len(names)], results[len(names):]
+    lines = ["| Corner | k, ideal sinks | Nonlinearity, % FS, ideal | k, hv nmos sinks | "
+             "Nonlinearity, % FS, hv nmos | Least sink margin, V |",
+             "|---|---|---|---|---|---|"]
+    for name, plain, sunk in zip(names, ideal, mirrored):
+        lines.append(f"| {name} | {plain['gain_k']:.4f} | {plain['nonlinearity_pct_fs']:.3f} | "
+                     f"{sunk['gain_k']:.4f} | {sunk['nonlinearity_pct_fs']:.3f} | {sunk['pin_margin_v']:.3f} |")
+    return "\n".join(lines)
+
+
 def gain_check(netlist):
     """The dc bench and its post at typ on a built netlist, for the gain fault: the post's exit code."""
     try:
@@ -372,7 +513,7 @@ def gain_check(netlist):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m medrin.study")
     parser.add_argument("table", choices=("remedies", "bandwidth", "damping", "op", "op_full_scale", "degeneration",
-                                          "gain"))
+                                          "gain", "sinks"))
     parser.add_argument("--netlist", type=Path, default=Path("build/cells/synapse.spice"))
     parser.add_argument("--workers", type=int, default=4)
     options = parser.parse_args(arguments)
@@ -388,6 +529,8 @@ def main(arguments=None):
             print(op_table(cell, options.workers))
         elif options.table == "gain":
             return gain_check(options.netlist)
+        elif options.table == "sinks":
+            print(sink_table(cell, options.workers))
         elif options.table == "op_full_scale":
             print(op_table(cell, options.workers, 0.8, 0.8))
         else:

@@ -12,6 +12,18 @@ from medrin.measure import MeasureError
 
 CASES = Path(__file__).with_name("cases") / "measure"
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(CASES))
+import make_cases  # noqa: E402
+
+
+@pytest.fixture(scope="session")
+def runs(tmp_path_factory):
+    """The committed case decks, run by ngspice into a scratch copy."""
+    root = tmp_path_factory.mktemp("measure")
+    shutil.copytree(CASES, root, dirs_exist_ok=True)
+    for name, (_, _, _, raws) in make_cases.CASES.items():
+        make_cases.simulate(root / name, raws)
+    return root
 
 
 # PLANE FIT AND GAIN
@@ -81,8 +93,8 @@ def test_offset_needs_one_point():
 
 
 # RAW FILES
-def test_ngspice_raw_file_reads_right():
-    plot, vectors = measure.read_raw(CASES / "dc" / "dc_grid.raw")
+def test_ngspice_raw_file_reads_right(runs):
+    plot, vectors = measure.read_raw(runs / "dc" / "dc_grid.raw")
     assert plot == "DC transfer characteristic"
     assert len(vectors) == 23
     assert vectors["v(x)"] == pytest.approx([-0.8, 0.0, 0.8] * 3)
@@ -100,9 +112,9 @@ def test_ngspice_raw_file_reads_right():
     (lambda text: text.replace("Flags: real", "Flags: complex"), "only real values"),
     (lambda text: text.replace("Values:", "Binary:"), "binary raw file"),
 ])
-def test_damaged_raw_file_fails(tmp_path, edit, message):
+def test_damaged_raw_file_fails(tmp_path, runs, edit, message):
     damaged = tmp_path / "dc_grid.raw"
-    damaged.write_text(edit((CASES / "dc" / "dc_grid.raw").read_text()))
+    damaged.write_text(edit((runs / "dc" / "dc_grid.raw").read_text()))
     with pytest.raises(MeasureError, match=message) as error:
         measure.read_raw(damaged)
     assert str(damaged) in str(error.value)
@@ -151,8 +163,8 @@ def post(script, folder):
     return run, {name: float(value) for name, value in figures.items()}
 
 
-def test_dc_post_prints_figures():
-    run, figures = post("dc_post.py", CASES / "dc")
+def test_dc_post_prints_figures(runs):
+    run, figures = post("dc_post.py", runs / "dc")
     assert run.returncode == 0, run.stderr
 
     # The stand-in draws 30 uA in its tail, 24.3 uA in its collector resistor and 110 uA through the
@@ -162,14 +174,14 @@ def test_dc_post_prints_figures():
     assert "largest VCE on xt1.xqt1" in run.stdout
 
 
-def test_offset_post_prints_figures():
-    run, figures = post("offset_post.py", CASES / "offset")
+def test_offset_post_prints_figures(runs):
+    run, figures = post("offset_post.py", runs / "offset")
     assert run.returncode == 0, run.stderr
     assert figures == pytest.approx({"offset_pct_fs": 0.5, "vce_max_v": 3.0}, rel=1e-5)
 
 
-def test_dc_post_with_low_gain_fails():
-    run, figures = post("dc_post.py", CASES / "dc_low_gain")
+def test_dc_post_with_low_gain_fails(runs):
+    run, figures = post("dc_post.py", runs / "dc_low_gain")
     assert run.returncode != 0
     assert "k = 0.9 " in run.stderr and len(run.stderr.splitlines()) == 1
     assert figures == {}
@@ -177,9 +189,9 @@ def test_dc_post_with_low_gain_fails():
 
 @pytest.mark.parametrize("script, case, raw", [("dc_post.py", "dc", "dc_full.raw"),
                                                ("offset_post.py", "offset", "offset.raw")])
-def test_post_without_raw_file_fails(tmp_path, script, case, raw):
+def test_post_without_raw_file_fails(tmp_path, runs, script, case, raw):
     folder = tmp_path / case
-    shutil.copytree(CASES / case, folder)
+    shutil.copytree(runs / case, folder)
     (folder / raw).unlink()
     run, figures = post(script, folder)
     assert run.returncode != 0

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import medrin as m
@@ -81,3 +82,75 @@ def test_operating_point_agrees_with_the_analysis(cell, kit_present):
     for node in ("VB1", "XP", "WP", "C1", "REF"):
         assert simulated["voltage"][node] == pytest.approx(analytic[node], abs=0.02)
     assert all(margin > 0 for margin in simulated["margins"].values())
+
+
+# INPUT SINKS
+def sink_grid(margins, points=5):
+    """Raw-file vectors with flat pin voltages, each sink's vdss set to give the margin asked for."""
+    grid = {}
+    for pin, margin in margins.items():
+        grid[f"v({pin.lower()})"] = np.full(points, 1.0)
+        grid[f"v({study.saturation_voltage(pin)})"] = np.full(points, 1.0 - margin)
+    return grid
+
+
+@pytest.mark.parametrize("order", [("XP", "XN", "WP", "WN"), ("WN", "WP", "XN", "XP")])
+def test_least_sink_margin_in_both_orders(order):
+    wanted = {"XP": 0.31, "XN": 0.29, "WP": 0.12, "WN": 0.15}
+    margins = study.sink_margins(sink_grid({pin: wanted[pin] for pin in order}))
+    assert margins == pytest.approx(wanted)
+    assert study.worst_margin(margins) == ("WP", pytest.approx(0.12))
+
+
+def test_sink_margin_takes_the_worst_sweep_point():
+    grid = sink_grid({"XP": 0.3, "XN": 0.3, "WP": 0.2, "WN": 0.2})
+    grid["v(wn)"][3] = 0.9
+    assert study.sink_margins(grid)["WN"] == pytest.approx(0.1)
+
+
+def test_missing_sink_saturation_voltage_fails():
+    grid = sink_grid({"XP": 0.3, "XN": 0.3, "WP": 0.2, "WN": 0.2})
+    del grid["v(@n.xsinkwn.nsg13_hv_nmos[vdss])"]
+    with pytest.raises(study.StudyError, match="no vector"):
+        study.sink_margins(grid)
+
+
+def test_sink_deck_keeps_the_grid_options_and_nodeset():
+    bench = (ROOT / "benches" / "dc.sp").read_text()
+    deck = study.sink_deck(bench)
+    assert not [line for line in deck.splitlines() if line.startswith("B") and " 0 I = " in line]
+    assert "XSINKWP WP GWP 0 0 sg13_hv_nmos w=1.7u l=2u" in deck
+    assert "XDIODEXN GXN GXN 0 0 sg13_hv_nmos w=1u l=2u" in deck
+    for line in bench.splitlines():
+        if line.startswith((".option", ".nodeset", "+", "dc ", ".param", "write ")):
+            assert line in deck.splitlines()
+
+
+def test_bench_without_its_four_sinks_fails():
+    bench = (ROOT / "benches" / "dc.sp").read_text()
+    with pytest.raises(study.StudyError, match="not one each"):
+        study.sink_deck("\n".join(line for line in bench.splitlines() if not line.startswith("BWN")))
+
+
+def test_sinks_saturate_below_the_compliance_edges(cell, kit_present):
+    saturation = study.edge_saturation(cell, study.corners()["slow_hot_low"])
+    assert saturation["W"] + 0.05 <= study.W_COMPLIANCE
+    assert saturation["X"] + 0.05 <= study.X_COMPLIANCE
+
+
+def test_missing_dc_bench_fails(cell, monkeypatch, kit_present):
+    monkeypatch.setattr(study, "BENCHES", ROOT / "tests" / "no_such_folder")
+    with pytest.raises(study.StudyError, match="cannot read the dc bench"):
+        study.sink_case(cell, study.corners()["typ"])
+
+
+def test_sink_run_without_a_sweep_fails(cell, monkeypatch, kit_present):
+    monkeypatch.setattr(study, "sink_deck", lambda text: "* no analysis\n.end\n")
+    with pytest.raises(study.StudyError):
+        study.sink_case(cell, study.corners()["typ"])
+
+
+def test_hv_nmos_sinks_hold_the_gain(cell, kit_present):
+    result = study.sink_case(cell, study.corners()["slow_hot_low"])
+    assert result["gain_k"] == pytest.approx(1.0, rel=0.05)
+    assert result["pin_margin_v"] > 0

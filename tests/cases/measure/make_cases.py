@@ -76,16 +76,17 @@ def write_case(name, bench, gain, analyses, raws):
     folder.mkdir(exist_ok=True)
     (folder / "cells.spice").write_text(CELLS.format(note=NOTE, gain=gain))
     (folder / "run.sp").write_text(DECK.format(note=NOTE, bench=bench, analyses=analyses))
-    for raw in raws:
-        (folder / raw).unlink(missing_ok=True)
 
+
+def simulate(folder, raws):
+    """Run one case folder's deck, so that its raw files stand beside it; the raw files are never committed."""
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
     missing = [raw for raw in raws if not (folder / raw).is_file()]
     if run.returncode or missing:
-        raise SystemExit(f"ngspice failed on {folder}/run.sp:\n{run.stdout}{run.stderr}")
+        raise RuntimeError(f"ngspice failed on {folder}/run.sp:\n{run.stdout}{run.stderr}")
 
 
-# Rewrites every run folder beside this script, and needs ngspice on PATH.
+# Rewrites the decks and netlists beside this script.
 if __name__ == "__main__":
     for name, case in CASES.items():
         write_case(name, *case)
