@@ -76,8 +76,10 @@ Findings
        PSP's vdss, VB1 and the quad VBC and VCE at all nine corners. VB1
        moves by at most 2 mV between the supplies. ``python -m medrin.study
        sinks`` drives the inputs through hv nmos sinks at the edge of the
-       compliance range. ``tests/test_study.py`` compares the operating point
-       with the analysis at slow_cold_low.
+       compliance range: k falls to 0.953 at slow_hot_low, still inside the
+       gate, and nonlinearity stays under 0.25 % FS. ``tests/test_study.py``
+       compares the operating point with the analysis at slow_cold_low and
+       runs the sink case there.
    * - **R5** The noise bench reads zero
      - ngspice ``.noise`` reports only a node voltage, and an output node held
        by a 1.65 V source has no noise. The dynamic-range row would then pass

@@ -6,7 +6,7 @@ its margins. The layout, the extraction and the thd, noise and ac benches come l
 schematic.
 
 Unless a line says otherwise, each table comes from one command run at commit 3f137d9. The `medrin.study` tables
-run ngspice 45 on the kit's models with one thread a run. The analytic figures come from `python -m medrin.sizing`,
+run ngspice 45 on the kit's models, each run in its own folder. The analytic figures come from `python -m medrin.sizing`,
 and the row figures from `signoff sim signoff/synapse.toml BENCH --schematic`.
 
 ## Design
@@ -80,8 +80,8 @@ lower edge.
 
 The high-supply corners have 0.3 V more at the upper edge. The window is narrowest when cold and the supply is low,
 where it is about 0.24 V wide. A flat I R reference, which we tried first, left the cascodes close to the triode edge
-when hot at the low supply, which is why REF now carries a diode. Halving the density of the x pair and the shunt lowered the quad bases when cold, by about
-31 mV in the analysis, and opened the lower edge.
+when hot at the low supply, which is why REF now carries a diode. Halving the density of the x pair and the shunt
+lowered the quad bases when cold, by about 31 mV in the analysis, and opened the lower edge.
 
 Every current source keeps more than 0.2 V above its saturation voltage at every corner (`op`, PSP vdss):
 
@@ -100,6 +100,23 @@ to 80 mV above PSP's, gives 0.121 V.
 Pin voltages over the corners at x = w = 0 and 0.8 are 1.145 V to 1.484 V on XP and XN and 0.681 V to 0.820 V on WP
 and WN (`op`, `op_full_scale`), and 1.83 V to 2.65 V on IBIAS (`medrin.study.operating_point` at the same points).
 The driver's sinks must hold their current with the pin as low as 1.0 V on XP and XN and 0.6 V on WP and WN.
+
+We drove the dc bench through sg13_hv_nmos sinks at that edge (`python -m medrin.study sinks`, commit 78e48ab). Each
+pin's sink mirrors 1:1 from a diode-connected copy, 2 um long, and is the narrowest width whose vdss plus 50 mV stays
+within the edge at 1.8 times the pin's bias at every corner: 1.7 um on the W pins and 1.0 um on the X pins.
+
+| Corner | k, ideal sinks | k, hv nmos sinks | Nonlinearity, % FS, hv nmos sinks | Least sink margin, V |
+|---|---|---|---|---|
+| typ | 0.9974 | 0.9708 | 0.128 | 0.261 |
+| slow_cold_low | 0.9971 | 0.9741 | 0.090 | 0.349 |
+| slow_hot_low | 0.9931 | 0.9531 | 0.238 | 0.140 |
+| fast_cold_low | 0.9992 | 0.9773 | 0.116 | 0.353 |
+| fast_hot_low | 0.9980 | 0.9601 | 0.245 | 0.144 |
+
+The high-supply corners agree with the low ones within 0.001 in k. k stays inside the dc bench's 5 % gate at every
+corner, but at slow_hot_low it keeps only 0.003 of it. In the width search behind those sizes, such short sinks
+carried 3 to 5 % less than their copies at the edge, and that error reaches the w scale directly. The datasheet must
+therefore ask for sinks that hold their current within about 1 % at the edge, or the driver uses up the gain margin.
 
 ## Offset
 
@@ -161,14 +178,15 @@ We compared the remedies at slow_hot_low with that wiring, x driven and w at ful
 
 - The plain cascode's gate sits on a replica of it at the reference. Raising I_X moves the x pole up, but the
   collector pole then holds the response below 28 MHz.
-- The regulated cascode lowers the collector node's impedance by the booster's gain. With only a capacitor at the
-  booster output it peaked by 10 to 15 dB. The 40 kohm in series with the capacitor adds a zero near 10 MHz, which
-  keeps the peaking under 0.5 dB.
+- The regulated cascode lowers the collector node's impedance by the booster's gain. The booster loop closes against
+  the cascode's own gm/C, so a bare capacitor at the booster output leaves it poorly damped. The 40 kohm in series
+  with the capacitor adds a zero near 10 MHz, which keeps the peaking under 0.5 dB.
 - Without cascodes the collectors sit on the load's VDD/2. That removes the collector pole, but it would put the
   quad's collector capacitance of every synapse onto the shared output line of a row, so we record the case and keep
   the cascodes.
-- The plan's probe of an npn13G2 common-base cascode gave 32.6 MHz at I_X = 20 uA. Its collector would sit at the
-  load's VDD/2, which follows VDD, so we did not run it again.
+- An npn13G2 common-base cascode gave 32.6 MHz at I_X = 20 uA in the probe that the architecture note reports
+  (section "Offset and bandwidth are the contested rows"). Its collector would sit at the load's VDD/2, which
+  follows VDD, so we did not run it again.
 
 We chose the regulated cascode with I_X = 20 uA, the least x-pair current that reaches 30 MHz with the booster. It
 gives 34.9 MHz with 0.46 dB of peaking at slow_hot_low, and 34.9 MHz to 59.1 MHz over the nine corners (`bandwidth`).
@@ -205,11 +223,11 @@ model the quad alone needs 4 x 86 units, so the 10,000 um2 stretch row stays unm
 ## Special cases
 
 - At x = w = 0 a quad unit carries about 57 nA, and its VBE runs from 0.48 V (fast_hot_high) to 0.67 V
-  (slow_cold_low) in the `op` table. That is below
-  the 0.65 V to 0.96 V over which the kit states its HBT model is fitted, so the quad's figures rest on the model's
-  extrapolation.
+  (slow_cold_low) in the `op` table. That is below the 0.65 V to 0.96 V over which the kit states its HBT model is
+  fitted, so the quad's figures rest on the model's extrapolation.
 - The resistors and capacitors are typical in every locked corner. REF scales with the rppd sheet, so a sheet
   15 % high would move REF up by about 70 mV, which the cold, low-supply corner's 0.135 V upper margin absorbs.
-- Every npn13G2 at zero current would float, and at hot corners the default solver met singular matrices. The
-  benches use KLU, 1 Tohm shunts, an abstol of 10 fA and a starting guess. With the default abstol single sweep
-  points stopped 120 nA off and read as 0.6 % FS of nonlinearity.
+- A tail at zero current leaves its emitters floating, and at the hot corners ngspice's default solver met singular
+  matrices and spent minutes in gmin stepping. The benches use KLU, 1 Tohm shunts, an abstol of 10 fA and a starting
+  guess. In a dc run at slow_hot_high before 3f137d9, the default abstol left single sweep points 120 nA off, which
+  read as 0.6 % FS of nonlinearity.
