@@ -334,9 +334,10 @@ NODE = {name: sp.Symbol(name) for name in NODE_NAMES}
 
 # NODE VOLTAGES
 def quad_currents():
-    """Collector currents of A, B, C and D as the driver's x and w split them."""
-    return {"A": I_W * (1 + w) * (1 + x) / 2, "B": I_W * (1 + w) * (1 - x) / 2,
-            "C": I_W * (1 - w) * (1 - x) / 2, "D": I_W * (1 - w) * (1 + x) / 2}
+    """Collector currents of A, B, C and D as the driver's x and w split them. A larger x current pulls XP lower,
+    so the devices based on XP (A and D) take the (1 - x) share, and C1 = A + C carries I_W (1 - x w)."""
+    return {"A": I_W * (1 + w) * (1 - x) / 2, "B": I_W * (1 + w) * (1 + x) / 2,
+            "C": I_W * (1 - w) * (1 + x) / 2, "D": I_W * (1 - w) * (1 - x) / 2}
 
 
 def node_equations():

@@ -21,7 +21,6 @@ STUDY_CORNER = "slow_hot_low"
 WIRING = 3.4e-15
 I_BIAS = 10e-6
 RUN_LIMIT = 1800
-BOLTZMANN_OVER_Q = 8.617333e-5
 SMALL_SIGNAL = 0.05
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*(\S+)", re.I)
 
@@ -469,8 +468,8 @@ def op_table(cell, workers, x=0.0, w=0.0):
 def degeneration_table(cell, workers, resistance=2e3):
     result = degeneration_case(cell, resistance, workers=workers)
     corner = corners()["typ"]
-    r_e = 2 * BOLTZMANN_OVER_Q * (corner["temp"] + 273.15) / cell["i_w"]
-    expected = r_e / (r_e + resistance)
+    from . import sizing
+    expected = sizing.gain(cell["i_w"], resistance, corner["temp"])
     k, small, offset = result["k"], result["k_small_signal"], result["offset_rms"]
     return "\n".join([
         f"| Figure at typ | R_E = 0 | R_E = {resistance / 1e3:g} kohm | Ratio | r_e/(r_e + R_E) |",

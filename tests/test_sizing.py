@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from medrin import sizing
+from medrin import multiplier, sizing, study
 from medrin.multiplier import SIZING_FILE, read_sizing
 
 
@@ -95,3 +95,19 @@ def test_sizing_without_a_key_is_refused(design):
     nested = {**design, "booster": {key: value for key, value in design["booster"].items() if key != "cc_side"}}
     with pytest.raises(ValueError, match="booster.cc_side"):
         sizing.operating_point(nested, sizing.CORNERS["typ"])
+
+
+def test_collector_currents_follow_the_output_sign():
+    currents = {name: value.subs({sizing.I_W: 10e-6, sizing.x: 0.5, sizing.w: 0.5})
+                for name, value in sizing.quad_currents().items()}
+    assert float(currents["A"] + currents["C"]) == pytest.approx(10e-6 * (1 - 0.25))
+    assert float(currents["B"] + currents["D"]) == pytest.approx(10e-6 * (1 + 0.25))
+
+
+def test_off_centre_operating_point_agrees_with_ngspice(kit_present):
+    cell = multiplier.synapse()
+    simulated = study.operating_point(cell, study.corners()["typ"], 0.5, 0.5)
+    analytic = sizing.operating_point(cell.sizing, sizing.CORNERS["typ"], 0.5, 0.5)
+    for node in ("XP", "XN", "WP", "WN", "GP", "GN"):
+        assert simulated["voltage"][node] == pytest.approx(analytic[node], abs=0.02)
+    assert (simulated["voltage"]["GP"] < simulated["voltage"]["GN"]) == (analytic["GP"] < analytic["GN"])
