@@ -10,6 +10,7 @@ from scipy.optimize import brentq
 
 from .layout import PITCH_X, PITCH_Y
 from .pattern import interleaved
+from .spectrum import shot_noise
 from . import study
 from .multiplier import I_BIAS, SIZING_FILE, read_table
 
@@ -584,6 +585,20 @@ def gain(i_w, r_e=0.0, temperature=27.0, beta=math.inf, i_x=None, w_value=1.0):
 
 def quad_beta(sizing, corner):
     return current_gain(sizing["i_w"] / 2 / sizing["n_unit"], corner)
+
+
+# OUTPUT NOISE
+def output_noise(i_w, i_x, w_value=1.0, bandwidth=1e6):
+    """The rms shot noise of IOUTN - IOUTP at x = 0, from the quad's collectors and the x pair.
+
+    Each quad pair has its tail held by an ideal sink, so its two collectors' shot noise reaches the difference
+    whole, 2 q I_tail over both pairs 2 q 2 I_W. The x devices carry I_X each into ideal sinks, so their shot
+    noise becomes a base voltage of V_T sqrt(2 q I_X) / I_X each, and the pairs' net transconductance
+    I_W w / V_T turns it into 2 q 2 I_W^2 w^2 / I_X at the output. Base and thermal noise are left out.
+    """
+    quad = 2 * i_w
+    x_pair = 2 * (i_w * w_value) ** 2 / i_x
+    return shot_noise(quad + x_pair, bandwidth)
 
 
 # SMALL SIGNAL

@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import time
 import tomllib
 from pathlib import Path
 
@@ -242,24 +243,50 @@ def remedy_cases(cell):
 
 
 # BENCH AND POST ON A NETLIST
-def bench_run(netlist_text, bench, corner, mismatch=False, seed=1, post=True):
-    """Run benches/BENCH.sp on a synapse netlist in its own folder, as signoff would at one corner, then either
-    its post script, giving (exit code, output, error text), or medrin.measure's figures from the raw files."""
-    name = f"{bench}_{corner['name']}"
+def bench_folder(netlist_text, bench, corner, mismatch=False, seed=1):
+    """A run folder holding benches/BENCH.sp on a synapse netlist, as signoff would lay it out at one corner."""
     try:
         deck = (BENCHES / f"{bench}.sp").read_text()
     except OSError as error:
         raise StudyError(f"cannot read the {bench} bench: {error.strerror}") from None
-    folder = make_run_folder(name, {"cells.spice": netlist_text,
-                                    "run.sp": header(corner, mismatch, seed) + ".include cells.spice\n" + deck})
+    return make_run_folder(f"{bench}_{corner['name']}", {
+        "cells.spice": netlist_text,
+        "run.sp": header(corner, mismatch, seed) + ".include cells.spice\n" + deck})
+
+
+def post_script(bench, folder):
+    result = subprocess.run([sys.executable, str(BENCHES / f"{bench}_post.py")], capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    return result.returncode, result.stdout, result.stderr
+
+
+def bench_run(netlist_text, bench, corner, mismatch=False, seed=1, post=True):
+    """Run benches/BENCH.sp on a synapse netlist in its own folder, as signoff would at one corner, then either
+    its post script, giving (exit code, output, error text), or medrin.measure's figures from the raw files."""
+    folder = bench_folder(netlist_text, bench, corner, mismatch, seed)
     try:
-        ngspice(folder, name)
+        ngspice(folder, f"{bench}_{corner['name']}")
         if post:
-            script = BENCHES / f"{bench}_post.py"
-            result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
-                                    env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-            return result.returncode, result.stdout, result.stderr
+            return post_script(bench, folder)
         return raw_figures(bench, folder)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def timed_bench(netlist_text, bench, corner):
+    """ngspice's time in seconds on one thread, and the figures the post script printed."""
+    name = f"{bench}_{corner['name']}"
+    folder = bench_folder(netlist_text, bench, corner)
+    try:
+        start = time.perf_counter()
+        code, output = ngspice(folder, name)
+        seconds = time.perf_counter() - start
+        if code:
+            raise StudyError(f"{name}: ngspice exited with {code}: {output.splitlines()[-1:]}")
+        code, output, error = post_script(bench, folder)
+        if code:
+            raise StudyError(f"{name}: the post script failed: {error.strip()}")
+        return seconds, printed(output)
     finally:
         shutil.rmtree(folder, ignore_errors=True)
 
@@ -498,6 +525,37 @@ def sink_table(cell, workers):
     return "\n".join(lines)
 
 
+def timed_corners(cell, bench, workers):
+    """(corner, seconds, figures) of one bench at every corner."""
+    table = corners()
+    netlist = multiplier.netlist(cell)
+    results = parallel([(timed_bench, (netlist, bench, corner)) for corner in table.values()], workers)
+    return [(name, seconds, figures) for name, (seconds, figures) in zip(table, results)]
+
+
+def thd_table(cell, workers):
+    lines = ["| Corner | THD, 4 periods in 512 samples, dB | THD, 3 periods in 600 samples, dB | Difference, dB | "
+             "Fundamental, uA | VCE max, V | ngspice, s |",
+             "|---|---|---|---|---|---|---|"]
+    for name, seconds, figures in timed_corners(cell, "thd", workers):
+        first, second = figures["thd_db"], figures["thd_second_db"]
+        lines.append(f"| {name} | {first:.2f} | {second:.2f} | {abs(first - second):.3f} | "
+                     f"{figures['fundamental_ua']:.3f} | {figures['vce_max_v']:.3f} | {seconds:.1f} |")
+    return "\n".join(lines)
+
+
+def noise_table(cell, workers):
+    from . import sizing
+    estimate = sizing.output_noise(cell["i_w"], cell["i_x"])
+    lines = [f"| Corner | Noise, 1 Hz to 1 MHz, nA | Shot-noise estimate, nA | Dynamic range, dB | VCE max, V | "
+             f"ngspice, s |",
+             "|---|---|---|---|---|---|"]
+    for name, seconds, figures in timed_corners(cell, "noise", workers):
+        lines.append(f"| {name} | {figures['noise_na']:.3f} | {estimate * 1e9:.3f} | "
+                     f"{figures['dynamic_range_db']:.2f} | {figures['vce_max_v']:.3f} | {seconds:.1f} |")
+    return "\n".join(lines)
+
+
 def gain_check(netlist):
     """The dc bench and its post at typ on a built netlist, for the gain fault: the post's exit code."""
     try:
@@ -512,7 +570,7 @@ def gain_check(netlist):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m medrin.study")
     parser.add_argument("table", choices=("remedies", "bandwidth", "damping", "op", "op_full_scale", "degeneration",
-                                          "gain", "sinks"))
+                                          "gain", "sinks", "thd", "noise"))
     parser.add_argument("--netlist", type=Path, default=Path("build/cells/synapse.spice"))
     parser.add_argument("--workers", type=int, default=4)
     options = parser.parse_args(arguments)
@@ -530,6 +588,10 @@ def main(arguments=None):
             return gain_check(options.netlist)
         elif options.table == "sinks":
             print(sink_table(cell, options.workers))
+        elif options.table == "thd":
+            print(thd_table(cell, options.workers))
+        elif options.table == "noise":
+            print(noise_table(cell, options.workers))
         elif options.table == "op_full_scale":
             print(op_table(cell, options.workers, 0.8, 0.8))
         else:

@@ -21,7 +21,10 @@ def runs(tmp_path_factory):
     """The committed case decks, run by ngspice into a scratch copy."""
     root = tmp_path_factory.mktemp("measure")
     shutil.copytree(CASES, root, dirs_exist_ok=True)
-    for name, (_, _, _, raws) in make_cases.CASES.items():
+    for name, case in make_cases.CASES.items():
+        make_cases.simulate(root / name, case[-1])
+    for name, (bench, _, raws) in make_cases.BENCH_CASES.items():
+        make_cases.assemble(root / name, bench)
         make_cases.simulate(root / name, raws)
     return root
 
@@ -187,8 +190,44 @@ def test_dc_post_with_low_gain_fails(runs):
     assert figures == {}
 
 
-@pytest.mark.parametrize("script, case, raw", [("dc_post.py", "dc", "dc_full.raw"),
-                                               ("offset_post.py", "offset", "offset.raw")])
+def test_thd_post_prints_figures(runs):
+    run, figures = post("thd_post.py", runs / "thd")
+    assert run.returncode == 0, run.stderr
+
+    # At x = w = 0.8 the stand-in gives 0.98 * 12.8 uA of product and 1 uA * x^3, which is 0.384 uA more at the
+    # fundamental and 0.128 uA at the third harmonic.
+    fundamental = 0.98 * 12.8 + 0.384
+    expected = 20 * np.log10(0.128 / fundamental)
+    assert figures["thd_second_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["thd_db"] == pytest.approx(expected, abs=0.05)
+    assert figures["fundamental_ua"] == pytest.approx(fundamental, rel=1e-3)
+    assert figures["vce_max_v"] == pytest.approx(3.0, rel=1e-5)
+    assert "largest harmonic 3 " in run.stdout
+
+
+def test_noise_bench_reads_a_resistor_into_a_short(runs):
+    # The bench deck itself, with a 20 kohm resistor from IOUTN to ground in place of the synapse.
+    run, figures = post("noise_post.py", runs / "noise")
+    assert run.returncode == 0, run.stderr
+    assert figures["noise_na"] == pytest.approx(0.9104, rel=0.01)
+    assert figures["dynamic_range_db"] == pytest.approx(20 * np.log10(20e-6 / np.sqrt(2) / 0.9104e-9), abs=0.09)
+    assert figures["vce_max_v"] == pytest.approx(1.0, rel=1e-5)
+
+
+def test_noise_post_with_held_output_fails(runs):
+    run, figures = post("noise_post.py", runs / "noise_held")
+    assert run.returncode != 0
+    assert "carries no measured noise" in run.stderr and len(run.stderr.splitlines()) == 1
+    assert figures == {}
+
+
+POST_RAWS = [("dc_post.py", "dc", "dc_full.raw"), ("offset_post.py", "offset", "offset.raw"),
+             ("thd_post.py", "thd", "thd.raw"), ("thd_post.py", "thd", "thd_native.raw"),
+             ("noise_post.py", "noise", "noise_op.raw"), ("noise_post.py", "noise", "noise.raw"),
+             ("noise_post.py", "noise", "noise_total.raw")]
+
+
+@pytest.mark.parametrize("script, case, raw", POST_RAWS)
 def test_post_without_raw_file_fails(tmp_path, runs, script, case, raw):
     folder = tmp_path / case
     shutil.copytree(runs / case, folder)
@@ -199,7 +238,20 @@ def test_post_without_raw_file_fails(tmp_path, runs, script, case, raw):
     assert figures == {}
 
 
-@pytest.mark.parametrize("script", ["dc_post.py", "offset_post.py"])
+@pytest.mark.parametrize("script, case, raw", POST_RAWS)
+def test_post_with_garbled_raw_file_fails(tmp_path, runs, script, case, raw):
+    folder = tmp_path / case
+    shutil.copytree(runs / case, folder)
+    text = (folder / raw).read_text()
+    last = text.rstrip().rsplit(None, 1)[1]
+    (folder / raw).write_text(text.rstrip()[:-len(last)] + "0.5e-O3\n")
+    run, figures = post(script, folder)
+    assert run.returncode != 0
+    assert "is not a number" in run.stderr and len(run.stderr.splitlines()) == 1
+    assert figures == {}
+
+
+@pytest.mark.parametrize("script", ["dc_post.py", "offset_post.py", "thd_post.py", "noise_post.py"])
 def test_post_without_run_folder_fails(script):
     run, figures = post(script, None)
     assert run.returncode != 0

@@ -4,7 +4,7 @@ import warnings
 import pytest
 
 import medrin as m
-from medrin import multiplier, study
+from medrin import multiplier, sizing, study
 from medrin.__main__ import main
 
 from conftest import ROOT
@@ -60,7 +60,7 @@ def test_other_operating_points_are_refused():
 
 
 def test_benches_drive_the_sized_x_current(cell):
-    for bench in ("dc", "offset"):
+    for bench in ("dc", "offset", "thd", "noise"):
         deck = (ROOT / "benches" / f"{bench}.sp").read_text()
         value = re.search(r"^\.param i_x=(\d+)u", deck, re.M)
         assert value and float(value[1]) * 1e-6 == pytest.approx(cell["i_x"])
@@ -133,3 +133,15 @@ def test_raised_bases_sit_half_a_volt_above_the_collectors(cell, text, kit_prese
     monkeypatch.setattr(multiplier, "netlist", lambda *arguments, **keywords: raised_bases(text))
     point = study.operating_point(cell, study.corners()["typ"])
     assert 0.45 <= max(device["vbc"] for device in point["quad"].values()) <= 0.6
+
+
+# SIGNAL PATH AT TYP
+def test_thd_agrees_on_both_records_at_typ(text, kit_present):
+    _, figures = study.timed_bench(text, "thd", study.corners()["typ"])
+    assert abs(figures["thd_db"] - figures["thd_second_db"]) <= 1.0
+
+
+def test_noise_matches_the_shot_noise_estimate_at_typ(cell, text, kit_present):
+    _, figures = study.timed_bench(text, "noise", study.corners()["typ"])
+    estimate = sizing.output_noise(cell["i_w"], cell["i_x"])
+    assert figures["noise_na"] == pytest.approx(estimate * 1e9, rel=0.1)

@@ -111,3 +111,11 @@ def test_off_centre_operating_point_agrees_with_ngspice(kit_present):
     for node in ("XP", "XN", "WP", "WN", "GP", "GN"):
         assert simulated["voltage"][node] == pytest.approx(analytic[node], abs=0.02)
     assert (simulated["voltage"]["GP"] < simulated["voltage"]["GN"]) == (analytic["GP"] < analytic["GN"])
+
+
+# OUTPUT NOISE
+def test_output_noise_hand_figures():
+    # 2 q (20 uA + 10 uA) over 1 MHz at w = 1, and the quad's 2 q 20 uA alone at w = 0
+    assert sizing.output_noise(10e-6, 20e-6) == pytest.approx(3.1005e-9, rel=1e-4)
+    assert sizing.output_noise(10e-6, 20e-6, w_value=0.0) == pytest.approx(2.5313e-9, rel=1e-4)
+    assert sizing.output_noise(10e-6, 10e-6) > sizing.output_noise(10e-6, 40e-6)

@@ -55,6 +55,12 @@ def test_ngspice_error_fails(kit_present):
         study.run("* broken\nX1 a 0 nokit_device\n.end\n", "broken")
 
 
+def test_timed_bench_with_failing_post_fails(kit_present):
+    # A netlist with no synapse leaves the thd bench's instance unresolved, so ngspice stops and writes no raw file.
+    with pytest.raises(study.StudyError, match="thd_typ"):
+        study.timed_bench(".subckt other a b\nR1 a b 1k\n.ends other\n", "thd", study.corners()["typ"])
+
+
 def test_missing_bandwidth_fails(cell, monkeypatch, kit_present):
     monkeypatch.setattr(study, "run", lambda deck, name: {"peaking_db": 0.1})
     with pytest.raises(study.StudyError, match="no -3 dB point"):

@@ -4,9 +4,11 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 NOTE = "written by tests/cases/measure/make_cases.py"
 
+ROOT = HERE.parents[2]
+
 # Resistors stand in for npn13G2 so that ngspice runs without the kit. The core's two output
-# currents carry a gain, a feedthrough of w that is 0.4 % FS at w = 0.8, an offset of 0.5 % FS and
-# a common part that grows with x.
+# currents carry a gain, a feedthrough of w that is 0.4 % FS at w = 0.8, an offset of 0.5 % FS,
+# a cubic term in x and a common part that grows with x.
 CELLS = """\
 * Stand-in synapse for the measure tests, {note}
 .subckt npn13G2 c b e bn Nx=1 le=0.9u we=0.07u
@@ -27,10 +29,36 @@ RC VDD C1 20k
 XT1 VDD IBIAS tail
 * outputs from x = 10 v(XP,XN) and w = 10 v(WP,WN)
 BOUTP IOUTP VSS I = 50e-6 + 50e-6 * v(XP,XN)
-+ - 0.5 * ({gain} * 20e-6 * 100 * v(XP,XN) * v(WP,WN) + 1e-6 * v(WP,WN) + 0.1e-6)
++ - 0.5 * ({gain} * 20e-6 * 100 * v(XP,XN) * v(WP,WN) + 1e-6 * v(WP,WN) + 0.1e-6 + {cubic} * 1e3 * v(XP,XN) * v(XP,XN) * v(XP,XN))
 BOUTN IOUTN VSS I = 50e-6 + 50e-6 * v(XP,XN)
-+ + 0.5 * ({gain} * 20e-6 * 100 * v(XP,XN) * v(WP,WN) + 1e-6 * v(WP,WN) + 0.1e-6)
++ + 0.5 * ({gain} * 20e-6 * 100 * v(XP,XN) * v(WP,WN) + 1e-6 * v(WP,WN) + 0.1e-6 + {cubic} * 1e3 * v(XP,XN) * v(XP,XN) * v(XP,XN))
 .ends synapse
+"""
+
+# The noise stand-in holds one noise source that reaches an output, a 20 kohm resistor into the held IOUTN.
+# Its one npn13G2 stand-in carries IBIAS from VDD and sits at 1.0 V.
+NOISE_CELLS = """\
+* Stand-in synapse for the noise tests, {note}
+.subckt npn13G2 c b e bn Nx=1 le=0.9u we=0.07u
+Rce c e 100k
+.ends npn13G2
+
+.subckt synapse VDD VSS XP XN WP WN IBIAS IOUTP IOUTN
+XQ1 VDD IBIAS IBIAS VSS npn13G2 Nx=1 le=0.9u we=0.07u
+RXP XP VSS 10k
+RXN XN VSS 10k
+RWP WP VSS 10k
+RWN WN VSS 10k
+RNOISE IOUTN VSS 20k
+.ends synapse
+"""
+
+# What signoff puts before a bench deck
+BENCH_HEADER = """\
+* synapse {bench} bench on the noise stand-in, {note}
+.param vdd=3.3
+.temp 27
+.include cells.spice
 """
 
 DECK = """\
@@ -41,8 +69,8 @@ VDD VDD 0 {{vdd}}
 VOUTP IOUTP 0 {{vdd/2}}
 VOUTN IOUTN 0 {{vdd/2}}
 VBIAS IBIAS 0 0.8
-VX x 0 0
-VW w 0 0
+VX x 0 {drive}
+VW w 0 {weight}
 BXP XP 0 V = 1.6 + 0.05 * v(x)
 BXN XN 0 V = 1.6 - 0.05 * v(x)
 BWP WP 0 V = 1.6 + 0.05 * v(w)
@@ -66,16 +94,59 @@ OFFSET = """\
 op
 write offset.raw all"""
 
-CASES = {"dc": ("dc", 0.98, DC, ["dc_grid.raw", "dc_full.raw"]),
-         "dc_low_gain": ("dc", 0.9, DC, ["dc_grid.raw", "dc_full.raw"]),
-         "offset": ("offset", 0.98, OFFSET, ["offset.raw"])}
+# At the default reltol the cubic output settled 1e-4 off its value, which moved the third harmonic by 0.05 dB.
+THD = """\
+option reltol=1e-7
+tran 78.125n 50u 10u 78.125n
+write thd_native.raw all
+linearize
+write thd.raw all"""
+
+# The output nodes are held by the load sources and nothing senses the current.
+HELD = """\
+op
+write noise_op.raw all
+noise v(IOUTN, IOUTP) VX dec 20 1 1e6
+setplot noise1
+write noise.raw all
+setplot noise2
+write noise_total.raw all"""
+
+# A cubic term of 1 uA * x^3 against the gain's 12.544 uA at x = w = 0.8 puts the third harmonic near -40 dB.
+THD_CUBIC = 1e-6
+
+STILL = {"drive": "0", "weight": "0"}
+THD_DRIVE = {"drive": "SIN(0 0.8 100k)", "weight": "0.8"}
+NOISE_DRIVE = {"drive": "0 ac 1", "weight": "1"}
+NOISE_RAWS = ["noise_op.raw", "noise.raw", "noise_total.raw"]
+
+CASES = {"dc": ("dc", CELLS, 0.98, 0, STILL, DC, ["dc_grid.raw", "dc_full.raw"]),
+         "dc_low_gain": ("dc", CELLS, 0.9, 0, STILL, DC, ["dc_grid.raw", "dc_full.raw"]),
+         "offset": ("offset", CELLS, 0.98, 0, STILL, OFFSET, ["offset.raw"]),
+         "thd": ("thd", CELLS, 0.98, THD_CUBIC, THD_DRIVE, THD, ["thd.raw", "thd_native.raw"]),
+         "noise_held": ("noise", NOISE_CELLS, 0, 0, NOISE_DRIVE, HELD, NOISE_RAWS)}
+
+# Cases that run a bench deck itself, on stand-in cells
+BENCH_CASES = {"noise": ("noise", NOISE_CELLS, NOISE_RAWS)}
 
 
-def write_case(name, bench, gain, analyses, raws):
+def write_case(name, bench, cells, gain, cubic, drive, analyses, raws):
     folder = HERE / name
     folder.mkdir(exist_ok=True)
-    (folder / "cells.spice").write_text(CELLS.format(note=NOTE, gain=gain))
-    (folder / "run.sp").write_text(DECK.format(note=NOTE, bench=bench, analyses=analyses))
+    (folder / "cells.spice").write_text(cells.format(note=NOTE, gain=gain, cubic=cubic))
+    (folder / "run.sp").write_text(DECK.format(note=NOTE, bench=bench, analyses=analyses, **drive))
+
+
+def write_bench_case(name, bench, cells, raws):
+    folder = HERE / name
+    folder.mkdir(exist_ok=True)
+    (folder / "cells.spice").write_text(cells.format(note=NOTE))
+
+
+def assemble(folder, bench):
+    """The bench deck as it stands in benches/, behind the header signoff would give it."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    (folder / "run.sp").write_text(BENCH_HEADER.format(note=NOTE, bench=bench) + deck)
 
 
 def simulate(folder, raws):
@@ -90,3 +161,5 @@ def simulate(folder, raws):
 if __name__ == "__main__":
     for name, case in CASES.items():
         write_case(name, *case)
+    for name, case in BENCH_CASES.items():
+        write_bench_case(name, *case)
