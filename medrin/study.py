@@ -1,6 +1,7 @@
 import argparse
 import concurrent.futures
 import copy
+import functools
 import os
 import re
 import shutil
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure
+from . import kit, measure, spectrum
 from . import multiplier
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "synapse.limits.toml"
@@ -243,12 +244,14 @@ def remedy_cases(cell):
 
 
 # BENCH AND POST ON A NETLIST
-def bench_folder(netlist_text, bench, corner, mismatch=False, seed=1):
+def bench_folder(netlist_text, bench, corner, mismatch=False, seed=1, edit=None):
     """A run folder holding benches/BENCH.sp on a synapse netlist, as signoff would lay it out at one corner."""
     try:
         deck = (BENCHES / f"{bench}.sp").read_text()
     except OSError as error:
         raise StudyError(f"cannot read the {bench} bench: {error.strerror}") from None
+    if edit is not None:
+        deck = edit(deck)
     return make_run_folder(f"{bench}_{corner['name']}", {
         "cells.spice": netlist_text,
         "run.sp": header(corner, mismatch, seed) + ".include cells.spice\n" + deck})
@@ -273,10 +276,10 @@ def bench_run(netlist_text, bench, corner, mismatch=False, seed=1, post=True):
         shutil.rmtree(folder, ignore_errors=True)
 
 
-def timed_bench(netlist_text, bench, corner):
+def timed_bench(netlist_text, bench, corner, edit=None):
     """ngspice's time in seconds on one thread, and the figures the post script printed."""
     name = f"{bench}_{corner['name']}"
-    folder = bench_folder(netlist_text, bench, corner)
+    folder = bench_folder(netlist_text, bench, corner, edit=edit)
     try:
         start = time.perf_counter()
         code, output = ngspice(folder, name)
@@ -544,15 +547,76 @@ def thd_table(cell, workers):
     return "\n".join(lines)
 
 
+# THD TIME STEP
+THD_PERIOD = 10e-6
+THD_TRAN = re.compile(r"^tran (\S+) (\S+) (\S+) (\S+)$", re.M)
+STEP_DIVISIONS = (64, 128, 256, 512)
+
+
+def thd_step(deck, divisions):
+    """The thd bench with its record and output grid kept and the largest time step at 1/divisions of a period."""
+    step = f"{THD_PERIOD / divisions * 1e9:.12g}n"
+    edited, count = THD_TRAN.subn(lambda match: f"tran {match[1]} {match[2]} {match[3]} {step}", deck)
+    if count != 1:
+        raise StudyError(f"the thd bench holds {count} tran lines, not one")
+    return edited
+
+
+def step_table(cell, workers):
+    corner = corners()["typ"]
+    netlist = multiplier.netlist(cell)
+    results = parallel([(timed_bench, (netlist, "thd", corner, functools.partial(thd_step, divisions=divisions)))
+                        for divisions in STEP_DIVISIONS], workers)
+    lines = ["| Largest step at typ, periods | THD, 4 periods in 512 samples, dB | THD, 3 periods in 600 samples, dB | "
+             "ngspice, s |",
+             "|---|---|---|---|"]
+    lines += [f"| 1/{divisions} | {figures['thd_db']:.3f} | {figures['thd_second_db']:.3f} | {seconds:.1f} |"
+              for divisions, (seconds, figures) in zip(STEP_DIVISIONS, results)]
+    return "\n".join(lines)
+
+
+# A 20 kohm resistor from IOUTN into the held load, in place of the synapse, for the noise bench's own check
+RESISTOR_CELL = """.subckt synapse VDD VSS XP XN WP WN IBIAS IOUTP IOUTN
+RNOISE IOUTN VSS 20k
+RXP XP VSS 10k
+RXN XN VSS 10k
+RWP WP VSS 10k
+RWN WN VSS 10k
+RBIAS VDD IBIAS 100k
+.ends synapse
+"""
+RESISTOR = 20e3
+
+
+def resistor_noise():
+    """The noise bench's reading, in amperes rms, of a 20 kohm resistor into a short at typ."""
+    corner = corners()["typ"]
+    folder = bench_folder(RESISTOR_CELL, "noise", corner)
+    try:
+        code, output = ngspice(folder, "noise_resistor")
+        if code:
+            raise StudyError(f"noise_resistor: ngspice exited with {code}")
+        _, sweep = measure.read_raw(folder / "noise.raw")
+        return spectrum.integrated_noise(measure.vector(sweep, "frequency"), measure.vector(sweep, "onoise_spectrum"),
+                                         1.0, 1e6), spectrum.thermal_noise(RESISTOR, corner["temp"], 1e6)
+    except measure.MeasureError as error:
+        raise StudyError(f"noise_resistor: {error}") from None
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
 def noise_table(cell, workers):
     from . import sizing
     estimate = sizing.output_noise(cell["i_w"], cell["i_x"])
+    reading, thermal = resistor_noise()
     lines = [f"| Corner | Noise, 1 Hz to 1 MHz, nA | Shot-noise estimate, nA | Dynamic range, dB | VCE max, V | "
              f"ngspice, s |",
              "|---|---|---|---|---|---|"]
     for name, seconds, figures in timed_corners(cell, "noise", workers):
         lines.append(f"| {name} | {figures['noise_na']:.3f} | {estimate * 1e9:.3f} | "
                      f"{figures['dynamic_range_db']:.2f} | {figures['vce_max_v']:.3f} | {seconds:.1f} |")
+    lines += ["", f"A {RESISTOR / 1e3:g} kohm resistor into a short at typ reads {reading * 1e9:.4f} nA, "
+                  f"against {thermal * 1e9:.4f} nA of thermal noise."]
     return "\n".join(lines)
 
 
@@ -570,7 +634,7 @@ def gain_check(netlist):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m medrin.study")
     parser.add_argument("table", choices=("remedies", "bandwidth", "damping", "op", "op_full_scale", "degeneration",
-                                          "gain", "sinks", "thd", "noise"))
+                                          "gain", "sinks", "thd", "thd_step", "noise"))
     parser.add_argument("--netlist", type=Path, default=Path("build/cells/synapse.spice"))
     parser.add_argument("--workers", type=int, default=4)
     options = parser.parse_args(arguments)
@@ -590,6 +654,8 @@ def main(arguments=None):
             print(sink_table(cell, options.workers))
         elif options.table == "thd":
             print(thd_table(cell, options.workers))
+        elif options.table == "thd_step":
+            print(step_table(cell, options.workers))
         elif options.table == "noise":
             print(noise_table(cell, options.workers))
         elif options.table == "op_full_scale":

@@ -55,6 +55,25 @@ def test_ngspice_error_fails(kit_present):
         study.run("* broken\nX1 a 0 nokit_device\n.end\n", "broken")
 
 
+def test_thd_step_keeps_the_record_and_grid():
+    deck = (ROOT / "benches" / "thd.sp").read_text()
+    edited = study.thd_step(deck, 512)
+    assert "\ntran 78.125n 50u 10u 19.53125n\n" in edited
+    assert edited.replace("19.53125n", "78.125n") == deck
+
+
+@pytest.mark.parametrize("deck", ["* no analysis\n.end\n", "tran 1n 1u 0 1n\ntran 1n 1u 0 1n\n"])
+def test_thd_step_needs_one_tran_line(deck):
+    with pytest.raises(study.StudyError, match="tran lines, not one"):
+        study.thd_step(deck, 128)
+
+
+def test_resistor_noise_reads_its_thermal_figure(kit_present):
+    reading, thermal = study.resistor_noise()
+    assert thermal == pytest.approx(0.9104e-9, rel=1e-4)
+    assert reading == pytest.approx(thermal, rel=0.01)
+
+
 def test_timed_bench_with_failing_post_fails(kit_present):
     # A netlist with no synapse leaves the thd bench's instance unresolved, so ngspice stops and writes no raw file.
     with pytest.raises(study.StudyError, match="thd_typ"):
