@@ -5,12 +5,13 @@ This is our table of the design review of the synapse plan. Each finding in
 that review, section Findings, has one row here. A row gives the case that
 fails, its severity, the fix we adopted in the plan and the test or run that
 covers it. So far the project holds the ``hbt_pair`` and ``hbt_quad``
-primitives, the sized synapse schematic with its dc and offset benches, their
-pytest files, four planted faults and a signoff run of drc, lvs and pex on five
-primitive cells. The synapse rows run on its schematic, as its layout is not
-drawn yet. Where the covering test belongs to a part we have not built yet, the
-row says so and names the part. The runs named here are those of the sizing
-note, at commit 3f137d9.
+primitives, the sized synapse schematic with its dc, offset, thd and noise
+benches, their pytest files, four planted faults and a signoff run of drc, lvs
+and pex on five primitive cells. The synapse rows run on its schematic, as its
+layout is not drawn yet. Where the covering test belongs to a part we have not
+built yet, the row says so and names the part. The runs named here are those of
+the sizing note, at commit 3f137d9, except in rows R5 and R10, whose runs are
+those of the synapse datasheet draft, at commit 87d6d76.
 
 Findings
 --------
@@ -89,9 +90,16 @@ Findings
        current-controlled voltage source, and ``.noise`` runs on the
        difference of those nodes. The post script fails on a total that is
        zero, negative or not finite.
-     - Not yet built: the noise bench, with its check that a 20 kOhm resistor
-       into a short gives 0.9104 nA rms in 1 MHz, and a deck with a held
-       output node that must fail.
+     - The noise bench ``benches/noise.sp`` and its post script.
+       ``tests/test_measure.py`` runs that deck with a 20 kOhm resistor from
+       IOUTN to ground in place of the synapse and holds it within 1 % of
+       0.9104 nA rms in 1 MHz at 27 C, and runs a deck that reads the held
+       output nodes, which must fail. ``tests/test_spectrum.py`` fails a
+       density that is zero, negative or not finite.
+       ``tests/test_multiplier.py`` holds the synapse's noise at typ within
+       10 % of the shot-noise estimate of ``medrin.sizing.output_noise``. The
+       datasheet draft gives 3.115 nA against 3.100 nA, and 0.9109 nA for the
+       resistor on the kit.
    * - **R6** Input currents drawn the wrong way
      - XP, XN, WP and WN are npn emitters, so current leaves the block there.
        Driven as the old port table said, the output at x = w = 0.5 was
@@ -153,8 +161,18 @@ Findings
      - THD runs only on the few best variants by nonlinearity, with a fixed
        short record. The variants table records each stage's time, and the
        budget for one variant comes from a timed run.
-     - Not yet built: a one-variant run pinned to one core, with its stage
-       times in the variants table.
+     - The thd bench keeps a fixed record of one settling period and four
+       recorded ones, with the largest step at 1/128 of a period.
+       ``python -m medrin.study thd_step`` chose it: at typ it stands within
+       0.01 dB of a 1/512 step in 5.6 s against 11.9 s. On one ngspice thread
+       and the schematic, the thd bench took 4.1 to 6.1 s a corner and the
+       noise bench 1.1 to 5.4 s, the slowest at slow_hot_low, as the
+       datasheet draft's tables give. The noise bench at 85 C first took up
+       to 38 s in the solver's fallback, until its operating point started
+       with gmin stepping. ``.ci/run`` on a clean clone of 87d6d76 took
+       4 min 14 s in all, with the signoff spec check at 46 s. Not yet
+       built: a one-variant run pinned to one core, with its stage times in
+       the variants table.
 
 Cases from the second review
 ----------------------------

@@ -631,37 +631,25 @@ def gain_check(netlist):
     return code
 
 
+def full_scale_op_table(cell, workers):
+    return op_table(cell, workers, 0.8, 0.8)
+
+
+TABLES = {"remedies": remedy_table, "bandwidth": bandwidth_table, "damping": damping_table, "op": op_table,
+          "op_full_scale": full_scale_op_table, "degeneration": degeneration_table, "sinks": sink_table,
+          "thd": thd_table, "thd_step": step_table, "noise": noise_table}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m medrin.study")
-    parser.add_argument("table", choices=("remedies", "bandwidth", "damping", "op", "op_full_scale", "degeneration",
-                                          "gain", "sinks", "thd", "thd_step", "noise"))
+    parser.add_argument("table", choices=[*TABLES, "gain"])
     parser.add_argument("--netlist", type=Path, default=Path("build/cells/synapse.spice"))
     parser.add_argument("--workers", type=int, default=4)
     options = parser.parse_args(arguments)
-    cell = multiplier.synapse()
     try:
-        if options.table == "remedies":
-            print(remedy_table(cell, options.workers))
-        elif options.table == "bandwidth":
-            print(bandwidth_table(cell, options.workers))
-        elif options.table == "damping":
-            print(damping_table(cell, options.workers))
-        elif options.table == "op":
-            print(op_table(cell, options.workers))
-        elif options.table == "gain":
+        if options.table == "gain":
             return gain_check(options.netlist)
-        elif options.table == "sinks":
-            print(sink_table(cell, options.workers))
-        elif options.table == "thd":
-            print(thd_table(cell, options.workers))
-        elif options.table == "thd_step":
-            print(step_table(cell, options.workers))
-        elif options.table == "noise":
-            print(noise_table(cell, options.workers))
-        elif options.table == "op_full_scale":
-            print(op_table(cell, options.workers, 0.8, 0.8))
-        else:
-            print(degeneration_table(cell, options.workers))
+        print(TABLES[options.table](multiplier.synapse(), options.workers))
     except (StudyError, kit.KitError) as error:
         print(f"medrin.study: {error}", file=sys.stderr)
         return 1

@@ -179,3 +179,23 @@ def test_hv_nmos_sinks_hold_the_gain(cell, kit_present):
     result = study.sink_case(cell, study.corners()["slow_hot_low"])
     assert result["gain_k"] == pytest.approx(1.0, rel=0.05)
     assert result["pin_margin_v"] > 0
+
+
+# COMMAND LINE
+def test_command_prints_the_named_table(monkeypatch, capsys):
+    monkeypatch.setitem(study.TABLES, "thd", lambda cell, workers: f"table on {workers} workers")
+    assert study.main(["thd", "--workers", "3"]) == 0
+    assert capsys.readouterr().out == "table on 3 workers\n"
+
+
+def test_command_with_failing_table_exits_one(monkeypatch, capsys):
+    def failing(cell, workers):
+        raise study.StudyError("noise_typ: the post script failed")
+    monkeypatch.setitem(study.TABLES, "noise", failing)
+    assert study.main(["noise"]) == 1
+    assert "the post script failed" in capsys.readouterr().err
+
+
+def test_command_with_unknown_table_fails():
+    with pytest.raises(SystemExit):
+        study.main(["nokit"])

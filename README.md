@@ -2,8 +2,8 @@
 
 Medrin is a Python library of IHP SG13G2 layout primitives and the analog computing cells built from them. Its first
 cell is the synapse, a four-quadrant current-mode translinear multiplier. This release holds the two matched npn13G2
-primitives that the synapse's quad is made of, and the sized synapse schematic with its dc and offset benches. The
-synapse layout is not drawn yet.
+primitives that the synapse's quad is made of, and the sized synapse schematic with its dc, offset, thd and noise
+benches. The synapse layout is not drawn yet.
 
 ```python
 import medrin as m
@@ -34,7 +34,8 @@ After `. .venv/bin/activate` the `medrin` command is on PATH, for example `medri
 
 `python -m medrin.sizing` rewrites medrin/synapse_sizing.toml from the sympy analysis and prints its figures per
 corner. `python -m medrin.study op`, `remedies`, `bandwidth`, `damping` and `degeneration` print the ngspice tables
-of the sizing note, and `make gain` runs the dc bench and its gain check at typ on the built netlist.
+of the sizing note, `thd`, `thd_step` and `noise` those of the datasheet draft, and `make gain` runs the dc bench
+and its gain check at typ on the built netlist.
 
 `make symmetry` extracts the quads, prints the coupling, emitter-lead and offset tables kept in doc/primitives.md, and
 fails when a base couples to the two collectors or the two emitters more than 5 % apart.
@@ -49,6 +50,7 @@ items, and every one of them stands in signoff/pending with its reason. `.ci/run
 |---|---|
 | doc/primitives.md | the HBT pair and quad, their layout and the symmetry and matching table |
 | doc/sizing.md | the synapse circuit, its operating points, the bandwidth remedies and the chosen point |
+| doc/synapse.md | the synapse datasheet draft: ports, conditions, harmonic distortion and noise on the schematic |
 | doc/design_review.rst | each design review finding, its fix and the test that covers it |
 | signoff/synapse.limits.toml | the locked specification, copied with `rsync -rl --exclude pending` from the lock |
 | signoff/pending | what is not met or not built yet |

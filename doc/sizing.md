@@ -2,8 +2,8 @@
 
 This note sizes the synapse schematic before any synapse layout is drawn. It gives the circuit, its operating points
 over the nine locked corners, the offset and gain, the bandwidth remedies we compared, and the point we chose with
-its margins. The layout, the extraction and the thd, noise and ac benches come later, so every figure here is on the
-schematic.
+its margins. The layout, the extraction and the ac bench come later, so every figure here is on the schematic. The
+thd and noise figures are in the datasheet draft.
 
 Unless a line says otherwise, each table comes from one command run at commit 3f137d9. The `medrin.study` tables
 run ngspice 45 on the kit's models, each run in its own folder. The analytic figures come from `python -m medrin.sizing`,
