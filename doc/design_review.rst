@@ -163,16 +163,55 @@ Findings
        budget for one variant comes from a timed run.
      - The thd bench keeps a fixed record of one settling period and four
        recorded ones, with the largest step at 1/128 of a period.
-       ``python -m medrin.study thd_step`` chose it: at typ it stands within
-       0.01 dB of a 1/512 step in 5.6 s against 11.9 s. On one ngspice thread
-       and the schematic, the thd bench took 4.1 to 6.1 s a corner and the
-       noise bench 1.1 to 5.4 s, the slowest at slow_hot_low, as the
-       datasheet draft's tables give. The noise bench at 85 C first took up
-       to 38 s in the solver's fallback, until its operating point started
-       with gmin stepping. ``.ci/run`` on a clean clone of 87d6d76 took
-       4 min 14 s in all, with the signoff spec check at 46 s. Not yet
-       built: a one-variant run pinned to one core, with its stage times in
-       the variants table.
+       ``python -m medrin.study thd_step`` chose it, and the datasheet draft
+       gives that table: at typ the step stands within 0.01 dB of a 1/512
+       step at half its time. The bench times below give each corner.
+       ``.ci/run`` on a clean clone of 87d6d76 took 4 min 14 s in all, with
+       the signoff spec check at 46 s. Not yet built: a one-variant run
+       pinned to one core, with its stage times in the variants table.
+
+Bench times
+-----------
+
+The thd and noise benches on the schematic, one ngspice thread a run, from
+``python -m medrin.study thd --workers 1`` and ``python -m medrin.study noise
+--workers 1`` at commit 87d6d76. The noise bench is slowest at 85 C, where its
+operating point needs gmin stepping. Before its deck started there, the
+fallback took up to 38 s at slow_hot_low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - thd, s
+     - noise, s
+   * - typ
+     - 5.1
+     - 2.1
+   * - slow_cold_low
+     - 4.7
+     - 1.6
+   * - slow_cold_high
+     - 4.8
+     - 1.3
+   * - slow_hot_low
+     - 6.1
+     - 5.4
+   * - slow_hot_high
+     - 4.5
+     - 4.4
+   * - fast_cold_low
+     - 4.1
+     - 1.1
+   * - fast_cold_high
+     - 4.8
+     - 2.3
+   * - fast_hot_low
+     - 4.5
+     - 1.4
+   * - fast_hot_high
+     - 4.4
+     - 2.7
 
 Cases from the second review
 ----------------------------

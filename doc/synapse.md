@@ -29,7 +29,7 @@ so no figure here is after extraction, and the bandwidth, feedthrough and PSRR f
 | Weight current I_W | 10 uA, so full scale is 20 uA |
 
 The nine locked corners combine these. Every figure below is on the schematic at all nine, from one command run at
-commit 87d6d76 with one ngspice thread a run.
+commit 87d6d76 with one ngspice thread a run. The design review gives each bench's time per corner in its bench times, under R10.
 
 ## Harmonic distortion
 
@@ -44,17 +44,17 @@ at VDD/2, and takes IOUTN - IOUTP. The transient settles for one period and keep
 
 From `python -m medrin.study thd --workers 1`:
 
-| Corner | THD, first record, dB | THD, second record, dB | Difference, dB | Fundamental, uA | ngspice, s |
-|---|---|---|---|---|---|
-| typ | -71.21 | -71.19 | 0.017 | 12.763 | 5.1 |
-| slow_cold_low | -69.28 | -69.26 | 0.017 | 12.759 | 4.7 |
-| slow_cold_high | -69.28 | -69.26 | 0.017 | 12.759 | 4.8 |
-| slow_hot_low | -69.52 | -69.50 | 0.018 | 12.709 | 6.1 |
-| slow_hot_high | -69.53 | -69.51 | 0.018 | 12.709 | 4.5 |
-| fast_cold_low | -73.23 | -73.22 | 0.017 | 12.787 | 4.1 |
-| fast_cold_high | -73.23 | -73.22 | 0.017 | 12.787 | 4.8 |
-| fast_hot_low | -71.92 | -71.91 | 0.018 | 12.771 | 4.5 |
-| fast_hot_high | -71.93 | -71.91 | 0.018 | 12.771 | 4.4 |
+| Corner | THD, first record, dB | THD, second record, dB | Difference, dB | Fundamental, uA |
+|---|---|---|---|---|
+| typ | -71.21 | -71.19 | 0.017 | 12.763 |
+| slow_cold_low | -69.28 | -69.26 | 0.017 | 12.759 |
+| slow_cold_high | -69.28 | -69.26 | 0.017 | 12.759 |
+| slow_hot_low | -69.52 | -69.50 | 0.018 | 12.709 |
+| slow_hot_high | -69.53 | -69.51 | 0.018 | 12.709 |
+| fast_cold_low | -73.23 | -73.22 | 0.017 | 12.787 |
+| fast_cold_high | -73.23 | -73.22 | 0.017 | 12.787 |
+| fast_hot_low | -71.92 | -71.91 | 0.018 | 12.771 |
+| fast_hot_high | -71.93 | -71.91 | 0.018 | 12.771 |
 
 The two records agree within 0.02 dB at every corner, against the 1 dB that `tests/test_multiplier.py` allows at
 typ. The first record reads slightly low because `linearize` interpolates linearly between the simulator's points.
@@ -86,17 +86,17 @@ negative or not finite.
 
 From `python -m medrin.study noise --workers 1`:
 
-| Corner | Noise, nA rms | Shot-noise estimate, nA rms | Dynamic range, dB | ngspice, s |
-|---|---|---|---|---|
-| typ | 3.115 | 3.100 | 73.14 | 2.1 |
-| slow_cold_low | 3.118 | 3.100 | 73.13 | 1.6 |
-| slow_cold_high | 3.118 | 3.100 | 73.13 | 1.3 |
-| slow_hot_low | 3.114 | 3.100 | 73.14 | 5.4 |
-| slow_hot_high | 3.114 | 3.100 | 73.14 | 4.4 |
-| fast_cold_low | 3.114 | 3.100 | 73.14 | 1.1 |
-| fast_cold_high | 3.114 | 3.100 | 73.14 | 2.3 |
-| fast_hot_low | 3.113 | 3.100 | 73.15 | 1.4 |
-| fast_hot_high | 3.113 | 3.100 | 73.15 | 2.7 |
+| Corner | Noise, nA rms | Shot-noise estimate, nA rms | Dynamic range, dB |
+|---|---|---|---|
+| typ | 3.115 | 3.100 | 73.14 |
+| slow_cold_low | 3.118 | 3.100 | 73.13 |
+| slow_cold_high | 3.118 | 3.100 | 73.13 |
+| slow_hot_low | 3.114 | 3.100 | 73.14 |
+| slow_hot_high | 3.114 | 3.100 | 73.14 |
+| fast_cold_low | 3.114 | 3.100 | 73.14 |
+| fast_cold_high | 3.114 | 3.100 | 73.14 |
+| fast_hot_low | 3.113 | 3.100 | 73.15 |
+| fast_hot_high | 3.113 | 3.100 | 73.15 |
 
 The output noise is shot noise. With w at full scale the WP tail carries 2 I_W and the WN tail nothing. The two
 collectors of the WP pair share a fixed tail, so their shot noise reaches the difference whole, 2q 2 I_W. The x
