@@ -60,11 +60,11 @@ def uniform_record(time, values, frequency):
     return whole_periods(time.size * step, frequency)
 
 
-def harmonic_levels(spectrum, periods, harmonics):
-    """THD over the fundamental's bin and the harmonics' bins of a one-sided amplitude spectrum."""
+def harmonic_levels(spectrum, periods, harmonics, samples):
+    """THD over the fundamental's bin and the harmonics' bins of the one-sided spectrum of a record."""
     magnitude = np.abs(spectrum)
     highest = max(harmonics) * periods
-    if highest >= magnitude.size:
+    if 2 * highest >= samples:
         raise MeasureError(f"harmonic {max(harmonics)} lies above half the sample rate; the record needs more "
                            f"than {2 * highest} samples")
     fundamental = magnitude[periods]
@@ -84,7 +84,7 @@ def thd(time, values, frequency, harmonics=HARMONICS):
     periods = uniform_record(time, values, frequency)
     values = np.asarray(values, dtype=float)
     spectrum = np.fft.rfft(values - values.mean())
-    total, levels, largest = harmonic_levels(spectrum, periods, harmonics)
+    total, levels, largest = harmonic_levels(spectrum, periods, harmonics, values.size)
     amplitude = 2 * np.abs(spectrum[periods]) / values.size
     return Distortion(total, float(amplitude), levels, largest, periods, values.size)
 
@@ -104,7 +104,7 @@ def thd_resampled(time, values, frequency, periods, samples, harmonics=HARMONICS
     grid = start + np.arange(samples) * periods / (frequency * samples)
     resampled = CubicSpline(time, values)(grid)
     spectrum = scipy.fft.rfft(resampled - resampled.mean())
-    total, levels, largest = harmonic_levels(spectrum, periods, harmonics)
+    total, levels, largest = harmonic_levels(spectrum, periods, harmonics, samples)
     amplitude = 2 * np.abs(spectrum[periods]) / samples
     return Distortion(total, float(amplitude), levels, largest, periods, samples)
 

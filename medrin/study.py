@@ -565,10 +565,10 @@ def thd_step(deck, divisions):
 def step_table(cell, workers):
     corner = corners()["typ"]
     netlist = multiplier.netlist(cell)
-    results = parallel([(timed_bench, (netlist, "thd", corner, functools.partial(thd_step, divisions=divisions)))
-                        for divisions in STEP_DIVISIONS], workers)
-    lines = ["| Largest step at typ, periods | THD, 4 periods in 512 samples, dB | THD, 3 periods in 600 samples, dB | "
-             "ngspice, s |",
+    edits = [functools.partial(thd_step, divisions=divisions) for divisions in STEP_DIVISIONS]
+    results = parallel([(timed_bench, (netlist, "thd", corner, edit)) for edit in edits], workers)
+    lines = ["| Largest step at typ, periods | THD, 4 periods in 512 samples, dB | "
+             "THD, 3 periods in 600 samples, dB | ngspice, s |",
              "|---|---|---|---|"]
     lines += [f"| 1/{divisions} | {figures['thd_db']:.3f} | {figures['thd_second_db']:.3f} | {seconds:.1f} |"
               for divisions, (seconds, figures) in zip(STEP_DIVISIONS, results)]
@@ -609,8 +609,8 @@ def noise_table(cell, workers):
     from . import sizing
     estimate = sizing.output_noise(cell["i_w"], cell["i_x"])
     reading, thermal = resistor_noise()
-    lines = [f"| Corner | Noise, 1 Hz to 1 MHz, nA | Shot-noise estimate, nA | Dynamic range, dB | VCE max, V | "
-             f"ngspice, s |",
+    lines = ["| Corner | Noise, 1 Hz to 1 MHz, nA | Shot-noise estimate, nA | Dynamic range, dB | VCE max, V | "
+             "ngspice, s |",
              "|---|---|---|---|---|---|"]
     for name, seconds, figures in timed_corners(cell, "noise", workers):
         lines.append(f"| {name} | {figures['noise_na']:.3f} | {estimate * 1e9:.3f} | "

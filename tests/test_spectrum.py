@@ -71,10 +71,12 @@ def test_uneven_grid_fails():
         spectrum.thd(time, tone(time, {3: -40.0}), FREQUENCY)
 
 
-def test_harmonics_above_half_the_sample_rate_fail():
-    time = grid(1, 16)
+def test_harmonics_at_half_the_sample_rate_fail():
+    time = grid(1, 20)
     with pytest.raises(MeasureError, match="harmonic 10 lies above"):
-        spectrum.thd(time, tone(time, {}), FREQUENCY)
+        spectrum.thd(time, tone(time, {3: -40.0}), FREQUENCY)
+    time = grid(1, 21)
+    assert spectrum.thd(time, tone(time, {3: -40.0}), FREQUENCY).thd_db == pytest.approx(-40.0, abs=0.01)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -92,7 +94,7 @@ def test_spectrum_with_only_a_fundamental_is_undecided():
     bins = np.zeros(64)
     bins[2] = 1.0
     with pytest.raises(MeasureError, match="undecided"):
-        spectrum.harmonic_levels(bins, 2, spectrum.HARMONICS)
+        spectrum.harmonic_levels(bins, 2, spectrum.HARMONICS, 126)
 
 
 def test_second_record_longer_than_the_run_fails():

@@ -29,7 +29,8 @@ so no figure here is after extraction, and the bandwidth, feedthrough and PSRR f
 | Weight current I_W | 10 uA, so full scale is 20 uA |
 
 The nine locked corners combine these. Every figure below is on the schematic at all nine, from one command run at
-commit 87d6d76 with one ngspice thread a run. The design review gives each bench's time per corner in its bench times, under R10.
+commit 87d6d76 with one ngspice thread a run. The design review gives each bench's time per corner in its bench
+times, under R10.
 
 ## Harmonic distortion
 
