@@ -575,6 +575,30 @@ def step_table(cell, workers):
     return "\n".join(lines)
 
 
+# THD OVER MISMATCH
+THD_LIMIT = -40.0
+
+
+def mismatch_thd(netlist_text, corner, seed):
+    code, output, error = bench_run(netlist_text, "thd", corner, True, seed)
+    if code:
+        raise StudyError(f"thd_{corner['name']} seed {seed}: the post script failed: {error.strip()}")
+    return printed(output)["thd_db"]
+
+
+def thd_mismatch_table(cell, workers, seeds=range(1, 41)):
+    corner = corners()["typ"]
+    netlist = multiplier.netlist(cell)
+    figures = parallel([(mismatch_thd, (netlist, corner, seed)) for seed in seeds], workers)
+    ranked = sorted(zip(figures, seeds), reverse=True)
+    past = sum(figure > THD_LIMIT for figure in figures)
+    lines = ["| Seed at typ | THD with mismatch, dB |", "|---|---|"]
+    lines += [f"| {seed} | {figure:.2f} |" for figure, seed in ranked]
+    lines += ["", f"{past} of {len(figures)} samples stand past {THD_LIMIT:g} dB; the median is "
+                  f"{float(np.median(figures)):.2f} dB."]
+    return "\n".join(lines)
+
+
 # A 20 kohm resistor from IOUTN into the held load, in place of the synapse, for the noise bench's own check
 RESISTOR_CELL = """.subckt synapse VDD VSS XP XN WP WN IBIAS IOUTP IOUTN
 RNOISE IOUTN VSS 20k
@@ -637,7 +661,7 @@ def full_scale_op_table(cell, workers):
 
 TABLES = {"remedies": remedy_table, "bandwidth": bandwidth_table, "damping": damping_table, "op": op_table,
           "op_full_scale": full_scale_op_table, "degeneration": degeneration_table, "sinks": sink_table,
-          "thd": thd_table, "thd_step": step_table, "noise": noise_table}
+          "thd": thd_table, "thd_step": step_table, "thd_mismatch": thd_mismatch_table, "noise": noise_table}
 
 
 def main(arguments=None):

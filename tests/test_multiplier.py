@@ -145,3 +145,13 @@ def test_noise_matches_the_shot_noise_estimate_at_typ(cell, text, kit_present):
     _, figures = study.timed_bench(text, "noise", study.corners()["typ"])
     estimate = sizing.output_noise(cell["i_w"], cell["i_x"])
     assert figures["noise_na"] == pytest.approx(estimate * 1e9, rel=0.1)
+
+
+# Seed 39 of the typ mismatch draw gave -32.2 dB. The x pair's and the quad's VBE mismatch shift the tanh argument,
+# which bends the transfer and puts a second harmonic of 0.47 times the record's mean offset on the output. The thd
+# row is judged without mismatch, so this case is a listed miss.
+@pytest.mark.xfail(reason="THD is -32.2 dB with the seed-39 mismatch at typ, past the -40 dB row", strict=False)
+def test_thd_with_mismatch_seed_39_meets_the_row(text, kit_present):
+    code, output, error = study.bench_run(text, "thd", study.corners()["typ"], True, 39)
+    assert code == 0, error
+    assert study.printed(output)["thd_db"] <= -40

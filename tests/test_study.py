@@ -181,6 +181,24 @@ def test_hv_nmos_sinks_hold_the_gain(cell, kit_present):
     assert result["pin_margin_v"] > 0
 
 
+# THD OVER MISMATCH
+@pytest.mark.parametrize("figures", [[-39.9, -40.1, -50.0], [-50.0, -40.1, -39.9]])
+def test_mismatch_table_ranks_and_counts_past_the_limit(cell, monkeypatch, figures):
+    monkeypatch.setattr(study, "parallel", lambda jobs, workers: figures)
+    table = study.thd_mismatch_table(cell, 1, seeds=[5, 6, 7])
+    rows = [line for line in table.splitlines() if line.startswith("| ") and line[2].isdigit()]
+    seed = {figure: seed for figure, seed in zip(figures, [5, 6, 7])}
+    assert rows[0] == f"| {seed[-39.9]} | -39.90 |"
+    assert rows[-1] == f"| {seed[-50.0]} | -50.00 |"
+    assert "1 of 3 samples stand past -40 dB; the median is -40.10 dB." in table
+
+
+def test_failing_mismatch_run_fails(monkeypatch):
+    monkeypatch.setattr(study, "bench_run", lambda *arguments: (1, "", "thd_post.py: no raw file"))
+    with pytest.raises(study.StudyError, match="seed 4: the post script failed"):
+        study.mismatch_thd("", study.corners()["typ"], 4)
+
+
 # COMMAND LINE
 def test_command_prints_the_named_table(monkeypatch, capsys):
     monkeypatch.setitem(study.TABLES, "thd", lambda cell, workers: f"table on {workers} workers")
