@@ -21,6 +21,8 @@ def figures(folder):
             f"thd_second_db = {second.thd_db:.6g}",
             f"vce_max_v = {vce:.6g}",
             f"fundamental_ua = {first.fundamental * 1e6:.6g}",
+            f"second_harmonic_db = {first.levels_db[2]:.6g}",
+            f"mean_ua = {first.mean * 1e6:.6g}",
             f"# first record {first.periods} periods in {first.samples} samples, second {second.periods} in "
             f"{second.samples}; largest harmonic {first.largest} at {first.levels_db[first.largest]:.4g} dB",
             f"# largest VCE on {device}"]

@@ -21,6 +21,7 @@ ZERO_CELSIUS = 273.15
 class Distortion(NamedTuple):
     thd_db: float
     fundamental: float
+    mean: float
     levels_db: dict
     largest: int
     periods: int
@@ -86,7 +87,7 @@ def thd(time, values, frequency, harmonics=HARMONICS):
     spectrum = np.fft.rfft(values - values.mean())
     total, levels, largest = harmonic_levels(spectrum, periods, harmonics, values.size)
     amplitude = 2 * np.abs(spectrum[periods]) / values.size
-    return Distortion(total, float(amplitude), levels, largest, periods, values.size)
+    return Distortion(total, float(amplitude), float(values.mean()), levels, largest, periods, values.size)
 
 
 def thd_resampled(time, values, frequency, periods, samples, harmonics=HARMONICS):
@@ -106,7 +107,7 @@ def thd_resampled(time, values, frequency, periods, samples, harmonics=HARMONICS
     spectrum = scipy.fft.rfft(resampled - resampled.mean())
     total, levels, largest = harmonic_levels(spectrum, periods, harmonics, samples)
     amplitude = 2 * np.abs(spectrum[periods]) / samples
-    return Distortion(total, float(amplitude), levels, largest, periods, samples)
+    return Distortion(total, float(amplitude), float(resampled.mean()), levels, largest, periods, samples)
 
 
 # NOISE

@@ -583,19 +583,24 @@ def mismatch_thd(netlist_text, corner, seed):
     code, output, error = bench_run(netlist_text, "thd", corner, True, seed)
     if code:
         raise StudyError(f"thd_{corner['name']} seed {seed}: the post script failed: {error.strip()}")
-    return printed(output)["thd_db"]
+    return printed(output)
 
 
 def thd_mismatch_table(cell, workers, seeds=range(1, 41)):
+    """THD over mismatch seeds at typ, worst first, with the second harmonic over the record's mean output."""
     corner = corners()["typ"]
     netlist = multiplier.netlist(cell)
-    figures = parallel([(mismatch_thd, (netlist, corner, seed)) for seed in seeds], workers)
-    ranked = sorted(zip(figures, seeds), reverse=True)
-    past = sum(figure > THD_LIMIT for figure in figures)
-    lines = ["| Seed at typ | THD with mismatch, dB |", "|---|---|"]
-    lines += [f"| {seed} | {figure:.2f} |" for figure, seed in ranked]
-    lines += ["", f"{past} of {len(figures)} samples stand past {THD_LIMIT:g} dB; the median is "
-                  f"{float(np.median(figures)):.2f} dB."]
+    results = parallel([(mismatch_thd, (netlist, corner, seed)) for seed in seeds], workers)
+    ranked = sorted(zip(results, seeds), key=lambda pair: pair[0]["thd_db"], reverse=True)
+    past = sum(figures["thd_db"] > THD_LIMIT for figures in results)
+    lines = ["| Seed at typ | THD, dB | Second harmonic, dB | Mean output, uA | Second harmonic over mean |",
+             "|---|---|---|---|---|"]
+    for figures, seed in ranked:
+        second = figures["fundamental_ua"] * 10 ** (figures["second_harmonic_db"] / 20)
+        lines.append(f"| {seed} | {figures['thd_db']:.2f} | {figures['second_harmonic_db']:.2f} | "
+                     f"{figures['mean_ua']:.4f} | {second / abs(figures['mean_ua']):.3f} |")
+    median = float(np.median([figures["thd_db"] for figures in results]))
+    lines += ["", f"{past} of {len(results)} samples stand past {THD_LIMIT:g} dB; the median is {median:.2f} dB."]
     return "\n".join(lines)
 
 

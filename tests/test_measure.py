@@ -194,13 +194,16 @@ def test_thd_post_prints_figures(runs):
     run, figures = post("thd_post.py", runs / "thd")
     assert run.returncode == 0, run.stderr
 
-    # At x = w = 0.8 the stand-in gives 0.98 * 12.8 uA of product and 1 uA * x^3, which is 0.384 uA more at the
-    # fundamental and 0.128 uA at the third harmonic.
+    # At x = w = 0.8 the stand-in gives 0.98 * 12.8 uA of product, 1 uA * x^3, which is 0.384 uA more at the
+    # fundamental and 0.128 uA at the third harmonic, and 0.2 uA * x^2, which is 0.064 uA at the second harmonic
+    # and at dc. Its offset and w feedthrough add 0.18 uA at dc.
     fundamental = 0.98 * 12.8 + 0.384
-    expected = 20 * np.log10(0.128 / fundamental)
+    expected = 20 * np.log10(np.hypot(0.128, 0.064) / fundamental)
     assert figures["thd_second_db"] == pytest.approx(expected, abs=0.01)
     assert figures["thd_db"] == pytest.approx(expected, abs=0.05)
+    assert figures["second_harmonic_db"] == pytest.approx(20 * np.log10(0.064 / fundamental), abs=0.05)
     assert figures["fundamental_ua"] == pytest.approx(fundamental, rel=1e-3)
+    assert figures["mean_ua"] == pytest.approx(0.18 + 0.064, rel=1e-3)
     assert figures["vce_max_v"] == pytest.approx(3.0, rel=1e-5)
     assert "largest harmonic 3 " in run.stdout
 

@@ -182,14 +182,19 @@ def test_hv_nmos_sinks_hold_the_gain(cell, kit_present):
 
 
 # THD OVER MISMATCH
-@pytest.mark.parametrize("figures", [[-39.9, -40.1, -50.0], [-50.0, -40.1, -39.9]])
-def test_mismatch_table_ranks_and_counts_past_the_limit(cell, monkeypatch, figures):
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
+def test_mismatch_table_ranks_and_counts_past_the_limit(cell, monkeypatch, order):
+    # Second harmonics of 1 % and 0.1 % of a 10 uA fundamental, over means of 0.2 uA and 0.02 uA, are 0.5 of each.
+    runs = [{"thd_db": -39.9, "second_harmonic_db": -40.0, "fundamental_ua": 10.0, "mean_ua": -0.2},
+            {"thd_db": -40.1, "second_harmonic_db": -60.0, "fundamental_ua": 10.0, "mean_ua": 0.02},
+            {"thd_db": -50.0, "second_harmonic_db": -60.0, "fundamental_ua": 10.0, "mean_ua": 0.02}]
+    figures = [runs[index] for index in order]
     monkeypatch.setattr(study, "parallel", lambda jobs, workers: figures)
     table = study.thd_mismatch_table(cell, 1, seeds=[5, 6, 7])
     rows = [line for line in table.splitlines() if line.startswith("| ") and line[2].isdigit()]
-    seed = {figure: seed for figure, seed in zip(figures, [5, 6, 7])}
-    assert rows[0] == f"| {seed[-39.9]} | -39.90 |"
-    assert rows[-1] == f"| {seed[-50.0]} | -50.00 |"
+    seed = {run["thd_db"]: seed for run, seed in zip(figures, [5, 6, 7])}
+    assert rows[0] == f"| {seed[-39.9]} | -39.90 | -40.00 | -0.2000 | 0.500 |"
+    assert rows[-1] == f"| {seed[-50.0]} | -50.00 | -60.00 | 0.0200 | 0.500 |"
     assert "1 of 3 samples stand past -40 dB; the median is -40.10 dB." in table
 
 

@@ -29,9 +29,11 @@ RC VDD C1 20k
 XT1 VDD IBIAS tail
 * outputs from x = 10 v(XP,XN) and w = 10 v(WP,WN)
 BOUTP IOUTP VSS I = 50e-6 + 50e-6 * v(XP,XN)
-+ - 0.5 * ({gain} * 20e-6 * 100 * v(XP,XN) * v(WP,WN) + 1e-6 * v(WP,WN) + 0.1e-6 + {cubic} * 1e3 * v(XP,XN) * v(XP,XN) * v(XP,XN))
++ - 0.5 * ({gain} * 20e-6 * 100 * v(XP,XN) * v(WP,WN) + 1e-6 * v(WP,WN) + 0.1e-6
++ + {square} * 1e2 * v(XP,XN) * v(XP,XN) + {cubic} * 1e3 * v(XP,XN) * v(XP,XN) * v(XP,XN))
 BOUTN IOUTN VSS I = 50e-6 + 50e-6 * v(XP,XN)
-+ + 0.5 * ({gain} * 20e-6 * 100 * v(XP,XN) * v(WP,WN) + 1e-6 * v(WP,WN) + 0.1e-6 + {cubic} * 1e3 * v(XP,XN) * v(XP,XN) * v(XP,XN))
++ + 0.5 * ({gain} * 20e-6 * 100 * v(XP,XN) * v(WP,WN) + 1e-6 * v(WP,WN) + 0.1e-6
++ + {square} * 1e2 * v(XP,XN) * v(XP,XN) + {cubic} * 1e3 * v(XP,XN) * v(XP,XN) * v(XP,XN))
 .ends synapse
 """
 
@@ -112,28 +114,31 @@ write noise.raw all
 setplot noise2
 write noise_total.raw all"""
 
-# A cubic term of 1 uA * x^3 against the gain's 12.544 uA at x = w = 0.8 puts the third harmonic near -40 dB.
+# A cubic term of 1 uA * x^3 against the gain's 12.544 uA at x = w = 0.8 puts the third harmonic near -40 dB, and
+# a square term of 0.2 uA * x^2 the second near -46 dB.
 THD_CUBIC = 1e-6
+THD_SQUARE = 0.2e-6
 
 STILL = {"drive": "0", "weight": "0"}
 THD_DRIVE = {"drive": "SIN(0 0.8 100k)", "weight": "0.8"}
 NOISE_DRIVE = {"drive": "0 ac 1", "weight": "1"}
 NOISE_RAWS = ["noise_op.raw", "noise.raw", "noise_total.raw"]
 
-CASES = {"dc": ("dc", CELLS, 0.98, 0, STILL, DC, ["dc_grid.raw", "dc_full.raw"]),
-         "dc_low_gain": ("dc", CELLS, 0.9, 0, STILL, DC, ["dc_grid.raw", "dc_full.raw"]),
-         "offset": ("offset", CELLS, 0.98, 0, STILL, OFFSET, ["offset.raw"]),
-         "thd": ("thd", CELLS, 0.98, THD_CUBIC, THD_DRIVE, THD, ["thd.raw", "thd_native.raw"]),
-         "noise_held": ("noise", NOISE_CELLS, 0, 0, NOISE_DRIVE, HELD, NOISE_RAWS)}
+CASES = {"dc": ("dc", CELLS, 0.98, (0, 0), STILL, DC, ["dc_grid.raw", "dc_full.raw"]),
+         "dc_low_gain": ("dc", CELLS, 0.9, (0, 0), STILL, DC, ["dc_grid.raw", "dc_full.raw"]),
+         "offset": ("offset", CELLS, 0.98, (0, 0), STILL, OFFSET, ["offset.raw"]),
+         "thd": ("thd", CELLS, 0.98, (THD_SQUARE, THD_CUBIC), THD_DRIVE, THD, ["thd.raw", "thd_native.raw"]),
+         "noise_held": ("noise", NOISE_CELLS, 0, (0, 0), NOISE_DRIVE, HELD, NOISE_RAWS)}
 
 # Cases that run a bench deck itself, on stand-in cells
 BENCH_CASES = {"noise": ("noise", NOISE_CELLS, NOISE_RAWS)}
 
 
-def write_case(name, bench, cells, gain, cubic, drive, analyses, raws):
+def write_case(name, bench, cells, gain, bends, drive, analyses, raws):
     folder = HERE / name
     folder.mkdir(exist_ok=True)
-    (folder / "cells.spice").write_text(cells.format(note=NOTE, gain=gain, cubic=cubic))
+    square, cubic = bends
+    (folder / "cells.spice").write_text(cells.format(note=NOTE, gain=gain, square=square, cubic=cubic))
     (folder / "run.sp").write_text(DECK.format(note=NOTE, bench=bench, analyses=analyses, **drive))
 
 

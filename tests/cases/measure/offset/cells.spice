@@ -17,7 +17,9 @@ RC VDD C1 20k
 XT1 VDD IBIAS tail
 * outputs from x = 10 v(XP,XN) and w = 10 v(WP,WN)
 BOUTP IOUTP VSS I = 50e-6 + 50e-6 * v(XP,XN)
-+ - 0.5 * (0.98 * 20e-6 * 100 * v(XP,XN) * v(WP,WN) + 1e-6 * v(WP,WN) + 0.1e-6 + 0 * 1e3 * v(XP,XN) * v(XP,XN) * v(XP,XN))
++ - 0.5 * (0.98 * 20e-6 * 100 * v(XP,XN) * v(WP,WN) + 1e-6 * v(WP,WN) + 0.1e-6
++ + 0 * 1e2 * v(XP,XN) * v(XP,XN) + 0 * 1e3 * v(XP,XN) * v(XP,XN) * v(XP,XN))
 BOUTN IOUTN VSS I = 50e-6 + 50e-6 * v(XP,XN)
-+ + 0.5 * (0.98 * 20e-6 * 100 * v(XP,XN) * v(WP,WN) + 1e-6 * v(WP,WN) + 0.1e-6 + 0 * 1e3 * v(XP,XN) * v(XP,XN) * v(XP,XN))
++ + 0.5 * (0.98 * 20e-6 * 100 * v(XP,XN) * v(WP,WN) + 1e-6 * v(WP,WN) + 0.1e-6
++ + 0 * 1e2 * v(XP,XN) * v(XP,XN) + 0 * 1e3 * v(XP,XN) * v(XP,XN) * v(XP,XN))
 .ends synapse
