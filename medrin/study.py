@@ -604,6 +604,37 @@ def thd_mismatch_table(cell, workers, seeds=range(1, 41)):
     return "\n".join(lines)
 
 
+# The kit's npn13G2 draws its mismatch unless the instance sets mm_ok=0.
+MISMATCH_PARTS = {"every device": (), "x pair matched": ("XQX",), "quad matched": ("XQA", "XQB", "XQC", "XQD")}
+
+
+def matched(netlist_text, prefixes):
+    """The netlist with mismatch switched off on the npn13G2 instances whose names start with a prefix."""
+    lines = [line + " mm_ok=0" if line.startswith(prefixes) and " npn13G2 " in line else line
+             for line in netlist_text.splitlines()]
+    if prefixes and lines == netlist_text.splitlines():
+        raise StudyError(f"no npn13G2 instance starts with {', '.join(prefixes)}")
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_parts_table(cell, workers, seeds=range(1, 41)):
+    """The mean output's spread and THD at typ over mismatch, with the x pair or the quad held matched."""
+    corner = corners()["typ"]
+    netlist = multiplier.netlist(cell)
+    jobs = [(mismatch_thd, (matched(netlist, prefixes), corner, seed))
+            for prefixes in MISMATCH_PARTS.values() for seed in seeds]
+    results = parallel(jobs, workers)
+    count = len(seeds)
+    lines = ["| Mismatch at typ | Mean output sigma, uA | Worst THD, dB | Samples past -40 dB |", "|---|---|---|---|"]
+    for index, name in enumerate(MISMATCH_PARTS):
+        part = results[index * count:(index + 1) * count]
+        means = [figures["mean_ua"] for figures in part]
+        worst = max(figures["thd_db"] for figures in part)
+        past = sum(figures["thd_db"] > THD_LIMIT for figures in part)
+        lines.append(f"| {name} | {float(np.std(means, ddof=1)):.4f} | {worst:.2f} | {past} of {count} |")
+    return "\n".join(lines)
+
+
 # A 20 kohm resistor from IOUTN into the held load, in place of the synapse, for the noise bench's own check
 RESISTOR_CELL = """.subckt synapse VDD VSS XP XN WP WN IBIAS IOUTP IOUTN
 RNOISE IOUTN VSS 20k
@@ -666,7 +697,8 @@ def full_scale_op_table(cell, workers):
 
 TABLES = {"remedies": remedy_table, "bandwidth": bandwidth_table, "damping": damping_table, "op": op_table,
           "op_full_scale": full_scale_op_table, "degeneration": degeneration_table, "sinks": sink_table,
-          "thd": thd_table, "thd_step": step_table, "thd_mismatch": thd_mismatch_table, "noise": noise_table}
+          "thd": thd_table, "thd_step": step_table, "thd_mismatch": thd_mismatch_table,
+          "mismatch_parts": mismatch_parts_table, "noise": noise_table}
 
 
 def main(arguments=None):

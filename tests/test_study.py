@@ -198,6 +198,24 @@ def test_mismatch_table_ranks_and_counts_past_the_limit(cell, monkeypatch, order
     assert "1 of 3 samples stand past -40 dB; the median is -40.10 dB." in table
 
 
+def test_matched_switches_off_only_the_named_devices():
+    text = ".subckt s a b\nXQXP1 a a b 0 npn13G2 Nx=1\nXQA1 a b 0 0 npn13G2 Nx=1\nXMCP a b 0 0 sg13_hv_nmos w=1u\n.ends s\n"
+    lines = study.matched(text, ("XQX",)).splitlines()
+    assert lines[1].endswith(" mm_ok=0") and not lines[2].endswith(" mm_ok=0")
+    assert study.matched(text, ()) == text
+    with pytest.raises(study.StudyError, match="no npn13G2 instance starts with XMC"):
+        study.matched(text, ("XMC",))
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_mismatch_parts_table_takes_each_part_worst(cell, monkeypatch, order):
+    pairs = [[{"thd_db": -39.0, "mean_ua": 0.3}, {"thd_db": -45.0, "mean_ua": -0.1}][index] for index in order]
+    monkeypatch.setattr(study, "parallel", lambda jobs, workers: pairs * len(study.MISMATCH_PARTS))
+    rows = study.mismatch_parts_table(cell, 1, seeds=[1, 2]).splitlines()[2:]
+    assert rows[0] == "| every device | 0.2828 | -39.00 | 1 of 2 |"
+    assert len(rows) == 3
+
+
 def test_failing_mismatch_run_fails(monkeypatch):
     monkeypatch.setattr(study, "bench_run", lambda *arguments: (1, "", "thd_post.py: no raw file"))
     with pytest.raises(study.StudyError, match="seed 4: the post script failed"):
