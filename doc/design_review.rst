@@ -10,8 +10,8 @@ benches, their pytest files, four planted faults and a signoff run of drc, lvs
 and pex on five primitive cells. The synapse rows run on its schematic, as its
 layout is not drawn yet. Where the covering test belongs to a part we have not
 built yet, the row says so and names the part. The runs named here are those of
-the sizing note, at commit 3f137d9, except in rows R5 and R10, whose runs are
-those of the synapse datasheet draft, at commit 87d6d76.
+the sizing note, at commit 3f137d9, except in rows R5, R10 and M1, whose runs
+are those of the synapse datasheet draft and name their commits there.
 
 Findings
 --------
@@ -169,6 +169,35 @@ Findings
        ``.ci/run`` on a clean clone of 87d6d76 took 4 min 14 s in all, with
        the signoff spec check at 46 s. Not yet built: a one-variant run
        pinned to one core, with its stage times in the variants table.
+
+Found in the benches
+--------------------
+
+The thd bench found one case that no row of the specification judges. Its
+severity is our own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - **M1** Mismatch puts a second harmonic past the thd row
+     - The thd row runs without mismatch. Over 40 mismatch samples at typ,
+       7 stand past -40 dB and the worst reads -32.2 dB. The second harmonic
+       is 0.468 times the record's mean output in every sample, so under
+       mismatch the row is an offset limit of 1.36 % FS at w = 0.8, where the
+       x pair's mismatch adds to the quad's.
+     - High
+     - None built. The datasheet draft estimates that 3 sigma would take about
+       twice the quad's units and fifteen times the x pair's, not yet weighed
+       against area and bandwidth.
+     - ``python -m medrin.study thd_mismatch`` and ``mismatch_parts``, whose
+       tables are in the datasheet draft. Listed miss: seed 39 in
+       ``tests/test_multiplier.py``, an expected failure.
 
 Bench times
 -----------

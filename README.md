@@ -34,8 +34,8 @@ After `. .venv/bin/activate` the `medrin` command is on PATH, for example `medri
 
 `python -m medrin.sizing` rewrites medrin/synapse_sizing.toml from the sympy analysis and prints its figures per
 corner. `python -m medrin.study op`, `remedies`, `bandwidth`, `damping` and `degeneration` print the ngspice tables
-of the sizing note, `thd`, `thd_step` and `noise` those of the datasheet draft, and `make gain` runs the dc bench
-and its gain check at typ on the built netlist.
+of the sizing note, `thd`, `thd_step`, `thd_mismatch`, `mismatch_parts` and `noise` those of the datasheet draft, and
+`make gain` runs the dc bench and its gain check at typ on the built netlist.
 
 `make symmetry` extracts the quads, prints the coupling, emitter-lead and offset tables kept in doc/primitives.md, and
 fails when a base couples to the two collectors or the two emitters more than 5 % apart.

@@ -28,9 +28,9 @@ so no figure here is after extraction, and the bandwidth, feedthrough and PSRR f
 | x-pair current I_X | 20 uA |
 | Weight current I_W | 10 uA, so full scale is 20 uA |
 
-The nine locked corners combine these. Every figure below is on the schematic at all nine, from one command run at
-commit 87d6d76 with one ngspice thread a run. The design review gives each bench's time per corner in its bench
-times, under R10.
+The nine locked corners combine these. Unless a section names another run, every figure below is on the schematic
+at all nine, from one command run at commit 87d6d76 with one ngspice thread a run. The design review gives each
+bench's time per corner in its bench times, under R10.
 
 ## Harmonic distortion
 
@@ -58,9 +58,9 @@ From `python -m medrin.study thd --workers 1`:
 | fast_hot_high | -71.93 | -71.91 | 0.018 | 12.771 |
 
 The two records agree within 0.02 dB at every corner, against the 1 dB that `tests/test_multiplier.py` allows at
-typ. The first record reads slightly low because `linearize` interpolates linearly between the simulator's points.
-On the stand-in case of `tests/test_measure.py`, whose third harmonic is known, the second record lands within
-0.01 dB of the hand figure and the first within 0.02 dB.
+typ. The first record reads 0.02 dB lower because `linearize` interpolates linearly between the simulator's
+points. On the stand-in case of `tests/test_measure.py`, whose second and third harmonics are known, the second
+record reads -39.117 dB against -39.117 dB by hand, and the first -39.132 dB.
 
 The step was chosen from `python -m medrin.study thd_step --workers 1`, which runs the bench at typ with the same
 record and a smaller largest step:
@@ -75,6 +75,37 @@ record and a smaller largest step:
 At 1/128 both figures stand within 0.01 dB of the finest step at half its time. One period of settling is
 enough. In a scratch run of six periods at 1/512 and typ, before the bench was fixed, every window from the first
 period on gave the same THD within 1e-5 dB. That run is not kept as a command.
+
+## Harmonic distortion over mismatch
+
+The thd row is judged on the nominal schematic, as the specification writes it, and the figures above hold no
+mismatch. With the kit's mismatch the symmetric schematic loses its cancellation of even harmonics, and the second
+harmonic takes over. `python -m medrin.study thd_mismatch --workers 6` at commit 1b74dc4 runs the thd bench over
+seeds 1 to 40 at typ:
+
+- 7 of the 40 samples stand past -40 dB, the worst at -32.2 dB (seed 39), and the median is -45.2 dB.
+- In every sample the second harmonic is 0.468 times the record's mean output.
+
+The ratio shows the cause. A VBE mismatch shifts a pair's tanh argument by some theta, and
+tanh(atanh(x) + theta) is about x + theta (1 - x^2). One theta gives both the mean and, through
+x^2 = 0.32 - 0.32 cos(2 omega t) at 80 % FS, a second harmonic of 0.32 / 0.68 = 0.47 of the mean. Under mismatch the
+thd row is therefore an offset row at w = 0.8: -40 dB needs the record's mean within 0.273 uA, or 1.36 % FS.
+
+The mean's spread is 0.222 uA, 2.2 times the offset row's 0.099 uA at x = w = 0. In the analysis the x pair's
+mismatch enters the output weighted by w, so the offset row at w = 0 cannot see it. The kit's npn13G2 takes
+mm_ok=0 to drop an instance's mismatch, and `python -m medrin.study mismatch_parts --workers 7` at commit ba18f21
+splits the spread over the same 40 seeds:
+
+| Mismatch at typ | Mean output sigma, uA | Worst THD, dB | Samples past -40 dB |
+|---|---|---|---|
+| every device | 0.2218 | -32.19 | 7 of 40 |
+| x pair matched | 0.1026 | -39.42 | 1 of 40 |
+| quad matched | 0.2100 | -33.71 | 8 of 40 |
+
+The x pair's 16 units a device give most of the spread, and the quad's 88 units alone already exceed the 0.091 uA
+that -40 dB at 3 sigma allows. Since the spread of each part falls as the square root of its units, meeting that
+would take roughly twice the quad's units and fifteen times the x pair's, which the sizing has not weighed against
+area and bandwidth. `tests/test_multiplier.py` keeps seed 39 as an expected failure.
 
 ## Noise and dynamic range
 
