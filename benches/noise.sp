@@ -27,7 +27,7 @@ BWN WN 0 I = {i_w}*(1 - v(w))
 
 * ngspice refuses .noise under KLU, so this bench keeps the default solver. At 85 C its operating point
 * matched the KLU one to within 10 uV on every net, but its first Newton step sent the HBT self-heating to NaN and
-* the fallback took up to 38 s. noopiter starts at gmin stepping, which took 4 s.
+* the fallback took up to 38 s. noopiter starts at gmin stepping, which took at most about 5 s.
 .option rshunt=1e12 reltol=1e-5 abstol=1e-14 noopiter
 
 * Starting guess as in the dc bench

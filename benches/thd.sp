@@ -31,8 +31,8 @@ set filetype=ascii
 save v(x) i(voutp) i(voutn) v(xp) v(xn) v(wp) v(wn)
 + v(xdut.vb1) v(xdut.s1) v(xdut.s2) v(xdut.c1) v(xdut.c2) v(xdut.rd)
 
-* One period settles and four are kept, with the step held at 1/128 of a period. Steps of 1/512 moved THD
-* by 0.01 dB and took four times as long.
+* One period settles and four are kept, with the largest step at 1/128 of a period. A 1/512 step moved THD
+* by 0.01 dB and took about twice as long.
 tran 78.125n 50u 10u 78.125n
 write thd_native.raw all
 linearize
