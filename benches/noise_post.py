@@ -1,8 +1,5 @@
 from medrin import measure, spectrum
 
-LOW = 1.0
-HIGH = 1e6
-
 
 def figures(folder):
     ports, terminals = measure.synapse_in_run(folder)
@@ -10,8 +7,7 @@ def figures(folder):
     _, sweep = measure.read_raw(folder / "noise.raw")
     _, total = measure.read_raw(folder / "noise_total.raw")
 
-    noise = spectrum.integrated_noise(measure.vector(sweep, "frequency"), measure.vector(sweep, "onoise_spectrum"),
-                                      LOW, HIGH)
+    noise = spectrum.output_noise(sweep)
     own_total = measure.vector(total, "v(onoise_total)")
     vce, device = measure.vce_max(point, terminals, measure.INSTANCE, ports)
     return [f"dynamic_range_db = {spectrum.dynamic_range_db(measure.I_FS, noise):.6g}",

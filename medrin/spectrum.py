@@ -4,7 +4,7 @@ import numpy as np
 import scipy.fft
 from scipy.interpolate import CubicSpline
 
-from .measure import MeasureError
+from .measure import MeasureError, vector
 
 HARMONICS = range(2, 11)
 
@@ -99,7 +99,7 @@ def thd_resampled(time, values, frequency, periods, samples, harmonics=HARMONICS
     if periods < 1 or samples < 4:
         raise MeasureError(f"{periods} periods in {samples} samples is not a record")
     start = time[-1] - periods / frequency
-    if start < time[0] * (1 - GRID_TOLERANCE):
+    if start < time[0] - PERIOD_TOLERANCE / frequency:
         raise MeasureError(f"the record holds {(time[-1] - time[0]) * frequency:.4g} periods, fewer than {periods}")
 
     grid = start + np.arange(samples) * periods / (frequency * samples)
@@ -111,9 +111,12 @@ def thd_resampled(time, values, frequency, periods, samples, harmonics=HARMONICS
 
 
 # NOISE
+NOISE_BAND = (1.0, 1e6)
+
+
 def integrated_noise(frequency, density, low, high):
-    """The rms of a noise density integrated from low to high. The sweep must be logarithmic or at least
-    rising, and the density is integrated as density^2 * f over ln f, which is exact for 1/f noise."""
+    """The rms of a noise density integrated from low to high. The density is integrated as density^2 * f over
+    ln f, which is exact for 1/f noise, and is interpolated the same way at band edges between sweep points."""
     frequency, density = finite_vectors(frequency, density)
     if frequency.size < 2 or not (np.diff(frequency) > 0).all():
         raise MeasureError("the noise sweep is not a rising list of at least two frequencies")
@@ -126,12 +129,21 @@ def integrated_noise(frequency, density, low, high):
     if (density < 0).any():
         raise MeasureError("the noise density is negative at some frequency")
 
-    inside = (frequency >= low * (1 - edge)) & (frequency <= high * (1 + edge))
-    power = np.trapezoid(density[inside] ** 2 * frequency[inside], np.log(frequency[inside]))
-    total = np.sqrt(power)
+    logarithm = np.log(frequency)
+    per_log = density ** 2 * frequency
+    ends = np.log([max(low, frequency[0]), min(high, frequency[-1])])
+    inside = (logarithm > ends[0]) & (logarithm < ends[1])
+    points = np.concatenate([[ends[0]], logarithm[inside], [ends[1]]])
+    values = np.interp(points, logarithm, per_log)
+    total = np.sqrt(np.trapezoid(values, points))
     if not (np.isfinite(total) and total > 0):
         raise MeasureError(f"the integrated noise is {total}, so the output carries no measured noise")
     return float(total)
+
+
+def output_noise(sweep, band=NOISE_BAND):
+    """The integrated output noise of an ngspice noise1 plot, by lowercase vector name."""
+    return integrated_noise(vector(sweep, "frequency"), vector(sweep, "onoise_spectrum"), *band)
 
 
 def dynamic_range_db(full_scale_amplitude, noise_rms):

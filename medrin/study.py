@@ -657,8 +657,8 @@ def resistor_noise():
         if code:
             raise StudyError(f"noise_resistor: ngspice exited with {code}")
         _, sweep = measure.read_raw(folder / "noise.raw")
-        return spectrum.integrated_noise(measure.vector(sweep, "frequency"), measure.vector(sweep, "onoise_spectrum"),
-                                         1.0, 1e6), spectrum.thermal_noise(RESISTOR, corner["temp"], 1e6)
+        low, high = spectrum.NOISE_BAND
+        return spectrum.output_noise(sweep), spectrum.thermal_noise(RESISTOR, corner["temp"], high - low)
     except measure.MeasureError as error:
         raise StudyError(f"noise_resistor: {error}") from None
     finally:

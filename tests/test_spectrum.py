@@ -97,6 +97,13 @@ def test_spectrum_with_only_a_fundamental_is_undecided():
         spectrum.harmonic_levels(bins, 2, spectrum.HARMONICS, 126)
 
 
+def test_second_record_may_start_at_the_first_point():
+    points = native(3, start=0.0)
+    points[-1] = 3 * PERIOD
+    result = spectrum.thd_resampled(points, tone(points, {3: -40.0}), FREQUENCY, 3, 600)
+    assert result.thd_db == pytest.approx(-40.0, abs=0.1)
+
+
 def test_second_record_longer_than_the_run_fails():
     points = native(2)
     with pytest.raises(MeasureError, match="fewer than 3"):
@@ -133,6 +140,21 @@ def test_band_inside_a_wider_sweep_integrates_only_the_band():
     frequency = sweep(0.1, 1e7)
     total = spectrum.integrated_noise(frequency, np.full(frequency.size, 1e-12), 1.0, 1e6)
     assert total == pytest.approx(1e-12 * np.sqrt(1e6 - 1), rel=2e-3)
+
+
+def test_band_edges_between_sweep_points_integrate_the_band_alone():
+    # 1 pA/sqrt(Hz) over 3 Hz to 300 kHz, neither edge on the sweep
+    frequency = sweep()
+    total = spectrum.integrated_noise(frequency, np.full(frequency.size, 1e-12), 3.0, 3e5)
+    assert total == pytest.approx(1e-12 * np.sqrt(3e5 - 3), rel=2e-3)
+
+
+def test_output_noise_reads_the_noise_plot():
+    frequency = sweep()
+    plot = {"frequency": frequency, "onoise_spectrum": np.full(frequency.size, 1e-12)}
+    assert spectrum.output_noise(plot) == pytest.approx(1e-12 * np.sqrt(1e6 - 1), rel=2e-3)
+    with pytest.raises(MeasureError, match="no vector onoise_spectrum"):
+        spectrum.output_noise({"frequency": frequency})
 
 
 @pytest.mark.parametrize("density, message", [
