@@ -707,6 +707,8 @@ def bandwidth(sizing, corner, kind=None):
     if not len(below):
         raise RuntimeError(f"the response at {corner.name} does not fall 3 dB below 10 GHz")
     n = below[0]
+    if n == 0:
+        raise RuntimeError(f"the response at {corner.name} is already 3 dB down at {frequencies[0]:g} Hz")
     fraction = (level[n - 1] + 3.0103) / (level[n - 1] - level[n])
     edge = 10 ** (np.log10(frequencies[n - 1]) + fraction * (np.log10(frequencies[n]) - np.log10(frequencies[n - 1])))
     return float(edge), float(max(level.max(), 0.0))
@@ -793,9 +795,14 @@ def area(sizing, exact=True):
 
 
 # DESIGN POINT
+def copied(sizing):
+    """A copy whose tables can change without touching the original."""
+    return {key: (dict(value) if isinstance(value, dict) else value) for key, value in sizing.items()}
+
+
 def with_x_current(sizing, current):
     """The design at another x-pair current, the pair at the shunt's density of 8 units per 10 uA."""
-    design = {key: (dict(value) if isinstance(value, dict) else value) for key, value in sizing.items()}
+    design = copied(sizing)
     design["i_x"] = current
 
     # Half the former density. The quad bases sit 2 nf V_T ln 2 lower, about 31 mV at -20 C, and that opens
@@ -805,14 +812,14 @@ def with_x_current(sizing, current):
 
 
 def with_units(sizing, n_unit):
-    design = {key: (dict(value) if isinstance(value, dict) else value) for key, value in sizing.items()}
+    design = copied(sizing)
     design["n_unit"] = n_unit
     return design
 
 
 def choose():
     """The design point as medrin/synapse_sizing.toml holds it."""
-    base = {key: (dict(value) if isinstance(value, dict) else value) for key, value in BIAS_SIZES.items()}
+    base = copied(BIAS_SIZES)
     base["i_w"] = base["i_fs"] / 2
     base["n_unit"] = chosen_units()
     for current in X_CURRENTS:

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from medrin import multiplier, sizing, study
@@ -119,3 +120,21 @@ def test_output_noise_hand_figures():
     assert sizing.output_noise(10e-6, 20e-6) == pytest.approx(3.1005e-9, rel=1e-4)
     assert sizing.output_noise(10e-6, 20e-6, w_value=0.0) == pytest.approx(2.5313e-9, rel=1e-4)
     assert sizing.output_noise(10e-6, 10e-6) > sizing.output_noise(10e-6, 40e-6)
+
+
+# BANDWIDTH EDGES
+def single_pole(corner_frequency, start=1e5):
+    frequencies = np.logspace(np.log10(start), 10, 1501)
+    return frequencies, 1 / (1 + 1j * frequencies / corner_frequency)
+
+
+def test_bandwidth_reads_a_single_pole(monkeypatch):
+    monkeypatch.setattr(sizing, "frequency_response", lambda *arguments: single_pole(30e6))
+    edge, peaking = sizing.bandwidth({}, sizing.CORNERS["typ"], "regulated")
+    assert edge == pytest.approx(30e6, rel=2e-3) and peaking == 0.0
+
+
+def test_bandwidth_already_down_at_the_first_point_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "frequency_response", lambda *arguments: single_pole(30e6, start=1e8))
+    with pytest.raises(RuntimeError, match="already 3 dB down"):
+        sizing.bandwidth({}, sizing.CORNERS["typ"], "regulated")
