@@ -149,6 +149,20 @@ def coupling_faults(cell, table):
     return faults
 
 
+# TAIL WIRING
+# The x input moves the two tails in antiphase, so the capacitance between them counts twice in each
+# tail's pole.
+def tail_wiring(cell, text):
+    """Wiring capacitance of each collector and emitter net, the coupling between the two emitter nets, and
+    each emitter net's total plus that coupling, in farads."""
+    collectors = [group["collector"] for group in cell.groups]
+    emitters = [group["emitter"] for group in cell.groups]
+    totals = net_capacitance(text, collectors + emitters)
+    between = coupling(text, *emitters)
+    effective = {net: totals[net] + between for net in emitters}
+    return totals, between, effective
+
+
 # EMITTER-LEAD RESISTANCE FROM THE DRAWN ROUTE
 def twist_resistors(cell, net, levels, crossings):
     """The strap or bridge that joins the two halves of a bus, as resistors between bus nodes."""
@@ -349,8 +363,8 @@ def check_methods(name, gap, worst):
 
 
 def report(cells, extracted, layouts):
-    """Markdown tables of base coupling, emitter leads, collector wiring and offset, and every coupling
-    fault found."""
+    """Markdown tables of base coupling, emitter leads, collector wiring, offset and tail wiring, and every
+    coupling fault found."""
     # Imported here because medrin.resistance builds on this module's solver.
     from .resistance import emitter_leads, method_gap
 
@@ -360,6 +374,9 @@ def report(cells, extracted, layouts):
                "|---|---|---|---:|---:|---|---:|"]
     quads = ["| Cell | nx | Lead ratio in a tail | Lead ratio, all | Collector C ratio | Offset sigma (% FS) | "
              "Hand sigma (% FS) | Ratio |",
+             "|---|---:|---:|---:|---:|---:|---:|---:|"]
+    tails = ["| Cell | C1 (fF) | C2 (fF) | E1 (fF) | E2 (fF) | E1 to E2 (fF) | E1 effective (fF) | "
+             "E2 effective (fF) |",
              "|---|---:|---:|---:|---:|---:|---:|---:|"]
     faults = []
     for cell in cells:
@@ -377,6 +394,11 @@ def report(cells, extracted, layouts):
             couplings.append(f"| {cell.name} | {device.letter} | {device.base} | {' | '.join(figures)} |")
         faults += coupling_faults(cell, table)
 
+        totals, between, effective = tail_wiring(cell, text)
+        figures = [totals[group[role]] for role in ("collector", "emitter") for group in cell.groups]
+        figures += [between] + [effective[group["emitter"]] for group in cell.groups]
+        tails.append(f"| {cell.name} | {' | '.join(f'{value * 1e15:.2f}' for value in figures)} |")
+
         collectors = sorted({device.collector for device in cell.devices})
         capacitance = net_capacitance(text, collectors)
         leads = emitter_leads(Path(str(layouts).format(cell=cell.name)), cell)
@@ -392,5 +414,5 @@ def report(cells, extracted, layouts):
         hand = hand_offset_sigma(cell.nx)
         quads.append(f"| {cell.name} | {cell.nx} | {in_tail:.4f} | {overall:.4f} | {capacitance_ratio:.4f} | "
                      f"{100 * sigma / I_FS:.3f} | {100 * hand / I_FS:.3f} | {sigma / hand:.3f} |")
-    text = "\n\n".join("\n".join(table) for table in (couplings, devices, quads)) + "\n"
+    text = "\n\n".join("\n".join(table) for table in (couplings, devices, quads, tails)) + "\n"
     return text, faults

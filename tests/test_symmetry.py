@@ -94,6 +94,32 @@ def test_ratio_of_bad_table_fails(values):
         symmetry.largest_ratio(values)
 
 
+def test_tail_wiring_counts_the_coupling_once_more():
+    totals, between, effective = symmetry.tail_wiring(m.hbt_quad(nx=2), (CASES / "tails.spice").read_text())
+    assert totals["C1"] == pytest.approx(14e-15)
+    assert totals["C2"] == pytest.approx(11e-15)
+    assert totals["E1"] == pytest.approx(15.5e-15)
+    assert totals["E2"] == pytest.approx(16.5e-15)
+    assert between == pytest.approx(4.5e-15)
+    assert effective == pytest.approx({"E1": 20e-15, "E2": 21e-15})
+
+
+def test_pair_tail_wiring_uses_its_own_nets():
+    text = (CASES / "tails.spice").read_text()
+    for old, new in (("C1", "CA"), ("C2", "CB"), ("E1", "EA"), ("E2", "EB")):
+        text = text.replace(old, new)
+    totals, between, effective = symmetry.tail_wiring(m.hbt_pair(nx=2), text)
+    assert sorted(totals) == ["CA", "CB", "EA", "EB"]
+    assert effective == pytest.approx({"EA": 20e-15, "EB": 21e-15})
+
+
+@pytest.mark.parametrize("case, message", [("garbled_value", "not a number"),
+                                           ("no_collector_wiring", "no wiring capacitance on C2, E2")])
+def test_tail_wiring_of_bad_netlist_fails(case, message):
+    with pytest.raises(ReportError, match=message):
+        symmetry.tail_wiring(m.hbt_quad(nx=2), (CASES / f"{case}.spice").read_text())
+
+
 def test_emitter_lead_against_hand_figure():
     # Pair nx=2, pattern AB/BA, pin of EA at x 13.55 on the outer right bus at y 20.835. A's unit at
     # (11.6, 6.21) hangs on the track at x 11.15. A's unit at (5.8, 12.42) hangs on the track at x 5.35
