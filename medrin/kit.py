@@ -38,6 +38,7 @@ VIA_SIZE = 0.19
 VIA1_SPACE = 0.22
 VIA_SPACE = 0.22
 ENDCAP = 0.05
+ENCLOSURE = 0.005
 
 
 class KitError(RuntimeError):

@@ -24,10 +24,15 @@ EMITTER_PAD_HALF = 0.925
 DUMMY_STRIP_HALF = 0.12
 
 # ROUTING, UM
+# The emitter tracks are half as wide as the others and keep their outer edges, so they stay 0.5 um from
+# the base tracks and lie 0.9 um apart. The x input moves the two tails in antiphase, which counts the
+# capacitance between them twice. A quiet VSS track in the gap cuts that coupling but adds more to ground
+# than it saves.
 BAND_WIDTH = 0.24
 BAND_VIA_STEP = 0.41
 TRACK_WIDTH = 0.4
-SLOTS = (-2.25, -1.35, -0.45, 0.45, 1.35, 2.25)
+EMITTER_WIDTH = 0.2
+SLOTS = (-2.25, -1.35, -0.55, 0.55, 1.35, 2.25)
 BUS_WIDTH = 0.7
 BUS_PITCH = 1.2
 BUS_EDGE = 0.9
@@ -188,6 +193,10 @@ def band(cell, x, strip_y, y, track_x, outward):
 def emitter_vias(cell, track_x, y):
     for offset in EMITTER_VIAS_Y:
         square(cell, kit.VIA2, track_x, y + offset, kit.VIA_SIZE)
+
+
+def track_width(groups, net):
+    return EMITTER_WIDTH if net in {group["emitter"] for group in groups} else TRACK_WIDTH
 
 
 def track_positions(core_column, column_x, groups, core_columns):
@@ -364,7 +373,8 @@ def draw(cell):
     # Tracks
     for core_column in range(core_columns):
         for net, (track_x, _, (bottom, upper), bus_y) in column_tracks(cell, core_column).items():
-            rectangle(top, kit.METAL3, track_x - TRACK_WIDTH / 2, bottom, track_x + TRACK_WIDTH / 2, upper)
+            half = track_width(cell.groups, net) / 2
+            rectangle(top, kit.METAL3, track_x - half, bottom, track_x + half, upper)
             for offset in BUS_VIAS:
                 square(top, kit.VIA3, track_x, bus_y + offset, kit.VIA_SIZE)
 

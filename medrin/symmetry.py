@@ -231,7 +231,7 @@ def emitter_network(cell):
             previous = bus_y
             for y in sorted(stops, key=lambda stop: abs(stop - bus_y)):
                 resistors.append((("track", core_column, previous), ("track", core_column, y),
-                                  METAL_SHEET["metal3"] * abs(y - previous) / layout.TRACK_WIDTH))
+                                  METAL_SHEET["metal3"] * abs(y - previous) / layout.EMITTER_WIDTH))
                 previous = y
         resistors += bus_resistors(segments, nodes)
         named = {port: ("port",)}

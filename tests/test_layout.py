@@ -115,6 +115,39 @@ def test_track_past_its_via_is_found(tmp_path, kit_present, monkeypatch):
     assert len(free_track_ends(gds)) == 12
 
 
+def off_pad_vias(gds, cell):
+    """Emitter Via2 of the core units that leave less than the Metal2 enclosure to the emitter pad's edge."""
+    top = gdstk.read_gds(gds).top_level()[0]
+    inside = layout.EMITTER_PAD_HALF - kit.ENCLOSURE
+    off = []
+    for core_row in range(len(cell.rows)):
+        for core_column in range(len(cell.rows[0])):
+            x, y = layout.core_origin(core_row, core_column, len(cell.rows), cell.dummies)
+            for (x0, y0), (x1, y1) in rectangles(top, kit.VIA2):
+                if abs(x0 + x1 - 2 * x) / 2 > layout.PITCH_X / 2:
+                    continue
+                if not any(abs((y0 + y1) / 2 - y - offset) < 1e-3 for offset in layout.EMITTER_VIAS_Y):
+                    continue
+                if x0 < x - inside - 1e-6 or x1 > x + inside + 1e-6:
+                    off.append((x0, y0))
+    return off
+
+
+@pytest.mark.parametrize("make", [m.hbt_pair, m.hbt_quad])
+def test_emitter_vias_on_the_pad(make, tmp_path, kit_present):
+    cell = make(nx=2)
+    gds, _ = m.build(cell, tmp_path)
+    assert off_pad_vias(gds, cell) == []
+
+
+def test_emitter_via_past_the_pad_is_found(tmp_path, kit_present, monkeypatch):
+    edge = layout.EMITTER_PAD_HALF - kit.ENCLOSURE - kit.VIA_SIZE / 2 + 0.005
+    monkeypatch.setattr(layout, "SLOTS", (-2.25, -1.35, -edge, edge, 1.35, 2.25))
+    cell = m.hbt_quad(nx=2)
+    gds, _ = m.build(cell, tmp_path)
+    assert len(off_pad_vias(gds, cell)) == len(cell.units) * len(layout.EMITTER_VIAS_Y)
+
+
 def test_two_via2_on_every_strip(tmp_path, kit_present):
     cell = m.hbt_quad(nx=2)
     gds, _ = m.build(cell, tmp_path)

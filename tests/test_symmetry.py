@@ -122,14 +122,15 @@ def test_tail_wiring_of_bad_netlist_fails(case, message):
 
 def test_emitter_lead_against_hand_figure():
     # Pair nx=2, pattern AB/BA, pin of EA at x 13.55 on the outer right bus at y 20.835. A's unit at
-    # (11.6, 6.21) hangs on the track at x 11.15. A's unit at (5.8, 12.42) hangs on the track at x 5.35
-    # from the inner left bus at y 18.435, which the Metal5 bridge from x 9.7 to 7.7 joins.
+    # (11.6, 6.21) hangs on the 0.2 um track at x 11.05. A's unit at (5.8, 12.42) hangs on the track at
+    # x 5.25 from the inner left bus at y 18.435, which the 0.4 um Metal5 bridge from x 9.7 to 7.7 joins.
     metal4 = 0.088 / 0.7
-    metal3 = 0.088 / 0.4
-    bridge = 2 * 4.5 + 2.4 * metal3 + 2.0 * metal4
-    shared = 10e-6 * 2.4 * metal4
-    right = shared + 5e-6 * (4.5 + 14.625 * metal3 + 3.0)
-    left = shared + 5e-6 * (1.45 * metal4 + bridge + 2.35 * metal4 + 4.5 + 6.015 * metal3 + 3.0)
+    track = 0.088 / 0.2
+    rise = 0.088 / 0.4
+    bridge = 2 * 4.5 + 2.4 * rise + 2.0 * metal4
+    shared = 10e-6 * 2.5 * metal4
+    right = shared + 5e-6 * (4.5 + 14.625 * track + 3.0)
+    left = shared + 5e-6 * (1.35 * metal4 + bridge + 2.45 * metal4 + 4.5 + 6.015 * track + 3.0)
     hand = (right + left) / 2 / 10e-6
     assert symmetry.emitter_resistance(m.hbt_pair(nx=2))["A"] == pytest.approx(hand, rel=1e-3)
 
