@@ -44,9 +44,11 @@ keeps every N+ area within a few um of a substrate tie, well inside the 20 um of
   strapped on Metal1 to the ring, so LVS drops them as shorted devices.
 - **Bands.** Metal2 bands take each unit's collector and base strips to their tracks and land on them with two
   Via2. Three Via2 land each emitter track on the unit's emitter pad.
-- **Tracks.** Each core column has six Metal3 tracks, 0.4 um wide on a 0.9 um pitch. Even columns of the left half
-  run C1 B1 E1 E2 B2 C2 from left to right, odd columns C2 B1 E2 E1 B2 C1, and the right half takes each order
-  reversed. A track runs from its bus to its farthest via and no further.
+- **Tracks.** Each core column has six Metal3 tracks. The collector and base tracks are 0.4 um wide, centred
+  2.25 um and 1.35 um either side of the column centre. The emitter tracks are 0.2 um wide, centred 0.55 um either
+  side, over the emitter pad (see Tail wiring). Even columns of the left half run C1 B1 E1 E2 B2 C2 from left to
+  right, odd columns C2 B1 E2 E1 B2 C1, and the right half takes each order reversed. A track runs from its bus to
+  its farthest via and no further.
 - **Buses.** The collector buses and B1 run below the array, the emitter buses and B2 above it, each base bus between
   the two buses of the other kind. Halfway along, the inner and outer bus on each side change places. The net that
   moves inward crosses on a Metal3 strap on the middle column boundary, and the net that moves outward crosses on a
@@ -81,25 +83,25 @@ Areas are from `signoff run signoff/synapse.toml` (signoff 1.6c) at commit b2b4a
 
 ## Symmetry and matching of the quad
 
-All figures below come from one run of `make symmetry` at commit b2b4aa6. It extracts the three quads with
-`signoff extract` and then runs `python -m medrin symmetry` with klayout.pex and ngspice 45.
+All figures below come from one run of `make symmetry` at commit 023d311. It extracts the three quads with
+`signoff extract` (signoff 1.6c) and then runs `python -m medrin symmetry` with klayout.pex and ngspice 45.
 
 ### Base coupling
 
 | Cell | Device | Base | Own C (fF) | Other C (fF) | C ratio | Own E (fF) | Other E (fF) | E ratio |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| hbt_quad_nx2 | A | B1 | 3.61 | 3.50 | 1.0314 | 1.92 | 1.92 | 1.0000 |
-| hbt_quad_nx2 | B | B2 | 0.95 | 0.95 | 1.0000 | 4.09 | 4.29 | 1.0489 |
-| hbt_quad_nx2 | C | B2 | 0.95 | 0.95 | 1.0000 | 4.29 | 4.09 | 1.0489 |
-| hbt_quad_nx2 | D | B1 | 3.50 | 3.61 | 1.0314 | 1.92 | 1.92 | 1.0000 |
-| hbt_quad_nx16 | A | B1 | 23.07 | 23.02 | 1.0020 | 20.41 | 20.41 | 1.0000 |
-| hbt_quad_nx16 | B | B2 | 13.14 | 13.14 | 1.0000 | 29.34 | 29.54 | 1.0067 |
-| hbt_quad_nx16 | C | B2 | 13.14 | 13.14 | 1.0000 | 29.54 | 29.34 | 1.0067 |
-| hbt_quad_nx16 | D | B1 | 23.02 | 23.07 | 1.0020 | 20.41 | 20.41 | 1.0000 |
-| hbt_quad_nx88 | A | B1 | 112.83 | 112.72 | 1.0010 | 126.24 | 126.24 | 1.0000 |
-| hbt_quad_nx88 | B | B2 | 85.59 | 85.59 | 1.0000 | 151.02 | 151.22 | 1.0013 |
-| hbt_quad_nx88 | C | B2 | 85.59 | 85.59 | 1.0000 | 151.22 | 151.02 | 1.0013 |
-| hbt_quad_nx88 | D | B1 | 112.72 | 112.83 | 1.0010 | 126.24 | 126.24 | 1.0000 |
+| hbt_quad_nx2 | A | B1 | 3.61 | 3.50 | 1.0314 | 1.85 | 1.85 | 1.0000 |
+| hbt_quad_nx2 | B | B2 | 0.95 | 0.95 | 1.0000 | 4.04 | 4.24 | 1.0495 |
+| hbt_quad_nx2 | C | B2 | 0.95 | 0.95 | 1.0000 | 4.24 | 4.04 | 1.0495 |
+| hbt_quad_nx2 | D | B1 | 3.50 | 3.61 | 1.0314 | 1.85 | 1.85 | 1.0000 |
+| hbt_quad_nx16 | A | B1 | 23.07 | 23.02 | 1.0020 | 19.98 | 19.98 | 1.0000 |
+| hbt_quad_nx16 | B | B2 | 13.14 | 13.14 | 1.0000 | 28.96 | 29.16 | 1.0068 |
+| hbt_quad_nx16 | C | B2 | 13.14 | 13.14 | 1.0000 | 29.16 | 28.96 | 1.0068 |
+| hbt_quad_nx16 | D | B1 | 23.02 | 23.07 | 1.0020 | 19.98 | 19.98 | 1.0000 |
+| hbt_quad_nx88 | A | B1 | 112.84 | 112.73 | 1.0010 | 124.02 | 124.02 | 1.0000 |
+| hbt_quad_nx88 | B | B2 | 85.59 | 85.59 | 1.0000 | 148.95 | 149.15 | 1.0013 |
+| hbt_quad_nx88 | C | B2 | 85.59 | 85.59 | 1.0000 | 149.15 | 148.95 | 1.0013 |
+| hbt_quad_nx88 | D | B1 | 112.73 | 112.84 | 1.0010 | 124.02 | 124.02 | 1.0000 |
 
 Each figure is the sum of the wiring capacitors between the device's base net and the named net in the netlist from
 `signoff extract`, with split pieces of a net counted as the net. The ratio is the larger over the smaller of each
@@ -107,37 +109,38 @@ pair. `make symmetry` fails when any ratio exceeds 1.05, and the planted fault t
 which restores the first layout's order, must make it fail. With that patch applied at commit b2b4aa6,
 `make symmetry` fails for both kinds of coupling on every device of the three cells, and B1 couples 38.97 fF to C1 and 0.96 fF to C2 at nx = 16.
 
-The tightest figure is the 4.9 % of B2 to the emitters at nx = 2. About 0.2 fF of it comes from the bus twist,
-where the strapped net's bus pieces reach 1.3 um further along the B2 bus than the bridged net's. That part does not
-grow with the array, so it is 0.7 % at nx = 16 and 0.13 % at nx = 88.
+The tightest figure is the 4.95 % of B2 to the emitters at nx = 2, which leaves 0.05 % to the limit. It was 4.89 %
+with the wider emitter tracks of b2b4aa6, whose larger coupling to B2 diluted the same offset. About 0.2 fF of it comes
+from the bus twist, where the strapped net's bus pieces reach 1.3 um further along the B2 bus than the bridged
+net's. That part does not grow with the array, so it is 0.7 % at nx = 16 and 0.13 % at nx = 88.
 
-The emitters do not couple equally to the two collectors. At nx = 88 E1 couples 48.08 fF to C1 and 44.86 fF to C2,
+The emitters do not couple equally to the two collectors. At nx = 88 E1 couples 46.16 fF to C1 and 42.98 fF to C2,
 7 % apart, because each emitter track is the second neighbour of the same collector track in every column. No
-check judges this yet. It can carry the w input into the output difference and will show in the feedthrough row
-of the ac bench.
+check judges this yet. It can carry the tail signal into the output difference and will show in the feedthrough
+row of the ac bench.
 
 ### Emitter leads, collector wiring and offset
 
 | Cell | Device | Emitter | Lead, layout (ohm) | Lead, route (ohm) | Collector | Collector C (fF) |
 |---|---|---|---:|---:|---|---:|
-| hbt_quad_nx2 | A | E1 | 14.992 | 15.027 | C1 | 12.20 |
-| hbt_quad_nx2 | B | E1 | 14.992 | 15.027 | C2 | 12.15 |
-| hbt_quad_nx2 | C | E2 | 14.734 | 14.801 | C1 | 12.20 |
-| hbt_quad_nx2 | D | E2 | 14.734 | 14.801 | C2 | 12.15 |
-| hbt_quad_nx16 | A | E1 | 10.964 | 10.965 | C1 | 79.04 |
-| hbt_quad_nx16 | B | E1 | 10.964 | 10.965 | C2 | 79.08 |
-| hbt_quad_nx16 | C | E2 | 10.933 | 10.965 | C1 | 79.04 |
-| hbt_quad_nx16 | D | E2 | 10.933 | 10.965 | C2 | 79.08 |
-| hbt_quad_nx88 | A | E1 | 16.447 | 16.441 | C1 | 405.53 |
-| hbt_quad_nx88 | B | E1 | 16.447 | 16.441 | C2 | 405.43 |
-| hbt_quad_nx88 | C | E2 | 16.395 | 16.421 | C1 | 405.53 |
-| hbt_quad_nx88 | D | E2 | 16.395 | 16.421 | C2 | 405.43 |
+| hbt_quad_nx2 | A | E1 | 18.266 | 18.347 | C1 | 12.13 |
+| hbt_quad_nx2 | B | E1 | 18.266 | 18.347 | C2 | 12.08 |
+| hbt_quad_nx2 | C | E2 | 17.958 | 18.071 | C1 | 12.13 |
+| hbt_quad_nx2 | D | E2 | 17.958 | 18.071 | C2 | 12.08 |
+| hbt_quad_nx16 | A | E1 | 12.162 | 12.173 | C1 | 78.39 |
+| hbt_quad_nx16 | B | E1 | 12.162 | 12.173 | C2 | 78.44 |
+| hbt_quad_nx16 | C | E2 | 12.131 | 12.173 | C1 | 78.39 |
+| hbt_quad_nx16 | D | E2 | 12.131 | 12.173 | C2 | 78.44 |
+| hbt_quad_nx88 | A | E1 | 17.203 | 17.201 | C1 | 401.75 |
+| hbt_quad_nx88 | B | E1 | 17.203 | 17.201 | C2 | 401.65 |
+| hbt_quad_nx88 | C | E2 | 17.147 | 17.176 | C1 | 401.75 |
+| hbt_quad_nx88 | D | E2 | 17.147 | 17.176 | C2 | 401.65 |
 
 | Cell | nx | Lead ratio in a tail | Lead ratio, all | Collector C ratio | Offset sigma (% FS) | Hand sigma (% FS) | Ratio |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| hbt_quad_nx2 | 2 | 1.0000 | 1.0175 | 1.0041 | 3.379 | 3.536 | 0.956 |
-| hbt_quad_nx16 | 16 | 1.0000 | 1.0028 | 1.0005 | 1.235 | 1.250 | 0.988 |
-| hbt_quad_nx88 | 88 | 1.0000 | 1.0031 | 1.0002 | 0.502 | 0.533 | 0.942 |
+| hbt_quad_nx2 | 2 | 1.0000 | 1.0171 | 1.0042 | 3.379 | 3.536 | 0.956 |
+| hbt_quad_nx16 | 16 | 1.0000 | 1.0026 | 1.0005 | 1.235 | 1.250 | 0.988 |
+| hbt_quad_nx88 | 88 | 1.0000 | 1.0033 | 1.0002 | 0.502 | 0.533 | 0.942 |
 
 - **Emitter lead, layout.** `medrin.resistance` traces each emitter net from its pin label through Metal2 to Metal5
   in the GDS and hands its shapes to the klayout.pex resistance extractor, with square counting on every metal. The
@@ -149,10 +152,10 @@ of the ac bench.
   row.
 - **Emitter lead, route.** `medrin.symmetry` solves the route that the generator draws, segment by segment, with the
   same sheet and via values typed in. The report fails where the two methods differ by more than 2 % for any device.
-  In this run they differ by 0.45 % at most.
+  In this run they differ by 0.63 % at most.
 - **Lead ratios.** The two devices of a tail see the same lead, since each column holds both of them equally often.
-  The two tails differ by up to 1.75 % at nx = 2. That difference adds to both devices of a tail alike, so it
-  leaves the output difference at x = 0 unchanged. The lead also degenerates each device, and 16.4 ohm against the
+  The two tails differ by up to 1.72 % at nx = 2. That difference adds to both devices of a tail alike, so it
+  leaves the output difference at x = 0 unchanged. The lead also degenerates each device, and 17.2 ohm against the
   5.2 kOhm of r_e at 5 uA lowers the gain by 0.3 % at nx = 88.
 - **Collector capacitance** is the total wiring capacitance on the device's collector net. Each device shares its
   net with one other, so the table has two values per cell. The junction capacitance of the units is in the device
@@ -163,6 +166,72 @@ of the ac bench.
 - **Hand sigma** is (I_W/2) x 0.1 x 2 / sqrt(nx). Each device carries I_W/2 and has a relative area sigma of
   0.1/sqrt(nx). The output is (I_W/2)(d_A - d_B - d_C + d_D), whose sigma is twice one device's. A 40-sample sigma
   is uncertain by about 11 %, and all three simulated figures lie within 6 % of the hand figure.
+
+## Tail wiring
+
+In the synapse the x input drives the quad's two tails, E1 and E2, in antiphase. Each tail node has its pole at
+I_X / (2 pi n V_T C_tail), so the wiring on E1 and E2 sets the bandwidth. A capacitor from E1 to E2 sees twice the
+swing of either tail, so we take the effective tail capacitance as the total on the tail net plus the E1 to E2
+coupling, which is the part to ground plus twice the coupling.
+
+Up to fd1e5b1 the two emitter tracks were 0.4 um wide in the two middle slots of every column, 0.5 um apart, and ran
+side by side over the full height of the array. We now draw them 0.2 um wide with their outer edges where they were.
+They lie 0.9 um apart, keep their 0.5 um to the base tracks, and their Via2 keep 0.28 um of the emitter pad beyond
+them. The collector and base tracks do not move. The narrower tracks raise the emitter lead from 16.4 ohm to
+17.2 ohm at nx = 88, which the table above shows.
+
+### Options
+
+We tried a quiet track and two ways of widening the gap on hbt_quad_nx88. Each trial changed the layout constants of
+fd1e5b1 as listed, ran `make cells` and `signoff extract signoff/synapse.toml hbt_quad_nx16 hbt_quad_nx88`, and
+summed the capacitors of the extracted netlist as `make symmetry` does. The trial drawings are not kept.
+
+| Option | Emitter tracks | E1 (fF) | E1 to E2 (fF) | E1 effective (fF) |
+|---|---|---:|---:|---:|
+| as drawn up to fd1e5b1 | 0.4 um, 0.45 um from the centre | 624.61 | 194.87 | 819.48 |
+| quiet VSS track, 0.2 um, on the centre | 0.4 um, 0.625 um from the centre | 824.34 | 31.12 | 855.46 |
+| quiet VSS track, 0.2 um, on the centre | 0.2 um, 0.625 um from the centre | 677.60 | 26.34 | 703.94 |
+| wider gap | 0.4 um, 0.55 um from the centre | 621.16 | 147.56 | 768.72 |
+| wider gap, narrow tracks (kept) | 0.2 um, 0.55 um from the centre | 538.84 | 117.85 | 656.69 |
+
+- **Quiet track.** A Metal3 VSS track on the column centre, tied through Via1 and Via2 to every ring line of the
+  substrate mesh that it crosses, with the emitter tracks moved out to keep 0.3 um or more of Metal3 spacing. It
+  cuts the coupling to a sixth, but the track 0.3 um from each emitter track adds more capacitance to ground than
+  the doubled coupling that it removes. The emitter tracks also come nearer the base tracks.
+- **Wider gap.** Moving the 0.4 um tracks apart trades coupling between them for coupling to the base tracks. The
+  narrow tracks widen the gap without that trade, and have less area over the Metal2 below.
+- **Position.** With 0.2 um tracks, centres 0.5, 0.55, 0.6, 0.65 and 0.7 um from the column centre gave 663.42,
+  656.69, 658.01, 667.66 and 687.64 fF of effective tail capacitance. We keep 0.55 um, the least.
+
+Neither quiet-track trial went through drc or lvs. With the quiet track the coupling fell to 26 fF, so most of the
+coupling that is left still passes across the gap.
+
+### Before and after
+
+| Cell | Commit | C1 (fF) | C2 (fF) | E1 (fF) | E2 (fF) | E1 to E2 (fF) | E1 effective (fF) | E2 effective (fF) |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| hbt_quad_nx16 | fd1e5b1 | 79.04 | 79.08 | 111.34 | 111.47 | 31.45 | 142.79 | 142.91 |
+| hbt_quad_nx16 | 023d311 | 78.39 | 78.44 | 97.43 | 97.55 | 19.23 | 116.66 | 116.78 |
+| hbt_quad_nx88 | fd1e5b1 | 405.53 | 405.43 | 624.61 | 624.73 | 194.87 | 819.48 | 819.60 |
+| hbt_quad_nx88 | 023d311 | 401.75 | 401.65 | 538.84 | 538.96 | 117.85 | 656.69 | 656.81 |
+
+Each row is the last table of `make symmetry` at its commit. The drawing of fd1e5b1 is that of b2b4aa6, and its
+other tables are those that this note gave before. The effective tail capacitance falls by 20 % at nx = 88 and by
+18 % at nx = 16, and the coupling by 40 % and 39 %. The collector nets lose 1 %.
+
+### Wiring allowance per unit
+
+A quad of N_u units per device has 2 N_u units on each collector net and each tail net. Per unit, taking the larger
+net of each kind at 023d311:
+
+| Cell | Units per net | Collector net (fF) | Tail net (fF) | E1 to E2 (fF) | Effective tail (fF) |
+|---|---:|---:|---:|---:|---:|
+| hbt_quad_nx16 | 32 | 2.45 | 3.05 | 0.60 | 3.65 |
+| hbt_quad_nx88 | 176 | 2.28 | 3.06 | 0.67 | 3.73 |
+
+The nx88 row is the allowance for the synapse, whose quad has N_u = 88. It covers the quad's wiring up to its Metal4
+ports. The routes from those ports to the cascodes and the tail drivers come on top. The smaller array spends more
+per unit on its buses and edges, so a smaller quad needs the nx16 row.
 
 ## Builds
 
@@ -179,7 +248,7 @@ folder and a hash of the kit's PCell library, and draws a cut or garbled entry a
 | collector short across the quad, caught by lvs | tests/faults/collector_short.patch |
 | Metal3 spacing cut, caught by drc | tests/faults/spacing_cut.patch |
 | side-by-side track and bus order, caught by `make symmetry` | tests/faults/side_by_side.patch |
-| equal track lengths beside each base, track ends, Via2 count, port labels | tests/test_layout.py |
-| base coupling sums and the 5 % limit, the pair's emitter lead against a hand figure, the nx = 2 offset sigma against the hand figure | tests/test_symmetry.py |
+| equal track lengths beside each base, track ends, Via2 count, emitter Via2 on the emitter pad, port labels | tests/test_layout.py |
+| base coupling sums and the 5 % limit, tail wiring sums, the pair's emitter lead against a hand figure, the nx = 2 offset sigma against the hand figure | tests/test_symmetry.py |
 | emitter lead from the layout against a hand figure and against the route model | tests/test_resistance.py |
 | pattern check, netlist writer, PCell cache, builds, command line | tests/test_pattern.py, test_netlist.py, test_pcell.py, test_build.py, test_cli.py |
