@@ -22,7 +22,7 @@ VIA3_OHM = 9.0
 VIA4_OHM = 9.0
 
 # QUAD OPERATING POINT
-I_W = 10e-6
+I_X = 10e-6
 I_FS = 20e-6
 UNIT_AREA_SIGMA = 0.1
 BASE_V = 1.5
@@ -268,7 +268,7 @@ def device_leads(resistors, units, tail):
             for letter, nodes in units.items()}
 
 
-def emitter_resistance(cell, tail=I_W):
+def emitter_resistance(cell, tail=I_X):
     """Per device, the emitter lead of the drawn route."""
     table = {}
     for resistors, units in emitter_network(cell).values():
@@ -288,8 +288,8 @@ def offset_deck(cell_name, netlist, seed, corner_lib):
         f"VB b 0 {BASE_V}",
         f"VC1 c1 0 {COLLECTOR_V}",
         f"VC2 c2 0 {COLLECTOR_V}",
-        f"IT1 e1 0 {I_W}",
-        f"IT2 e2 0 {I_W}",
+        f"IT1 e1 0 {I_X}",
+        f"IT2 e2 0 {I_X}",
         ".control",
         "op",
         "let offset = i(VC2) - i(VC1)",
@@ -334,7 +334,7 @@ def offset_samples(cell_name, netlist, seeds=SEEDS, timeout=120):
                     re.search(r"(?im)^\s*error", run.stdout + run.stderr):
                 tail = "\n".join((run.stdout + run.stderr).strip().splitlines()[-5:])
                 raise ReportError(f"ngspice failed on seed {seed}:\n{tail}")
-            alpha = float(total[0]) / (2 * I_W)
+            alpha = float(total[0]) / (2 * I_X)
             if not ALPHA_RANGE[0] < alpha < ALPHA_RANGE[1]:
                 raise ReportError(f"seed {seed}: the collectors carry {alpha:.3g} of the two tails, so the quad is "
                                   f"not at its operating point")
@@ -344,7 +344,7 @@ def offset_samples(cell_name, netlist, seeds=SEEDS, timeout=120):
     return samples
 
 
-def hand_offset_sigma(nx, tail=I_W, unit_sigma=UNIT_AREA_SIGMA):
+def hand_offset_sigma(nx, tail=I_X, unit_sigma=UNIT_AREA_SIGMA):
     return tail / 2 * unit_sigma * 2 / math.sqrt(nx)
 
 

@@ -161,10 +161,10 @@ row of the ac bench.
   net with one other, so the table has two values per cell. The junction capacitance of the units is in the device
   model and is the same for all.
 - **Offset** is the collector current of C1 less that of C2 for the quad alone at x = w = 0. Both bases sit at
-  1.5 V, both collectors at 2.0 V, each emitter net sinks I_W = 10 uA, and the models are the kit's typical
+  1.5 V, both collectors at 2.0 V, each emitter net sinks I_X = 10 uA, and the models are the kit's typical
   mismatch section at 27 C with seeds 1 to 40. The sigma is in percent of i_fs = 20 uA.
-- **Hand sigma** is (I_W/2) x 0.1 x 2 / sqrt(nx). Each device carries I_W/2 and has a relative area sigma of
-  0.1/sqrt(nx). The output is (I_W/2)(d_A - d_B - d_C + d_D), whose sigma is twice one device's. A 40-sample sigma
+- **Hand sigma** is (I_X/2) x 0.1 x 2 / sqrt(nx). Each device carries I_X/2 and has a relative area sigma of
+  0.1/sqrt(nx). The output is (I_X/2)(d_A - d_B - d_C + d_D), whose sigma is twice one device's. A 40-sample sigma
   is uncertain by about 11 %, and all three simulated figures lie within 6 % of the hand figure.
 
 ## Tail wiring
