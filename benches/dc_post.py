@@ -8,7 +8,7 @@ def figures(folder):
 
     x = measure.vector(grid, measure.INPUT_X)
     w = measure.vector(grid, measure.INPUT_W)
-    fit = measure.plane_fit(x, w, measure.output_current(grid), measure.I_W)
+    fit = measure.plane_fit(x, w, measure.output_current(grid), measure.I_X)
     measure.check_gain(fit.k)
 
     supply = measure.supply_current(full, measure.SUPPLY, measure.LOADS)

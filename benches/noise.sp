@@ -1,4 +1,4 @@
-* synapse output noise, w at full scale and x = 0
+* synapse output noise at x = w = 0 and at every combination of zero and full scale
 XDUT VDD 0 XP XN WP WN IBIAS IOUTP IOUTN synapse
 
 * SUPPLY AND BIAS
@@ -16,10 +16,10 @@ HSENSEP SENSEP 0 VSENSEP 1
 HSENSEN SENSEN 0 VSENSEN 1
 
 * INPUT SINKS
-* i_x is the x-pair bias of medrin/synapse_sizing.toml; a test holds the two equal.
-.param i_x=20u i_w=10u
+* i_x is the tail current and i_w the w-pair current of medrin/synapse_sizing.toml; a test holds them equal.
+.param i_x=10u i_w=10u
 VX x 0 0 ac 1
-VW w 0 1
+VW w 0 0
 BXP XP 0 I = {i_x}*(1 + v(x))
 BXN XN 0 I = {i_x}*(1 - v(x))
 BWP WP 0 I = {i_w}*(1 + v(w))
@@ -31,7 +31,7 @@ BWN WN 0 I = {i_w}*(1 - v(w))
 .option rshunt=1e12 reltol=1e-5 abstol=1e-14 noopiter
 
 * Starting guess as in the dc bench
-.nodeset v(xdut.vb1)=2.0 v(xdut.s1)=1.33 v(xdut.s2)=0.67 v(xp)=1.33 v(xn)=1.33 v(wp)=0.75 v(wn)=0.75
+.nodeset v(xdut.vb1)=2.0 v(xdut.s1)=1.33 v(xdut.s2)=0.67 v(xp)=0.75 v(xn)=0.75
 + v(xdut.c1)=1.18 v(xdut.c2)=1.18 v(xdut.ref)=1.18 v(xdut.gp)=2.1 v(xdut.gn)=2.1 v(ibias)=2.2
 
 .control
@@ -39,12 +39,21 @@ BWN WN 0 I = {i_w}*(1 - v(w))
 set num_threads=1
 set filetype=ascii
 save all
-op
-write noise_op.raw all
-noise v(SENSEN, SENSEP) VX dec 20 1 1e6
-setplot noise1
-write noise.raw all
-setplot noise2
-write noise_total.raw all
+
+* Each point writes its operating point, its noise1 spectrum and its noise2 total under its x and w.
+* destroy keeps the plot list short.
+foreach xvalue 0 1 -1
+  foreach wvalue 0 1 -1
+    alter vx dc = $xvalue
+    alter vw dc = $wvalue
+    op
+    write noise_op_x{$xvalue}_w{$wvalue}.raw all
+    noise v(SENSEN, SENSEP) VX dec 20 1 1e6
+    write noise_total_x{$xvalue}_w{$wvalue}.raw all
+    setplot previous
+    write noise_x{$xvalue}_w{$wvalue}.raw all
+    destroy all
+  end
+end
 .endc
 .end

@@ -8,8 +8,8 @@ VOUTN IOUTN 0 {vdd/2}
 IBIAS IBIAS 0 10u
 
 * INPUT SINKS
-* i_x is the x-pair bias of medrin/synapse_sizing.toml; a test holds the two equal.
-.param i_x=20u i_w=10u
+* i_x is the tail current and i_w the w-pair current of medrin/synapse_sizing.toml; a test holds them equal.
+.param i_x=10u i_w=10u
 IXP XP 0 {i_x}
 IXN XN 0 {i_x}
 IWP WP 0 {i_w}
@@ -19,7 +19,9 @@ IWN WN 0 {i_w}
 
 * A starting guess near the typical operating point. Without it, one mismatch sample at slow_hot_high sent the
 * HBT self-heating to NaN on the first iteration and every fallback failed.
-.nodeset v(xdut.vb1)=2.0 v(xdut.s1)=1.33 v(xdut.s2)=0.67 v(xp)=1.33 v(xn)=1.33 v(wp)=0.75 v(wn)=0.75
+* The w pins take no guess. At 1.33 V, right at typ, they left one mismatch sample of the thd bench at
+* slow_hot_low without an operating point.
+.nodeset v(xdut.vb1)=2.0 v(xdut.s1)=1.33 v(xdut.s2)=0.67 v(xp)=0.75 v(xn)=0.75
 + v(xdut.c1)=1.18 v(xdut.c2)=1.18 v(xdut.ref)=1.18 v(xdut.gp)=2.1 v(xdut.gn)=2.1 v(ibias)=2.2
 
 .control

@@ -8,8 +8,8 @@ VOUTN IOUTN 0 {vdd/2}
 IBIAS IBIAS 0 10u
 
 * INPUT SINKS
-* i_x is the x-pair bias of medrin/synapse_sizing.toml; a test holds the two equal.
-.param i_x=20u i_w=10u
+* i_x is the tail current and i_w the w-pair current of medrin/synapse_sizing.toml; a test holds them equal.
+.param i_x=10u i_w=10u
 VX x 0 SIN(0 0.8 100k)
 VW w 0 0.8
 BXP XP 0 I = {i_x}*(1 + v(x))
@@ -19,7 +19,7 @@ BWN WN 0 I = {i_w}*(1 - v(w))
 
 * Solver, tolerances and starting guess as in the dc bench
 .option klu rshunt=1e12 reltol=1e-5 abstol=1e-14
-.nodeset v(xdut.vb1)=2.0 v(xdut.s1)=1.33 v(xdut.s2)=0.67 v(xp)=1.33 v(xn)=1.33 v(wp)=0.75 v(wn)=0.75
+.nodeset v(xdut.vb1)=2.0 v(xdut.s1)=1.33 v(xdut.s2)=0.67 v(xp)=0.75 v(xn)=0.75
 + v(xdut.c1)=1.18 v(xdut.c2)=1.18 v(xdut.ref)=1.18 v(xdut.gp)=2.1 v(xdut.gn)=2.1 v(ibias)=2.2
 
 .control

@@ -1,4 +1,4 @@
-# Writes doc/sizing.png, the synapse's feasible region in N_u and I_X: python doc/sizing_plot.py
+# Writes doc/sizing.png, the synapse's feasible region in N_u and the tail wiring: python doc/sizing_plot.py
 import sys
 from pathlib import Path
 
@@ -8,21 +8,28 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from medrin import sizing
+from medrin import multiplier, sizing
 
 OUTPUT = Path(__file__).with_name("sizing.png")
 UNITS = np.arange(20, 201, 6)
-X_CURRENTS = np.linspace(5e-6, 60e-6, 23)
+TAIL_WIRING = np.linspace(0, 8e-15, 17)
+
+
+def effective(wiring):
+    """Tail wiring a unit with the coupling counted twice, as the antiphase x drive sees it."""
+    return wiring.tail + wiring.coupling
 
 
 def grids(design):
     corner = sizing.CORNERS[sizing.WORST_SPEED]
-    speed = np.empty((len(X_CURRENTS), len(UNITS)))
+    collector = multiplier.ALLOWED_WIRING.collector
+    speed = np.empty((len(TAIL_WIRING), len(UNITS)))
     area = np.empty_like(speed)
-    for row, current in enumerate(X_CURRENTS):
+    for row, per_unit in enumerate(TAIL_WIRING):
+        wiring = multiplier.Wiring(collector=collector, tail=float(per_unit))
         for column, n_unit in enumerate(UNITS):
-            point = sizing.with_units(sizing.with_x_current(design, float(current)), int(n_unit))
-            speed[row, column] = sizing.bandwidth(point, corner, "regulated")[0]
+            point = sizing.with_units(design, int(n_unit))
+            speed[row, column] = sizing.bandwidth(point, corner, "regulated", wiring)[0]
             area[row, column] = sizing.area(point, exact=False)["total"]
     return speed, area
 
@@ -30,39 +37,43 @@ def grids(design):
 def main():
     design = sizing.choose()
     speed, area = grids(design)
-    units, currents = np.meshgrid(UNITS, X_CURRENTS * 1e6)
+    units, wiring = np.meshgrid(UNITS, TAIL_WIRING * 1e15)
     figure, axes = plt.subplots(figsize=(8, 5), dpi=120)
+    top = TAIL_WIRING[-1] * 1e15
 
     # Offset limit
     limit = sizing.minimum_units()
     axes.axvspan(UNITS[0], limit, color="tab:red", alpha=0.15, lw=0)
     axes.axvline(limit, color="tab:red", lw=1.2)
-    axes.text(limit - 2, 57, f"offset: N_u ≥ {limit}", color="tab:red", ha="right", va="top")
+    axes.text(limit - 2, top * 0.97, f"offset: N_u ≥ {limit}", color="tab:red", ha="right", va="top")
 
     # Bandwidth at the slow hot low corner
-    axes.contourf(units, currents, speed, levels=[0, sizing.BANDWIDTH_TARGET], colors=["tab:blue"], alpha=0.15)
-    target = axes.contour(units, currents, speed, levels=[sizing.BANDWIDTH_TARGET], colors="tab:blue",
+    axes.contourf(units, wiring, speed, levels=[0, sizing.BANDWIDTH_TARGET], colors=["tab:blue"], alpha=0.15)
+    target = axes.contour(units, wiring, speed, levels=[sizing.BANDWIDTH_TARGET], colors="tab:blue",
                           linewidths=1.2)
     axes.clabel(target, fmt={sizing.BANDWIDTH_TARGET: "30 MHz"}, fontsize=8)
-    slower = axes.contour(units, currents, speed, levels=[20e6], colors="tab:blue", linestyles="dashed",
+    slower = axes.contour(units, wiring, speed, levels=[20e6], colors="tab:blue", linestyles="dashed",
                           linewidths=1.0)
     axes.clabel(slower, fmt={20e6: "20 MHz"}, fontsize=8)
 
     # Area stretch
-    stretch = axes.contour(units, currents, area, levels=[sizing.AREA_STRETCH], colors="k", linestyles="dotted",
+    stretch = axes.contour(units, wiring, area, levels=[sizing.AREA_STRETCH], colors="k", linestyles="dotted",
                            linewidths=1.2)
     axes.clabel(stretch, fmt={sizing.AREA_STRETCH: "10,000 um²"}, fontsize=8)
 
-    # Chosen point
-    n_unit, current = design["n_unit"], design["i_x"] * 1e6
-    axes.plot(n_unit, current, "o", color="k")
-    axes.annotate(f"chosen: N_u = {n_unit}, I_X = {current:g} uA", (n_unit, current), xytext=(10, -16),
-                  textcoords="offset points")
+    # Chosen point, quad alone and at the allowance
+    n_unit = design["n_unit"]
+    for wiring, label in ((multiplier.QUAD_WIRING, "hbt_quad_nx88 as extracted"),
+                          (multiplier.ALLOWED_WIRING, "with the route allowance")):
+        per_unit = effective(wiring) * 1e15
+        axes.plot(n_unit, per_unit, "o", color="k")
+        axes.annotate(f"N_u = {n_unit}, {label}", (n_unit, per_unit), xytext=(-8, -4), textcoords="offset points",
+                      ha="right")
 
     axes.set_xlim(UNITS[0], UNITS[-1])
-    axes.set_ylim(X_CURRENTS[0] * 1e6, X_CURRENTS[-1] * 1e6)
+    axes.set_ylim(0, top)
     axes.set_xlabel("quad unit count N_u")
-    axes.set_ylabel("x-pair current I_X (uA)")
+    axes.set_ylabel("tail wiring a unit, coupling counted twice (fF)")
     axes.set_title(f"Synapse sizing, regulated cascode, bandwidth at {sizing.WORST_SPEED}")
     figure.tight_layout()
     figure.savefig(OUTPUT)

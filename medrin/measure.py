@@ -7,7 +7,7 @@ from typing import NamedTuple
 import numpy as np
 
 # SYNAPSE BENCH SETTINGS
-I_W = 10e-6
+I_X = 10e-6
 I_FS = 20e-6
 GAIN_TOLERANCE = 0.05
 CELL = "synapse"
@@ -333,8 +333,8 @@ def vce_max(vectors, terminals, instance, port_nets):
     return worst
 
 
-def plane_fit(x, w, out, i_w):
-    """Least-squares fit of out = k * 2 * i_w * x * w + c, with the largest deviation and where it is."""
+def plane_fit(x, w, out, i_x):
+    """Least-squares fit of out = k * 2 * i_x * x * w + c, with the largest deviation and where it is."""
     x, w, out = (np.asarray(values, dtype=float) for values in (x, w, out))
     if x.ndim != 1 or not x.shape == w.shape == out.shape:
         raise MeasureError(f"x, w and the output must be vectors of one length, not {x.shape}, {w.shape}, "
@@ -343,8 +343,8 @@ def plane_fit(x, w, out, i_w):
         raise MeasureError(f"a plane fit needs at least 3 points, not {x.size}")
     if not all(np.isfinite(values).all() for values in (x, w, out)):
         raise MeasureError("x, w or the output holds a value that is not finite")
-    if not i_w > 0:
-        raise MeasureError(f"I_W must be positive, not {i_w}")
+    if not i_x > 0:
+        raise MeasureError(f"I_X must be positive, not {i_x}")
 
     # Fit against x * w itself, and scale afterwards, so that both columns are of order one.
     basis = np.column_stack([x * w, np.ones_like(x)])
@@ -353,14 +353,14 @@ def plane_fit(x, w, out, i_w):
         raise MeasureError("x * w does not vary over the sweep, so the gain is undecided")
     residual = out - basis @ np.array([slope, c])
     worst = int(np.argmax(np.abs(residual)))
-    return PlaneFit(float(slope / (2 * i_w)), float(c), float(abs(residual[worst])),
+    return PlaneFit(float(slope / (2 * i_x)), float(c), float(abs(residual[worst])),
                     (float(x[worst]), float(w[worst])))
 
 
 def check_gain(k, tolerance=GAIN_TOLERANCE):
     # Test for the pass rather than the failure, so that a NaN gain fails.
     if not abs(k - 1) <= tolerance:
-        raise MeasureError(f"the gain k = {k:.4g} in units of 2 I_W is outside 1 +- {tolerance:g}")
+        raise MeasureError(f"the gain k = {k:.4g} in units of 2 I_X is outside 1 +- {tolerance:g}")
 
 
 def output_current(vectors):

@@ -9,6 +9,10 @@ SIZING_FILE = Path(__file__).with_name("synapse_sizing.toml")
 PORTS = ("VDD", "VSS", "XP", "XN", "WP", "WN", "IBIAS", "IOUTP", "IOUTN")
 I_BIAS = 10e-6
 
+# Each quad device as its collector, base and tail. x drives the tails and w the bases, so that a VBE mismatch
+# anywhere gives a gain error and an offset but no harmonic of x.
+QUAD = (("A", "C1", "WP", "XP"), ("B", "C2", "WN", "XP"), ("C", "C1", "WN", "XN"), ("D", "C2", "WP", "XN"))
+
 
 @dataclass(frozen=True)
 class Synapse:
@@ -76,9 +80,48 @@ def resistor_segments(prefix, start, end, squares, segments, width):
             for n in range(1, segments + 1)]
 
 
-def netlist(cell, wiring=0.0):
-    """The schematic of the synapse, one instance for every unit. wiring adds a capacitor of that many farads per
-    quad unit on the collector and x nets, for the sizing study only; the signed-off netlist has none."""
+@dataclass(frozen=True)
+class Wiring:
+    """Wiring capacitance in farads per quad unit, for the sizing study only. A quad of N_u units a device has
+    2 N_u units on each collector, tail and base net. tail includes coupling, the part that runs from XP to XN."""
+    collector: float = 0.0
+    tail: float = 0.0
+    coupling: float = 0.0
+    base: float = 0.0
+
+    def __post_init__(self):
+        values = (self.collector, self.tail, self.coupling, self.base)
+        if any(not math.isfinite(value) or value < 0 for value in values) or self.coupling > self.tail:
+            raise ValueError(f"wiring must be finite, not negative, with the coupling inside the tail: {self}")
+
+    def __bool__(self):
+        return any((self.collector, self.tail, self.coupling, self.base))
+
+
+# Wiring per quad unit as signoff extracted it on hbt_quad_nx88: 401.75 fF on each collector net and 538.96 fF
+# on each tail net, 117.85 fF of which couples E1 to E2, over 2 N_u = 176 units.
+QUAD_WIRING = Wiring(collector=401.75e-15 / 176, tail=538.96e-15 / 176, coupling=117.85e-15 / 176)
+
+# The synapse's routes from the quad ports to the cascodes and the tail drivers may add this much to ground on
+# each collector and tail net, per quad unit. The sizing study plans its bandwidth at this allowance.
+ROUTE_ALLOWANCE = 0.4e-15
+ALLOWED_WIRING = Wiring(collector=QUAD_WIRING.collector + ROUTE_ALLOWANCE, tail=QUAD_WIRING.tail + ROUTE_ALLOWANCE,
+                        coupling=QUAD_WIRING.coupling)
+
+
+def wiring_capacitors(wiring, units):
+    lines = [f"CWIRE{net} {net} VSS {wiring.collector * units:.6g}" for net in ("C1", "C2") if wiring.collector]
+    if wiring.tail > wiring.coupling:
+        lines += [f"CWIRE{net} {net} VSS {(wiring.tail - wiring.coupling) * units:.6g}" for net in ("XP", "XN")]
+    if wiring.coupling:
+        lines.append(f"CWIRETAILS XP XN {wiring.coupling * units:.6g}")
+    lines += [f"CWIRE{net} {net} VSS {wiring.base * units:.6g}" for net in ("WP", "WN") if wiring.base]
+    return lines
+
+
+def netlist(cell, wiring=Wiring()):
+    """The schematic of the synapse, one instance for every unit. A Wiring adds capacitors for the sizing study
+    only; the signed-off netlist has none."""
     s = cell.sizing
     mirror, booster, cascode, reference = s["mirror"], s["booster"], s["cascode"], s["reference"]
     kind = cascode["kind"]
@@ -90,28 +133,27 @@ def netlist(cell, wiring=0.0):
 
     # BIAS MIRROR
     lines += mirror_units("MPB", "IBIAS", mirror["ibias_units"], mirror)
-    lines += mirror_units("MPV", "VB1", round((2 * s["i_x"] + s["i_shunt"]) / unit), mirror)
+    lines += mirror_units("MPV", "VB1", round((2 * s["i_w"] + s["i_shunt"]) / unit), mirror)
     lines += mirror_units("MPR", reference_drain, round(s["i_ref"] / unit), mirror)
     if kind == "regulated":
         lines += mirror_units("MPN", "NB", round(booster["i_bias"] / unit), mirror)
 
-    # VB1 SHUNT AND X PAIR
-    x_emitter = {"XP": "XP", "XN": "XN"}
+    # VB1 SHUNT AND W PAIR
+    w_emitter = {"WP": "WP", "WN": "WN"}
     degeneration = s.get("r_e", 0)
     if degeneration:
-        x_emitter = {"XP": "XPE", "XN": "XNE"}
-        x_resistor = degeneration * s["i_w"] / 2 / s["i_x"]
-        lines += [f"RDXP XPE XP {x_resistor:g}", f"RDXN XNE XN {x_resistor:g}"]
+        w_emitter = {"WP": "WPE", "WN": "WNE"}
+        w_resistor = degeneration * s["i_x"] / 2 / s["i_w"]
+        lines += [f"RDWP WPE WP {w_resistor:g}", f"RDWN WNE WN {w_resistor:g}"]
     lines += npn_units("QS1_", "VB1", "VB1", "S1", s["n_shunt"])
     lines += npn_units("QS2_", "S1", "S1", "S2", s["n_shunt"])
     lines += npn_units("QS3_", "S2", "S2", "VSS", s["n_shunt"])
-    lines += npn_units("QXP", "VB1", "VB1", x_emitter["XP"], s["n_x"])
-    lines += npn_units("QXN", "VB1", "VB1", x_emitter["XN"], s["n_x"])
+    lines += npn_units("QWP", "VB1", "VB1", w_emitter["WP"], s["n_w"])
+    lines += npn_units("QWN", "VB1", "VB1", w_emitter["WN"], s["n_w"])
 
     # QUAD
     n = s["n_unit"]
-    for letter, collector, base, tail in (("A", "C1", "XP", "WP"), ("B", "C2", "XN", "WP"),
-                                          ("C", "C1", "XN", "WN"), ("D", "C2", "XP", "WN")):
+    for letter, collector, base, tail in QUAD:
         emitter = tail
         if degeneration:
             emitter = f"E{letter}"
@@ -121,7 +163,7 @@ def netlist(cell, wiring=0.0):
     # COLLECTOR REFERENCE
     if kind == "plain":
         # The replica runs at the cascodes' current density, so their sources settle at the reference drop.
-        replica_w = cascode["w"] * s["i_ref"] / s["i_w"]
+        replica_w = cascode["w"] * s["i_ref"] / s["i_x"]
         lines.append(mos("MR", "VCG", "VCG", "REF", "VSS", "sg13_hv_nmos", replica_w, cascode["l"], cascode["ng"]))
     # A diode under the resistor makes REF fall about 1 mV/K, which follows the collector window: its lower
     # edge sits highest when cold and the cascodes' VDS(sat) grows when hot.
@@ -158,7 +200,6 @@ def netlist(cell, wiring=0.0):
             lines.append(mos(f"MC{side}", output, gates[side], collector, "VSS", "sg13_hv_nmos", cascode["w"],
                              cascode["l"], cascode["ng"]))
 
-    if wiring:
-        lines += [f"CWIRE{net} {net} VSS {wiring * 2 * n:.6g}" for net in ("C1", "C2", "XP", "XN")]
+    lines += wiring_capacitors(wiring, 2 * n)
     lines += [".ends synapse", ""]
     return "\n".join(lines)

@@ -10,9 +10,9 @@ from scipy.optimize import brentq
 
 from .layout import PITCH_X, PITCH_Y
 from .pattern import interleaved
-from .spectrum import shot_noise
+from .spectrum import NOISE_POINTS, dynamic_range_db, shot_noise
 from . import study
-from .multiplier import I_BIAS, SIZING_FILE, read_table
+from .multiplier import ALLOWED_WIRING, I_BIAS, QUAD_WIRING, ROUTE_ALLOWANCE, SIZING_FILE, Wiring, read_table
 
 FIT_FILE = Path(__file__).parent / "data" / "mos_fit.toml"
 HEADER = "# Written by python -m medrin.sizing; do not edit.\n"
@@ -71,14 +71,16 @@ HBT_CORNERS = {
 }
 
 # DESIGN RULES
-WIRING = 3.4e-15
 OFFSET_SIGMA_UNIT = 0.10
 OFFSET_BUDGET = 0.02
 OFFSET_SAMPLE_FACTOR = 1.233
 MAXIMUM_ASPECT = 2.0
 HEADROOM_MINIMUM = 0.2
 BANDWIDTH_TARGET = 30e6
-X_CURRENTS = (10e-6, 20e-6, 40e-6)
+W_CURRENTS = (5e-6, 10e-6, 20e-6)
+BASE_CURRENT_ERROR = 0.01
+DYNAMIC_RANGE_ROW = 60.0
+DYNAMIC_RANGE_MARGIN = 6.0
 BASE_EDGE = 0.35
 EMITTER_EDGE = 0.3
 AREA_STRETCH = 10e3
@@ -103,7 +105,7 @@ BIAS_SIZES = {
     "booster": {"i_bias": 5e-06, "i_tail": 1e-06, "bias_w": 10.0, "tail_l": 2.0, "input_w": 8.0, "input_l": 1.0,
                 "load_w": 2.0, "load_l": 1.0, "cc_side": 16.3, "rz_squares": 150, "rz_width": 0.5},
 }
-KEYS = ("i_fs", "supply", "i_w", "i_x", "i_shunt", "i_ref", "n_unit", "n_x", "n_shunt")
+KEYS = ("i_fs", "supply", "i_w", "i_x", "i_shunt", "i_ref", "n_unit", "n_w", "n_shunt")
 TABLES = {"mirror": ("ibias_units", "w", "l"), "reference": ("squares", "segments", "width", "diode_units"),
           "cascode": ("kind", "w", "l", "ng"),
           "booster": ("i_bias", "i_tail", "bias_w", "tail_l", "input_w", "input_l", "load_w", "load_l", "cc_side",
@@ -315,7 +317,7 @@ def zero_resistance(sizing, temperature):
 T, V_DD, x, w = sp.symbols("T V_DD x w", real=True)
 I_X, I_W, I_SHUNT, I_REF, I_TAIL, I_NB, I_UNIT, R_REF = sp.symbols(
     "I_X I_W I_shunt I_ref I_tail I_NB I_unit R_ref", positive=True)
-N_U, N_X, N_SHUNT, N_DIODE = sp.symbols("N_u n_x n_shunt n_diode", positive=True)
+N_U, N_W, N_SHUNT, N_DIODE = sp.symbols("N_u n_w n_shunt n_diode", positive=True)
 V_BE = sp.Function("V_BE")
 V_GS_CASCODE = sp.Function("V_GS_cascode")
 V_GS_INPUT = sp.Function("V_GS_input")
@@ -335,10 +337,11 @@ NODE = {name: sp.Symbol(name) for name in NODE_NAMES}
 
 # NODE VOLTAGES
 def quad_currents():
-    """Collector currents of A, B, C and D as the driver's x and w split them. A larger x current pulls XP lower,
-    so the devices based on XP (A and D) take the (1 - x) share, and C1 = A + C carries I_W (1 - x w)."""
-    return {"A": I_W * (1 + w) * (1 - x) / 2, "B": I_W * (1 + w) * (1 + x) / 2,
-            "C": I_W * (1 - w) * (1 + x) / 2, "D": I_W * (1 - w) * (1 - x) / 2}
+    """Collector currents of A, B, C and D as the driver's x and w split them. A larger w current pulls WP lower,
+    so the devices based on WP (A and D) take the (1 - w) share of their tails, and C1 = A + C carries
+    I_X (1 - x w)."""
+    return {"A": I_X * (1 + x) * (1 - w) / 2, "B": I_X * (1 + x) * (1 + w) / 2,
+            "C": I_X * (1 - x) * (1 + w) / 2, "D": I_X * (1 - x) * (1 - w) / 2}
 
 
 def node_equations():
@@ -353,10 +356,10 @@ def node_equations():
         n["VB1"]: 3 * shunt,
         n["S1"]: 2 * shunt,
         n["S2"]: shunt,
-        n["XP"]: n["VB1"] - V_BE(I_X * (1 + x) / N_X, T),
-        n["XN"]: n["VB1"] - V_BE(I_X * (1 - x) / N_X, T),
-        n["WP"]: n["XP"] - V_BE(quad["A"] / N_U, T),
-        n["WN"]: n["XP"] - V_BE(quad["D"] / N_U, T),
+        n["WP"]: n["VB1"] - V_BE(I_W * (1 + w) / N_W, T),
+        n["WN"]: n["VB1"] - V_BE(I_W * (1 - w) / N_W, T),
+        n["XP"]: n["WP"] - V_BE(quad["A"] / N_U, T),
+        n["XN"]: n["WP"] - V_BE(quad["D"] / N_U, T),
         n["RD"]: V_BE(I_REF / N_DIODE, T),
         n["REF"]: n["RD"] + I_REF * R_REF,
         n["C1"]: n["REF"],
@@ -387,9 +390,9 @@ def transistor_expressions():
     """VCE and VBC of every npn13G2 device."""
     n = NODE
     devices = {"QS1": ("VB1", "VB1", "S1"), "QS2": ("S1", "S1", "S2"), "QS3": ("S2", "S2", None),
-               "QXP": ("VB1", "VB1", "XP"), "QXN": ("VB1", "VB1", "XN"),
-               "QA": ("C1", "XP", "WP"), "QB": ("C2", "XN", "WP"), "QC": ("C1", "XN", "WN"),
-               "QD": ("C2", "XP", "WN"), "QR": ("RD", "RD", None)}
+               "QWP": ("VB1", "VB1", "WP"), "QWN": ("VB1", "VB1", "WN"),
+               "QA": ("C1", "WP", "XP"), "QB": ("C2", "WN", "XP"), "QC": ("C1", "WN", "XN"),
+               "QD": ("C2", "WP", "XN"), "QR": ("RD", "RD", None)}
     table = {}
     for name, (collector, base, emitter) in devices.items():
         emitter_voltage = n[emitter] if emitter else sp.Integer(0)
@@ -409,8 +412,8 @@ def headroom_expressions():
         "booster tail N": n["TN"] - V_DSAT_TAIL(I_TAIL, T),
         "booster output P": V_DD - n["GP"] - V_SDSAT_LOAD(I_TAIL / 2, T),
         "booster output N": V_DD - n["GN"] - V_SDSAT_LOAD(I_TAIL / 2, T),
-        "cascode P": V_DD / 2 - n["C1"] - V_DSAT_CASCODE(I_W, T),
-        "cascode N": V_DD / 2 - n["C2"] - V_DSAT_CASCODE(I_W, T),
+        "cascode P": V_DD / 2 - n["C1"] - V_DSAT_CASCODE(I_X, T),
+        "cascode N": V_DD / 2 - n["C2"] - V_DSAT_CASCODE(I_X, T),
         "sink XP": n["XP"] - V_SINK,
         "sink XN": n["XN"] - V_SINK,
         "sink WP": n["WP"] - V_SINK,
@@ -421,14 +424,14 @@ def headroom_expressions():
 def window_expressions():
     """The quad collector's edges at x = w = 0: below the cascode's saturation, above base and emitter limits."""
     n = NODE
-    upper = V_DD / 2 - V_DSAT_CASCODE(I_W, T)
-    lower = sp.Max(n["XP"] - BASE_EDGE, n["WP"] + EMITTER_EDGE)
+    upper = V_DD / 2 - V_DSAT_CASCODE(I_X, T)
+    lower = sp.Max(n["WP"] - BASE_EDGE, n["XP"] + EMITTER_EDGE)
     return {"upper": upper, "lower": lower, "collector": n["C1"],
             "margin upper": upper - n["C1"], "margin lower": n["C1"] - lower}
 
 
 # NUMERIC EVALUATION
-PARAMETERS = (T, V_DD, x, w, I_X, I_W, I_SHUNT, I_REF, I_TAIL, I_NB, I_UNIT, R_REF, N_U, N_X, N_SHUNT, N_DIODE,
+PARAMETERS = (T, V_DD, x, w, I_X, I_W, I_SHUNT, I_REF, I_TAIL, I_NB, I_UNIT, R_REF, N_U, N_W, N_SHUNT, N_DIODE,
               V_SINK)
 
 
@@ -471,7 +474,7 @@ def parameter_values(sizing, corner, x_value=0.0, w_value=0.0):
     unit = I_BIAS / sizing["mirror"]["ibias_units"]
     return [corner.kelvin, corner.supply, x_value, w_value, sizing["i_x"], sizing["i_w"], sizing["i_shunt"],
             sizing["i_ref"], sizing["booster"]["i_tail"], sizing["booster"]["i_bias"], unit,
-            reference_resistance(sizing, corner.temperature), sizing["n_unit"], sizing["n_x"], sizing["n_shunt"],
+            reference_resistance(sizing, corner.temperature), sizing["n_unit"], sizing["n_w"], sizing["n_shunt"],
             sizing["reference"]["diode_units"], SINK_SATURATION]
 
 
@@ -479,9 +482,9 @@ def operating_point(sizing, corner, x_value=0.0, w_value=0.0):
     """Node voltages, VCE and VBC of each npn13G2, headroom and window figures at one corner."""
     check_sizing(sizing)
     check_geometry(sizing, corner.process)
-    if not -1 < x_value < 1 or not -1 < w_value <= 1:
-        raise ValueError(f"x = {x_value:g} and w = {w_value:g}: every quad device and x-pair side must conduct, "
-                         "so -1 < x < 1 and -1 < w <= 1")
+    if not -1 < x_value < 1 or not -1 < w_value < 1:
+        raise ValueError(f"x = {x_value:g} and w = {w_value:g}: every quad device and w-pair side must conduct, "
+                         "so -1 < x < 1 and -1 < w < 1")
     step, report, names = compiled(corner.name)
     values = parameter_values(sizing, corner, x_value, w_value)
     nodes = [1.0] * len(NODE_NAMES)
@@ -498,11 +501,11 @@ def operating_point(sizing, corner, x_value=0.0, w_value=0.0):
     return result
 
 
-def operating_point_wide(sizing, corner, w_value):
-    """The operating point at |w| = 1, where one tail carries no current and its emitter node floats."""
-    if abs(w_value) < 1:
-        return operating_point(sizing, corner, 0.0, w_value)
-    return operating_point(sizing, corner, 0.0, math.copysign(1 - 1e-9, w_value))
+def operating_point_wide(sizing, corner, x_value):
+    """The operating point at |x| = 1, where one tail carries no current and its emitter node floats."""
+    if abs(x_value) < 1:
+        return operating_point(sizing, corner, x_value, 0.0)
+    return operating_point(sizing, corner, math.copysign(1 - 1e-9, x_value), 0.0)
 
 
 # HEADROOM AND WINDOW
@@ -524,7 +527,7 @@ def window(sizing, corner):
 
 # OFFSET
 def offset_three_sigma(n_unit):
-    """3 sigma of (I_W/2)(d_A - d_B + d_C - d_D) as a fraction of full scale 2 I_W."""
+    """3 sigma of (I_X/2)(d_A - d_B + d_C - d_D) as a fraction of full scale 2 I_X."""
     sigma_device = OFFSET_SIGMA_UNIT / math.sqrt(n_unit)
     return 3 * (0.5 / 2) * 2 * sigma_device
 
@@ -569,36 +572,61 @@ def offset_plan(n_unit):
 
 
 # GAIN
-def gain(i_w, r_e=0.0, temperature=27.0, beta=math.inf, i_x=None, w_value=1.0):
-    """Output over 2 I_W x w.
+def gain(i_x, r_e=0.0, temperature=27.0, beta=math.inf, i_w=None):
+    """Output over 2 I_X x w.
 
-    Emitter degeneration R_E divides the gain by (1 + R_E / r_e) with r_e = 2 V_T / I_W. The quad's base current
-    I_W (1 + w x) / beta comes out of the x pair, which raises the gain by 1 / (1 - (1 - w) I_W / (beta I_X)):
-    none at w = 1, the most at small w.
+    Emitter degeneration R_E divides the gain by (1 + R_E / r_e) with r_e = 2 V_T / I_X. The quad's bases draw
+    I_X (1 - w') / beta from WP and I_X (1 + w') / beta from WN, where w' is the split that the quad sees. That
+    current adds to the w pair's emitter currents on the side that carries less, so w' = w / (1 + 2 r) with
+    r = I_X / (beta I_W), the same at every w: a gain error and no distortion.
     """
-    r_small = 2 * thermal_voltage(temperature + 273.15) / i_w
+    r_small = 2 * thermal_voltage(temperature + 273.15) / i_x
     degeneration = r_small / (r_small + r_e)
     alpha = beta / (beta + 1) if math.isfinite(beta) else 1.0
-    base_current = 0.0 if i_x is None or not math.isfinite(beta) else (1 - w_value) * i_w / (beta * i_x)
-    return alpha * degeneration / (1 - base_current)
+    ratio = 0.0 if i_w is None or not math.isfinite(beta) else base_current_ratio(i_x, i_w, beta)
+    return alpha * degeneration / (1 + 2 * ratio)
+
+
+def base_current_ratio(i_x, i_w, beta):
+    ratio = i_x / (beta * i_w)
+    if not 0 <= ratio < 0.5:
+        raise ValueError(f"the quad's base current 2 I_X / beta = {2 * i_x / beta:g} A reaches the w pair current")
+    return ratio
 
 
 def quad_beta(sizing, corner):
-    return current_gain(sizing["i_w"] / 2 / sizing["n_unit"], corner)
+    return current_gain(sizing["i_x"] / 2 / sizing["n_unit"], corner)
+
+
+def base_current_error(sizing, corner):
+    """The gain lost to the quad's base current at one corner, 1 - 1 / (1 + 2 r)."""
+    ratio = base_current_ratio(sizing["i_x"], sizing["i_w"], quad_beta(sizing, corner))
+    return 2 * ratio / (1 + 2 * ratio)
 
 
 # OUTPUT NOISE
-def output_noise(i_w, i_x, w_value=1.0, bandwidth=1e6):
-    """The rms shot noise of IOUTN - IOUTP at x = 0, from the quad's collectors and the x pair.
+def output_noise(i_x, i_w, x_value, w_value, bandwidth=1e6):
+    """The rms shot noise of IOUTN - IOUTP from the quad's collectors and the w pair, base and thermal noise left
+    out.
 
-    Each quad pair has its tail held by an ideal sink, so its two collectors' shot noise reaches the difference
-    whole, 2 q I_tail over both pairs 2 q 2 I_W. The x devices carry I_X each into ideal sinks, so their shot
-    noise becomes a base voltage of V_T sqrt(2 q I_X) / I_X each, and the pairs' net transconductance
-    I_W w / V_T turns it into 2 q 2 I_W^2 w^2 / I_X at the output. Base and thermal noise are left out.
+    Each tail I_t is held by an ideal sink and splits as (1 +- w) / 2, so its two collectors' shot noise reaches the
+    difference as 2 q I_t (1 - w^2), which sums to 2 q 2 I_X (1 - w^2) over both tails. The w devices carry
+    I_W (1 +- w) into ideal sinks, so their shot noise is a base voltage of 2 q V_T^2 / (I_W (1 +- w)) each, and the
+    quad's slope 2 I_X x (1 - w^2) / (2 V_T) turns it into 2 q 2 I_X^2 x^2 (1 - w^2) / I_W at the output.
     """
-    quad = 2 * i_w
-    x_pair = 2 * (i_w * w_value) ** 2 / i_x
-    return shot_noise(quad + x_pair, bandwidth)
+    if not (-1 <= x_value <= 1 and -1 <= w_value <= 1):
+        raise ValueError(f"x = {x_value:g} and w = {w_value:g} must lie within full scale")
+    spread = 1 - w_value ** 2
+    quad = 2 * i_x * spread
+    w_pair = 2 * i_x ** 2 * x_value ** 2 * spread / i_w
+    return shot_noise(quad + w_pair, bandwidth)
+
+
+def worst_output_noise(i_x, i_w, bandwidth=1e6):
+    """The largest hand figure over the noise bench's points, and that point."""
+    figures = {point: output_noise(i_x, i_w, *point, bandwidth) for point in NOISE_POINTS}
+    point = max(figures, key=figures.get)
+    return figures[point], point
 
 
 # SMALL SIGNAL
@@ -645,23 +673,30 @@ def transfer_numeric(kind):
     return sp.lambdify(symbols, transfer_function(kind), modules="numpy")
 
 
-def small_signal(sizing, corner, kind=None):
-    """Transconductances and node capacitances at w = 1, x = 0; junctions at their x = w = 0 bias."""
+def quad_unit(sizing, corner, point, collector):
+    return unit_capacitances(corner, point["WP"] - point["XP"], point["WP"] - collector, collector,
+                             sizing["i_x"] / 2 / sizing["n_unit"])
+
+
+def small_signal(sizing, corner, kind=None, wiring=ALLOWED_WIRING):
+    """Transconductances and node capacitances at w = 1, x = 0; junctions at their x = w = 0 bias.
+
+    At w = 1 each tail's current passes whole through the device based on WN, so the tail node is 1/gm of
+    I_X against the emitter side of 2 N_u units. The antiphase drive puts twice the tail coupling across it.
+    """
     kind = kind or sizing["cascode"]["kind"]
     point = operating_point(sizing, corner)
     process, kelvin, temperature = corner.process, corner.kelvin, corner.temperature
     ut = thermal_voltage(kelvin)
-    n_unit, n_x = sizing["n_unit"], sizing["n_x"]
+    n_unit = sizing["n_unit"]
     collector = corner.supply / 2 if kind == "none" else point["C1"]
 
-    quad = unit_capacitances(corner, point["XP"] - point["WP"], point["XP"] - collector, collector,
-                             sizing["i_w"] / 2 / n_unit)
-    pair = unit_capacitances(corner, point["VB1"] - point["XP"], 0.0, point["VB1"], sizing["i_x"] / n_x)
+    quad = quad_unit(sizing, corner, point, collector)
     values = {"gm_x": sizing["i_x"] / (forward_ideality(corner) * ut),
-              "C_x": 2 * n_unit * (quad["be"] + quad["bc"] + WIRING) + n_x * pair["be"]}
-    collector_wiring = 2 * n_unit * (quad["bc"] + quad["cs"] + WIRING)
+              "C_x": 2 * n_unit * (quad["be"] + wiring.tail + wiring.coupling)}
+    collector_wiring = 2 * n_unit * (quad["bc"] + quad["cs"] + wiring.collector)
 
-    gm_c, gmb_c = transconductances("cascode", process, sizing["i_w"], collector, kelvin)
+    gm_c, gmb_c = transconductances("cascode", process, sizing["i_x"], collector, kelvin)
     cascode = mos_capacitances("cascode", process, temperature)
     values.update(gm_c=gm_c, gmb_c=gmb_c, C_c=collector_wiring + cascode["sb"], C_gs=cascode["gs"])
     tail = sizing["booster"]["i_tail"]
@@ -688,9 +723,9 @@ def cmim_capacitance(side):
     return (1.5e-15 * microns ** 2 + 0.04e-15 * 4 * microns)
 
 
-def frequency_response(sizing, corner, kind=None, frequencies=None):
+def frequency_response(sizing, corner, kind=None, frequencies=None, wiring=ALLOWED_WIRING):
     kind = kind or sizing["cascode"]["kind"]
-    values = small_signal(sizing, corner, kind)
+    values = small_signal(sizing, corner, kind, wiring)
     frequencies = np.logspace(5, 10, 1501) if frequencies is None else frequencies
     function = transfer_numeric(kind)
     arguments = [values[name] for name in SMALL]
@@ -699,9 +734,9 @@ def frequency_response(sizing, corner, kind=None, frequencies=None):
     return frequencies, response / dc
 
 
-def bandwidth(sizing, corner, kind=None):
+def bandwidth(sizing, corner, kind=None, wiring=ALLOWED_WIRING):
     """-3 dB frequency from x to output at w = 1, and the peaking in dB."""
-    frequencies, response = frequency_response(sizing, corner, kind)
+    frequencies, response = frequency_response(sizing, corner, kind, wiring=wiring)
     level = 20 * np.log10(np.abs(response))
     below = np.nonzero(level < -3.0103)[0]
     if not len(below):
@@ -714,13 +749,13 @@ def bandwidth(sizing, corner, kind=None):
     return float(edge), float(max(level.max(), 0.0))
 
 
-def poles(sizing, corner):
+def poles(sizing, corner, wiring=ALLOWED_WIRING):
     """Each node's pole in Hz, and the booster's gain-bandwidth and lead zero."""
-    values = small_signal(sizing, corner, "regulated")
+    values = small_signal(sizing, corner, "regulated", wiring)
     point = operating_point(sizing, corner)
     two_pi = 2 * math.pi
     result = {
-        "x node": values["gm_x"] / (two_pi * values["C_x"]),
+        "tail node": values["gm_x"] / (two_pi * values["C_x"]),
         "collector, plain cascode": (values["gm_c"] + values["gmb_c"]) / (two_pi * (values["C_c"] + values["C_gs"])),
         "collector, boosted": (values["gm_c"] + values["gmb_c"]) * (1 + values["gm_f"] * values["R_z"])
         / (two_pi * (values["C_c"] + values["C_gs"])),
@@ -729,25 +764,50 @@ def poles(sizing, corner):
         "booster mirror": values["gm_l"] / (two_pi * values["C_d"]),
     }
     ut = thermal_voltage(corner.kelvin)
+    result["w node"] = w_node_pole(sizing, corner, point, wiring)
     shunt_resistance = 3 * forward_ideality(corner) * ut / sizing["i_shunt"]
     pair = unit_capacitances(corner, 0.0, 0.0, point["VB1"])
     mirror = mos_capacitances("mirror", corner.process, corner.temperature)
-    units = round((2 * sizing["i_x"] + sizing["i_shunt"]) / (I_BIAS / sizing["mirror"]["ibias_units"]))
-    vb1 = units * (mirror["db"] + mirror["gd"]) + (2 * sizing["n_x"] + sizing["n_shunt"]) * pair["cs"]
+    units = round((2 * sizing["i_w"] + sizing["i_shunt"]) / (I_BIAS / sizing["mirror"]["ibias_units"]))
+    vb1 = units * (mirror["db"] + mirror["gd"]) + (2 * sizing["n_w"] + sizing["n_shunt"]) * pair["cs"]
     result["VB1 node"] = 1 / (two_pi * shunt_resistance * vb1)
     return result
 
 
+def w_node_pole(sizing, corner, point=None, wiring=ALLOWED_WIRING):
+    """The pole of WP at x = w = 0: 1/gm of one w device against its own emitter side and the bases of A and D."""
+    point = point or operating_point(sizing, corner)
+    n_unit, n_w = sizing["n_unit"], sizing["n_w"]
+    quad = quad_unit(sizing, corner, point, point["C1"])
+    pair = unit_capacitances(corner, point["VB1"] - point["WP"], 0.0, point["VB1"], sizing["i_w"] / n_w)
+    capacitance = n_w * pair["be"] + 2 * n_unit * (quad["be"] + quad["bc"] + wiring.base)
+    gm = sizing["i_w"] / (forward_ideality(corner) * thermal_voltage(corner.kelvin))
+    return gm / (2 * math.pi * capacitance)
+
+
 def remedy_column(corner_name=WORST_SPEED, sizing=None):
-    """Analytic bandwidth at slow_hot_low for each cascode kind and x-pair current."""
+    """Analytic bandwidth at slow_hot_low for each of the study's remedy cases, as (case, Hz)."""
     base = sizing or choose()
-    cases = [("plain", current) for current in X_CURRENTS] + [("regulated", current) for current in X_CURRENTS] \
-        + [("none", 20e-6)]
     table = []
-    for kind, current in cases:
-        design = with_x_current(base, current)
-        table.append((kind, current, bandwidth(design, CORNERS[corner_name], kind)[0]))
+    for remedy in study.REMEDIES:
+        design = with_w_current(base, remedy.i_w) if remedy.i_w else base
+        table.append((remedy.name, bandwidth(design, CORNERS[corner_name], remedy.kind, remedy.wiring)[0]))
     return table
+
+
+def route_allowance(sizing, corner_name=WORST_SPEED, target=BANDWIDTH_TARGET, quad=QUAD_WIRING):
+    """The largest route wiring per unit, to ground on each collector and tail net beside the quad's own, that
+    keeps the target bandwidth at the corner. Raises when the quad alone misses the target."""
+    corner = CORNERS[corner_name]
+
+    def margin(per_unit):
+        wiring = Wiring(collector=quad.collector + per_unit, tail=quad.tail + per_unit, coupling=quad.coupling,
+                        base=quad.base)
+        return bandwidth(sizing, corner, wiring=wiring)[0] - target
+
+    if margin(0.0) < 0:
+        raise RuntimeError(f"{corner_name} misses {target / 1e6:g} MHz with the quad's own wiring alone")
+    return brentq(margin, 0.0, 50e-15, xtol=1e-19)
 
 
 # AREA
@@ -771,18 +831,18 @@ def area(sizing, exact=True):
     n_unit = sizing["n_unit"]
     quad = array_units(("A", "B", "C", "D"), n_unit) * UNIT_AREA if exact and n_unit % 2 == 0 \
         else quad_area_estimate(n_unit)
-    pair = array_units(("A", "B"), sizing["n_x"]) * UNIT_AREA if sizing["n_x"] % 2 == 0 \
-        else (math.sqrt(2 * sizing["n_x"]) + 2) ** 2 * UNIT_AREA
+    pair = array_units(("A", "B"), sizing["n_w"]) * UNIT_AREA if sizing["n_w"] % 2 == 0 \
+        else (math.sqrt(2 * sizing["n_w"]) + 2) ** 2 * UNIT_AREA
     shunt = (math.sqrt(3 * sizing["n_shunt"]) + 2) ** 2 * UNIT_AREA
     diode = (math.sqrt(sizing["reference"]["diode_units"]) + 2) ** 2 * UNIT_AREA
     unit = I_BIAS / sizing["mirror"]["ibias_units"]
-    mirror_units = sizing["mirror"]["ibias_units"] + round((2 * sizing["i_x"] + sizing["i_shunt"]) / unit) \
+    mirror_units = sizing["mirror"]["ibias_units"] + round((2 * sizing["i_w"] + sizing["i_shunt"]) / unit) \
         + round(sizing["i_ref"] / unit) + round(sizing["booster"]["i_bias"] / unit)
     booster = sizing["booster"]
     plate = booster["cc_side"] + 2 * CAPACITOR_MARGIN
     reference = sizing["reference"]
     blocks = {
-        "quad": quad, "x pair": pair, "shunt": shunt, "reference diode": diode,
+        "quad": quad, "w pair": pair, "shunt": shunt, "reference diode": diode,
         "mirror": mirror_units * PMOS_UNIT_AREA,
         "boosters": 2 * BOOSTER_AREA, "capacitors": 2 * plate ** 2,
         "resistors": resistor_area(reference["squares"], reference["width"], reference["segments"])
@@ -800,14 +860,14 @@ def copied(sizing):
     return {key: (dict(value) if isinstance(value, dict) else value) for key, value in sizing.items()}
 
 
-def with_x_current(sizing, current):
-    """The design at another x-pair current, the pair at the shunt's density of 8 units per 10 uA."""
+def with_w_current(sizing, current):
+    """The design at another w-pair current, the pair at the shunt's density of 8 units per 10 uA."""
     design = copied(sizing)
-    design["i_x"] = current
+    design["i_w"] = current
 
-    # Half the former density. The quad bases sit 2 nf V_T ln 2 lower, about 31 mV at -20 C, and that opens
-    # the collector window's lower edge where it is tightest.
-    design["n_x"] = round(sizing["n_shunt"] * current / sizing["i_shunt"])
+    # The quad bases then sit at the shunt's middle node whatever the current. Twice that density would lift them
+    # by about 31 mV at -20 C and close the collector window's lower edge where it is tightest.
+    design["n_w"] = round(sizing["n_shunt"] * current / sizing["i_shunt"])
     return design
 
 
@@ -817,18 +877,30 @@ def with_units(sizing, n_unit):
     return design
 
 
+def pair_current_checks(design):
+    """What the w-pair current must give: the quad's base current error at the corner of the least current gain,
+    and the hand dynamic range at the noise bench's worst point, each with its figure and whether it holds."""
+    error = max(base_current_error(design, corner) for corner in CORNERS.values())
+    noise, _ = worst_output_noise(design["i_x"], design["i_w"])
+    dynamic_range = dynamic_range_db(design["i_fs"], noise)
+    return {"base current error": (error, error <= BASE_CURRENT_ERROR),
+            "dynamic range, dB": (dynamic_range, dynamic_range >= DYNAMIC_RANGE_ROW + DYNAMIC_RANGE_MARGIN)}
+
+
 def choose():
-    """The design point as medrin/synapse_sizing.toml holds it."""
+    """The design point as medrin/synapse_sizing.toml holds it: the least w-pair current that keeps the quad's
+    base current error and the noise in bounds. With x on the tails, the pair node carries only w, so the pair
+    current does not enter the x bandwidth."""
     base = copied(BIAS_SIZES)
-    base["i_w"] = base["i_fs"] / 2
+    base["i_x"] = base["i_fs"] / 2
     base["n_unit"] = chosen_units()
-    for current in X_CURRENTS:
-        design = with_x_current(base, current)
-        if bandwidth(design, CORNERS[WORST_SPEED], "regulated")[0] >= BANDWIDTH_TARGET:
+    for current in W_CURRENTS:
+        design = with_w_current(base, current)
+        if all(holds for _, holds in pair_current_checks(design).values()):
             break
     else:
-        raise RuntimeError(f"no x-pair current of {', '.join(f'{c * 1e6:g}' for c in X_CURRENTS)} uA reaches "
-                           f"{BANDWIDTH_TARGET / 1e6:g} MHz at {WORST_SPEED}")
+        raise RuntimeError(f"no w-pair current of {', '.join(f'{c * 1e6:g}' for c in W_CURRENTS)} uA keeps the "
+                           "base current error and the dynamic range in bounds")
     ordered = {key: design[key] for key in KEYS}
     ordered.update({table: {key: design[table][key] for key in keys} for table, keys in TABLES.items()})
     return check_sizing(ordered)
@@ -864,19 +936,21 @@ def corner_rows(sizing):
         edge, peaking = bandwidth(sizing, corner)
         margins = window(sizing, corner)
         worst = worst_headroom(headroom(sizing, corner))
-        rows.append((corner.name, point["VB1"], point["XP"], wide["WP"], point["C1"], point["REF"], edge, peaking,
+        rows.append((corner.name, point["VB1"], point["WP"], wide["XP"], point["C1"], point["REF"], edge, peaking,
                      margins["margin upper"], margins["margin lower"], worst))
     return rows
 
 
 def main():
     sizing = write()
-    print(f"wrote {SIZING_FILE}: N_u = {sizing['n_unit']}, n_x = {sizing['n_x']}, "
-          f"I_X = {sizing['i_x'] * 1e6:g} uA, cascode {sizing['cascode']['kind']}")
-    print(f"{'corner':15s} {'VB1':>6s} {'XP':>6s} {'WP w=1':>6s} {'C1':>6s} {'REF':>6s} {'BW MHz':>7s} "
+    print(f"wrote {SIZING_FILE}: N_u = {sizing['n_unit']}, n_w = {sizing['n_w']}, "
+          f"I_W = {sizing['i_w'] * 1e6:g} uA, cascode {sizing['cascode']['kind']}")
+    for name, (figure, holds) in pair_current_checks(sizing).items():
+        print(f"w pair: {name} {figure:.4g}, {'holds' if holds else 'misses'}")
+    print(f"{'corner':15s} {'VB1':>6s} {'WP':>6s} {'XP x=1':>6s} {'C1':>6s} {'REF':>6s} {'BW MHz':>7s} "
           f"{'peak dB':>7s} {'win hi':>6s} {'win lo':>6s}  worst headroom")
-    for name, vb1, xp, wp, c1, ref, edge, peaking, upper, lower, (source, margin) in corner_rows(sizing):
-        print(f"{name:15s} {vb1:6.3f} {xp:6.3f} {wp:6.3f} {c1:6.3f} {ref:6.3f} {edge / 1e6:7.1f} {peaking:7.2f} "
+    for name, vb1, wp, xp, c1, ref, edge, peaking, upper, lower, (source, margin) in corner_rows(sizing):
+        print(f"{name:15s} {vb1:6.3f} {wp:6.3f} {xp:6.3f} {c1:6.3f} {ref:6.3f} {edge / 1e6:7.1f} {peaking:7.2f} "
               f"{upper:6.3f} {lower:6.3f}  {source} {margin:.3f} V")
     plan = offset_plan(sizing["n_unit"])
     print(f"offset: minimum N_u {minimum_units()}, 3 sigma {plan['three_sigma'] * 100:.2f} % FS at "
@@ -884,8 +958,15 @@ def main():
     blocks = area(sizing)
     print(f"area: quad {blocks['quad']:.0f} um2, total {blocks['total']:.0f} um2 against "
           f"{blocks['stretch']:.0f} um2, {'met' if blocks['stretch met'] else 'unmet'}")
-    for kind, current, edge in remedy_column(sizing=sizing):
-        print(f"{WORST_SPEED} {kind:9s} cascode, I_X = {current * 1e6:2g} uA: {edge / 1e6:5.1f} MHz")
+    for name, edge in remedy_column(sizing=sizing):
+        print(f"{WORST_SPEED} {name}: {edge / 1e6:5.1f} MHz")
+    for name, pole in poles(sizing, CORNERS[WORST_SPEED]).items():
+        print(f"{WORST_SPEED} {name}: {pole / 1e6:7.1f} MHz")
+    quad_edge = bandwidth(sizing, CORNERS[WORST_SPEED], wiring=QUAD_WIRING)[0]
+    print(f"{WORST_SPEED} with the quad's own wiring only: {quad_edge / 1e6:5.1f} MHz")
+    allowance = route_allowance(sizing)
+    print(f"route wiring for {BANDWIDTH_TARGET / 1e6:g} MHz at {WORST_SPEED}: at most {allowance * 1e15:.3f} fF a "
+          f"unit on each collector and tail net, planned {ROUTE_ALLOWANCE * 1e15:g} fF")
     return 0
 
 

@@ -146,6 +146,22 @@ def output_noise(sweep, band=NOISE_BAND):
     return integrated_noise(vector(sweep, "frequency"), vector(sweep, "onoise_spectrum"), *band)
 
 
+# The noise bench's points: x = w = 0 and every combination of zero and full scale
+NOISE_POINTS = tuple((x, w) for x in (0, 1, -1) for w in (0, 1, -1))
+
+
+def worst_noise(totals, points=NOISE_POINTS):
+    """The point and figure of the largest of {(x, w): rms noise}, which must hold each of points once."""
+    if missing := [point for point in points if point not in totals]:
+        raise MeasureError(f"no noise figure at (x, w) = {', '.join(map(str, missing))}")
+    if extra := [point for point in totals if point not in points]:
+        raise MeasureError(f"a noise figure at (x, w) = {', '.join(map(str, extra))}, which the bench does not run")
+    if bad := [point for point, value in totals.items() if not (np.isfinite(value) and value > 0)]:
+        raise MeasureError(f"the noise at (x, w) = {', '.join(map(str, bad))} is not a positive number")
+    worst = max(points, key=totals.get)
+    return worst, float(totals[worst])
+
+
 def dynamic_range_db(full_scale_amplitude, noise_rms):
     if not (full_scale_amplitude > 0 and noise_rms > 0):
         raise MeasureError(f"a dynamic range needs a positive signal and noise, not {full_scale_amplitude} "

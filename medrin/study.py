@@ -10,6 +10,7 @@ import sys
 import tempfile
 import time
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +21,7 @@ from . import multiplier
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "synapse.limits.toml"
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 STUDY_CORNER = "slow_hot_low"
-WIRING = 3.4e-15
+WIRING = multiplier.ALLOWED_WIRING
 I_BIAS = 10e-6
 RUN_LIMIT = 1800
 SMALL_SIGNAL = 0.05
@@ -121,12 +122,21 @@ def parallel(jobs, workers):
 
 
 # BENCH TEXT
-NODESET = """.nodeset v(xdut.vb1)=2.0 v(xdut.s1)=1.33 v(xdut.s2)=0.67 v(xp)=1.33 v(xn)=1.33 v(wp)=0.75 v(wn)=0.75
-+ v(xdut.c1)=1.18 v(xdut.c2)=1.18 v(xdut.ref)=1.18 v(xdut.gp)=2.1 v(xdut.gn)=2.1 v(ibias)=2.2
-"""
+# Every node starts from the analysis at the corner and drive, with an idle side taken at 2 % of its current.
+# A fixed set, right at typ, kept ngspice from any operating point at slow_hot_low with a 5 uA w pair.
+NODESET_NODES = {"xdut.vb1": "VB1", "xdut.s1": "S1", "xdut.s2": "S2", "wp": "WP", "wn": "WN", "xp": "XP",
+                 "xn": "XN", "xdut.c1": "C1", "xdut.c2": "C2", "xdut.ref": "REF", "xdut.gp": "GP", "xdut.gn": "GN",
+                 "ibias": "IBIAS"}
 
 
-def drivers(cell, x, w, ac):
+def nodeset(cell, corner, x, w):
+    from . import sizing
+    x, w = (min(max(value, -0.98), 0.98) for value in (x, w))
+    point = sizing.operating_point(cell.sizing, sizing.CORNERS[corner["name"]], x, w)
+    return ".nodeset " + " ".join(f"v({node})={point[name]:.3f}" for node, name in NODESET_NODES.items())
+
+
+def drivers(cell, corner, x, w, ac):
     i_x, i_w = cell["i_x"], cell["i_w"]
     x_ac = " ac 1" if ac else ""
     x_ac_n = " ac 1 180" if ac else ""
@@ -141,12 +151,12 @@ def drivers(cell, x, w, ac):
         f"IWP WP 0 {i_w * (1 + w):g}",
         f"IWN WN 0 {i_w * (1 - w):g}",
         ".option klu rshunt=1e12 reltol=1e-5 abstol=1e-14",
-        NODESET,
+        nodeset(cell, corner, x, w),
     ])
 
 
 def ac_deck(cell, corner, wiring=WIRING, x=0.0, w=1.0):
-    return header(corner) + multiplier.netlist(cell, wiring) + drivers(cell, x, w, ac=True) + """
+    return header(corner) + multiplier.netlist(cell, wiring) + drivers(cell, corner, x, w, ac=True) + """
 .control
 ac dec 40 1e4 1e9
 let output = i(voutn) - i(voutp)
@@ -170,13 +180,13 @@ def bandwidth(cell, corner, wiring=WIRING, x=0.0, w=1.0):
 # OPERATING POINT
 NODES = ("VB1", "S1", "S2", "C1", "C2", "REF", "GP", "GN", "TP", "TN", "NB")
 PINS = ("XP", "XN", "WP", "WN", "IBIAS")
-QUAD = {"A": ("C1", "XP", "WP"), "B": ("C2", "XN", "WP"), "C": ("C1", "XN", "WN"), "D": ("C2", "XP", "WN")}
+QUAD = {letter: (collector, base, tail) for letter, collector, base, tail in multiplier.QUAD}
 SOURCES = {"MPV1": "pmos", "MPR1": "pmos", "MPN1": "pmos", "MTP": "nmos", "MTN": "nmos", "MOP": "pmos",
            "MON": "pmos", "MCP": "nmos", "MCN": "nmos"}
 
 
 def op_deck(cell, corner, x=0.0, w=0.0):
-    lines = [header(corner), multiplier.netlist(cell), drivers(cell, x, w, ac=False), ".control", "op"]
+    lines = [header(corner), multiplier.netlist(cell), drivers(cell, corner, x, w, ac=False), ".control", "op"]
     for node in NODES:
         lines.append(f'echo "v_{node.lower()} = $&v(xdut.{node.lower()})"')
     for pin in PINS:
@@ -234,13 +244,34 @@ def variant(cell, **changes):
     return multiplier.Synapse(cell.name, cell.kind, cell.i_fs, cell.supply, sizing)
 
 
-def remedy_cases(cell):
-    cases = []
-    for kind in ("plain", "regulated"):
-        for i_x in (10e-6, 20e-6, 40e-6):
-            cases.append((f"{kind} cascode, I_X = {i_x * 1e6:g} uA", variant(cell, kind=kind, i_x=i_x)))
-    cases.append(("no cascode, I_X = 20 uA", variant(cell, kind="none", i_x=20e-6)))
-    return cases
+@dataclass(frozen=True)
+class Remedy:
+    name: str
+    kind: str
+    i_w: float
+    wiring: multiplier.Wiring
+
+
+# A quiet track between the emitter tracks would turn the tail coupling into capacitance to ground. The last
+# regulated case takes it at the same size.
+REMEDIES = (
+    Remedy("plain cascode, allowed wiring", "plain", 0.0, WIRING),
+    Remedy("regulated cascode, allowed wiring, I_W = 5 uA", "regulated", 5e-6, WIRING),
+    Remedy("regulated cascode, allowed wiring, I_W = 10 uA", "regulated", 10e-6, WIRING),
+    Remedy("regulated cascode, allowed wiring, I_W = 20 uA", "regulated", 20e-6, WIRING),
+    Remedy("regulated cascode, no wiring", "regulated", 0.0, multiplier.Wiring()),
+    Remedy("regulated cascode, tail coupling taken to ground", "regulated", 0.0,
+           multiplier.Wiring(collector=WIRING.collector, tail=WIRING.tail, base=WIRING.base)),
+    Remedy("no cascode, allowed wiring", "none", 0.0, WIRING),
+)
+
+
+def remedy_cell(cell, remedy):
+    """The cell with the remedy's cascode and, where it names one, its w-pair current at the shunt's density."""
+    from . import sizing
+    table = sizing.with_w_current(cell.sizing, remedy.i_w) if remedy.i_w else copy.deepcopy(cell.sizing)
+    table["cascode"] = dict(table["cascode"], kind=remedy.kind)
+    return multiplier.Synapse(cell.name, cell.kind, cell.i_fs, cell.supply, table)
 
 
 # BENCH AND POST ON A NETLIST
@@ -299,7 +330,7 @@ def raw_figures(bench, folder):
         if bench == "dc":
             _, grid = measure.read_raw(folder / "dc_grid.raw")
             fit = measure.plane_fit(measure.vector(grid, measure.INPUT_X), measure.vector(grid, measure.INPUT_W),
-                                    measure.output_current(grid), measure.I_W)
+                                    measure.output_current(grid), measure.I_X)
             return {"gain_k": fit.k, "nonlinearity_pct_fs": 100 * fit.deviation / measure.I_FS}
         _, point = measure.read_raw(folder / "offset.raw")
         return {"offset_pct_fs": measure.offset_pct_fs(point, measure.I_FS)}
@@ -314,7 +345,7 @@ def printed(text):
 # DEGENERATION CASE
 def degeneration_case(cell, resistance=2e3, seeds=range(1, 11), workers=4):
     """Fitted k and the rms mismatch offset over the same seeds, without and with R_E in the quad emitters and the
-    x pair degenerated to the same current-resistance product, at typ."""
+    w pair degenerated to the same current-resistance product, at typ."""
     corner = corners()["typ"]
     degenerated = variant(cell, r_e=resistance)
     jobs = [(bench_run, (multiplier.netlist(each), "dc", corner, False, 1, False)) for each in (cell, degenerated)]
@@ -325,7 +356,7 @@ def degeneration_case(cell, resistance=2e3, seeds=range(1, 11), workers=4):
     count = len(seeds)
     plain = [figure["offset_pct_fs"] for figure in figures[2:2 + count]]
     loaded = [figure["offset_pct_fs"] for figure in figures[2 + count:2 + 2 * count]]
-    full_scale = 2 * cell["i_w"] * 1e6 * SMALL_SIGNAL ** 2
+    full_scale = 2 * cell["i_x"] * 1e6 * SMALL_SIGNAL ** 2
     return {"k": (figures[0]["gain_k"], figures[1]["gain_k"]),
             "k_small_signal": tuple(point["output_ua"] / full_scale for point in figures[-2:]),
             "offset_rms": (rms(plain), rms(loaded))}
@@ -336,24 +367,26 @@ def rms(values):
 
 
 # INPUT SINK CASE
-W_COMPLIANCE = 0.6
-X_COMPLIANCE = 1.0
-SINK_LENGTH = 2.0
+X_COMPLIANCE = 0.6
+W_COMPLIANCE = 1.0
+SINK_LENGTH = 4.0
+SINK_GRID = tuple(round(0.3 + 0.1 * step, 1) for step in range(78))
+SEARCH_CORNERS = ("slow_hot_low", "slow_hot_high")
 
 # The narrowest widths on a 0.1 um grid whose vdss plus 50 mV stays at or below the compliance voltage at 1.8 times
-# the pin's bias, with the sink's drain held at that voltage, at all nine corners. slow_hot_low and slow_hot_high
-# are the worst: 1.7 um gives 0.543 V at 18 uA (1.6 um gives 0.557 V), and 1.0 um gives 0.9498 V at 36 uA (0.9 um
-# gives 0.9995 V). The X width clears by 0.2 mV only; with the drain at 1.5 V instead, vdss reads 0.9505 V and the
-# search lands on 1.1 um.
-W_SINK_WIDTH = 1.7
-X_SINK_WIDTH = 1.0
+# the pin's bias, with the sink's drain held at that voltage, at all nine corners (python -m medrin.study
+# sink_widths). slow_hot_low and slow_hot_high are the worst, with 0.9410 V on the W sink and 0.5472 V on the X sink.
+# The sinks are 4 um long because at 2 um their output conductance took k to 0.946 at slow_hot_low.
+W_SINK_WIDTH = 1.1
+X_SINK_WIDTH = 3.5
 
 SINK_PINS = ("XP", "XN", "WP", "WN")
 IDEAL_SINK = re.compile(r"^B(XP|XN|WP|WN) \1 0 I = (.+)$", re.M)
 
 
-def sink_width(pin):
-    return X_SINK_WIDTH if pin.startswith("X") else W_SINK_WIDTH
+def sink_width(pin, widths=None):
+    widths = widths or {"W": W_SINK_WIDTH, "X": X_SINK_WIDTH}
+    return widths[pin[0]]
 
 
 def saturation_voltage(pin):
@@ -426,12 +459,12 @@ def sink_case(cell, corner):
         shutil.rmtree(folder, ignore_errors=True)
 
 
-def edge_saturation(cell, corner):
+def edge_saturation(cell, corner, widths=None):
     """vdss of one W and one X sink at 1.8 times its bias with its drain at the compliance voltage."""
     lines = [header(corner), ".option klu"]
     control = [".control", "op"]
     for pin, edge, current in (("WP", W_COMPLIANCE, 1.8 * cell["i_w"]), ("XP", X_COMPLIANCE, 1.8 * cell["i_x"])):
-        size = f"w={sink_width(pin):g}u l={SINK_LENGTH:g}u"
+        size = f"w={sink_width(pin, widths):g}u l={SINK_LENGTH:g}u"
         lines += [f"I{pin} 0 G{pin} {current:g}",
                   f"XDIODE{pin} G{pin} G{pin} 0 0 sg13_hv_nmos {size}",
                   f"XSINK{pin} {pin} G{pin} 0 0 sg13_hv_nmos {size}",
@@ -444,14 +477,44 @@ def edge_saturation(cell, corner):
     return {"W": figures["vdss_wp"], "X": figures["vdss_xp"]}
 
 
+def narrowest_sinks(saturations, grid=SINK_GRID):
+    """The narrowest width of each pin kind whose vdss plus 50 mV stays within its compliance at every corner
+    searched, from {width: [{"W": vdss, "X": vdss} per corner]}."""
+    edges = {"W": W_COMPLIANCE, "X": X_COMPLIANCE}
+    chosen = {}
+    for kind, edge in edges.items():
+        fits = [width for width in grid if width in saturations
+                and all(point[kind] + 0.05 <= edge for point in saturations[width])]
+        if not fits:
+            raise StudyError(f"no {kind} sink width up to {max(grid):g} um keeps vdss 50 mV inside {edge:g} V")
+        chosen[kind] = min(fits)
+    return chosen
+
+
+def sink_width_table(cell, workers):
+    table = corners()
+    searched = [table[name] for name in SEARCH_CORNERS]
+    jobs = [(edge_saturation, (cell, corner, {"W": width, "X": width})) for width in SINK_GRID for corner in searched]
+    results = parallel(jobs, workers)
+    saturations = {width: results[n * len(searched):(n + 1) * len(searched)] for n, width in enumerate(SINK_GRID)}
+    chosen = narrowest_sinks(saturations)
+    everywhere = parallel([(edge_saturation, (cell, corner, chosen)) for corner in table.values()], workers)
+    lines = [f"| Corner | W sink {chosen['W']:g} um, vdss, V | X sink {chosen['X']:g} um, vdss, V |", "|---|---|---|"]
+    lines += [f"| {name} | {point['W']:.4f} | {point['X']:.4f} |" for name, point in zip(table, everywhere)]
+    worst = {kind: max(point[kind] for point in everywhere) for kind in chosen}
+    lines += ["", f"Compliance: W pins {W_COMPLIANCE:g} V, X pins {X_COMPLIANCE:g} V. The worst vdss plus 50 mV is "
+                  f"{worst['W'] + 0.05:.4f} V on W and {worst['X'] + 0.05:.4f} V on X."]
+    return "\n".join(lines)
+
+
 # TABLES
 def remedy_table(cell, workers):
     corner = corners()[STUDY_CORNER]
-    cases = remedy_cases(cell)
-    results = parallel([(bandwidth, (case, corner)) for _, case in cases], workers)
-    lines = [f"| Case at {STUDY_CORNER}, {WIRING * 1e15:g} fF of wiring per unit | Bandwidth, MHz | Peaking, dB |",
-             "|---|---|---|"]
-    lines += [f"| {name} | {figure:.1f} | {peaking:.2f} |" for (name, _), (figure, peaking) in zip(cases, results)]
+    results = parallel([(bandwidth, (remedy_cell(cell, remedy), corner, remedy.wiring)) for remedy in REMEDIES],
+                       workers)
+    lines = [f"| Case at {STUDY_CORNER} | Bandwidth, MHz | Peaking, dB |", "|---|---|---|"]
+    lines += [f"| {remedy.name} | {figure:.1f} | {peaking:.2f} |"
+              for remedy, (figure, peaking) in zip(REMEDIES, results)]
     return "\n".join(lines)
 
 
@@ -478,12 +541,12 @@ def op_table(cell, workers, x=0.0, w=0.0):
     names = list(table)
     results = parallel([(operating_point, (cell, table[name], x, w)) for name in names], workers)
     sources = list(results[0]["margins"])
-    lines = ["| Corner | VB1 | XP | WP | C1 | REF | VBC max | VCE min | VCE max | Worst source margin | Supply, uA |",
+    lines = ["| Corner | VB1 | WP | XP | C1 | REF | VBC max | VCE min | VCE max | Worst source margin | Supply, uA |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, result in zip(names, results):
         voltage, quad, margins = result["voltage"], result["quad"], result["margins"]
         worst, _ = worst_margin(margins)
-        lines.append(f"| {name} | {voltage['VB1']:.3f} | {voltage['XP']:.3f} | {voltage['WP']:.3f} | "
+        lines.append(f"| {name} | {voltage['VB1']:.3f} | {voltage['WP']:.3f} | {voltage['XP']:.3f} | "
                      f"{voltage['C1']:.3f} | {voltage['REF']:.3f} | "
                      f"{max(device['vbc'] for device in quad.values()):.3f} | "
                      f"{min(device['vce'] for device in quad.values()):.3f} | "
@@ -499,7 +562,7 @@ def degeneration_table(cell, workers, resistance=2e3):
     result = degeneration_case(cell, resistance, workers=workers)
     corner = corners()["typ"]
     from . import sizing
-    expected = sizing.gain(cell["i_w"], resistance, corner["temp"])
+    expected = sizing.gain(cell["i_x"], resistance, corner["temp"])
     k, small, offset = result["k"], result["k_small_signal"], result["offset_rms"]
     return "\n".join([
         f"| Figure at typ | R_E = 0 | R_E = {resistance / 1e3:g} kohm | Ratio | r_e/(r_e + R_E) |",
@@ -586,26 +649,35 @@ def mismatch_thd(netlist_text, corner, seed):
     return printed(output)
 
 
-def thd_mismatch_table(cell, workers, seeds=range(1, 41)):
-    """THD over mismatch seeds at typ, worst first, with the second harmonic over the record's mean output."""
-    corner = corners()["typ"]
+THD_MISMATCH_CORNERS = ("typ", "slow_hot_low")
+
+
+def thd_mismatch_table(cell, workers, seeds=range(1, 41), names=THD_MISMATCH_CORNERS):
+    """THD over mismatch seeds at each corner: worst, median and count past the row, then each corner's five worst
+    seeds with the second harmonic against the record's mean output."""
+    table = corners()
     netlist = multiplier.netlist(cell)
-    results = parallel([(mismatch_thd, (netlist, corner, seed)) for seed in seeds], workers)
-    ranked = sorted(zip(results, seeds), key=lambda pair: pair[0]["thd_db"], reverse=True)
-    past = sum(figures["thd_db"] > THD_LIMIT for figures in results)
-    lines = ["| Seed at typ | THD, dB | Second harmonic, dB | Mean output, uA | Second harmonic over mean |",
-             "|---|---|---|---|---|"]
-    for figures, seed in ranked:
-        second = figures["fundamental_ua"] * 10 ** (figures["second_harmonic_db"] / 20)
-        lines.append(f"| {seed} | {figures['thd_db']:.2f} | {figures['second_harmonic_db']:.2f} | "
-                     f"{figures['mean_ua']:.4f} | {second / abs(figures['mean_ua']):.3f} |")
-    median = float(np.median([figures["thd_db"] for figures in results]))
-    lines += ["", f"{past} of {len(results)} samples stand past {THD_LIMIT:g} dB; the median is {median:.2f} dB."]
-    return "\n".join(lines)
+    seeds = list(seeds)
+    results = parallel([(mismatch_thd, (netlist, table[name], seed)) for name in names for seed in seeds], workers)
+    count = len(seeds)
+    lines = ["| Corner | Worst THD, dB | Worst seed | Median THD, dB | Worst second harmonic, dB | Samples past -40 dB |",
+             "|---|---|---|---|---|---|"]
+    details = ["| Corner | Seed | THD, dB | Second harmonic, dB | Mean output, uA |", "|---|---|---|---|---|"]
+    for index, name in enumerate(names):
+        part = list(zip(results[index * count:(index + 1) * count], seeds))
+        ranked = sorted(part, key=lambda pair: pair[0]["thd_db"], reverse=True)
+        worst, seed = ranked[0]
+        median = float(np.median([figures["thd_db"] for figures, _ in part]))
+        second = max(figures["second_harmonic_db"] for figures, _ in part)
+        past = sum(figures["thd_db"] > THD_LIMIT for figures, _ in part)
+        lines.append(f"| {name} | {worst['thd_db']:.2f} | {seed} | {median:.2f} | {second:.2f} | {past} of {count} |")
+        details += [f"| {name} | {seed} | {figures['thd_db']:.2f} | {figures['second_harmonic_db']:.2f} | "
+                    f"{figures['mean_ua']:.4f} |" for figures, seed in ranked[:5]]
+    return "\n".join(lines + [""] + details)
 
 
 # The kit's npn13G2 draws its mismatch unless the instance sets mm_ok=0.
-MISMATCH_PARTS = {"every device": (), "x pair matched": ("XQX",), "quad matched": ("XQA", "XQB", "XQC", "XQD")}
+MISMATCH_PARTS = {"every device": (), "w pair matched": ("XQW",), "quad matched": ("XQA", "XQB", "XQC", "XQD")}
 
 
 def matched(netlist_text, prefixes):
@@ -656,7 +728,7 @@ def resistor_noise():
         code, output = ngspice(folder, "noise_resistor")
         if code:
             raise StudyError(f"noise_resistor: ngspice exited with {code}")
-        _, sweep = measure.read_raw(folder / "noise.raw")
+        _, sweep = measure.read_raw(folder / "noise_x0_w0.raw")
         low, high = spectrum.NOISE_BAND
         return spectrum.output_noise(sweep), spectrum.thermal_noise(RESISTOR, corner["temp"], high - low)
     except measure.MeasureError as error:
@@ -667,16 +739,18 @@ def resistor_noise():
 
 def noise_table(cell, workers):
     from . import sizing
-    estimate = sizing.output_noise(cell["i_w"], cell["i_x"])
+    worst, point = sizing.worst_output_noise(cell["i_x"], cell["i_w"])
+    still = sizing.output_noise(cell["i_x"], cell["i_w"], 0, 0)
     reading, thermal = resistor_noise()
-    lines = ["| Corner | Noise, 1 Hz to 1 MHz, nA | Shot-noise estimate, nA | Dynamic range, dB | VCE max, V | "
-             "ngspice, s |",
+    lines = ["| Corner | Noise at x = w = 0, nA | Largest noise, nA | Dynamic range, dB | VCE max, V | ngspice, s |",
              "|---|---|---|---|---|---|"]
     for name, seconds, figures in timed_corners(cell, "noise", workers):
-        lines.append(f"| {name} | {figures['noise_na']:.3f} | {estimate * 1e9:.3f} | "
+        lines.append(f"| {name} | {figures['noise_zero_na']:.3f} | {figures['noise_na']:.3f} | "
                      f"{figures['dynamic_range_db']:.2f} | {figures['vce_max_v']:.3f} | {seconds:.1f} |")
-    lines += ["", f"A {RESISTOR / 1e3:g} kohm resistor into a short at typ reads {reading * 1e9:.4f} nA, "
-                  f"against {thermal * 1e9:.4f} nA of thermal noise."]
+    lines += ["", f"The shot-noise estimate is {still * 1e9:.3f} nA at x = w = 0 and {worst * 1e9:.3f} nA at its largest, "
+                  f"x = {point[0]}, w = {point[1]}.",
+              f"A {RESISTOR / 1e3:g} kohm resistor into a short at typ reads {reading * 1e9:.4f} nA, "
+              f"against {thermal * 1e9:.4f} nA of thermal noise."]
     return "\n".join(lines)
 
 
@@ -698,7 +772,7 @@ def full_scale_op_table(cell, workers):
 TABLES = {"remedies": remedy_table, "bandwidth": bandwidth_table, "damping": damping_table, "op": op_table,
           "op_full_scale": full_scale_op_table, "degeneration": degeneration_table, "sinks": sink_table,
           "thd": thd_table, "thd_step": step_table, "thd_mismatch": thd_mismatch_table,
-          "mismatch_parts": mismatch_parts_table, "noise": noise_table}
+          "mismatch_parts": mismatch_parts_table, "noise": noise_table, "sink_widths": sink_width_table}
 
 
 def main(arguments=None):

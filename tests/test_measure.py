@@ -32,13 +32,13 @@ def runs(tmp_path_factory):
 # PLANE FIT AND GAIN
 def test_plane_fit_returns_gain_offset_and_deviation():
     x, w = (grid.ravel() for grid in np.meshgrid([-0.8, 0.0, 0.8], [-0.8, 0.0, 0.8]))
-    out = 0.97 * 2 * measure.I_W * x * w + 0.3e-6
+    out = 0.97 * 2 * measure.I_X * x * w + 0.3e-6
     bump = 0.2e-6
     out[(x == 0.8) & (w == 0.0)] += bump
 
     # On this grid x * w sums to zero, so a bump where x * w = 0 leaves k alone, lifts c by
     # bump / 9 and stands 8 / 9 of bump above the plane.
-    fit = measure.plane_fit(x, w, out, measure.I_W)
+    fit = measure.plane_fit(x, w, out, measure.I_X)
     assert fit.k == pytest.approx(0.97, abs=1e-9)
     assert fit.c == pytest.approx(0.3e-6 + bump / 9, abs=1e-15)
     assert fit.deviation == pytest.approx(8 * bump / 9, abs=1e-15)
@@ -47,7 +47,7 @@ def test_plane_fit_returns_gain_offset_and_deviation():
 
 def test_plane_fit_without_varying_product_fails():
     with pytest.raises(MeasureError, match="undecided"):
-        measure.plane_fit([0.0, 0.0, 0.0], [0.1, 0.5, 0.8], [1e-6, 2e-6, 3e-6], measure.I_W)
+        measure.plane_fit([0.0, 0.0, 0.0], [0.1, 0.5, 0.8], [1e-6, 2e-6, 3e-6], measure.I_X)
 
 
 @pytest.mark.parametrize("k", [0.949, 1.051, -1.0, -0.98, float("nan")])
@@ -224,10 +224,20 @@ def test_noise_post_with_held_output_fails(runs):
     assert figures == {}
 
 
+def test_noise_post_with_a_point_that_did_not_move_fails(tmp_path, runs):
+    folder = tmp_path / "noise"
+    shutil.copytree(runs / "noise", folder)
+    shutil.copy(folder / "noise_op_x0_w0.raw", folder / "noise_op_x1_w0.raw")
+    run, figures = post("noise_post.py", folder)
+    assert run.returncode != 0
+    assert "noise_op_x1_w0.raw holds v(x) = 0, not 1" in run.stderr
+    assert figures == {}
+
+
 POST_RAWS = [("dc_post.py", "dc", "dc_full.raw"), ("offset_post.py", "offset", "offset.raw"),
              ("thd_post.py", "thd", "thd.raw"), ("thd_post.py", "thd", "thd_native.raw"),
-             ("noise_post.py", "noise", "noise_op.raw"), ("noise_post.py", "noise", "noise.raw"),
-             ("noise_post.py", "noise", "noise_total.raw")]
+             ("noise_post.py", "noise", "noise_op_x1_w0.raw"), ("noise_post.py", "noise", "noise_x0_w0.raw"),
+             ("noise_post.py", "noise", "noise_total_x-1_w1.raw")]
 
 
 @pytest.mark.parametrize("script, case, raw", POST_RAWS)

@@ -32,14 +32,15 @@ def test_ports_follow_the_port_table(text):
 def test_every_unit_is_its_own_instance(cell, text):
     quad = [line for line in instances(text, "npn13G2") if re.match(r"XQ[ABCD]\d", line)]
     assert len(quad) == 4 * cell["n_unit"] == 352
-    assert len([line for line in instances(text, "npn13G2") if line.startswith("XQX")]) == 2 * cell["n_x"]
+    assert len([line for line in instances(text, "npn13G2") if line.startswith("XQW")]) == 2 * cell["n_w"]
     assert not [line for line in text.splitlines() if re.search(r"\bm\s*=", line)]
 
 
 def test_quad_is_cross_coupled(text):
-    devices = {line.split()[0][:3]: tuple(line.split()[1:4]) for line in instances(text, "npn13G2")}
-    assert devices["XQA"] == ("C1", "XP", "WP") and devices["XQB"] == ("C2", "XN", "WP")
-    assert devices["XQC"] == ("C1", "XN", "WN") and devices["XQD"] == ("C2", "XP", "WN")
+    devices = {re.sub(r"\d+$", "", line.split()[0]): tuple(line.split()[1:4]) for line in instances(text, "npn13G2")}
+    assert devices["XQA"] == ("C1", "WP", "XP") and devices["XQB"] == ("C2", "WN", "XP")
+    assert devices["XQC"] == ("C1", "WN", "XN") and devices["XQD"] == ("C2", "WP", "XN")
+    assert devices["XQWP"] == ("VB1", "VB1", "WP") and devices["XQWN"] == ("VB1", "VB1", "WN")
 
 
 def test_no_ideal_element_in_the_block(text):
@@ -49,7 +50,22 @@ def test_no_ideal_element_in_the_block(text):
 
 def test_wiring_is_only_in_study_netlists(cell, text):
     assert "CWIRE" not in text
-    assert multiplier.netlist(cell, 3.4e-15).count("CWIRE") == 4
+    study_netlist = multiplier.netlist(cell, multiplier.Wiring(collector=2e-15, tail=3e-15, coupling=1e-15,
+                                                               base=1e-15))
+    capacitors = {line.split()[0]: line.split()[1:] for line in study_netlist.splitlines() if line.startswith("CWIRE")}
+    units = 2 * cell["n_unit"]
+    assert capacitors["CWIREC1"] == ["C1", "VSS", f"{2e-15 * units:.6g}"]
+    assert capacitors["CWIREXP"] == ["XP", "VSS", f"{2e-15 * units:.6g}"]
+    assert capacitors["CWIRETAILS"] == ["XP", "XN", f"{1e-15 * units:.6g}"]
+    assert capacitors["CWIREWN"] == ["WN", "VSS", f"{1e-15 * units:.6g}"]
+    assert len(capacitors) == 7
+
+
+def test_wiring_with_coupling_past_the_tail_is_refused():
+    with pytest.raises(ValueError, match="coupling inside the tail"):
+        multiplier.Wiring(tail=1e-15, coupling=1.1e-15)
+    with pytest.raises(ValueError, match="not negative"):
+        multiplier.Wiring(collector=-1e-18)
 
 
 def test_other_operating_points_are_refused():
@@ -59,11 +75,13 @@ def test_other_operating_points_are_refused():
         m.synapse(supply=1.2)
 
 
-def test_benches_drive_the_sized_x_current(cell):
+def test_benches_drive_the_sized_currents(cell):
     for bench in ("dc", "offset", "thd", "noise"):
         deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-        value = re.search(r"^\.param i_x=(\d+)u", deck, re.M)
-        assert value and float(value[1]) * 1e-6 == pytest.approx(cell["i_x"])
+        value = re.search(r"^\.param i_x=(\d+)u i_w=(\d+)u$", deck, re.M)
+        assert value, bench
+        assert float(value[1]) * 1e-6 == pytest.approx(cell["i_x"])
+        assert float(value[2]) * 1e-6 == pytest.approx(cell["i_w"])
 
 
 # BUILD
@@ -92,6 +110,14 @@ def test_command_refuses_an_unknown_cell(tmp_path, capsys):
 def test_half_scale_output_is_five_microamperes(cell, kit_present):
     point = study.operating_point(cell, study.corners()["typ"], 0.5, 0.5)
     assert point["output_ua"] == pytest.approx(5.0, rel=0.02)
+
+
+def test_fitted_gain_at_slow_hot_low_agrees_with_the_analysis(cell, text, kit_present):
+    figures = study.bench_run(text, "dc", study.corners()["slow_hot_low"], post=False)
+    corner = sizing.CORNERS["slow_hot_low"]
+    expected = sizing.gain(cell["i_x"], temperature=corner.temperature, beta=sizing.quad_beta(cell.sizing, corner),
+                           i_w=cell["i_w"])
+    assert figures["gain_k"] == pytest.approx(expected, rel=0.003)
 
 
 def swapped_outputs(text):
@@ -143,15 +169,16 @@ def test_thd_agrees_on_both_records_at_typ(text, kit_present):
 
 def test_noise_matches_the_shot_noise_estimate_at_typ(cell, text, kit_present):
     _, figures = study.timed_bench(text, "noise", study.corners()["typ"])
-    estimate = sizing.output_noise(cell["i_w"], cell["i_x"])
-    assert figures["noise_na"] == pytest.approx(estimate * 1e9, rel=0.1)
+    worst, _ = sizing.worst_output_noise(cell["i_x"], cell["i_w"])
+    assert figures["noise_na"] == pytest.approx(worst * 1e9, rel=0.05)
+    still = sizing.output_noise(cell["i_x"], cell["i_w"], 0, 0)
+    assert figures["noise_zero_na"] == pytest.approx(still * 1e9, rel=0.05)
 
 
-# Seed 39 of the typ mismatch draw gave -32.2 dB. The x pair's and the quad's VBE mismatch shift the tanh argument,
-# which bends the transfer and puts a second harmonic of 0.47 times the record's mean offset on the output. The thd
-# row is judged without mismatch, so this case is a listed miss.
-@pytest.mark.xfail(reason="THD is -32.2 dB with the seed-39 mismatch at typ, past the -40 dB row", strict=False)
+# Seed 39 of the typ mismatch draw gave -32.2 dB when x drove the pair, with 7 of 40 seeds past the row.
 def test_thd_with_mismatch_seed_39_meets_the_row(text, kit_present):
     code, output, error = study.bench_run(text, "thd", study.corners()["typ"], True, 39)
     assert code == 0, error
-    assert study.printed(output)["thd_db"] <= -40
+    figures = study.printed(output)
+    assert figures["thd_db"] <= -40
+    assert figures["second_harmonic_db"] <= -60

@@ -67,9 +67,31 @@ def test_worst_headroom_is_the_smallest_in_either_order():
 
 
 # BANDWIDTH
-def test_bandwidth_at_slow_hot_low_within_20_percent_of_ngspice(design):
+def test_bandwidth_at_slow_hot_low_within_5_percent_of_ngspice(design):
+    # 30.6 MHz from python -m medrin.study bandwidth, with the wiring allowance
     edge, _ = sizing.bandwidth(design, sizing.CORNERS["slow_hot_low"])
-    assert edge == pytest.approx(33.9e6, rel=0.2)
+    assert edge == pytest.approx(30.6e6, rel=0.05)
+
+
+def test_route_allowance_puts_the_worst_corner_on_the_target(design):
+    allowance = sizing.route_allowance(design)
+    quad = multiplier.QUAD_WIRING
+    wiring = multiplier.Wiring(collector=quad.collector + allowance, tail=quad.tail + allowance,
+                               coupling=quad.coupling)
+    assert sizing.bandwidth(design, sizing.CORNERS["slow_hot_low"], wiring=wiring)[0] == pytest.approx(30e6, rel=1e-4)
+    assert multiplier.ROUTE_ALLOWANCE < allowance
+
+
+def test_route_allowance_counts_the_tail_coupling_twice(design):
+    quad = multiplier.QUAD_WIRING
+    grounded = multiplier.Wiring(collector=quad.collector, tail=quad.tail + quad.coupling)
+    assert sizing.route_allowance(design, quad=grounded) == pytest.approx(sizing.route_allowance(design), rel=1e-3)
+
+
+def test_route_allowance_fails_when_the_quad_alone_misses(design):
+    heavy = multiplier.Wiring(collector=multiplier.QUAD_WIRING.collector, tail=10e-15)
+    with pytest.raises(RuntimeError, match="quad's own wiring alone"):
+        sizing.route_allowance(design, quad=heavy)
 
 
 # SIZING FILE
@@ -90,8 +112,8 @@ def test_missing_sizing_file_is_refused(tmp_path):
 
 
 def test_sizing_without_a_key_is_refused(design):
-    top = {key: value for key, value in design.items() if key != "n_x"}
-    with pytest.raises(ValueError, match="n_x"):
+    top = {key: value for key, value in design.items() if key != "n_w"}
+    with pytest.raises(ValueError, match="n_w"):
         sizing.check_sizing(top)
     nested = {**design, "booster": {key: value for key, value in design["booster"].items() if key != "cc_side"}}
     with pytest.raises(ValueError, match="booster.cc_side"):
@@ -99,7 +121,7 @@ def test_sizing_without_a_key_is_refused(design):
 
 
 def test_collector_currents_follow_the_output_sign():
-    currents = {name: value.subs({sizing.I_W: 10e-6, sizing.x: 0.5, sizing.w: 0.5})
+    currents = {name: value.subs({sizing.I_X: 10e-6, sizing.x: 0.5, sizing.w: 0.5})
                 for name, value in sizing.quad_currents().items()}
     assert float(currents["A"] + currents["C"]) == pytest.approx(10e-6 * (1 - 0.25))
     assert float(currents["B"] + currents["D"]) == pytest.approx(10e-6 * (1 + 0.25))
@@ -116,10 +138,33 @@ def test_off_centre_operating_point_agrees_with_ngspice(kit_present):
 
 # OUTPUT NOISE
 def test_output_noise_hand_figures():
-    # 2 q (20 uA + 10 uA) over 1 MHz at w = 1, and the quad's 2 q 20 uA alone at w = 0
-    assert sizing.output_noise(10e-6, 20e-6) == pytest.approx(3.1005e-9, rel=1e-4)
-    assert sizing.output_noise(10e-6, 20e-6, w_value=0.0) == pytest.approx(2.5313e-9, rel=1e-4)
-    assert sizing.output_noise(10e-6, 10e-6) > sizing.output_noise(10e-6, 40e-6)
+    # 2 q (20 uA + 20 uA) over 1 MHz at x = 1, w = 0, the quad's 2 q 20 uA alone at x = w = 0, none at w = 1
+    assert sizing.output_noise(10e-6, 10e-6, 1, 0) == pytest.approx(3.5801e-9, rel=1e-4)
+    assert sizing.output_noise(10e-6, 10e-6, 0, 0) == pytest.approx(2.5313e-9, rel=1e-4)
+    assert sizing.output_noise(10e-6, 10e-6, 1, 1) == 0
+    assert sizing.output_noise(10e-6, 5e-6, 1, 0) > sizing.output_noise(10e-6, 20e-6, 1, 0)
+    with pytest.raises(ValueError, match="within full scale"):
+        sizing.output_noise(10e-6, 10e-6, 1.01, 0)
+
+
+def test_worst_noise_point_is_full_scale_x_at_zero_w():
+    figure, point = sizing.worst_output_noise(10e-6, 10e-6)
+    assert point == (1, 0) and figure == pytest.approx(3.5801e-9, rel=1e-4)
+
+
+def test_base_current_narrows_the_pair_split():
+    # r = 10 uA / (250 x 10 uA) = 0.004, so the split falls by 1 / 1.008
+    assert sizing.gain(10e-6, beta=math.inf, i_w=10e-6) == 1.0
+    assert sizing.gain(10e-6, beta=250, i_w=10e-6) == pytest.approx(250 / 251 / 1.008, rel=1e-9)
+    with pytest.raises(ValueError, match="reaches the w pair current"):
+        sizing.gain(10e-6, beta=2, i_w=10e-6)
+
+
+def test_base_current_error_at_slow_hot_low(design):
+    beta = sizing.quad_beta(design, sizing.CORNERS["slow_hot_low"])
+    ratio = 10e-6 / (beta * 10e-6)
+    assert sizing.base_current_error(design, sizing.CORNERS["slow_hot_low"]) == pytest.approx(
+        1 - 1 / (1 + 2 * ratio), rel=1e-9)
 
 
 # BANDWIDTH EDGES
@@ -129,12 +174,12 @@ def single_pole(corner_frequency, start=1e5):
 
 
 def test_bandwidth_reads_a_single_pole(monkeypatch):
-    monkeypatch.setattr(sizing, "frequency_response", lambda *arguments: single_pole(30e6))
+    monkeypatch.setattr(sizing, "frequency_response", lambda *arguments, **options: single_pole(30e6))
     edge, peaking = sizing.bandwidth({}, sizing.CORNERS["typ"], "regulated")
     assert edge == pytest.approx(30e6, rel=2e-3) and peaking == 0.0
 
 
 def test_bandwidth_already_down_at_the_first_point_fails(monkeypatch):
-    monkeypatch.setattr(sizing, "frequency_response", lambda *arguments: single_pole(30e6, start=1e8))
+    monkeypatch.setattr(sizing, "frequency_response", lambda *arguments, **options: single_pole(30e6, start=1e8))
     with pytest.raises(RuntimeError, match="already 3 dB down"):
         sizing.bandwidth({}, sizing.CORNERS["typ"], "regulated")

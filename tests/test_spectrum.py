@@ -186,3 +186,36 @@ def test_dynamic_range_of_full_scale_sine():
 def test_thermal_and_shot_noise_hand_figures():
     assert spectrum.thermal_noise(20e3, 27, 1e6) == pytest.approx(0.9104e-9, rel=1e-4)
     assert spectrum.shot_noise(20e-6, 1e6) == pytest.approx(2.5313e-9, rel=1e-4)
+
+
+# WORST NOISE POINT
+def noise_grid(value=2e-9):
+    return {point: value for point in spectrum.NOISE_POINTS}
+
+
+@pytest.mark.parametrize("first, second", [((1, 0), (-1, 1)), ((-1, 1), (1, 0))])
+def test_worst_noise_picks_the_largest_point(first, second):
+    totals = noise_grid()
+    totals[first], totals[second] = 3.6e-9, 3.5e-9
+    assert spectrum.worst_noise(totals) == (first, 3.6e-9)
+
+
+def test_worst_noise_without_a_point_fails():
+    totals = noise_grid()
+    del totals[(-1, -1)]
+    with pytest.raises(MeasureError, match=r"no noise figure at \(x, w\) = \(-1, -1\)"):
+        spectrum.worst_noise(totals)
+
+
+def test_worst_noise_with_a_point_the_bench_does_not_run_fails():
+    totals = {**noise_grid(), (0.5, 0): 1e-9}
+    with pytest.raises(MeasureError, match="does not run"):
+        spectrum.worst_noise(totals)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-9, float("nan"), float("inf")])
+def test_worst_noise_with_a_figure_that_is_no_noise_fails(value):
+    totals = noise_grid()
+    totals[(0, 1)] = value
+    with pytest.raises(MeasureError, match="not a positive number"):
+        spectrum.worst_noise(totals)

@@ -144,8 +144,8 @@ def test_sink_deck_keeps_the_grid_options_and_nodeset():
     bench = (ROOT / "benches" / "dc.sp").read_text()
     deck = study.sink_deck(bench)
     assert not [line for line in deck.splitlines() if line.startswith("B") and " 0 I = " in line]
-    assert "XSINKWP WP GWP 0 0 sg13_hv_nmos w=1.7u l=2u" in deck
-    assert "XDIODEXN GXN GXN 0 0 sg13_hv_nmos w=1u l=2u" in deck
+    assert "XSINKWP WP GWP 0 0 sg13_hv_nmos w=1.1u l=4u" in deck
+    assert "XDIODEXN GXN GXN 0 0 sg13_hv_nmos w=3.5u l=4u" in deck
     for line in bench.splitlines():
         if line.startswith((".option", ".nodeset", "+", "dc ", ".param", "write ")):
             assert line in deck.splitlines()
@@ -155,6 +155,25 @@ def test_bench_without_its_four_sinks_fails():
     bench = (ROOT / "benches" / "dc.sp").read_text()
     with pytest.raises(study.StudyError, match="not one each"):
         study.sink_deck("\n".join(line for line in bench.splitlines() if not line.startswith("BWN")))
+
+
+def test_narrowest_sinks_stop_at_the_edge():
+    # W edge 1.0 V and X edge 0.6 V, each with 50 mV kept
+    saturations = {0.9: [{"W": 0.9501, "X": 0.5}, {"W": 0.90, "X": 0.5}],
+                   1.0: [{"W": 0.9499, "X": 0.5501}, {"W": 0.95, "X": 0.54}],
+                   1.1: [{"W": 0.93, "X": 0.5499}, {"W": 0.94, "X": 0.549}]}
+    assert study.narrowest_sinks(saturations, grid=(0.9, 1.0, 1.1)) == {"W": 1.0, "X": 0.9}
+    reordered = {width: points[::-1] for width, points in saturations.items()}
+    assert study.narrowest_sinks(reordered, grid=(0.9, 1.0, 1.1)) == {"W": 1.0, "X": 0.9}
+
+
+def test_narrowest_sinks_without_a_fit_fail():
+    with pytest.raises(study.StudyError, match="no W sink width"):
+        study.narrowest_sinks({1.0: [{"W": 0.96, "X": 0.1}]}, grid=(1.0,))
+    with pytest.raises(study.StudyError, match="no X sink width"):
+        study.narrowest_sinks({1.0: [{"W": 0.5, "X": 0.5501}]}, grid=(1.0,))
+    with pytest.raises(study.StudyError, match="no W sink width"):
+        study.narrowest_sinks({}, grid=(1.0,))
 
 
 def test_sinks_saturate_below_the_compliance_edges(cell, kit_present):
@@ -184,18 +203,26 @@ def test_hv_nmos_sinks_hold_the_gain(cell, kit_present):
 # THD OVER MISMATCH
 @pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
 def test_mismatch_table_ranks_and_counts_past_the_limit(cell, monkeypatch, order):
-    # Second harmonics of 1 % and 0.1 % of a 10 uA fundamental, over means of 0.2 uA and 0.02 uA, are 0.5 of each.
-    runs = [{"thd_db": -39.9, "second_harmonic_db": -40.0, "fundamental_ua": 10.0, "mean_ua": -0.2},
-            {"thd_db": -40.1, "second_harmonic_db": -60.0, "fundamental_ua": 10.0, "mean_ua": 0.02},
-            {"thd_db": -50.0, "second_harmonic_db": -60.0, "fundamental_ua": 10.0, "mean_ua": 0.02}]
+    runs = [{"thd_db": -39.9, "second_harmonic_db": -40.0, "mean_ua": -0.2},
+            {"thd_db": -40.1, "second_harmonic_db": -61.0, "mean_ua": 0.02},
+            {"thd_db": -50.0, "second_harmonic_db": -60.0, "mean_ua": 0.03}]
     figures = [runs[index] for index in order]
     monkeypatch.setattr(study, "parallel", lambda jobs, workers: figures)
-    table = study.thd_mismatch_table(cell, 1, seeds=[5, 6, 7])
-    rows = [line for line in table.splitlines() if line.startswith("| ") and line[2].isdigit()]
+    table = study.thd_mismatch_table(cell, 1, seeds=[5, 6, 7], names=("typ",))
     seed = {run["thd_db"]: seed for run, seed in zip(figures, [5, 6, 7])}
-    assert rows[0] == f"| {seed[-39.9]} | -39.90 | -40.00 | -0.2000 | 0.500 |"
-    assert rows[-1] == f"| {seed[-50.0]} | -50.00 | -60.00 | 0.0200 | 0.500 |"
-    assert "1 of 3 samples stand past -40 dB; the median is -40.10 dB." in table
+    lines = table.splitlines()
+    assert lines[2] == f"| typ | -39.90 | {seed[-39.9]} | -40.10 | -40.00 | 1 of 3 |"
+    assert lines[6] == f"| typ | {seed[-39.9]} | -39.90 | -40.00 | -0.2000 |"
+    assert lines[-1] == f"| typ | {seed[-50.0]} | -50.00 | -60.00 | 0.0300 |"
+
+
+def test_mismatch_table_keeps_corners_apart(cell, monkeypatch):
+    quiet = {"thd_db": -80.0, "second_harmonic_db": -90.0, "mean_ua": 0.01}
+    loud = {"thd_db": -39.0, "second_harmonic_db": -41.0, "mean_ua": 0.3}
+    monkeypatch.setattr(study, "parallel", lambda jobs, workers: [quiet, quiet, loud, quiet])
+    lines = study.thd_mismatch_table(cell, 1, seeds=[1, 2], names=("typ", "slow_hot_low")).splitlines()
+    assert lines[2] == "| typ | -80.00 | 1 | -80.00 | -90.00 | 0 of 2 |"
+    assert lines[3] == "| slow_hot_low | -39.00 | 1 | -59.50 | -41.00 | 1 of 2 |"
 
 
 def test_matched_switches_off_only_the_named_devices():

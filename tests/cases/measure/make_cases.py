@@ -106,13 +106,19 @@ write thd.raw all"""
 
 # The output nodes are held by the load sources and nothing senses the current.
 HELD = """\
-op
-write noise_op.raw all
-noise v(IOUTN, IOUTP) VX dec 20 1 1e6
-setplot noise1
-write noise.raw all
-setplot noise2
-write noise_total.raw all"""
+foreach xvalue 0 1 -1
+  foreach wvalue 0 1 -1
+    alter vx dc = $xvalue
+    alter vw dc = $wvalue
+    op
+    write noise_op_x{$xvalue}_w{$wvalue}.raw all
+    noise v(IOUTN, IOUTP) VX dec 20 1 1e6
+    write noise_total_x{$xvalue}_w{$wvalue}.raw all
+    setplot previous
+    write noise_x{$xvalue}_w{$wvalue}.raw all
+    destroy all
+  end
+end"""
 
 # A cubic term of 1 uA * x^3 against the gain's 12.544 uA at x = w = 0.8 puts the third harmonic near -40 dB, and
 # a square term of 0.2 uA * x^2 the second near -46 dB.
@@ -121,8 +127,9 @@ THD_SQUARE = 0.2e-6
 
 STILL = {"drive": "0", "weight": "0"}
 THD_DRIVE = {"drive": "SIN(0 0.8 100k)", "weight": "0.8"}
-NOISE_DRIVE = {"drive": "0 ac 1", "weight": "1"}
-NOISE_RAWS = ["noise_op.raw", "noise.raw", "noise_total.raw"]
+NOISE_DRIVE = {"drive": "0 ac 1", "weight": "0"}
+NOISE_RAWS = [f"{kind}_x{x}_w{w}.raw" for x in (0, 1, -1) for w in (0, 1, -1)
+              for kind in ("noise_op", "noise", "noise_total")]
 
 CASES = {"dc": ("dc", CELLS, 0.98, (0, 0), STILL, DC, ["dc_grid.raw", "dc_full.raw"]),
          "dc_low_gain": ("dc", CELLS, 0.9, (0, 0), STILL, DC, ["dc_grid.raw", "dc_full.raw"]),
