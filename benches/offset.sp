@@ -15,13 +15,11 @@ IXN XN 0 {i_x}
 IWP WP 0 {i_w}
 IWN WN 0 {i_w}
 * Solver and tolerances as in the dc bench
-.option klu rshunt=1e12 reltol=1e-5 abstol=1e-14
+.option klu rshunt=1e12 gmin=1e-15 reltol=1e-5 abstol=1e-14
 
 * A starting guess near the typical operating point. Without it, one mismatch sample at slow_hot_high sent the
 * HBT self-heating to NaN on the first iteration and every fallback failed.
-* The w pins take no guess. At 1.33 V, right at typ, they left one mismatch sample of the thd bench at
-* slow_hot_low without an operating point.
-.nodeset v(xdut.vb1)=2.0 v(xdut.s1)=1.33 v(xdut.s2)=0.67 v(xp)=0.75 v(xn)=0.75
+.nodeset v(xdut.vb1)=2.0 v(xdut.s1)=1.33 v(xdut.s2)=0.67 v(wp)=1.33 v(wn)=1.33 v(xp)=0.75 v(xn)=0.75
 + v(xdut.c1)=1.18 v(xdut.c2)=1.18 v(xdut.ref)=1.18 v(xdut.gp)=2.1 v(xdut.gn)=2.1 v(ibias)=2.2
 
 .control

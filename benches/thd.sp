@@ -18,8 +18,8 @@ BWP WP 0 I = {i_w}*(1 + v(w))
 BWN WN 0 I = {i_w}*(1 - v(w))
 
 * Solver, tolerances and starting guess as in the dc bench
-.option klu rshunt=1e12 reltol=1e-5 abstol=1e-14
-.nodeset v(xdut.vb1)=2.0 v(xdut.s1)=1.33 v(xdut.s2)=0.67 v(xp)=0.75 v(xn)=0.75
+.option klu rshunt=1e12 gmin=1e-15 reltol=1e-5 abstol=1e-14
+.nodeset v(xdut.vb1)=2.0 v(xdut.s1)=1.33 v(xdut.s2)=0.67 v(wp)=1.33 v(wn)=1.33 v(xp)=0.75 v(xn)=0.75
 + v(xdut.c1)=1.18 v(xdut.c2)=1.18 v(xdut.ref)=1.18 v(xdut.gp)=2.1 v(xdut.gn)=2.1 v(ibias)=2.2
 
 .control

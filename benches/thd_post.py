@@ -17,15 +17,17 @@ def figures(folder):
                                     SECOND_PERIODS, SECOND_SAMPLES)
 
     vce, device = measure.vce_max(native, terminals, measure.INSTANCE, ports)
+    quad_vce, quad_device = measure.vce_min(native, terminals, measure.INSTANCE, ports, measure.QUAD_DEVICES)
     return [f"thd_db = {first.thd_db:.6g}",
             f"thd_second_db = {second.thd_db:.6g}",
             f"vce_max_v = {vce:.6g}",
+            f"quad_vce_min_v = {quad_vce:.6g}",
             f"fundamental_ua = {first.fundamental * 1e6:.6g}",
             f"second_harmonic_db = {first.levels_db[2]:.6g}",
             f"mean_ua = {first.mean * 1e6:.6g}",
             f"# first record {first.periods} periods in {first.samples} samples, second {second.periods} in "
             f"{second.samples}; largest harmonic {first.largest} at {first.levels_db[first.largest]:.4g} dB",
-            f"# largest VCE on {device}"]
+            f"# largest VCE on {device}, least quad VCE on {quad_device}"]
 
 
 measure.run_post(figures)

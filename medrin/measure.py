@@ -12,6 +12,7 @@ I_FS = 20e-6
 GAIN_TOLERANCE = 0.05
 CELL = "synapse"
 INSTANCE = "xdut"
+QUAD_DEVICES = ("xqa", "xqb", "xqc", "xqd")
 SUPPLY = "vdd"
 LOADS = ("voutp", "voutn")
 INPUT_X = "v(x)"
@@ -307,8 +308,8 @@ def npn_terminals(netlist_text, cell):
 
 
 # FIGURES
-def vce_max(vectors, terminals, instance, port_nets):
-    """The largest collector to emitter voltage over every device and point, and its device."""
+def device_vce(vectors, terminals, instance, port_nets):
+    """Each device's collector to emitter voltage over every point."""
     port_nets = {port.lower(): net.lower() for port, net in port_nets.items()}
 
     def voltage(node, role, device):
@@ -325,12 +326,29 @@ def vce_max(vectors, terminals, instance, port_nets):
 
     if not terminals:
         raise MeasureError("no npn13G2 devices to measure")
+    return {device: voltage(collector, "collector", device) - voltage(emitter, "emitter", device)
+            for device, collector, _, emitter in terminals}
+
+
+def vce_max(vectors, terminals, instance, port_nets):
+    """The largest collector to emitter voltage over every device and point, and its device."""
     worst = None
-    for device, collector, _, emitter in terminals:
-        vce = np.max(voltage(collector, "collector", device) - voltage(emitter, "emitter", device))
-        if worst is None or vce > worst[0]:
-            worst = (float(vce), device)
+    for device, vce in device_vce(vectors, terminals, instance, port_nets).items():
+        if worst is None or np.max(vce) > worst[0]:
+            worst = (float(np.max(vce)), device)
     return worst
+
+
+def vce_min(vectors, terminals, instance, port_nets, prefixes):
+    """The least collector to emitter voltage over the devices whose names start with a prefix, and its device."""
+    chosen = [terminal for terminal in terminals if terminal[0].startswith(tuple(prefixes))]
+    if not chosen:
+        raise MeasureError(f"no npn13G2 device starts with {', '.join(prefixes)}")
+    least = None
+    for device, vce in device_vce(vectors, chosen, instance, port_nets).items():
+        if least is None or np.min(vce) < least[0]:
+            least = (float(np.min(vce)), device)
+    return least
 
 
 def plane_fit(x, w, out, i_x):

@@ -601,12 +601,13 @@ def timed_corners(cell, bench, workers):
 
 def thd_table(cell, workers):
     lines = ["| Corner | THD, 4 periods in 512 samples, dB | THD, 3 periods in 600 samples, dB | Difference, dB | "
-             "Fundamental, uA | VCE max, V | ngspice, s |",
-             "|---|---|---|---|---|---|---|"]
+             "Fundamental, uA | VCE max, V | Quad VCE min, V | ngspice, s |",
+             "|---|---|---|---|---|---|---|---|"]
     for name, seconds, figures in timed_corners(cell, "thd", workers):
         first, second = figures["thd_db"], figures["thd_second_db"]
         lines.append(f"| {name} | {first:.2f} | {second:.2f} | {abs(first - second):.3f} | "
-                     f"{figures['fundamental_ua']:.3f} | {figures['vce_max_v']:.3f} | {seconds:.1f} |")
+                     f"{figures['fundamental_ua']:.3f} | {figures['vce_max_v']:.3f} | "
+                     f"{figures['quad_vce_min_v']:.3f} | {seconds:.1f} |")
     return "\n".join(lines)
 
 

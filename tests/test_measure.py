@@ -81,6 +81,31 @@ def test_vce_with_missing_node_fails():
         measure.vce_max(vectors, TERMINALS, "xdut", PORTS)
 
 
+@pytest.mark.parametrize("first, second, device", [(0.30, 0.35, "xqa1"), (0.35, 0.30, "xqb1")])
+def test_vce_min_picks_the_smaller_device(first, second, device):
+    vectors = {"v(xdut.c1)": np.array([first + 0.3, first]),
+               "v(ioutp)": np.array([1.65, 1.65]),
+               "v(xdut.e2)": np.array([1.65 - second, 0.9])}
+    assert measure.vce_min(vectors, TERMINALS, "XDUT", PORTS, ("xqa", "xqb")) == (pytest.approx(min(first, second)),
+                                                                                device)
+
+
+def test_vce_min_skips_devices_outside_the_prefixes():
+    vectors = {"v(xdut.c1)": np.array([0.5]), "v(ioutp)": np.array([1.65]), "v(xdut.e2)": np.array([1.6])}
+    assert measure.vce_min(vectors, TERMINALS, "XDUT", PORTS, ("xqa",)) == (pytest.approx(0.5), "xqa1")
+
+
+def test_vce_min_with_no_matching_device_fails():
+    with pytest.raises(MeasureError, match="no npn13G2 device starts with xqz"):
+        measure.vce_min({}, TERMINALS, "XDUT", PORTS, ("xqz",))
+
+
+def test_vce_min_with_missing_node_fails():
+    vectors = {"v(xdut.c1)": np.array([1.0]), "v(ioutp)": np.array([1.65])}
+    with pytest.raises(MeasureError, match=r"v\(xdut.e2\) for the emitter of xqb1"):
+        measure.vce_min(vectors, TERMINALS, "xdut", PORTS, ("xqb",))
+
+
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])
 def test_supply_current_picks_the_largest_point(order):
     points = [(-150e-6, -40e-6, -45e-6), (-160e-6, -50e-6, -48e-6)]

@@ -162,9 +162,14 @@ def test_raised_bases_sit_half_a_volt_above_the_collectors(cell, text, kit_prese
 
 
 # SIGNAL PATH AT TYP
-def test_thd_agrees_on_both_records_at_typ(text, kit_present):
+def test_thd_agrees_on_both_records_at_typ(cell, text, kit_present):
     _, figures = study.timed_bench(text, "thd", study.corners()["typ"])
     assert abs(figures["thd_db"] - figures["thd_second_db"]) <= 1.0
+
+    # The record's trough is the dc point at x = +-0.8 with w = 0.8.
+    troughs = [study.operating_point(cell, study.corners()["typ"], x, 0.8)["quad"] for x in (0.8, -0.8)]
+    least = min(device["vce"] for quad in troughs for device in quad.values())
+    assert figures["quad_vce_min_v"] == pytest.approx(least, abs=0.005)
 
 
 def test_noise_matches_the_shot_noise_estimate_at_typ(cell, text, kit_present):
