@@ -10,8 +10,8 @@ benches, their pytest files, four planted faults and a signoff run of drc, lvs
 and pex on five primitive cells. The synapse rows run on its schematic, as its
 layout is not drawn yet. Where the covering test belongs to a part we have not
 built yet, the row says so and names the part. The runs named here are those of
-the sizing note, at commit 3f137d9, except in rows R5, R10 and M1, whose runs
-are those of the synapse datasheet draft and name their commits there.
+the sizing note and the synapse datasheet draft, at commit 7b6aea6 unless a row
+names another.
 
 Findings
 --------
@@ -77,8 +77,8 @@ Findings
        PSP's vdss, VB1 and the quad VBC and VCE at all nine corners. VB1
        moves by at most 2 mV between the supplies. ``python -m medrin.study
        sinks`` drives the inputs through hv nmos sinks at the edge of the
-       compliance range: k falls to 0.953 at slow_hot_low, still inside the
-       gate, and nonlinearity stays under 0.25 % FS. ``tests/test_study.py``
+       compliance range: k falls to 0.970 at slow_hot_low, still inside the
+       gate, and nonlinearity stays under 0.1 % FS. ``tests/test_study.py``
        compares the operating point with the analysis at slow_cold_low and
        runs the sink case there.
    * - **R5** The noise bench reads zero
@@ -97,9 +97,10 @@ Findings
        output nodes, which must fail. ``tests/test_spectrum.py`` fails a
        density that is zero, negative or not finite.
        ``tests/test_multiplier.py`` holds the synapse's noise at typ within
-       10 % of the shot-noise estimate of ``medrin.sizing.output_noise``. The
-       datasheet draft gives 3.115 nA against 3.100 nA, and 0.9109 nA for the
-       resistor on the kit.
+       5 % of the shot-noise estimate of ``medrin.sizing.output_noise``, at
+       x = w = 0 and at the largest of the bench's nine points. The
+       datasheet draft gives 3.598 nA against 3.580 nA at x = 1, w = 0, and
+       0.9109 nA for the resistor on the kit.
    * - **R6** Input currents drawn the wrong way
      - XP, XN, WP and WN are npn emitters, so current leaves the block there.
        Driven as the old port table said, the output at x = w = 0.5 was
@@ -164,7 +165,7 @@ Findings
      - The thd bench keeps a fixed record of one settling period and four
        recorded ones, with the largest step at 1/128 of a period.
        ``python -m medrin.study thd_step`` chose it, and the datasheet draft
-       gives that table: at typ the step stands within 0.01 dB of a 1/512
+       gives that table: at typ the step stands within 0.03 dB of a 1/512
        step at half its time. The bench times below give each corner.
        ``.ci/run`` on a clean clone of 87d6d76 took 4 min 14 s in all, with
        the signoff spec check at 46 s. Not yet built: a one-variant run
@@ -173,8 +174,8 @@ Findings
 Found in the benches
 --------------------
 
-The thd bench found one case that no row of the specification judges. Its
-severity is our own.
+The benches found two cases that no row of the specification judged when
+they were found. Their severities are our own.
 
 .. list-table::
    :header-rows: 1
@@ -186,27 +187,38 @@ severity is our own.
      - Fix
      - Covered by
    * - **M1** Mismatch puts a second harmonic past the thd row
-     - The thd row runs without mismatch. Over 40 mismatch samples at typ,
-       7 stand past -40 dB and the worst reads -32.2 dB. The second harmonic
-       is 0.468 times the record's mean output in every sample, so under
-       mismatch the row is an offset limit of 1.36 % FS at w = 0.8, where the
-       x pair's mismatch adds to the quad's.
+     - The thd row runs without mismatch. With x on the diode pair, 7 of 40
+       mismatch samples at typ stood past -40 dB and the worst read
+       -32.2 dB (seed 39, commit 1b74dc4). The second harmonic was 0.468
+       times the record's mean output in every sample.
      - High
-     - None built. The datasheet draft estimates that 3 sigma would take about
-       twice the quad's units and fifteen times the x pair's, not yet weighed
-       against area and bandwidth.
-     - ``python -m medrin.study thd_mismatch`` and ``mismatch_parts``, whose
-       tables are in the datasheet draft. Listed miss: seed 39 in
-       ``tests/test_multiplier.py``, an expected failure.
+     - x drives the quad tails (R19), and thd_mismatch became a binding
+       row (R22). Over the same 40 seeds the worst sample now reads
+       -89.47 dB at typ and -85.79 dB at slow_hot_low, none past the row.
+     - The thd_mismatch row, ``python -m medrin.study thd_mismatch`` and
+       ``mismatch_parts``, whose tables are in the datasheet draft, and
+       seed 39 in ``tests/test_multiplier.py``, which now meets -40 dB with
+       its second harmonic under -60 dB.
+   * - **M2** The x bandwidth falls away from x = 0
+     - With x on the tails, at x = w = 0.8 one tail carries 18 uA and the
+       other 2 uA, and the slow tail carries half of the x signal. At
+       slow_hot_low the x bandwidth there is 11.9 MHz against 30.6 MHz at
+       x = 0, under the 20 MHz bandwidth row, which drives x about zero.
+     - Low, as no row judges it and the THD row's 100 kHz lies far below
+     - None. The datasheet must give the large-signal bandwidth beside the
+       row's figure. A hand estimate of the two tail poles, near 8 MHz and
+       72 MHz, puts the mean response 3 dB down at about 12 MHz.
+     - ``python -m medrin.study damping``, whose table is in the sizing
+       note. Not yet built: the same case on the ac bench.
 
 Bench times
 -----------
 
 The thd and noise benches on the schematic, one ngspice thread a run, from
 ``python -m medrin.study thd --workers 1`` and ``python -m medrin.study noise
---workers 1`` at commit 87d6d76. The noise bench is slowest at 85 C, where its
-operating point needs gmin stepping. Before its deck started there, the
-fallback took up to 38 s at slow_hot_low.
+--workers 1`` at commit 7b6aea6. The noise bench runs its nine points in one
+deck on the default solver, since ngspice refuses ``.noise`` under KLU, and
+is slowest at 85 C, where its operating points need gmin stepping.
 
 .. list-table::
    :header-rows: 1
@@ -215,32 +227,32 @@ fallback took up to 38 s at slow_hot_low.
      - thd, s
      - noise, s
    * - typ
-     - 5.1
-     - 2.1
+     - 1.9
+     - 7.3
    * - slow_cold_low
-     - 4.7
-     - 1.6
+     - 1.9
+     - 7.6
    * - slow_cold_high
-     - 4.8
-     - 1.3
+     - 2.0
+     - 7.5
    * - slow_hot_low
-     - 6.1
-     - 5.4
+     - 2.4
+     - 18.6
    * - slow_hot_high
-     - 4.5
-     - 4.4
+     - 2.4
+     - 15.0
    * - fast_cold_low
-     - 4.1
-     - 1.1
+     - 2.0
+     - 9.2
    * - fast_cold_high
-     - 4.8
-     - 2.3
+     - 2.0
+     - 7.4
    * - fast_hot_low
-     - 4.5
-     - 1.4
+     - 2.8
+     - 10.4
    * - fast_hot_high
-     - 4.4
-     - 2.7
+     - 2.4
+     - 13.5
 
 Cases from the second review
 ----------------------------
@@ -264,7 +276,7 @@ stands in the pending row of the bench that will check it.
        0.72 and drifts from 0.69 to 0.76 over temperature, and swapped outputs
        with k = -1 would pass every row as well.
      - High
-     - The dc bench fails unless the fitted k, in units of 2 I_W, lies within
+     - The dc bench fails unless the fitted k, in units of 2 I_X, lies within
        5 % of +1 at every corner.
      - ``benches/dc_post.py``, which fails outside 1 +- 0.05, with its
        just-past cases in ``tests/test_measure.py``, the R11 cases below and
@@ -321,18 +333,18 @@ it.
      - VB1 sits at three VBE, the collector at a reference inside the window,
        and the dc post fails unless k lies within 5 % of +1.
      - ``tests/test_multiplier.py``: a netlist copy with swapped outputs and
-       one with VB1 lifted by 0.5 V (quad VBC about 0.65 V, k = 0.83) both
+       one with VB1 lifted by 0.5 V (quad VBC about 0.65 V, k = 0.78) both
        fail the post on k. Listed miss: with VB1 lifted by 0.35 V, which puts
-       the bases 0.5 V above the collectors, this design keeps k = 0.994 and
+       the bases 0.5 V above the collectors, this design keeps k = 0.990 and
        the post passes, so that case is an expected failure in the file. The
        ``swapped_outputs`` fault runs ``make gain`` on a patched build.
    * - **R12** Degeneration buys no offset
-     - With R_E in the quad and the x pair degenerated to match, gain and
+     - With R_E in the quad and the w pair degenerated to match, gain and
        offset fall by the same factor.
      - High
      - No degeneration. N_u = 88 from 2 % / 1.233, and the k rule of R11.
      - ``python -m medrin.study degeneration`` with R_E = 2 kOhm at typ: the
-       small-signal gain falls by 0.727 and the rms offset over ten seeds by
+       small-signal gain falls by 0.726 and the rms offset over ten seeds by
        0.726, against r_e/(r_e + R_E) = 0.721. Listed miss: the k fitted over
        +-0.8 falls by only 0.832, 15 % off the factor, because the
        degenerated surface bends over the larger tails.
@@ -340,10 +352,12 @@ it.
      - At N_u = 80 with 3.4 fF of wiring per unit the plan's probe gave
        21.4 MHz at slow_hot_low.
      - High
-     - A regulated cascode with a lead-compensated booster and I_X = 20 uA.
+     - A regulated cascode with a lead-compensated booster. With x on the
+       quad tails (R19) the tail pole joins the x path, and the quad's narrow
+       emitter tracks and the route allowance of R21 keep it above 30 MHz.
      - ``python -m medrin.study remedies``: seven cases at slow_hot_low with
-       the estimated wiring, each beside its analytic figure. The chosen
-       point gives 34.9 MHz with 0.46 dB of peaking. ``tests/test_study.py``
+       the allowed wiring, each beside its analytic figure. The chosen
+       point gives 30.6 MHz with 0.37 dB of peaking. ``tests/test_study.py``
        compares the ngspice and analytic bandwidth there. Not yet built: the
        ac bench at slow_hot_low and slow_hot_high after extraction.
    * - **R16** A regulated cascode can saturate the quad
@@ -353,9 +367,9 @@ it.
      - The booster compares the collector with REF, an rppd drop above a
        diode, which stays inside the window at all nine corners.
      - ``python -m medrin.study op`` and ``op_full_scale`` (quad VCE at
-       least 0.344 V, VBC at most 0.275 V, k from 0.993 to 0.999 in the dc
+       least 0.344 V, VBC at most 0.276 V, k from 0.989 to 0.999 in the dc
        bench), and ``python -m medrin.study damping``, which gives at most
-       0.32 dB of peaking at x = w = 0.8, where the weaker collector carries
+       0.24 dB of peaking at x = w = 0.8, where the weaker collector carries
        3.6 uA.
    * - **R17** The 40-sample margin left out the mean
      - A design at N_u = 80 fails about 9 % of 40-seed sets.
@@ -374,3 +388,86 @@ it.
        every quad VBC and VCE and each source's margin at all nine corners,
        and the remedy and bandwidth tables, which run with the real bias
        chain.
+
+Port roles and the synapse layout
+---------------------------------
+
+The review of the port roles and the synapse layout raised R19 to R23. R19
+and R22 are answered by the new roles and the binding row, R21 in part by the
+quad's narrow emitter tracks and the sizing study's wiring allowance, and R23
+by the datasheet draft. R20 waits for the synapse layout. The runs named here
+are those of the sizing note and the datasheet draft, at the commit they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - **R19** With x on the pair, mismatch gives a second harmonic
+     - A VBE mismatch theta shifts the pair's tanh argument, and
+       tanh(atanh(x) + theta) is about x + theta (1 - x^2). Over 40 mismatch
+       samples at typ 7 stood past -40 dB, the worst at -32.2 dB (M1).
+     - High
+     - x drives the quad tails and w the diode pair, so the output is
+       I_XP T1(w) - I_XN T2(w), a straight line in the x currents for any
+       mismatch sample.
+     - The thd_mismatch row (R22). ``python -m medrin.study thd_mismatch``
+       at typ and slow_hot_low and ``mismatch_parts``, whose tables are in
+       the datasheet draft. ``tests/test_multiplier.py`` runs seed 39 at typ,
+       which must now meet -40 dB, and holds the second harmonic of that
+       sample under -60 dB.
+   * - **R20** Post-extraction DC figures cannot see the layout
+     - signoff extracts the synapse with capacitance only, so a tail bus that
+       feeds one device through 15 ohm more than its partner reaches no
+       figure, while it takes the whole systematic offset allowance.
+     - High
+     - Sign off on our own extracted netlist with a klayout.pex lead resistor
+       from each unit's emitter, base and collector to its net.
+     - In part by ``medrin.resistance``, which extracts the quad's emitter
+       leads, and by the lead table of ``make symmetry``. Not yet built: the
+       synapse layout, its own extracted netlist with lead resistors, and the
+       planted long emitter lead that must fail the offset row. The pending
+       row ``medrin:symmetry:emitter_resistance`` names the tool's limit.
+   * - **R21** The tail pole costs more bandwidth than the no-wiring probe
+     - The x path runs through the tail node, whose pole is
+       I_X / (2 pi n V_T C_tail). With the wiring of the first
+       ``hbt_quad_nx88``, 625 fF a tail of which 195 fF from E1 to E2 counts
+       twice, the analysis gave 30.0 MHz at slow_hot_low with no room for
+       routes.
+     - Medium
+     - The quad's emitter tracks are half as wide and 0.9 um apart, which
+       takes the effective tail capacitance from 819 fF to 657 fF. The sizing
+       study plans routes of 0.4 fF a unit on each collector and tail net,
+       where 0.444 fF reaches 30 MHz.
+     - ``python -m medrin.study remedies`` and ``bandwidth`` with that
+       allowance: 30.6 MHz and 0.37 dB at slow_hot_low.
+       ``tests/test_sizing.py`` holds the analysis within 5 % of it and
+       checks the route allowance. The tail wiring table of ``make
+       symmetry`` and its sums in ``tests/test_symmetry.py``. Not yet built:
+       the synapse layout's check of its nets against the allowance, and the
+       ac bench after extraction at slow_hot_low and slow_hot_high.
+   * - **R22** THD over mismatch was a must that nothing gated
+     - As a stretch row, thd_mismatch gated nothing, so x back on the pair
+       would still reach SIGNOFF PASS.
+     - Medium
+     - thd_mismatch is a binding row of the lock, every one of 40 seeds at
+       typ within -40 dB.
+     - The row in every CI run of ``signoff run``, which stands in
+       ``signoff/pending`` until the synapse layout exists.
+       ``signoff sim signoff/synapse.toml thd --schematic`` meets it on the
+       schematic, the worst of the 40 samples at -89.47 dB.
+   * - **R23** The quad runs below the model's VCE range too
+     - At the trough of the THD record at 85 C a quad VCE falls below the
+       0.4 V from which the kit fits its HBT model.
+     - Low
+     - The datasheet draft's model-range caveat names the quad's VCE as well
+       as its VBE. The collector sits at REF, inside its window.
+     - The thd post's ``quad_vce_min_v``, tabled at every corner by
+       ``python -m medrin.study thd``, and ``tests/test_multiplier.py``,
+       which holds it within 5 mV of the dc point at the trough at typ.
+       ``python -m medrin.study op_full_scale`` gives the quad VBC at full
+       scale.

@@ -148,9 +148,9 @@ def test_dc_post_fails_on_lost_gain(text, damage, kit_present):
     assert_post_fails_on_gain(damage(text))
 
 
-# At 60 nA a unit the quad keeps its gain with the bases 0.5 V above the collectors: this design gave k = 0.994,
-# so the post passes and the case is a listed miss. Lifting by 0.5 V instead fails at k = 0.83.
-@pytest.mark.xfail(reason="k = 0.994 with the quad bases 0.5 V above the collectors, inside the 5 % gate", strict=False)
+# At 60 nA a unit the quad keeps its gain with the bases 0.5 V above the collectors: this design gave k = 0.990,
+# so the post passes and the case is a listed miss. Lifting by 0.5 V instead fails at k = 0.78.
+@pytest.mark.xfail(reason="k = 0.990 with the quad bases 0.5 V above the collectors, inside the 5 % gate", strict=False)
 def test_dc_post_fails_with_bases_half_a_volt_up(text, kit_present):
     assert_post_fails_on_gain(raised_bases(text))
 

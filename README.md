@@ -32,10 +32,12 @@ make test       # runs pytest, then signoff run signoff/synapse.toml
 
 After `. .venv/bin/activate` the `medrin` command is on PATH, for example `medrin build synapse build/synapse`.
 
-`python -m medrin.sizing` rewrites medrin/synapse_sizing.toml from the sympy analysis and prints its figures per
-corner. `python -m medrin.study op`, `remedies`, `bandwidth`, `damping` and `degeneration` print the ngspice tables
-of the sizing note, `thd`, `thd_step`, `thd_mismatch`, `mismatch_parts` and `noise` those of the datasheet draft, and
-`make gain` runs the dc bench and its gain check at typ on the built netlist.
+`python -m medrin.sizing` rewrites medrin/synapse_sizing.toml from the sympy analysis, prints its figures per
+corner and the route allowance that the synapse layout must keep on the quad's collector and tail nets.
+`python -m medrin.study op`, `op_full_scale`, `remedies`, `bandwidth`, `damping`, `degeneration`, `sinks` and
+`sink_widths` print the ngspice tables of the sizing note, `thd`, `thd_step`, `thd_mismatch`, `mismatch_parts` and
+`noise` those of the datasheet draft, and `make gain` runs the dc bench and its gain check at typ on the built
+netlist.
 
 `make symmetry` extracts the quads, prints the coupling, emitter-lead and offset tables kept in doc/primitives.md, and
 fails when a base couples to the two collectors or the two emitters more than 5 % apart.
@@ -50,7 +52,7 @@ items, and every one of them stands in signoff/pending with its reason. `.ci/run
 |---|---|
 | doc/primitives.md | the HBT pair and quad, their layout and the symmetry and matching table |
 | doc/sizing.md | the synapse circuit, its operating points, the bandwidth remedies and the chosen point |
-| doc/synapse.md | the synapse datasheet draft: ports, conditions, harmonic distortion and noise on the schematic |
+| doc/synapse.md | the synapse datasheet draft: ports, conditions, harmonic distortion over corners and mismatch, and noise on the schematic |
 | doc/design_review.rst | each design review finding, its fix and the test that covers it |
 | signoff/synapse.limits.toml | the locked specification, copied with `rsync -rl --exclude pending` from the lock |
 | signoff/pending | what is not met or not built yet |

@@ -5,23 +5,26 @@ over the nine locked corners, the offset and gain, the bandwidth remedies we com
 its margins. The layout, the extraction and the ac bench come later, so every figure here is on the schematic. The
 thd and noise figures are in the datasheet draft.
 
-Unless a line says otherwise, each table comes from one command run at commit 3f137d9. The `medrin.study` tables
-run ngspice 45 on the kit's models, each run in its own folder. The analytic figures come from `python -m medrin.sizing`,
-and the row figures from `signoff sim signoff/synapse.toml BENCH --schematic`.
+Unless a line says otherwise, each table comes from one command run at commit 7b6aea6. The `medrin.study` tables
+run ngspice 45 on the kit's models, each run in its own folder. The analytic figures come from
+`python -m medrin.sizing`, and the row figures from `signoff sim signoff/synapse.toml BENCH --schematic`.
 
 ## Design
 
 The synapse is a Gilbert gain cell with every npn13G2 in a ground-referenced window and sg13_hv MOS devices taking
-the supply range.
+the supply range. x drives the quad's two tails and w the diode pair, so the output is a straight line in the x
+currents for any mismatch sample (see Port roles below).
 
 - **Bias.** The driver sinks 10 uA from IBIAS out of a diode of two hv pmos units (4 um / 2 um, 5 uA each). The same
-  units mirror it into VB1 (10 units), into the collector reference (2 units) and into the booster bias (1 unit).
+  units mirror it into VB1 (6 units), into the collector reference (2 units) and into the booster bias (1 unit).
 - **VB1.** Three diode-connected npn13G2 of 8 units each carry 10 uA below VB1, which therefore sits at three VBE.
-  The x pair draws a constant 2 I_X from the same node.
-- **x pair.** Two diode-connected devices of 16 units each, collector and base at VB1, emitters at XP and XN. The
-  driver sinks I_X(1 + x) and I_X(1 - x), with I_X = 20 uA.
-- **Quad.** Four devices of N_u = 88 separate units each. A (C1, XP, WP) and B (C2, XN, WP) share the WP tail, C
-  (C1, XN, WN) and D (C2, XP, WN) the WN tail. The driver sinks I_W(1 +- w) from the tails, with I_W = 10 uA.
+  The w pair draws a constant 2 I_W from the same node.
+- **w pair.** Two diode-connected devices of 8 units each, collector and base at VB1, emitters at WP and WN. The
+  driver sinks I_W(1 + w) and I_W(1 - w), with I_W = 10 uA. The pair runs at the shunt's current density, so WP
+  and WN sit two VBE above ground.
+- **Quad.** Four devices of N_u = 88 separate units each. A (C1, base WP) and B (C2, base WN) share the XP tail,
+  C (C1, base WN) and D (C2, base WP) the XN tail. The driver sinks I_X(1 + x) and I_X(1 - x) from the tails, with
+  I_X = 10 uA.
 - **Collector reference.** 10 uA through 185 squares of rppd (47 kohm) above a diode of two npn13G2 units gives REF,
   about 1.18 V at typ. The diode makes REF fall by about 1 mV/K, as the collector window does.
 - **Regulated cascodes.** An hv nmos (20 um / 0.45 um, four fingers) takes each collector to its output. Its gate is
@@ -30,36 +33,47 @@ the supply range.
 
 No ideal element is in the block, and no instance carries m=. The netlist comes from `medrin/multiplier.py`, which
 reads the design point from `medrin/synapse_sizing.toml`. `python -m medrin.sizing` writes that file from the
-analysis, and reproduces it unchanged at 3f137d9.
+analysis, and reproduces it unchanged at 7b6aea6.
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD | supply | 3.3 V nominal, 2.97 V to 3.63 V |
 | VSS | supply | ground and substrate |
-| XP, XN | current out | x pair emitters; the driver sinks I_X(1 + x) and I_X(1 - x), I_X = 20 uA |
-| WP, WN | current out | quad tails; the driver sinks I_W(1 + w) and I_W(1 - w), I_W = 10 uA |
+| XP, XN | current out | quad tails; the driver sinks I_X(1 + x) and I_X(1 - x), I_X = 10 uA |
+| WP, WN | current out | w pair emitters and quad bases; the driver sinks I_W(1 + w) and I_W(1 - w), I_W = 10 uA |
 | IBIAS | current out | bias reference; the driver sinks 10 uA |
-| IOUTP, IOUTN | current in | output pair, each held at VDD/2 by the load; IOUTN - IOUTP = 2 I_W x w |
+| IOUTP, IOUTN | current in | output pair, each held at VDD/2 by the load; IOUTN - IOUTP = 2 I_X x w |
+
+### Port roles
+
+The first sizing drove x into the diode pair and w into the tails. Mismatch in the pair or the quad shifts each quad
+pair's tanh argument by some theta, and with x on the pair tanh(atanh(x) + theta) is about x + theta (1 - x^2), a
+second harmonic of x. Over 40 mismatch samples at typ that put 7 past the -40 dB THD row. With x on the tails the
+output is I_XP T1(w) - I_XN T2(w), where T1 and T2 depend on w and the mismatch only, so mismatch gives a gain error
+and an offset but no harmonic of x. The offset at x = w = 0 is unchanged, since the quad alone sets it. The x path
+now runs through the tail node, whose pole is I_X / (2 pi n V_T C_tail), and the pair node carries only w.
 
 ## Operating points
 
 At x = w = 0 (`python -m medrin.study op`):
 
-| Corner | VB1 | XP | WP | C1 | REF | Quad VBC | Quad VCE | Supply, uA |
+| Corner | VB1 | WP | XP | C1 | REF | Quad VBC | Quad VCE | Supply, uA |
 |---|---|---|---|---|---|---|---|---|
-| typ | 2.014 | 1.343 | 0.753 | 1.187 | 1.183 | 0.156 | 0.433 | 97.1 |
-| slow_cold_low | 2.224 | 1.482 | 0.809 | 1.243 | 1.243 | 0.240 | 0.434 | 96.9 |
-| slow_cold_high | 2.225 | 1.484 | 0.810 | 1.249 | 1.244 | 0.235 | 0.438 | 97.1 |
-| slow_hot_low | 1.795 | 1.196 | 0.696 | 1.124 | 1.122 | 0.073 | 0.427 | 97.0 |
-| slow_hot_high | 1.796 | 1.198 | 0.698 | 1.130 | 1.123 | 0.068 | 0.432 | 97.1 |
-| fast_cold_low | 2.189 | 1.459 | 0.798 | 1.233 | 1.232 | 0.226 | 0.435 | 97.0 |
-| fast_cold_high | 2.191 | 1.461 | 0.799 | 1.239 | 1.233 | 0.221 | 0.440 | 97.2 |
-| fast_hot_low | 1.745 | 1.164 | 0.681 | 1.109 | 1.105 | 0.054 | 0.429 | 97.1 |
-| fast_hot_high | 1.746 | 1.165 | 0.682 | 1.115 | 1.106 | 0.050 | 0.433 | 97.3 |
+| typ | 2.014 | 1.342 | 0.753 | 1.187 | 1.183 | 0.156 | 0.434 | 77.1 |
+| slow_cold_low | 2.224 | 1.483 | 0.809 | 1.243 | 1.243 | 0.240 | 0.433 | 76.9 |
+| slow_cold_high | 2.225 | 1.483 | 0.810 | 1.249 | 1.244 | 0.235 | 0.438 | 77.1 |
+| slow_hot_low | 1.795 | 1.196 | 0.696 | 1.124 | 1.122 | 0.072 | 0.427 | 77.0 |
+| slow_hot_high | 1.796 | 1.197 | 0.697 | 1.130 | 1.123 | 0.067 | 0.432 | 77.1 |
+| fast_cold_low | 2.190 | 1.460 | 0.798 | 1.233 | 1.232 | 0.226 | 0.435 | 77.0 |
+| fast_cold_high | 2.190 | 1.460 | 0.799 | 1.239 | 1.233 | 0.221 | 0.440 | 77.2 |
+| fast_hot_low | 1.745 | 1.163 | 0.680 | 1.109 | 1.105 | 0.054 | 0.429 | 77.1 |
+| fast_hot_high | 1.746 | 1.164 | 0.681 | 1.115 | 1.106 | 0.049 | 0.434 | 77.2 |
 
 VB1 moves by at most 2 mV between 2.97 V and 3.63 V at each temperature and process, against the 50 mV allowed.
-At x = w = 0.8 (`op_full_scale`) the largest quad VBC is 0.275 V and the least quad VCE 0.344 V, both at the slow
-corners.
+At x = w = 0.8 (`op_full_scale`) the largest quad VBC is 0.276 V, at slow_cold_low, and the least quad VCE 0.344 V,
+at slow_hot_low. The nodes are those of the first sizing within 1 mV, since the quad bases still sit two VBE up at
+the shunt's density and the tails one VBE below them. The supply falls from 97.1 uA to 77.1 uA at typ, because
+the VB1 branch now feeds a 20 uA pair in place of a 40 uA one.
 
 The analysis lands within 12 mV of every node in this table. It sets each collector equal to REF, so it does not
 show the booster's few millivolts of offset.
@@ -80,10 +94,12 @@ lower edge.
 
 The high-supply corners have 0.3 V more at the upper edge. The window is narrowest when cold and the supply is low,
 where it is about 0.24 V wide. A flat I R reference, which we tried first, left the cascodes close to the triode edge
-when hot at the low supply, which is why REF now carries a diode. Halving the density of the x pair and the shunt
-lowered the quad bases when cold, by about 31 mV in the analysis, and opened the lower edge.
+when hot at the low supply, which is why REF now carries a diode. The w pair runs at the shunt's density of
+1.25 uA a unit. Both once ran at twice that, and halving it lowered the quad bases by about 31 mV when cold and
+opened the lower edge.
 
-Every current source keeps more than 0.2 V above its saturation voltage at every corner (`op`, PSP vdss):
+Every current source keeps more than 0.2 V above its saturation voltage at every corner (`op` and `op_full_scale`,
+PSP vdss):
 
 | Source | Least margin | At |
 |---|---|---|
@@ -97,30 +113,41 @@ The cascodes are not current sources. Their margin is the window's upper edge, 0
 x = w = 0.8, which is less than the 0.2 V we keep for the sources. At x = w = 0 the analysis, whose VDS(sat) runs 15
 to 80 mV above PSP's, gives 0.121 V.
 
-Pin voltages over the corners at x = w = 0 and 0.8 are 1.145 V to 1.484 V on XP and XN and 0.681 V to 0.820 V on WP
-and WN (`op`, `op_full_scale`), and 1.83 V to 2.65 V on IBIAS (`medrin.study.operating_point` at the same points).
-The driver's sinks must hold their current with the pin as low as 1.0 V on XP and XN and 0.6 V on WP and WN.
+## Input pins and the driver's sinks
 
-We drove the dc bench through sg13_hv_nmos sinks at that edge (`python -m medrin.study sinks`, commit 78e48ab). Each
-pin's sink mirrors 1:1 from a diode-connected copy, 2 um long, and is the narrowest width whose vdss plus 50 mV stays
-within the edge at 1.8 times the pin's bias at every corner: 1.7 um on the W pins and 1.0 um on the X pins.
+Over the nine corners at x = w = 0 and at the four full-scale points x, w = +-0.8, the pins sit at (`medrin.study.
+operating_point`):
+
+| Pins | Least | Greatest |
+|---|---|---|
+| XP, XN | 0.680 V, fast_hot_low, x = w = 0 | 0.868 V, slow_cold_high, x = w = 0.8 |
+| WP, WN | 1.145 V, fast_hot_low, x = w = -0.8 | 1.519 V, slow_cold_high, x = w = 0.8 |
+| IBIAS | 1.831 V, slow_cold_low, x = w = -0.8 | 2.647 V, fast_hot_high, x = w = 0.8 |
+
+The driver's sinks must hold their current with the pin as low as 0.6 V on XP and XN and 1.0 V on WP and WN.
+We drove the dc bench through sg13_hv_nmos sinks that meet that compliance (`python -m medrin.study sinks`). Each
+pin's sink mirrors 1:1 from a diode-connected copy, 4 um long, and is the narrowest width on a 0.1 um grid whose
+vdss plus 50 mV stays within the compliance at 1.8 times the pin's bias at every corner (`sink_widths`): 1.1 um on
+the W pins and 3.5 um on the X pins. The worst vdss plus 50 mV is 0.991 V on W and 0.597 V on X, both at
+slow_hot_low.
 
 | Corner | k, ideal sinks | k, hv nmos sinks | Nonlinearity, % FS, hv nmos sinks | Least sink margin, V |
 |---|---|---|---|---|
-| typ | 0.9974 | 0.9708 | 0.128 | 0.261 |
-| slow_cold_low | 0.9971 | 0.9741 | 0.090 | 0.349 |
-| slow_hot_low | 0.9931 | 0.9531 | 0.238 | 0.140 |
-| fast_cold_low | 0.9992 | 0.9773 | 0.116 | 0.353 |
-| fast_hot_low | 0.9980 | 0.9601 | 0.245 | 0.144 |
+| typ | 0.9957 | 0.9833 | 0.052 | 0.251 |
+| slow_cold_low | 0.9951 | 0.9841 | 0.034 | 0.334 |
+| slow_hot_low | 0.9893 | 0.9704 | 0.091 | 0.132 |
+| fast_cold_low | 0.9986 | 0.9880 | 0.053 | 0.341 |
+| fast_hot_low | 0.9967 | 0.9788 | 0.098 | 0.137 |
 
 The high-supply corners agree with the low ones within 0.001 in k. k stays inside the dc bench's 5 % gate at every
-corner, but at slow_hot_low it keeps only 0.003 of it. In the width search behind those sizes, such short sinks
-carried 3 to 5 % less than their copies at the edge, and that error reaches the w scale directly. The datasheet must
-therefore ask for sinks that hold their current within about 1 % at the edge, or the driver uses up the gain margin.
+corner, with 0.020 of it left at slow_hot_low. A run of `sink_widths` and `sinks` with 2 um sinks, before we set
+the length to 4 um, gave 0.5 um and 1.7 um and a k of 0.946 at slow_hot_low, outside the gate, because such short
+sinks carried several percent less than their copies at the edge. The datasheet must therefore ask for sinks that
+hold their current within about 1 % at the edge, or the driver uses up the gain margin.
 
 ## Offset
 
-At x = w = 0 the output error is (I_W/2)(d_A - d_B + d_C - d_D), where each d is a device's relative area error with
+At x = w = 0 the output error is (I_X/2)(d_A - d_B + d_C - d_D), where each d is a device's relative area error with
 a sigma of 10 % per npn13G2 instance. One unit per device gives 15 % FS at 3 sigma, and N_u units give that over
 sqrt(N_u). The row judges the mean and 3 sigma of 40 fixed seeds against 2 % FS, so we size with 2 % / 1.233. That
 gives N_u >= 86, and we take 88, the first count from 86 whose ABBA array stays within 2:1. The planned 3 sigma is
@@ -129,105 +156,188 @@ gives N_u >= 86, and we take 88, the first count from 86 whose ABBA array stays 
 | Run | Samples | Corner | Mean, % FS | Sigma, % FS | Mean +- 3 sigma |
 |---|---|---|---|---|---|
 | analysis | | every corner | 0 | 0.533 | -1.60 to 1.60 |
-| `signoff sim ... offset --schematic` | 40 | typ | 0.072 | 0.454 | -1.29 to 1.43 |
-| same | 40 | slow_hot_high | 0.072 | 0.453 | -1.29 to 1.43 |
-| same | 40 | fast_hot_high | 0.072 | 0.454 | -1.29 to 1.43 |
-| `signoff sim ... offset --schematic --samples 300` | 300 | typ | 0.020 | 0.497 | -1.47 to 1.51 |
-| same | 300 | slow_hot_high | 0.020 | 0.496 | -1.47 to 1.51 |
-| same | 300 | fast_hot_high | 0.020 | 0.497 | -1.47 to 1.51 |
+| `signoff sim ... offset --schematic` | 40 | typ | -0.034 | 0.583 | -1.78 to 1.72 |
+| same | 40 | slow_hot_high | -0.034 | 0.582 | -1.78 to 1.71 |
+| same | 40 | fast_hot_high | -0.034 | 0.584 | -1.78 to 1.72 |
+| `... offset --schematic --samples 300` | 300 | typ | -0.027 | 0.542 | -1.65 to 1.60 |
+| same | 300 | slow_hot_high | -0.027 | 0.541 | -1.65 to 1.60 |
+| same | 300 | fast_hot_high | -0.027 | 0.542 | -1.65 to 1.60 |
 
-The 300-seed sigma lies 7 % under the analysis, 1.7 times the 4 % standard error of a sigma from 300 samples. The
-first 40 seeds happen to sit lower still. The offset does not depend on the corner, because it is a ratio of
-saturation currents.
+The quad's instances now take their mismatch in a new order, since the netlist lists the quad by its new roles, so
+these seeds are a new draw. The 40-sample sigma lies 9 % over the analysis, inside the 11 % that a sigma from 40
+samples carries at one standard error, and it leaves 0.22 % FS of the row. Over 300 samples the sigma lies 1.7 %
+over the analysis. The offset does not depend on the corner, because it is a ratio of saturation currents.
 
 ## Gain and degeneration
 
-The dc bench fits IOUTN - IOUTP = k 2 I_W x w + c over x and w in +-0.8 and fails unless k lies within 5 % of +1.
-The schematic gives k from 0.993 (slow_hot_low) to 0.999 (fast_cold) and at most 0.024 % FS of nonlinearity
-(`signoff sim ... dc --schematic`). The analysis (`medrin.sizing.gain` with the quad's current gain of 250 at
-slow_hot_low to 1,400 at fast_cold_low) puts k at 0.996 to 0.999, since only the quad's alpha lowers it. At
-x = w = 0.5 the output lies within 2 % of 5 uA at typ, as `tests/test_multiplier.py` checks.
+The dc bench fits IOUTN - IOUTP = k 2 I_X x w + c over x and w in +-0.8 and fails unless k lies within 5 % of +1.
+The schematic gives k from 0.989 (slow_hot_low) to 0.999 (fast_cold) and at most 0.023 % FS of nonlinearity
+(`signoff sim ... dc --schematic`). The quad's base current now comes out of the w pair's emitter currents, and
+more of it on the side that carries less, so it narrows the split that the quad sees by 1/(1 + 2 r), with
+r = I_X / (beta I_W). With the quad's alpha, `medrin.sizing.gain` puts k at 0.988 (slow_hot_low) to 0.998
+(fast_cold), within 0.13 % of the dc bench at each corner. `tests/test_multiplier.py` holds the two within 0.3 % at
+slow_hot_low, where the quad's current gain is least and the base current takes 0.80 % of the gain.
+At x = w = 0.5 the output lies within 2 % of 5 uA at typ, as `tests/test_multiplier.py` checks.
 
-Emitter degeneration buys no offset. With R_E in each quad device's emitter and the x pair degenerated to the same
-current-resistance product, the small-signal gain falls by r_e/(r_e + R_E), with r_e = 2 V_T / I_W, and the offset
+Emitter degeneration buys no offset. With R_E in each quad device's emitter and the w pair degenerated to the same
+current-resistance product, the small-signal gain falls by r_e/(r_e + R_E), with r_e = 2 V_T / I_X, and the offset
 falls by the same factor (`python -m medrin.study degeneration`, R_E = 2 kohm, 10 seeds):
 
 | Figure at typ | R_E = 0 | R_E = 2 kohm | Ratio | r_e/(r_e + R_E) |
 |---|---|---|---|---|
-| fitted k over +-0.8 | 0.9974 | 0.8303 | 0.832 | 0.721 |
-| gain at x = w = 0.05 | 0.9980 | 0.7254 | 0.727 | 0.721 |
-| rms offset, % FS | 0.467 | 0.339 | 0.726 | 0.721 |
+| fitted k over +-0.8 | 0.9957 | 0.8288 | 0.832 | 0.721 |
+| gain at x = w = 0.05 | 0.9952 | 0.7228 | 0.726 | 0.721 |
+| rms offset, % FS | 0.568 | 0.412 | 0.726 | 0.721 |
 
 The fitted k falls less than the small-signal gain, because the degenerated surface bends over the larger tails, so
 it misses the factor by 15 %. In units of the small-signal gain the offset is unchanged, and R_E stays zero.
 
-## Bandwidth remedies
+## Bandwidth
 
-At N_u = 88 the collector and x nodes carry 176 units each, and 3.4 fF of wiring per unit puts 0.6 pF more on each.
-We compared the remedies at slow_hot_low with that wiring, x driven and w at full scale (`remedies` and the analysis):
+With w at full scale each tail's current passes whole through one quad device, and the x path has two poles: the
+tail node, 1/gm of that device against its emitter and the tail wiring, and the collector node, the regulated
+cascode's source against the quad collector capacitance. The pair node leaves the x path. The tail pole is
+I_X / (2 pi n V_T C_tail), and I_X is fixed by i_fs, so the lever is the tail wiring. The x drive moves the two tails
+in antiphase, so a capacitor from XP to XN counts twice.
+
+### Wiring allowance
+
+The quad's own wiring comes from signoff's extraction of hbt_quad_nx88 with the narrow emitter tracks (see the
+primitives note, section Tail wiring): 401.75 fF on each collector net and 538.96 fF on each tail net, 117.85 fF of
+which couples XP to XN. That is 2.28 fF, 3.06 fF and 0.67 fF a unit over the 176 units of a net. With this wiring
+alone the analysis gives 32.1 MHz at slow_hot_low. The synapse's routes from the quad ports to the cascodes and the
+tail drivers come on top. `python -m medrin.sizing` finds that 0.444 fF a unit, to ground on each collector and
+tail net, takes slow_hot_low to 30 MHz, and we plan 0.4 fF a unit, 70 fF a net. The synapse layout must keep its
+collector and tail nets within these figures:
+
+| Net | Quad, fF | Routes, fF | Allowance, fF |
+|---|---|---|---|
+| C1, C2 to ground | 401.75 | 70.4 | 472.2 |
+| XP, XN to ground, coupling included | 538.96 | 70.4 | 609.4 |
+| XP to XN | 117.85 | 0 | 117.85 |
+
+The remedy, bandwidth and damping tables below carry this allowance as capacitors on the schematic. At slow_hot_low
+the analysis puts the tail pole at 40.0 MHz, the boosted collector at 43.7 MHz and the w node at 54.8 MHz.
+
+### Remedies
+
+We compared the remedies at slow_hot_low with x driven and w at full scale (`remedies` and the analysis):
 
 | Case | ngspice, MHz | Peaking, dB | Analysis, MHz |
 |---|---|---|---|
-| plain cascode, I_X = 10 uA | 19.6 | 0.00 | 19.5 |
-| plain cascode, I_X = 20 uA | 24.8 | 0.00 | 24.3 |
-| plain cascode, I_X = 40 uA | 27.5 | 0.00 | 26.7 |
-| regulated cascode, I_X = 10 uA | 26.3 | 0.38 | 26.1 |
-| regulated cascode, I_X = 20 uA | 34.9 | 0.46 | 34.1 |
-| regulated cascode, I_X = 40 uA | 39.8 | 0.48 | 38.8 |
-| no cascode, I_X = 20 uA | 65.7 | 0.00 | 66.0 |
+| plain cascode, allowed wiring | 22.7 | 0.00 | 22.5 |
+| regulated cascode, allowed wiring, I_W = 5 uA | 30.6 | 0.37 | 30.2 |
+| regulated cascode, allowed wiring, I_W = 10 uA | 30.6 | 0.37 | 30.2 |
+| regulated cascode, allowed wiring, I_W = 20 uA | 30.6 | 0.37 | 30.2 |
+| regulated cascode, no wiring | 59.9 | 0.26 | 60.2 |
+| regulated cascode, XP to XN coupling taken to ground | 32.1 | 0.38 | 31.6 |
+| no cascode, allowed wiring | 39.7 | 0.00 | 40.0 |
 
-- The plain cascode's gate sits on a replica of it at the reference. Raising I_X moves the x pole up, but the
-  collector pole then holds the response below 28 MHz.
+- The plain cascode's gate sits on a replica of it at the reference. Its collector pole holds the response near
+  23 MHz.
 - The regulated cascode lowers the collector node's impedance by the booster's gain. The booster loop closes against
   the cascode's own gm/C, so a bare capacitor at the booster output leaves it poorly damped. The 40 kohm in series
   with the capacitor adds a zero near 10 MHz, which keeps the peaking under 0.5 dB.
+- The w-pair current does not move the x bandwidth, as expected with x on the tails.
+- A quiet track between the emitter tracks would turn the XP to XN coupling into capacitance to ground. It buys
+  1.5 MHz at the same size, but in the quad it added more to ground than it removed, so the quad has narrow emitter
+  tracks instead.
 - Without cascodes the collectors sit on the load's VDD/2. That removes the collector pole, but it would put the
   quad's collector capacitance of every synapse onto the shared output line of a row, so we record the case and keep
   the cascodes.
-- An npn13G2 common-base cascode gave 32.6 MHz at I_X = 20 uA in the probe that the architecture note reports
-  (section "Offset and bandwidth are the contested rows"). Its collector would sit at the load's VDD/2, which
-  follows VDD, so we did not run it again.
 
-We chose the regulated cascode with I_X = 20 uA, the least x-pair current that reaches 30 MHz with the booster. It
-gives 34.9 MHz with 0.46 dB of peaking at slow_hot_low, and 34.9 MHz to 59.1 MHz over the nine corners (`bandwidth`).
-At the THD point, x = w = 0.8, the weakest collector carries 3.6 uA and the peaking stays at 0.32 dB or less
-(`damping`). The analysis lands within 5 % of every ngspice figure in the remedy table.
+The analysis lands within 2 % of every ngspice figure in the remedy table. Over the nine corners (`bandwidth`) the
+regulated cascode gives 30.6 MHz to 52.9 MHz:
 
-![Feasible region in N_u and I_X](sizing.png)
+| Corner | Bandwidth, MHz | Peaking, dB |
+|---|---|---|
+| typ | 40.4 | 0.34 |
+| slow_cold_low | 45.4 | 0.35 |
+| slow_cold_high | 45.9 | 0.35 |
+| slow_hot_low | 30.6 | 0.37 |
+| slow_hot_high | 30.8 | 0.37 |
+| fast_cold_low | 52.3 | 0.33 |
+| fast_cold_high | 52.9 | 0.32 |
+| fast_hot_low | 35.0 | 0.34 |
+| fast_hot_high | 35.2 | 0.34 |
+
+### Away from x = 0
+
+The bandwidth row drives x about zero. At x = w = 0.8 (`damping`) one tail carries 18 uA and the other 2 uA, and the
+slow tail carries half of the x signal. Scaled from the 40.0 MHz tail pole at 10 uA, the two tails' poles sit near
+8 MHz and 72 MHz at slow_hot_low, and the mean of two such single poles falls by 3 dB at about 12 MHz:
+
+| Corner | Bandwidth at x = w = 0.8, MHz | Peaking, dB |
+|---|---|---|
+| typ | 15.0 | 0.22 |
+| slow_cold_low | 17.3 | 0.24 |
+| slow_hot_low | 11.9 | 0.24 |
+| fast_cold_low | 18.7 | 0.20 |
+| fast_hot_low | 12.7 | 0.20 |
+
+The high-supply corners agree with the low ones within 0.1 MHz. No row judges this, and the THD row's 100 kHz is far
+below it. It is the price of the port roles, since with x on the pair the pair node carried little capacitance.
+At the THD point the weakest collector carries 3.6 uA and the peaking stays at 0.24 dB or less, so the booster stays
+damped.
+
+### w-pair current
+
+The pair current no longer sets the x bandwidth, so `medrin.sizing.choose` takes the least of 5, 10 and 20 uA that
+keeps the quad's base current error within 1 % at every corner and the hand dynamic range 6 dB above the row at the
+noise bench's worst point:
+
+| I_W | Base current error, slow_hot_low | Dynamic range, hand | w node pole, slow_hot_low |
+|---|---|---|---|
+| 5 uA | 1.59 % | 70.17 dB | 27.8 MHz |
+| 10 uA | 0.80 % | 71.93 dB | 54.8 MHz |
+| 20 uA | 0.40 % | 73.18 dB | 106.8 MHz |
+
+We chose 10 uA. The pair runs at the shunt's density, so its current leaves the collector window unchanged. Each uA
+of I_W costs 2 uA of supply through the VB1 branch, and against the first sizing's 20 uA x pair the choice saves
+20 uA, 97.1 uA to 77.1 uA at typ in the `op` table.
+
+![Feasible region in N_u and tail wiring](sizing.png)
 
 The plot comes from `python doc/sizing_plot.py`. It shades the offset limit and the region under the analytic
-30 MHz contour at slow_hot_low, and marks the chosen point.
+30 MHz contour at slow_hot_low against the tail wiring a unit, with the coupling counted twice and the collector
+nets at their allowance, and marks the quad as extracted and with the route allowance.
 
 ## Chosen point and margins
 
 | Figure | Chosen point | Limit or plan | Margin |
 |---|---|---|---|
 | N_u | 88 | 86 for offset | 2 units |
-| offset, 40 samples, worst corner | 1.43 % FS | 2 % FS | 0.57 % FS |
-| offset, 300 samples, worst corner | 1.51 % FS | 2 % FS | 0.49 % FS |
-| bandwidth at slow_hot_low, estimated wiring | 34.9 MHz | 30 MHz planned, 20 MHz row | 4.9 MHz |
-| peaking | 0.46 dB | 1 dB | 0.54 dB |
-| supply current, worst full-scale point | 97.3 uA | 250 uA | 153 uA |
-| nonlinearity | 0.024 % FS | 1 % FS | 0.98 % FS |
-| fitted k | 0.993 to 0.999 | 1 +- 0.05 | 0.043 |
+| offset, 40 samples, worst corner | 1.78 % FS | 2 % FS | 0.22 % FS |
+| offset, 300 samples, worst corner | 1.65 % FS | 2 % FS | 0.35 % FS |
+| bandwidth at slow_hot_low, allowed wiring | 30.6 MHz | 30 MHz planned, 20 MHz row | 0.6 MHz on the plan |
+| peaking at slow_hot_low | 0.37 dB | 1 dB in the review | 0.63 dB |
+| supply current, worst dc sweep point | 77.2 uA | 250 uA | 172.8 uA |
+| nonlinearity | 0.023 % FS | 1 % FS | 0.98 % FS |
+| fitted k | 0.989 to 0.999 | 1 +- 0.05 | 0.039 |
 | largest npn13G2 VCE, dc sweep | 0.773 V | 1.5 V | 0.73 V |
-| area estimate | 22,400 um2 | 10,000 um2 stretch | unmet |
+| area estimate | 21,400 um2 | 10,000 um2 stretch | unmet |
 
-The row figures come from `signoff sim ... dc --schematic` and `offset --schematic` at 3f137d9. The largest VCE
-belongs to the diode-connected devices, whose VCE is their VBE.
+The row figures come from `signoff sim ... dc --schematic` and `offset --schematic` at 7b6aea6. The bandwidth is the
+`remedies` figure with the route allowance on the schematic, since the ac bench is not written yet. The largest
+VCE belongs to the diode-connected devices, whose VCE is their VBE. The thd, thd_mismatch and dynamic range
+figures are in the datasheet draft.
 
-The area is an estimate from the unit count. The quad with one ring of dummies takes 15,560 um2 at the hbt_quad
-pitch, and the x pair, shunt, mirror, boosters, capacitors and resistors take the rest. Under this kit's mismatch
-model the quad alone needs 4 x 86 units, so the 10,000 um2 stretch row stays unmet, and N_u is not cut.
+The area is an estimate from the unit count (`medrin.sizing.area`). The quad with one ring of dummies takes
+15,560 um2 at the hbt_quad pitch, and the w pair, shunt, mirror, boosters, capacitors and resistors take the rest.
+Under this kit's mismatch model the quad alone needs 4 x 86 units, so the 10,000 um2 stretch row stays unmet, and
+N_u is not cut.
 
 ## Special cases
 
 - At x = w = 0 a quad unit carries about 57 nA, and its VBE runs from 0.48 V (fast_hot_high) to 0.67 V
   (slow_cold_low) in the `op` table. That is below the 0.65 V to 0.96 V over which the kit states its HBT model is
-  fitted, so the quad's figures rest on the model's extrapolation.
+  fitted, so the quad's figures rest on the model's extrapolation. At x = w = 0.8 the least quad VCE is 0.344 V at
+  slow_hot_low, also below the 0.4 V from which the fit starts.
 - The resistors and capacitors are typical in every locked corner. REF scales with the rppd sheet, so a sheet
   15 % high would move REF up by about 70 mV, which the cold, low-supply corner's 0.135 V upper margin absorbs.
 - A tail at zero current leaves its emitters floating, and at the hot corners ngspice's default solver met singular
-  matrices and spent minutes in gmin stepping. The benches use KLU, 1 Tohm shunts, an abstol of 10 fA and a starting
-  guess. In a dc run at slow_hot_high before 3f137d9, the default abstol left single sweep points 120 nA off, which
-  read as 0.6 % FS of nonlinearity.
+  matrices and spent minutes in gmin stepping. The benches use KLU, 1 Tohm shunts, an abstol of 10 fA, a gmin of
+  1 fS and a starting guess with the w pins at 1.33 V. In a dc run at slow_hot_high in the first sizing, the default
+  abstol left single sweep points 120 nA off, which read as 0.6 % FS of nonlinearity. Without the gmin line, single
+  mismatch samples of the offset and thd benches failed to converge in the new roles. With it, 236 runs of the four
+  benches at the nine corners, with 120 offset and 80 thd mismatch samples, all converged.

@@ -1,10 +1,11 @@
 # Synapse datasheet, draft
 
 The synapse is a four-quadrant current-mode translinear multiplier on IHP SG13G2. The driver sinks the two inputs
-as current pairs, and the block returns the product as a differential output current, IOUTN - IOUTP = 2 I_W x w.
-The circuit and its sizing are described in the sizing note. This draft holds the signal-path figures of the
-schematic, harmonic distortion and noise, with the two checks that stand behind each. The layout is not drawn yet,
-so no figure here is after extraction, and the bandwidth, feedthrough and PSRR figures wait for the ac bench.
+as current pairs, x into the quad's tails and w into the diode pair, and the block returns the product as a
+differential output current, IOUTN - IOUTP = 2 I_X x w. The circuit and its sizing are described in the sizing
+note. This draft holds the signal-path figures of the schematic, harmonic distortion and noise, with the two checks
+that stand behind each. The layout is not drawn yet, so no figure here is after extraction, and the bandwidth,
+feedthrough and PSRR figures wait for the ac bench.
 
 ## Ports
 
@@ -12,8 +13,8 @@ so no figure here is after extraction, and the bandwidth, feedthrough and PSRR f
 |---|---|---|
 | VDD | supply | 3.3 V nominal |
 | VSS | supply | ground and substrate |
-| XP, XN | current out | the driver sinks I_X(1 + x) and I_X(1 - x) |
-| WP, WN | current out | the driver sinks I_W(1 + w) and I_W(1 - w) |
+| XP, XN | current out | quad tails; the driver sinks I_X(1 + x) and I_X(1 - x) |
+| WP, WN | current out | w pair emitters; the driver sinks I_W(1 + w) and I_W(1 - w) |
 | IBIAS | current out | the driver sinks the bias current |
 | IOUTP, IOUTN | current in | the output pair, each held at VDD/2 by the load |
 
@@ -25,12 +26,24 @@ so no figure here is after extraction, and the bandwidth, feedthrough and PSRR f
 | Temperature | -20 C to 85 C |
 | Process | typical, and the slow and fast MOS and HBT sections together |
 | Bias current | 10 uA |
-| x-pair current I_X | 20 uA |
-| Weight current I_W | 10 uA, so full scale is 20 uA |
+| Tail current I_X | 10 uA, so full scale is 20 uA |
+| w pair current I_W | 10 uA |
 
-The nine locked corners combine these. Unless a section names another run, every figure below is on the schematic
-at all nine, from one command run at commit 87d6d76 with one ngspice thread a run. The design review gives each
-bench's time per corner in its bench times, under R10.
+The driver's sinks see these pin voltages over the nine corners at x = w = 0 and at x, w = +-0.8, and must hold
+their current down to the compliance:
+
+| Pins | Pin voltage | Sink compliance |
+|---|---|---|
+| XP, XN | 0.680 V to 0.868 V | 0.6 V |
+| WP, WN | 1.145 V to 1.519 V | 1.0 V |
+| IBIAS | 1.831 V to 2.647 V | |
+
+The sizing note gives the runs behind these figures and an hv nmos sink that meets them. A sink whose current falls
+by more than about 1 % at its compliance uses up the dc bench's gain margin.
+
+The nine locked corners combine the conditions. Unless a section names another run, every figure below is on the
+schematic at all nine, from one command run at commit 7b6aea6 with one ngspice thread a run. The design review gives
+each bench's time per corner in its bench times, under R10.
 
 ## Harmonic distortion
 
@@ -45,99 +58,111 @@ at VDD/2, and takes IOUTN - IOUTP. The transient settles for one period and keep
 
 From `python -m medrin.study thd --workers 1`:
 
-| Corner | THD, first record, dB | THD, second record, dB | Difference, dB | Fundamental, uA |
-|---|---|---|---|---|
-| typ | -71.21 | -71.19 | 0.017 | 12.763 |
-| slow_cold_low | -69.28 | -69.26 | 0.017 | 12.759 |
-| slow_cold_high | -69.28 | -69.26 | 0.017 | 12.759 |
-| slow_hot_low | -69.52 | -69.50 | 0.018 | 12.709 |
-| slow_hot_high | -69.53 | -69.51 | 0.018 | 12.709 |
-| fast_cold_low | -73.23 | -73.22 | 0.017 | 12.787 |
-| fast_cold_high | -73.23 | -73.22 | 0.017 | 12.787 |
-| fast_hot_low | -71.92 | -71.91 | 0.018 | 12.771 |
-| fast_hot_high | -71.93 | -71.91 | 0.018 | 12.771 |
+| Corner | THD, first record, dB | THD, second record, dB | Difference, dB | Fundamental, uA | Quad VCE min, V |
+|---|---|---|---|---|---|
+| typ | -92.64 | -92.63 | 0.015 | 12.740 | 0.364 |
+| slow_cold_low | -91.99 | -91.97 | 0.015 | 12.729 | 0.375 |
+| slow_cold_high | -92.03 | -92.01 | 0.015 | 12.729 | 0.380 |
+| slow_hot_low | -87.92 | -87.91 | 0.016 | 12.658 | 0.344 |
+| slow_hot_high | -87.96 | -87.94 | 0.016 | 12.658 | 0.349 |
+| fast_cold_low | -97.74 | -97.73 | 0.011 | 12.777 | 0.377 |
+| fast_cold_high | -97.80 | -97.79 | 0.011 | 12.777 | 0.382 |
+| fast_hot_low | -93.02 | -93.01 | 0.015 | 12.753 | 0.345 |
+| fast_hot_high | -93.07 | -93.05 | 0.015 | 12.753 | 0.350 |
 
-The two records agree within 0.02 dB at every corner, against the 1 dB that `tests/test_multiplier.py` allows at
-typ. The first record reads 0.02 dB lower because `linearize` interpolates linearly between the simulator's
-points. On the stand-in case of `tests/test_measure.py`, whose second and third harmonics are known, the second
-record reads -39.117 dB against -39.117 dB by hand, and the first -39.132 dB.
+The thd row is met with 47.9 dB to spare at slow_hot_low, its worst corner. The two records agree within 0.02 dB
+at every corner, against the 1 dB that `tests/test_multiplier.py` allows at typ. The first record reads about
+0.015 dB lower because `linearize` interpolates linearly between the simulator's points. On the stand-in case of
+`tests/test_measure.py`, whose second and third harmonics are known, the second record reads -39.117 dB against
+-39.117 dB by hand, and the first -39.132 dB.
 
-The step was chosen from `python -m medrin.study thd_step --workers 1`, which runs the bench at typ with the same
+The post also prints the least VCE of any quad device over the record. It falls at the trough, x = +-0.8 with
+w = 0.8, and `tests/test_multiplier.py` holds it within 5 mV of the dc operating point there at typ.
+
+The step was chosen from `python -m medrin.study thd_step --workers 5`, which runs the bench at typ with the same
 record and a smaller largest step:
 
 | Largest step, periods | THD, first record, dB | THD, second record, dB | ngspice, s |
 |---|---|---|---|
-| 1/64 | -71.220 | -71.158 | 2.9 |
-| 1/128 | -71.206 | -71.188 | 5.6 |
-| 1/256 | -71.200 | -71.196 | 7.0 |
-| 1/512 | -71.199 | -71.198 | 11.9 |
+| 1/64 | -92.587 | -92.546 | 2.1 |
+| 1/128 | -92.644 | -92.629 | 5.1 |
+| 1/256 | -92.656 | -92.652 | 7.1 |
+| 1/512 | -92.659 | -92.657 | 10.2 |
 
-At 1/128 both figures stand within 0.01 dB of the finest step at half its time. One period of settling is
-enough. In a scratch run of six periods at 1/512 and typ, before the bench was fixed, every window from the first
-period on gave the same THD within 1e-5 dB. That run is not kept as a command.
+At 1/128 both figures stand within 0.03 dB of the finest step at half its time. The four runs shared the machine
+with other runs, so their times are longer than the bench times of the design review. One period of settling is
+enough. In a scratch run of six periods at 1/512 and typ, in the first sizing, every window from the first period
+on gave the same THD within 1e-5 dB. That run is not kept as a command.
 
 ## Harmonic distortion over mismatch
 
-The thd row is judged on the nominal schematic, as the specification writes it, and the figures above hold no
-mismatch. With the kit's mismatch the symmetric schematic loses its cancellation of even harmonics, and the second
-harmonic takes over. `python -m medrin.study thd_mismatch --workers 6` at commit 1b74dc4 runs the thd bench over
-seeds 1 to 40 at typ:
+The thd_mismatch row runs the thd bench over 40 fixed mismatch seeds at typ and judges every sample against
+-40 dB. `signoff sim signoff/synapse.toml thd --schematic` meets it with -92.85 dB to -89.47 dB, the worst at seed
+16. `python -m medrin.study thd_mismatch --workers 5` runs seeds 1 to 40 at typ and at slow_hot_low:
 
-- 7 of the 40 samples stand past -40 dB, the worst at -32.2 dB (seed 39), and the median is -45.2 dB.
-- In every sample the second harmonic is 0.468 times the record's mean output.
+| Corner | Worst THD, dB | Worst seed | Median THD, dB | Worst second harmonic, dB | Samples past -40 dB |
+|---|---|---|---|---|---|
+| typ | -89.49 | 16 | -92.09 | -94.10 | 0 of 40 |
+| slow_hot_low | -85.79 | 16 | -87.58 | -90.76 | 0 of 40 |
 
-The ratio shows the cause. A VBE mismatch shifts a pair's tanh argument by some theta, and
-tanh(atanh(x) + theta) is about x + theta (1 - x^2). One theta gives both the mean and, through
-x^2 = 0.32 - 0.32 cos(2 omega t) at 80 % FS, a second harmonic of 0.32 / 0.68 = 0.47 of the mean. Under mismatch the
-thd row is therefore an offset row at w = 0.8: -40 dB needs the record's mean within 0.273 uA, or 1.36 % FS.
+The study's worst figure at typ lies 0.02 dB from signoff's, and both put it at seed 16. Mismatch costs at most
+3.2 dB of THD at either corner, and the second harmonic, which the matched schematic cancels to about -149 dB,
+stays 50 dB under the row.
 
-The mean's spread is 0.222 uA, 2.2 times the offset row's 0.099 uA at x = w = 0. In the analysis the x pair's
-mismatch enters the output weighted by w, so the offset row at w = 0 cannot see it. The kit's npn13G2 takes
-mm_ok=0 to drop an instance's mismatch, and `python -m medrin.study mismatch_parts --workers 7` at commit ba18f21
-splits the spread over the same 40 seeds:
+With x on the diode pair, as in the first sizing, the same bench put 7 of 40 samples past -40 dB at typ, the worst
+at -32.2 dB (seed 39), with a median of -45.2 dB (`thd_mismatch` at commit 1b74dc4). A VBE mismatch shifted the
+pair's tanh argument by some theta, and tanh(atanh(x) + theta) is about x + theta (1 - x^2), so the second harmonic
+was 0.468 times the record's mean output in every sample. With x on the tails the output is
+I_XP T1(w) - I_XN T2(w), a straight line in the x currents, and mismatch leaves a gain error and an offset.
+`tests/test_multiplier.py` runs seed 39 at typ, which must meet -40 dB with its second harmonic under -60 dB.
+
+The kit's npn13G2 takes mm_ok=0 to drop an instance's mismatch, and `python -m medrin.study mismatch_parts
+--workers 5` splits the record's mean over the same 40 seeds at typ:
 
 | Mismatch at typ | Mean output sigma, uA | Worst THD, dB | Samples past -40 dB |
 |---|---|---|---|
-| every device | 0.2218 | -32.19 | 7 of 40 |
-| x pair matched | 0.1026 | -39.42 | 1 of 40 |
-| quad matched | 0.2100 | -33.71 | 8 of 40 |
+| every device | 0.0430 | -89.49 | 0 of 40 |
+| w pair matched | 0.0393 | -90.85 | 0 of 40 |
+| quad matched | 0.0001 | -89.62 | 0 of 40 |
 
-The x pair's 16 units a device give most of the spread, and the quad's 88 units alone already exceed the 0.091 uA
-that -40 dB at 3 sigma allows. Since the spread of each part falls as the square root of its units, meeting that
-would take roughly twice the quad's units and fifteen times the x pair's, which the sizing has not weighed against
-area and bandwidth. `tests/test_multiplier.py` keeps seed 39 as an expected failure.
+The quad now sets the whole mean, and the w pair's mismatch reaches it only through the quad's imbalance. In the
+first sizing the mean's sigma was 0.222 uA, most of it from the x pair. Matching the w pair improves the worst THD
+by 1.36 dB and matching the quad by 0.13 dB, and neither brings it back to the matched -92.64 dB.
 
 ## Noise and dynamic range
 
 ngspice's `.noise` reads only node voltages, and a node held by a source carries none. The noise bench therefore
 runs each output current through a 0 V source into its load and turns it into a node voltage with a 1 V/A
-current-controlled source. `.noise` runs on the difference of the two nodes, with w at full scale and x = 0, from
-1 Hz to 1 MHz at 20 points a decade. The post integrates the density squared over the band and gives the dynamic
-range as the rms of a full-scale sine, 14.14 uA, over the integrated noise. It fails on a total that is zero,
-negative or not finite.
+current-controlled source. `.noise` runs on the difference of the two nodes from 1 Hz to 1 MHz at 20 points a
+decade, at x = w = 0 and at each of the eight combinations of x and w at 0 and full scale. The post integrates each
+density squared over the band, takes the largest total and gives the dynamic range as the rms of a full-scale sine,
+14.14 uA, over it. It fails on a total that is zero, negative or not finite.
 
-From `python -m medrin.study noise --workers 1`:
+From `python -m medrin.study noise --workers 5`:
 
-| Corner | Noise, nA rms | Shot-noise estimate, nA rms | Dynamic range, dB |
+| Corner | Noise at x = w = 0, nA rms | Largest noise, nA rms | Dynamic range, dB |
 |---|---|---|---|
-| typ | 3.115 | 3.100 | 73.14 |
-| slow_cold_low | 3.118 | 3.100 | 73.13 |
-| slow_cold_high | 3.118 | 3.100 | 73.13 |
-| slow_hot_low | 3.114 | 3.100 | 73.14 |
-| slow_hot_high | 3.114 | 3.100 | 73.14 |
-| fast_cold_low | 3.114 | 3.100 | 73.14 |
-| fast_cold_high | 3.114 | 3.100 | 73.14 |
-| fast_hot_low | 3.113 | 3.100 | 73.15 |
-| fast_hot_high | 3.113 | 3.100 | 73.15 |
+| typ | 2.538 | 3.598 | 71.89 |
+| slow_cold_low | 2.537 | 3.604 | 71.88 |
+| slow_cold_high | 2.537 | 3.603 | 71.88 |
+| slow_hot_low | 2.540 | 3.593 | 71.90 |
+| slow_hot_high | 2.540 | 3.593 | 71.90 |
+| fast_cold_low | 2.537 | 3.599 | 71.89 |
+| fast_cold_high | 2.537 | 3.599 | 71.89 |
+| fast_hot_low | 2.540 | 3.595 | 71.90 |
+| fast_hot_high | 2.540 | 3.595 | 71.90 |
 
-The output noise is shot noise. With w at full scale the WP tail carries 2 I_W and the WN tail nothing. The two
-collectors of the WP pair share a fixed tail, so their shot noise reaches the difference whole, 2q 2 I_W. The x
-devices run into ideal sinks, so their shot noise becomes a base voltage that the quad's net transconductance
-I_W w / V_T returns as 2q 2 I_W^2 w^2 / I_X. Together that is 2q 30 uA over 1 MHz, 3.100 nA, which
-`medrin.sizing.output_noise` computes. The simulated figure stands 0.5 % above it at typ, and
-`tests/test_multiplier.py` holds the two within 10 %. In `signoff sim signoff/synapse.toml noise --schematic
---corner typ` the density is 7.0 pA/sqrt(Hz) at 1 Hz and 3.1 pA/sqrt(Hz) from 1 kHz up, and what lies above the
-1 kHz level adds 0.2 % to the noise power.
+The output noise is shot noise, and its hand figure comes from `medrin.sizing.output_noise`:
+
+- Each tail's two collectors share a current held by its sink, so their shot noise reaches the difference as
+  2q I_t (1 - w^2), or 2q 2 I_X (1 - w^2) over both tails.
+- The w devices run into their sinks, so their shot noise becomes a base voltage that the quad's slope
+  2 I_X x (1 - w^2) / (2 V_T) returns as 2q 2 I_X^2 x^2 (1 - w^2) / I_W.
+
+The largest total is at x = +-1 and w = 0, where the two terms are equal, 2q 40 uA over 1 MHz, or 3.580 nA. The
+bench reads 3.598 nA at typ, 0.5 % above it, and 2.538 nA against 2.532 nA at x = w = 0.
+`tests/test_multiplier.py` holds both within 5 % at typ. With w at full scale every tail passes whole to one
+collector and the shot-noise terms vanish, so the point the bench used to run flattered the dynamic range.
 
 Two checks stand behind the bench itself:
 
@@ -149,6 +174,13 @@ Two checks stand behind the bench itself:
 
 ## Breakdown
 
-Every bench reports the largest VCE of any npn13G2. Over the thd transient and at the noise operating point it is
+Every bench reports the largest VCE of any npn13G2. Over the thd transient and at the noise operating points it is
 0.773 V at the slow cold corners and 0.626 V at the fast hot corners, against the 1.5 V row, in both study runs
-above.
+above. It belongs to the diode-connected devices of the shunt and the w pair, whose VCE is their VBE.
+
+## Model range
+
+The quad runs at about 57 nA a unit at x = w = 0, with a VBE of 0.48 V to 0.67 V over the corners. The kit states
+its HBT model is fitted for VBE of 0.65 V to 0.96 V and VCE from 0.4 V. At the trough of the THD record the least
+quad VCE is 0.344 V at slow_hot_low and 0.345 V at fast_hot_low, both at 85 C, so there the quad's figures rest on the
+model's extrapolation in VCE as well as in VBE. The quad's collector sits at REF, inside its window, at every corner.
