@@ -167,8 +167,8 @@ Findings
        ``python -m medrin.study thd_step`` chose it, and the datasheet draft
        gives that table: at typ the step stands within 0.03 dB of a 1/512
        step at half its time. The bench times below give each corner.
-       ``.ci/run`` on a clean clone of 87d6d76 took 4 min 14 s in all, with
-       the signoff spec check at 46 s. Not yet built: a one-variant run
+       ``.ci/run`` on a clean clone of c680bfb took 4 min 59 s in all, with
+       the signoff spec check at 82 s. Not yet built: a one-variant run
        pinned to one core, with its stage times in the variants table.
 
 Found in the benches
