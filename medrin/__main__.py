@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import sys
 import tomllib
@@ -6,6 +7,7 @@ import warnings
 from pathlib import Path
 
 from .build import BuildError, build
+from .check import SIGNOFF, CheckError, check
 from .kit import KitError
 from .primitives import hbt_pair, hbt_quad
 from .multiplier import synapse
@@ -111,6 +113,13 @@ def main(arguments=None):
     symmetry.add_argument("configuration", type=Path)
     symmetry.add_argument("extracted", type=Path)
     symmetry.add_argument("cells", nargs="+")
+    checks = commands.add_parser("check", help="the project's own checks on a built synapse, beside signoff's figures")
+    checks.add_argument("folder", type=Path)
+    checks.add_argument("--corners", default="typ", help="locked corner names, or fast and slow, comma-separated")
+    checks.add_argument("--mc", type=int, default=40, metavar="N", help="offset mismatch samples")
+    checks.add_argument("--seed", type=int, default=1, help="first mismatch seed")
+    checks.add_argument("--workers", type=int, default=min(8, os.cpu_count() or 1))
+    checks.add_argument("--signoff", type=Path, default=SIGNOFF, help="signoff's run folder for its figures")
     options = parser.parse_args(arguments)
 
     try:
@@ -123,9 +132,12 @@ def main(arguments=None):
                 print(f"{cell.name}: {' '.join(str(path) for path in (gds, spice) if path)}")
                 for warning in caught:
                     print(f"medrin: {warning.message}", file=sys.stderr)
+        elif options.command == "check":
+            return check(options.folder, options.corners, options.mc, options.seed, options.workers,
+                         options.signoff)
         else:
             return symmetry_report(options)
-    except (KitError, BuildError, ReportError, ValueError, KeyError, OSError) as error:
+    except (KitError, BuildError, ReportError, CheckError, ValueError, KeyError, OSError) as error:
         print(f"medrin: {error}", file=sys.stderr)
         return 1
     return 0

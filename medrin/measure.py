@@ -41,7 +41,12 @@ class PlaneFit(NamedTuple):
 
 
 # RAW FILES
-def finite_number(text, path, where):
+def finite_number(text, path, where, complex_value=False):
+    if complex_value:
+        real, comma, imaginary = text.partition(",")
+        if not comma:
+            raise MeasureError(f"{path}: {where}: {text!r} is not a complex number")
+        return complex(finite_number(real, path, where), finite_number(imaginary, path, where))
     try:
         value = float(text)
     except ValueError:
@@ -72,8 +77,8 @@ def read_header(lines, path):
     if missing := [key for key in NEEDED_KEYS if key not in header]:
         raise MeasureError(f"{path}: the header has no {', '.join(missing)}")
     flags = header["Flags"].lower().split()
-    if "complex" in flags or "real" not in flags:
-        raise MeasureError(f"{path} holds {header['Flags']!r} values; only real values are read")
+    if len(set(flags) & {"real", "complex"}) != 1:
+        raise MeasureError(f"{path} holds {header['Flags']!r} values; only real or complex values are read")
     return header, row + 1
 
 
@@ -95,8 +100,8 @@ def read_variables(lines, row, path):
     return names, row + 1
 
 
-def read_values(lines, row, path, points, width):
-    values = np.empty((points, width))
+def read_values(lines, row, path, points, width, complex_values=False):
+    values = np.empty((points, width), dtype=complex if complex_values else float)
     for point in range(points):
         while row < len(lines) and not lines[row].strip():
             row += 1
@@ -105,7 +110,7 @@ def read_values(lines, row, path, points, width):
         words = lines[row].split()
         if len(words) != 2 or words[0] != str(point):
             raise MeasureError(f"{path}: line {row + 1}: expected the start of point {point}, found {lines[row]!r}")
-        values[point, 0] = finite_number(words[1], path, f"line {row + 1}")
+        values[point, 0] = finite_number(words[1], path, f"line {row + 1}", complex_values)
         for column in range(1, width):
             row += 1
             if row == len(lines) or not lines[row].strip():
@@ -114,7 +119,7 @@ def read_values(lines, row, path, points, width):
             if len(words) != 1:
                 raise MeasureError(f"{path}: line {row + 1}: expected one value of point {point}, "
                                    f"found {lines[row]!r}")
-            values[point, column] = finite_number(words[0], path, f"line {row + 1}")
+            values[point, column] = finite_number(words[0], path, f"line {row + 1}", complex_values)
         row += 1
 
     # Refuse any text after the last point, such as a second plot, because it would go unread.
@@ -125,7 +130,7 @@ def read_values(lines, row, path, points, width):
 
 
 def read_raw(path):
-    """The plot name and the vectors of an ASCII ngspice raw file, by lowercase name."""
+    """The plot name and the vectors of an ASCII ngspice raw file, by lowercase name, real or complex."""
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -144,7 +149,8 @@ def read_raw(path):
     if points < 1 or not names:
         raise MeasureError(f"{path} holds no points")
 
-    values = read_values(lines, row, path, points, len(names))
+    complex_values = "complex" in header["Flags"].lower().split()
+    values = read_values(lines, row, path, points, len(names), complex_values)
     return header["Plotname"], {name: values[:, column].copy() for column, name in enumerate(names)}
 
 

@@ -755,6 +755,53 @@ def noise_table(cell, workers):
     return "\n".join(lines)
 
 
+# SMALL-SIGNAL RESPONSE
+def ac_table(cell, workers):
+    """The ac bench at every corner, on the schematic and with the wiring allowance."""
+    table = corners()
+    netlists = (multiplier.netlist(cell), multiplier.netlist(cell, WIRING))
+    results = parallel([(timed_bench, (text, "ac", corner)) for text in netlists for corner in table.values()],
+                       workers)
+    count = len(table)
+    lines = ["| Corner | Bandwidth, MHz | With allowance, MHz | Peaking with allowance, dB | "
+             "At x = w = 0.8 with allowance, MHz | PSRR, dB | PSRR with allowance, dB | VCE max, V | ngspice, s |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for index, name in enumerate(table):
+        (seconds, plain), (_, wired) = results[index], results[count + index]
+        lines.append(f"| {name} | {plain['bandwidth_mhz']:.1f} | {wired['bandwidth_mhz']:.1f} | "
+                     f"{wired['peaking_db']:.2f} | {wired['bandwidth_large_mhz']:.1f} | {plain['psrr_db']:.1f} | "
+                     f"{wired['psrr_db']:.1f} | {plain['vce_max_v']:.3f} | {seconds:.1f} |")
+    return "\n".join(lines)
+
+
+def mismatch_ac(netlist_text, corner, seed):
+    code, output, error = bench_run(netlist_text, "ac", corner, True, seed)
+    if code:
+        raise StudyError(f"ac_{corner['name']} seed {seed}: the post script failed: {error.strip()}")
+    return printed(output)
+
+
+def ac_mismatch_table(cell, workers, seeds=range(1, 41)):
+    """The ac bench's figures over mismatch seeds at typ on the schematic, where the w feedthrough comes from."""
+    corner = corners()["typ"]
+    netlist = multiplier.netlist(cell)
+    seeds = list(seeds)
+    results = parallel([(mismatch_ac, (netlist, corner, seed)) for seed in seeds], workers)
+    lines = ["| Figure at typ | Least | Median | Greatest | Seed of the worst |", "|---|---|---|---|---|"]
+    for name, label, worst in (("feedthrough_db", "w feedthrough, dB", max), ("bandwidth_mhz", "Bandwidth, MHz", min),
+                               ("psrr_db", "PSRR, dB", min)):
+        values = [figures[name] for figures in results]
+        seed = seeds[values.index(worst(values))]
+        lines.append(f"| {label} | {min(values):.2f} | {float(np.median(values)):.2f} | {max(values):.2f} | "
+                     f"{seed} |")
+    past = sum(figures["feedthrough_db"] > FEEDTHROUGH_ROW for figures in results)
+    lines += ["", f"{past} of {len(seeds)} samples read a w feedthrough above {FEEDTHROUGH_ROW:g} dB."]
+    return "\n".join(lines)
+
+
+FEEDTHROUGH_ROW = -50.0
+
+
 def gain_check(netlist):
     """The dc bench and its post at typ on a built netlist, for the gain fault: the post's exit code."""
     try:
@@ -773,7 +820,8 @@ def full_scale_op_table(cell, workers):
 TABLES = {"remedies": remedy_table, "bandwidth": bandwidth_table, "damping": damping_table, "op": op_table,
           "op_full_scale": full_scale_op_table, "degeneration": degeneration_table, "sinks": sink_table,
           "thd": thd_table, "thd_step": step_table, "thd_mismatch": thd_mismatch_table,
-          "mismatch_parts": mismatch_parts_table, "noise": noise_table, "sink_widths": sink_width_table}
+          "mismatch_parts": mismatch_parts_table, "noise": noise_table, "sink_widths": sink_width_table,
+          "ac": ac_table, "ac_mismatch": ac_mismatch_table}
 
 
 def main(arguments=None):

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -137,7 +138,8 @@ def test_ngspice_raw_file_reads_right(runs):
     (lambda text: text.replace("No. Variables: 23", "No. Variables: 24"), "states 24 variables, but 23"),
     (lambda text: text.replace("No. Points: 9", "No. Points: 10"), "truncated: it ends after 9 of 10"),
     (lambda text: text.replace("\tv(xn)\t", "\tv(xp)\t"), "v\\(xp\\) is listed twice"),
-    (lambda text: text.replace("Flags: real", "Flags: complex"), "only real values"),
+    (lambda text: text.replace("Flags: real", "Flags: complex"), "is not a complex number"),
+    (lambda text: text.replace("Flags: real", "Flags: real complex"), "only real or complex values"),
     (lambda text: text.replace("Values:", "Binary:"), "binary raw file"),
 ])
 def test_damaged_raw_file_fails(tmp_path, runs, edit, message):
@@ -146,6 +148,18 @@ def test_damaged_raw_file_fails(tmp_path, runs, edit, message):
     with pytest.raises(MeasureError, match=message) as error:
         measure.read_raw(damaged)
     assert str(damaged) in str(error.value)
+
+
+def test_complex_raw_file_reads_right(runs):
+    plot, vectors = measure.read_raw(runs / "ac" / "ac_x.raw")
+    assert plot == "AC Analysis"
+    assert vectors["frequency"][0] == 1e3 and vectors["frequency"].dtype == complex
+    assert vectors["v(x)"] == pytest.approx([1] * 241)
+
+    # The 10 MHz pole of the stand-in turns the product by 45 degrees at its corner.
+    corner = np.argmin(np.abs(vectors["frequency"] - 1e7))
+    output = measure.output_current(vectors)[corner]
+    assert np.angle(output, deg=True) == pytest.approx(-45, abs=0.1)
 
 
 def test_missing_raw_file_fails(tmp_path):
@@ -242,6 +256,44 @@ def test_noise_bench_reads_a_resistor_into_a_short(runs):
     assert figures["vce_max_v"] == pytest.approx(1.0, rel=1e-5)
 
 
+def test_ac_bench_reads_the_stand_in(runs):
+    # The bench deck itself on a stand-in with a 10 MHz pole, 1 % of full scale of w feedthrough and 0.1 % of VDD
+    # in the product. With x at full scale the w drive gives 1.01 of full scale, so the feedthrough is 0.01 / 1.01.
+    # The supply term gives 20 nA/V through the pole, whose magnitude at 1 MHz is 1 / sqrt(1.01).
+    run, figures = post("ac_post.py", runs / "ac")
+    assert run.returncode == 0, run.stderr
+    assert figures["bandwidth_mhz"] == pytest.approx(10.0, rel=0.01)
+    assert figures["bandwidth_large_mhz"] == pytest.approx(10.0, rel=0.01)
+    assert figures["feedthrough_db"] == pytest.approx(20 * np.log10(0.01 / 1.01), abs=0.01)
+    rejection = (20e-6 / 3.3) / (20e-9 / np.sqrt(1.01))
+    assert figures["psrr_db"] == pytest.approx(20 * np.log10(rejection), abs=0.01)
+    assert figures["vce_max_v"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["x_gain_k"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["peaking_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("raw, message", [("ac_op_x.raw", r"ac_op_x.raw holds v\(w\) = 0, not 1"),
+                                          ("ac_op_supply.raw", r"ac_op_supply.raw holds v\(x\) = 0, not 0.8")])
+def test_ac_post_with_a_case_at_the_wrong_point_fails(tmp_path, runs, raw, message):
+    folder = tmp_path / "ac"
+    shutil.copytree(runs / "ac", folder)
+    shutil.copy(folder / "ac_op_w.raw", folder / raw)
+    run, figures = post("ac_post.py", folder)
+    assert run.returncode != 0
+    assert re.search(message, run.stderr) and len(run.stderr.splitlines()) == 1
+    assert figures == {}
+
+
+def test_ac_post_with_an_undriven_case_fails(tmp_path, runs):
+    folder = tmp_path / "ac"
+    shutil.copytree(runs / "ac", folder)
+    shutil.copy(folder / "ac_w.raw", folder / "ac_supply.raw")
+    run, figures = post("ac_post.py", folder)
+    assert run.returncode != 0
+    assert "has no vector v(vdd)" in run.stderr
+    assert figures == {}
+
+
 def test_noise_post_with_held_output_fails(runs):
     run, figures = post("noise_post.py", runs / "noise_held")
     assert run.returncode != 0
@@ -262,7 +314,8 @@ def test_noise_post_with_a_point_that_did_not_move_fails(tmp_path, runs):
 POST_RAWS = [("dc_post.py", "dc", "dc_full.raw"), ("offset_post.py", "offset", "offset.raw"),
              ("thd_post.py", "thd", "thd.raw"), ("thd_post.py", "thd", "thd_native.raw"),
              ("noise_post.py", "noise", "noise_op_x1_w0.raw"), ("noise_post.py", "noise", "noise_x0_w0.raw"),
-             ("noise_post.py", "noise", "noise_total_x-1_w1.raw")]
+             ("noise_post.py", "noise", "noise_total_x-1_w1.raw"), ("ac_post.py", "ac", "ac_op_w_full.raw"),
+             ("ac_post.py", "ac", "ac_x.raw"), ("ac_post.py", "ac", "ac_supply.raw")]
 
 
 @pytest.mark.parametrize("script, case, raw", POST_RAWS)
@@ -282,14 +335,15 @@ def test_post_with_garbled_raw_file_fails(tmp_path, runs, script, case, raw):
     shutil.copytree(runs / case, folder)
     text = (folder / raw).read_text()
     last = text.rstrip().rsplit(None, 1)[1]
-    (folder / raw).write_text(text.rstrip()[:-len(last)] + "0.5e-O3\n")
+    garbled = last.rpartition(",")[0] + ",0.5e-O3" if "," in last else "0.5e-O3"
+    (folder / raw).write_text(text.rstrip()[:-len(last)] + garbled + "\n")
     run, figures = post(script, folder)
     assert run.returncode != 0
     assert "is not a number" in run.stderr and len(run.stderr.splitlines()) == 1
     assert figures == {}
 
 
-@pytest.mark.parametrize("script", ["dc_post.py", "offset_post.py", "thd_post.py", "noise_post.py"])
+@pytest.mark.parametrize("script", ["dc_post.py", "offset_post.py", "thd_post.py", "noise_post.py", "ac_post.py"])
 def test_post_without_run_folder_fails(script):
     run, figures = post(script, None)
     assert run.returncode != 0

@@ -1,10 +1,12 @@
+import math
 import re
+import shutil
 import warnings
 
 import pytest
 
 import medrin as m
-from medrin import multiplier, sizing, study
+from medrin import measure, multiplier, response, sizing, study
 from medrin.__main__ import main
 
 from conftest import ROOT
@@ -76,7 +78,7 @@ def test_other_operating_points_are_refused():
 
 
 def test_benches_drive_the_sized_currents(cell):
-    for bench in ("dc", "offset", "thd", "noise"):
+    for bench in ("dc", "offset", "thd", "noise", "ac"):
         deck = (ROOT / "benches" / f"{bench}.sp").read_text()
         value = re.search(r"^\.param i_x=(\d+)u i_w=(\d+)u$", deck, re.M)
         assert value, bench
@@ -178,6 +180,56 @@ def test_noise_matches_the_shot_noise_estimate_at_typ(cell, text, kit_present):
     assert figures["noise_na"] == pytest.approx(worst * 1e9, rel=0.05)
     still = sizing.output_noise(cell["i_x"], cell["i_w"], 0, 0)
     assert figures["noise_zero_na"] == pytest.approx(still * 1e9, rel=0.05)
+
+
+# SMALL-SIGNAL RESPONSE AT TYP
+def test_ac_bandwidth_agrees_with_the_study_at_typ(cell, kit_present):
+    # The study drives the tails from two current sources in antiphase and reads the -3 dB point with ngspice's meas,
+    # on the netlist with the wiring allowance, whose tail pole sets the figure.
+    wired = multiplier.netlist(cell, study.WIRING)
+    _, figures = study.timed_bench(wired, "ac", study.corners()["typ"])
+    expected, _ = study.bandwidth(cell, study.corners()["typ"])
+    assert figures["bandwidth_mhz"] == pytest.approx(expected, rel=0.01)
+
+
+def test_ac_feedthrough_of_a_tail_imbalance_matches_the_hand_figure(text, kit_present):
+    # XP's sink runs 1 % of I_X high. At x = 0 the w drive then meets 0.01 I_X of tail difference, and at x = 1 it
+    # meets 2.01 I_X, so the feedthrough is 0.01 / 2.01.
+    def imbalance(deck):
+        return deck.replace("BXP XP 0 I = {i_x}*(1 + v(x))", "BXP XP 0 I = {i_x}*(1.01 + v(x))")
+
+    _, figures = study.timed_bench(text, "ac", study.corners()["typ"], edit=imbalance)
+    assert figures["feedthrough_db"] == pytest.approx(20 * math.log10(0.01 / 2.01), abs=0.1)
+
+
+def test_ac_supply_path_of_a_resistor_matches_the_hand_figure(text, kit_present):
+    # 100 kOhm from VDD to the load that follows VDD/2 adds 0.5 / 100 kOhm = 5 uA/V of output, against
+    # 20 uA / 3.3 V of full scale a volt.
+    def leak(deck):
+        return deck.replace("IBIAS IBIAS 0 10u", "IBIAS IBIAS 0 10u\nRLEAK VDD IOUTN 100k")
+
+    _, figures = study.timed_bench(text, "ac", study.corners()["typ"], edit=leak)
+    assert figures["psrr_db"] == pytest.approx(20 * math.log10((20e-6 / 3.3) / 5e-6), abs=0.1)
+
+
+def test_ac_supply_rejection_is_lower_away_from_the_balance_point(text, kit_present):
+    # At x = 0 the supply ripple cancels in IOUTN - IOUTP, so the bench's point at x = w = 0.8 must read lower.
+    def balanced(deck):
+        return deck.replace("* SUPPLY TO OUTPUT, X AND W AT 80 % FS\n", "alter vx dc = 0\n")
+
+    corner = study.corners()["typ"]
+    _, figures = study.timed_bench(text, "ac", corner)
+    folder = study.bench_folder(text, "ac", corner, edit=balanced)
+    try:
+        study.ngspice(folder, "ac_balanced")
+        _, vectors = measure.read_raw(folder / "ac_supply.raw")
+        _, point = measure.read_raw(folder / "ac_op_supply.raw")
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    assert measure.vector(point, "v(x)")[0] == 0
+    path = measure.output_current(vectors) / measure.vector(vectors, "v(vdd)")
+    balanced_db = response.rejection_db(20e-6 / corner["vdd"], measure.vector(vectors, "frequency"), path, 1e6)
+    assert balanced_db > figures["psrr_db"] + 6
 
 
 # Seed 39 of the typ mismatch draw gave -32.2 dB when x drove the pair, with 7 of 40 seeds past the row.

@@ -55,9 +55,31 @@ RNOISE IOUTN VSS 20k
 .ends synapse
 """
 
+# The ac stand-in turns x = 5 v(XN, XP) and w = 5 v(WN, WP) into x w through a 10 MHz pole, with a w feedthrough of
+# 1 % of full scale and 0.1 % of VDD in the product.
+AC_CELLS = """\
+* Stand-in synapse for the ac tests, {note}
+.subckt npn13G2 c b e bn Nx=1 le=0.9u we=0.07u
+Rce c e 100k
+.ends npn13G2
+
+.subckt synapse VDD VSS XP XN WP WN IBIAS IOUTP IOUTN
+XQ1 VDD IBIAS IBIAS VSS npn13G2 Nx=1 le=0.9u we=0.07u
+RXP XP VSS 10k
+RXN XN VSS 10k
+RWP WP VSS 10k
+RWN WN VSS 10k
+BPRODUCT PRODUCT VSS V = 25 * v(XN, XP) * v(WN, WP) + 0.05 * v(WN, WP) + 1e-3 * v(VDD)
+RPOLE PRODUCT POLE 1k
+CPOLE POLE VSS 15.9155p
+BOUTP IOUTP VSS I = 50e-6 - 10e-6 * v(POLE)
+BOUTN IOUTN VSS I = 50e-6 + 10e-6 * v(POLE)
+.ends synapse
+"""
+
 # What signoff puts before a bench deck
 BENCH_HEADER = """\
-* synapse {bench} bench on the noise stand-in, {note}
+* synapse {bench} bench on its stand-in, {note}
 .param vdd=3.3
 .temp 27
 .include cells.spice
@@ -130,6 +152,7 @@ THD_DRIVE = {"drive": "SIN(0 0.8 100k)", "weight": "0.8"}
 NOISE_DRIVE = {"drive": "0 ac 1", "weight": "0"}
 NOISE_RAWS = [f"{kind}_x{x}_w{w}.raw" for x in (0, 1, -1) for w in (0, 1, -1)
               for kind in ("noise_op", "noise", "noise_total")]
+AC_RAWS = [f"ac_{kind}{case}.raw" for case in ("x", "w", "w_full", "x_large", "supply") for kind in ("op_", "")]
 
 CASES = {"dc": ("dc", CELLS, 0.98, (0, 0), STILL, DC, ["dc_grid.raw", "dc_full.raw"]),
          "dc_low_gain": ("dc", CELLS, 0.9, (0, 0), STILL, DC, ["dc_grid.raw", "dc_full.raw"]),
@@ -138,7 +161,7 @@ CASES = {"dc": ("dc", CELLS, 0.98, (0, 0), STILL, DC, ["dc_grid.raw", "dc_full.r
          "noise_held": ("noise", NOISE_CELLS, 0, (0, 0), NOISE_DRIVE, HELD, NOISE_RAWS)}
 
 # Cases that run a bench deck itself, on stand-in cells
-BENCH_CASES = {"noise": ("noise", NOISE_CELLS, NOISE_RAWS)}
+BENCH_CASES = {"noise": ("noise", NOISE_CELLS, NOISE_RAWS), "ac": ("ac", AC_CELLS, AC_RAWS)}
 
 
 def write_case(name, bench, cells, gain, bends, drive, analyses, raws):

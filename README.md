@@ -2,7 +2,7 @@
 
 Medrin is a Python library of IHP SG13G2 layout primitives and the analog computing cells built from them. Its first
 cell is the synapse, a four-quadrant current-mode translinear multiplier. This release holds the two matched npn13G2
-primitives that the synapse's quad is made of, and the sized synapse schematic with its dc, offset, thd and noise
+primitives that the synapse's quad is made of, and the sized synapse schematic with its dc, offset, thd, noise and ac
 benches. The synapse layout is not drawn yet.
 
 ```python
@@ -31,6 +31,17 @@ make test       # runs pytest, then signoff run signoff/synapse.toml
 ```
 
 After `. .venv/bin/activate` the `medrin` command is on PATH, for example `medrin build synapse build/synapse`.
+
+```sh
+medrin check build/synapse --corners typ,fast,slow --mc 40 --seed 11
+```
+
+runs the project's own checks on the built synapse, each on one ngspice thread: the tanh-product model of the dc
+sweep against its plane fit, the THD of the second record at each corner (`fast` and `slow` stand for their four
+locked corners), and the offset over 40 mismatch samples from seed 11. It prints one table, with signoff's figures
+beside its own when `build/signoff/synapse/report.json` exists. It judges no limit of the specification. It exits
+non-zero when a run fails, a figure is missing, or the tanh model and the plane fit disagree at typ by more than
+0.05 % FS or 20 % of the figure.
 
 `python -m medrin.sizing` rewrites medrin/synapse_sizing.toml from the sympy analysis, prints its figures per
 corner and the route allowance that the synapse layout must keep on the quad's collector and tail nets.
