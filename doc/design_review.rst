@@ -5,12 +5,12 @@ This is our table of the design review of the synapse plan. Each finding in
 that review, section Findings, has one row here. A row gives the case that
 fails, its severity, the fix we adopted in the plan and the test or run that
 covers it. So far the project holds the ``hbt_pair`` and ``hbt_quad``
-primitives, the sized synapse schematic with its dc, offset, thd and noise
+primitives, the sized synapse schematic with its dc, offset, thd, noise and ac
 benches, their pytest files, four planted faults and a signoff run of drc, lvs
 and pex on five primitive cells. The synapse rows run on its schematic, as its
 layout is not drawn yet. Where the covering test belongs to a part we have not
 built yet, the row says so and names the part. The runs named here are those of
-the sizing note and the synapse datasheet draft, at commit 7b6aea6 unless a row
+the sizing note and the synapse datasheet, at commit 7b6aea6 unless a row
 names another.
 
 Findings
@@ -34,8 +34,12 @@ Findings
      - The synapse now gives a differential current pair, and the neuron
        subtracts the two currents once per row. Bandwidth is planned at the
        slow and hot corners, which are the worst.
-     - Not yet built: the ac bench at slow_hot_low and slow_hot_high, on the
-       schematic and after extraction, with its margin recorded.
+     - The ac bench, whose bandwidth row ``signoff run`` judges on the
+       schematic at every corner. It reads 59.9 MHz at slow_hot_low and
+       60.4 MHz at slow_hot_high, 39.9 and 40.4 MHz above the row. With the
+       sizing study's route allowance, ``python -m medrin.study ac`` at
+       commit 19706bf gives 30.6 and 30.8 MHz, margins of 10.6 and
+       10.8 MHz. Not yet built: the same bench after extraction.
    * - **R2** Offset sized with no margin
      - The quad alone sets the offset at x = w = 0, and the 30-seed probe read
        4 to 6 % below the analytic figure. A design sized to exactly 2 % with
@@ -99,7 +103,7 @@ Findings
        ``tests/test_multiplier.py`` holds the synapse's noise at typ within
        5 % of the shot-noise estimate of ``medrin.sizing.output_noise``, at
        x = w = 0 and at the largest of the bench's nine points. The
-       datasheet draft gives 3.598 nA against 3.580 nA at x = 1, w = 0, and
+       datasheet gives 3.598 nA against 3.580 nA at x = 1, w = 0, and
        0.9109 nA for the resistor on the kit.
    * - **R6** Input currents drawn the wrong way
      - XP, XN, WP and WN are npn emitters, so current leaves the block there.
@@ -164,7 +168,7 @@ Findings
        budget for one variant comes from a timed run.
      - The thd bench keeps a fixed record of one settling period and four
        recorded ones, with the largest step at 1/128 of a period.
-       ``python -m medrin.study thd_step`` chose it, and the datasheet draft
+       ``python -m medrin.study thd_step`` chose it, and the datasheet
        gives that table: at typ the step stands within 0.03 dB of a 1/512
        step at half its time. The bench times below give each corner.
        ``.ci/run`` on a clean clone of c680bfb took 4 min 59 s in all, with
@@ -196,7 +200,7 @@ they were found. Their severities are our own.
        row (R22). Over the same 40 seeds the worst sample now reads
        -89.47 dB at typ and -85.79 dB at slow_hot_low, none past the row.
      - The thd_mismatch row, ``python -m medrin.study thd_mismatch`` and
-       ``mismatch_parts``, whose tables are in the datasheet draft, and
+       ``mismatch_parts``, whose tables are in the datasheet, and
        seed 39 in ``tests/test_multiplier.py``, which now meets -40 dB with
        its second harmonic under -60 dB.
    * - **M2** The x bandwidth falls away from x = 0
@@ -205,11 +209,14 @@ they were found. Their severities are our own.
        slow_hot_low the x bandwidth there is 11.9 MHz against 30.6 MHz at
        x = 0, under the 20 MHz bandwidth row, which drives x about zero.
      - Low, as no row judges it and the THD row's 100 kHz lies far below
-     - None. The datasheet must give the large-signal bandwidth beside the
+     - None. The datasheet gives the large-signal bandwidth beside the
        row's figure. A hand estimate of the two tail poles, near 8 MHz and
        72 MHz, puts the mean response 3 dB down at about 12 MHz.
      - ``python -m medrin.study damping``, whose table is in the sizing
-       note. Not yet built: the same case on the ac bench.
+       note, and the ac bench's case at x = w = 0.8, which prints
+       ``bandwidth_large_mhz`` at every corner. With the route allowance it
+       reads 11.9 MHz at the slow hot corners (``python -m medrin.study ac``
+       at 19706bf), and 29.3 MHz on the schematic at slow_hot_low.
 
 Bench times
 -----------
@@ -289,7 +296,9 @@ stands in the pending row of the bench that will check it.
      - The ac bench runs the VDD case at x = w = 80 % of full scale, with the
        loads following VDD/2. PSRR is
        :math:`20 \log_{10} \frac{i_{fs} / V_{DD}}{|d(I_{OUTN} - I_{OUTP}) / dV_{DD}|}`.
-     - Not yet built: the ac bench. The rule stands in its pending row.
+     - ``benches/ac.sp`` and ``benches/ac_post.py``, whose psrr stretch row
+       reads 42.8 dB at slow_hot_high, its worst corner. R15 below gives the
+       checks behind the figure.
 
 Later findings
 --------------
@@ -297,8 +306,7 @@ Later findings
 The review's later findings R11 to R18 came from a second reading of the plan,
 from schematic probes and from a look at the landed quad layout. R14 is
 answered by the quad layout, and R11 to R13 and R16 to R18 by the sizing study
-and the dc and offset benches. R15 concerns the ac bench and gets its row with
-it.
+and the dc and offset benches. R15 is answered by the ac bench.
 
 .. list-table::
    :header-rows: 1
@@ -358,8 +366,24 @@ it.
      - ``python -m medrin.study remedies``: seven cases at slow_hot_low with
        the allowed wiring, each beside its analytic figure. The chosen
        point gives 30.6 MHz with 0.37 dB of peaking. ``tests/test_study.py``
-       compares the ngspice and analytic bandwidth there. Not yet built: the
-       ac bench at slow_hot_low and slow_hot_high after extraction.
+       compares the ngspice and analytic bandwidth there. The ac bench with
+       the allowance (``python -m medrin.study ac`` at 19706bf) gives
+       30.6 MHz at slow_hot_low and 30.8 MHz at slow_hot_high, 10.6 and
+       10.8 MHz above the row, and ``tests/test_multiplier.py`` holds it
+       within 1 % of the study's deck at typ. Not yet built: the ac bench
+       after extraction.
+   * - **R15** PSRR can read a balance point
+     - At x = 0 or w = 0 the supply ripple cancels in IOUTN - IOUTP, and a
+       ratio of amperes to volts has no value in dB.
+     - Medium
+     - The ac bench's supply case runs at x = w = 0.8 with the loads
+       following VDD/2, and gives PSRR as 20 log10 of (i_fs / VDD) over
+       abs(d(IOUTN - IOUTP) / dVDD) at 1 MHz.
+     - ``tests/test_multiplier.py`` runs the same case at x = 0, which must
+       read at least 6 dB higher than the bench's point, and plants 100 kOhm
+       from VDD to the load on IOUTN, which reads 1.64 dB against 1.67 dB by
+       hand. The psrr stretch row reads 42.8 to 46.4 dB over the corners in
+       ``signoff run``.
    * - **R16** A regulated cascode can saturate the quad
      - A booster that holds the collector at its own VGS left the quad 8 to
        28 mV of VCE.
@@ -395,8 +419,8 @@ Port roles and the synapse layout
 The review of the port roles and the synapse layout raised R19 to R23. R19
 and R22 are answered by the new roles and the binding row, R21 in part by the
 quad's narrow emitter tracks and the sizing study's wiring allowance, and R23
-by the datasheet draft. R20 waits for the synapse layout. The runs named here
-are those of the sizing note and the datasheet draft, at the commit they name.
+by the datasheet. R20 waits for the synapse layout. The runs named here
+are those of the sizing note and the datasheet, at the commit they name.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +441,7 @@ are those of the sizing note and the datasheet draft, at the commit they name.
        mismatch sample.
      - The thd_mismatch row (R22). ``python -m medrin.study thd_mismatch``
        at typ and slow_hot_low and ``mismatch_parts``, whose tables are in
-       the datasheet draft. ``tests/test_multiplier.py`` runs seed 39 at typ,
+       the datasheet. ``tests/test_multiplier.py`` runs seed 39 at typ,
        which must now meet -40 dB, and holds the second harmonic of that
        sample under -60 dB.
    * - **R20** Post-extraction DC figures cannot see the layout
@@ -464,7 +488,7 @@ are those of the sizing note and the datasheet draft, at the commit they name.
      - At the trough of the THD record at 85 C a quad VCE falls below the
        0.4 V from which the kit fits its HBT model.
      - Low
-     - The datasheet draft's model-range caveat names the quad's VCE as well
+     - The datasheet's model-range caveat names the quad's VCE as well
        as its VBE. The collector sits at REF, inside its window.
      - The thd post's ``quad_vce_min_v``, tabled at every corner by
        ``python -m medrin.study thd``, and ``tests/test_multiplier.py``,

@@ -2,8 +2,8 @@
 
 This note sizes the synapse schematic before any synapse layout is drawn. It gives the circuit, its operating points
 over the nine locked corners, the offset and gain, the bandwidth remedies we compared, and the point we chose with
-its margins. The layout, the extraction and the ac bench come later, so every figure here is on the schematic. The
-thd and noise figures are in the datasheet draft.
+its margins. The layout and the extraction come later, so every figure here is on the schematic. The thd, noise and
+ac figures are in the synapse datasheet.
 
 Unless a line says otherwise, each table comes from one command run at commit 7b6aea6. The `medrin.study` tables
 run ngspice 45 on the kit's models, each run in its own folder. The analytic figures come from
@@ -318,9 +318,10 @@ nets at their allowance, and marks the quad as extracted and with the route allo
 | area estimate | 21,400 um2 | 10,000 um2 stretch | unmet |
 
 The row figures come from `signoff sim ... dc --schematic` and `offset --schematic` at 7b6aea6. The bandwidth is the
-`remedies` figure with the route allowance on the schematic, since the ac bench is not written yet. The largest
+`remedies` figure with the route allowance on the schematic. The ac bench reads 30.6 MHz there too, and 59.9 MHz
+without the allowance (`python -m medrin.study ac` at 19706bf). The largest
 VCE belongs to the diode-connected devices, whose VCE is their VBE. The thd, thd_mismatch and dynamic range
-figures are in the datasheet draft.
+figures are in the datasheet.
 
 The area is an estimate from the unit count (`medrin.sizing.area`). The quad with one ring of dummies takes
 15,560 um2 at the hbt_quad pitch, and the w pair, shunt, mirror, boosters, capacitors and resistors take the rest.

@@ -1,11 +1,14 @@
-# Synapse datasheet, draft
+<!-- Written by python -m medrin.datasheet from doc/synapse.in.md and the signoff values. Edit those and regenerate, not this file. -->
+# Synapse datasheet
 
 The synapse is a four-quadrant current-mode translinear multiplier on IHP SG13G2. The driver sinks the two inputs
 as current pairs, x into the quad's tails and w into the diode pair, and the block returns the product as a
-differential output current, IOUTN - IOUTP = 2 I_X x w. The circuit and its sizing are described in the sizing
-note. This draft holds the signal-path figures of the schematic, harmonic distortion and noise, with the two checks
-that stand behind each. The layout is not drawn yet, so no figure here is after extraction, and the bandwidth,
-feedthrough and PSRR figures wait for the ac bench.
+differential output current, IOUTN - IOUTP = 2 I_X x w. The sizing note describes the circuit and how we sized it.
+
+This datasheet gives the ports and operating conditions, the figure of every row of the locked specification at
+every corner, and plots of the dc transfer, the harmonics and the x response. The sections after the plots describe
+the benches and the studies behind the distortion, noise, breakdown and model-range figures. The synapse layout is
+not drawn yet, so the area row has no figure.
 
 ## Ports
 
@@ -41,9 +44,161 @@ their current down to the compliance:
 The sizing note gives the runs behind these figures and an hv nmos sink that meets them. A sink whose current falls
 by more than about 1 % at its compliance uses up the dc bench's gain margin.
 
-The nine locked corners combine the conditions. Unless a section names another run, every figure below is on the
-schematic at all nine, from one command run at commit 7b6aea6 with one ngspice thread a run. The design review gives
-each bench's time per corner in its bench times, under R10.
+The nine locked corners combine these conditions. The figures and plots below are given at each corner they are
+run at.
+
+## Figures at every corner
+
+The tables of this section and the plots of the next come from one run of
+`signoff run signoff/synapse.toml --only spec` with signoff 1.6c at commit 19706bf, with changes in the worktree
+that were not yet committed. Since the run, benches/ac.sp changed, so that commit does not hold exactly the run's
+inputs. Signoff's verdict on that run was PARTIAL. Every figure is on the schematic.
+
+The table gives each row of the locked specification with its limit and its value at every corner. Worst is the
+least value of a row with a lower limit and the greatest of a row with an upper limit. The offset row has both, and
+its worst is the value nearest either limit. Where names the corner, and for a row over mismatch the sample or the
+end of the spread. Rows marked stretch are goals beyond the binding rows. A blank cell is a corner at which the row
+is not run.
+
+| Row | Limit | Unit | typ | slow_cold_low | slow_cold_high | slow_hot_low | slow_hot_high | fast_cold_low | fast_cold_high | fast_hot_low | fast_hot_high | Worst | Where | Netlist |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| supply_current | at most 250 | uA | 77.07 | 76.93 | 77.08 | 76.95 | 77.06 | 77.02 | 77.17 | 77.07 | 77.18 | 77.18 | fast_hot_high | schematic |
+| nonlinearity | at most 1 | % FS | 0.01418 | 0.02259 | 0.02259 | 0.01435 | 0.01432 | 0.01222 | 0.01222 | 0.008870 | 0.008852 | 0.02259 | slow_cold_high | schematic |
+| thd | at most -40 | dB | -92.64 | -91.99 | -92.03 | -87.92 | -87.96 | -97.74 | -97.80 | -93.02 | -93.07 | -87.92 | slow_hot_low | schematic |
+| dynamic_range | at least 60 | dB | 71.89 | 71.88 | 71.88 | 71.90 | 71.90 | 71.89 | 71.89 | 71.90 | 71.90 | 71.88 | slow_cold_low | schematic |
+| bandwidth | at least 20 | MHz | 81.81 | 86.15 | 87.36 | 59.93 | 60.44 | 106.8 | 108.2 | 76.04 | 76.72 | 59.93 | slow_hot_low | schematic |
+| offset | -2 to 2 | % FS | -1.783 to 1.715 |  |  |  | -1.779 to 1.712 |  |  |  | -1.784 to 1.716 | -1.784 | fast_hot_high, mean - 3 sigma | schematic |
+| vce_dc | at most 1.5 | V | 0.7082 | 0.7727 | 0.7727 | 0.6430 | 0.6430 | 0.7608 | 0.7609 | 0.6260 | 0.6261 | 0.7727 | slow_cold_high | schematic |
+| vce_offset | at most 1.5 | V | 0.7082 | 0.7727 | 0.7727 | 0.6430 | 0.6430 | 0.7608 | 0.7609 | 0.6260 | 0.6261 | 0.7727 | slow_cold_high | schematic |
+| vce_thd | at most 1.5 | V | 0.7082 | 0.7727 | 0.7727 | 0.6430 | 0.6430 | 0.7608 | 0.7609 | 0.6260 | 0.6261 | 0.7727 | slow_cold_high | schematic |
+| vce_noise | at most 1.5 | V | 0.7082 | 0.7727 | 0.7727 | 0.6430 | 0.6430 | 0.7608 | 0.7609 | 0.6260 | 0.6261 | 0.7727 | slow_cold_high | schematic |
+| vce_ac | at most 1.5 | V | 0.7082 | 0.7727 | 0.7727 | 0.6430 | 0.6430 | 0.7608 | 0.7609 | 0.6260 | 0.6261 | 0.7727 | slow_cold_high | schematic |
+| area (stretch) | at most 10000 | um2 |  |  |  |  |  |  |  |  |  | not measured |  |  |
+| weight_feedthrough (stretch) | at most -50 | dB | -190.2 | -211.0 | -178.5 | -202.0 | -202.8 | -186.4 | -170.6 | -177.0 | -183.5 | -170.6 | fast_cold_high | schematic |
+| psrr (stretch) | at least 40 | dB | 44.70 | 44.82 | 43.59 | 44.08 | 42.80 | 46.43 | 45.14 | 45.71 | 44.37 | 42.80 | slow_hot_high | schematic |
+| thd_mismatch | at most -40 | dB | -89.47 |  |  |  |  |  |  |  |  | -89.47 | typ, sample 16 | schematic |
+
+### Rows over mismatch
+
+The offset row is judged on mean - 3 sigma and mean + 3 sigma of its mismatch samples at each of its three
+corners, and the thd_mismatch row on every one of its samples at typ. The table above gives the offset's two ends and
+the thd_mismatch row's worst sample. Here are the spread of each offset and the worst sample and the median of
+thd_mismatch:
+
+| Row | Corner | Samples | Mean - 3 sigma | Mean + 3 sigma | Unit |
+|---|---|---|---|---|---|
+| offset | typ | 40 | -1.783 | 1.715 | % FS |
+| offset | slow_hot_high | 40 | -1.779 | 1.712 | % FS |
+| offset | fast_hot_high | 40 | -1.784 | 1.716 | % FS |
+
+| Row | Corner | Samples | Worst | Worst sample | Median | Unit |
+|---|---|---|---|---|---|---|
+| thd_mismatch | typ | 40 | -89.47 | 16 | -92.07 | dB |
+
+### What the rows measure
+
+Each row takes one figure that a bench's post script prints, named by bench and figure:
+
+| Row | Bench figure | Measured as |
+|---|---|---|
+| supply_current | `dc.supply_current_ua` | all current the block draws from VDD and the output loads, at the worst full-scale point |
+| nonlinearity | `dc.nonlinearity_pct_fs` | max deviation from the best-fit x\*w plane, both inputs over +-80 % FS |
+| thd | `thd.thd_db` | coherent FFT, x a 100 kHz sine at 80 % FS, w at 80 % FS |
+| dynamic_range | `noise.dynamic_range_db` | full-scale sine output in rms over the .noise output noise integrated from 1 Hz to 1 MHz |
+| bandwidth | `ac.bandwidth_mhz` | -3 dB, x to output, w at full scale |
+| offset | `offset.offset_pct_fs` | output offset at x = w = 0, mean +- 3 sigma over mismatch, at typical and at the two hot corners where degeneration loses most margin |
+| vce_dc | `dc.vce_max_v` | largest VCE of any npn13G2 over the sweep |
+| vce_offset | `offset.vce_max_v` | largest VCE of any npn13G2 |
+| vce_thd | `thd.vce_max_v` | largest VCE of any npn13G2 over the transient |
+| vce_noise | `noise.vce_max_v` | largest VCE of any npn13G2 at the operating point |
+| vce_ac | `ac.vce_max_v` | largest VCE of any npn13G2 at the operating point |
+| area (stretch) | `synapse.area_um2` |  |
+| weight_feedthrough (stretch) | `ac.feedthrough_db` | w to output with x = 0 |
+| psrr (stretch) | `ac.psrr_db` | at 1 MHz |
+| thd_mismatch | `thd.thd_db` | the thd row's stimulus over 40 fixed mismatch seeds at typical, every sample |
+
+## Plots
+
+![dc transfer at typ](synapse_dc.png)
+
+*The dc bench at typ in the signoff 1.6c run at commit 19706bf with uncommitted changes. On the left the output
+current IOUTN - IOUTP against x for w from -0.8 to 0.8, on the right its deviation from the best-fit plane in x
+times w, in % of full scale.*
+
+![harmonics at typ](synapse_thd.png)
+
+*The thd bench at typ in the signoff 1.6c run at commit 19706bf with uncommitted changes. Harmonics 1 to 10 of the
+first record, in dB under the fundamental, with the THD of harmonics 2 to 10 and the thd row's limit.*
+
+![x to output at typ and slow_hot_low](synapse_ac.png)
+
+*The ac bench at typ and slow_hot_low in the signoff 1.6c run at commit 19706bf with uncommitted changes,
+slow_hot_low being the corner of least bandwidth in the figures above. The x-to-output response in dB relative to
+its level at the lowest frequency, with w at full scale, and the -3 dB line.*
+
+## Small-signal response
+
+The ac bench drives the synapse through the ideal input sinks of the dc bench and sweeps each small-signal path from
+1 kHz to 1 GHz. x to the output with w at full scale gives the bandwidth row, and w to the output with x at zero,
+over the same path with x at full scale, gives the weight_feedthrough row as the largest ratio up to 20 MHz. VDD to
+the output at x = w = 0.8, with the loads following VDD/2, gives the psrr row at 1 MHz as
+20 log10((I_FS / VDD) / |dIout/dVDD|), and the largest VCE over the bench's four operating points gives the vce_ac
+row.
+
+On the matched schematic the two halves of the w path cancel down to ngspice's numerical floor, so the
+weight_feedthrough figure says only that they cancel. Mismatch and the layout will set its real value.
+
+The figures above are on the schematic, which has no wiring. The sizing study plans a route allowance on the quad's
+collector and tail nets, and the tail pole it adds sets the x bandwidth. `python -m medrin.study ac --workers 4` at
+commit 19706bf runs the bench at every corner on the schematic and with that allowance:
+
+| Corner | Bandwidth, MHz | With allowance, MHz | Peaking with allowance, dB | At x = w = 0.8 with allowance, MHz | PSRR, dB | PSRR with allowance, dB |
+|---|---|---|---|---|---|---|
+| typ | 81.8 | 40.3 | 0.34 | 15.0 | 44.7 | 44.7 |
+| slow_cold_low | 86.1 | 45.4 | 0.35 | 17.3 | 44.8 | 44.6 |
+| slow_cold_high | 87.4 | 45.9 | 0.35 | 17.4 | 43.6 | 43.6 |
+| slow_hot_low | 59.9 | 30.6 | 0.37 | 11.9 | 44.1 | 44.0 |
+| slow_hot_high | 60.4 | 30.8 | 0.37 | 11.9 | 42.8 | 42.9 |
+| fast_cold_low | 106.7 | 52.3 | 0.33 | 18.7 | 46.4 | 46.2 |
+| fast_cold_high | 108.2 | 52.9 | 0.32 | 18.8 | 45.1 | 45.1 |
+| fast_hot_low | 76.0 | 35.0 | 0.34 | 12.7 | 45.7 | 45.6 |
+| fast_hot_high | 76.7 | 35.2 | 0.34 | 12.8 | 44.4 | 44.5 |
+
+- The bandwidth row is worst at slow_hot_low. With the allowance it stands at 30.6 MHz, 10.6 MHz above the row, and
+  the synapse layout must keep its routes inside the allowance to hold that margin.
+- The bench also drives x at x = w = 0.8, where one tail carries 18 uA and the other 2 uA. The slow tail carries half
+  of the x signal there, and the x bandwidth with the allowance falls to 11.9 MHz at the slow hot corners. No row
+  judges this point, and the thd row's 100 kHz lies far below it.
+- PSRR is least at slow_hot_high, 2.8 dB above the stretch row. The allowance hardly moves it.
+
+On the matched schematic the two halves of the w path cancel, and the weight_feedthrough figure sits at ngspice's
+numerical floor. `python -m medrin.study ac_mismatch --workers 4` at the same commit runs the bench over mismatch
+seeds 1 to 40 at typ:
+
+| Figure at typ | Least | Median | Greatest | Worst seed |
+|---|---|---|---|---|
+| w feedthrough, dB | -85.09 | -65.87 | -54.22 | 12 |
+| Bandwidth, MHz | 80.54 | 81.77 | 83.58 | 36 |
+| PSRR, dB | 44.13 | 44.67 | 45.23 | 14 |
+
+Mismatch sets the feedthrough, and no sample reads above the stretch row's -50 dB. The worst lies 4.2 dB inside it.
+
+Three cases in `tests/test_multiplier.py` hold the bench's figures against a second reading at typ:
+
+- **Bandwidth.** On the netlist with the allowance the bench reads 40.34 MHz, and the study's own deck, which drives
+  the tails from two current sources and reads the -3 dB point with ngspice's `meas`, reads 40.36 MHz. The test
+  allows 1 %.
+- **Feedthrough.** With XP's sink 1 % high, the w drive meets 0.01 I_X of tail difference at x = 0 and 2.01 I_X at
+  x = 1, so the feedthrough is 20 log10(0.01 / 2.01), or -46.06 dB. The bench reads -46.06 dB, and the test allows
+  0.1 dB.
+- **Supply path.** A 100 kOhm resistor from VDD to the load that follows VDD/2 adds 5 uA/V of output, and the PSRR
+  falls to 20 log10((20 uA / 3.3 V) / 5 uA/V), or 1.67 dB. The bench reads 1.64 dB, the synapse's own path making up
+  the rest, and the test allows 0.1 dB.
+
+The same file runs the supply case at x = 0, where the ripple cancels in IOUTN - IOUTP, and holds its PSRR at least
+6 dB above that of the bench's point. `tests/test_measure.py` runs the bench deck on a kit-free stand-in with a
+10 MHz pole, a known feedthrough and a known supply term, and `tests/test_response.py` holds the measurements on
+synthetic responses, each with a case just past its row.
 
 ## Harmonic distortion
 
@@ -55,6 +210,10 @@ at VDD/2, and takes IOUTN - IOUTP. The transient settles for one period and keep
   gives harmonics 2 to 10 over the fundamental. This is the figure of the thd row.
 - **Second record.** The simulator's own time points of the last three periods are spline-interpolated onto 600
   samples, and scipy's FFT gives the same sum. It shares the run but not the grid, the record length or the FFT.
+
+The study tables of this and the following sections each come from one command run at commit 7b6aea6, with one
+ngspice thread a run, and the command is given with each table. The design review gives each bench's time per
+corner in its bench times, under R10.
 
 From `python -m medrin.study thd --workers 1`:
 
@@ -70,7 +229,7 @@ From `python -m medrin.study thd --workers 1`:
 | fast_hot_low | -93.02 | -93.01 | 0.015 | 12.753 | 0.345 |
 | fast_hot_high | -93.07 | -93.05 | 0.015 | 12.753 | 0.350 |
 
-The thd row is met with 47.9 dB to spare at slow_hot_low, its worst corner. The two records agree within 0.02 dB
+The study's worst corner is slow_hot_low, 47.9 dB under the thd row's limit. The two records agree within 0.02 dB
 at every corner, against the 1 dB that `tests/test_multiplier.py` allows at typ. The first record reads about
 0.015 dB lower because `linearize` interpolates linearly between the simulator's points. On the stand-in case of
 `tests/test_measure.py`, whose second and third harmonics are known, the second record reads -39.117 dB against
@@ -79,7 +238,7 @@ at every corner, against the 1 dB that `tests/test_multiplier.py` allows at typ.
 The post also prints the least VCE of any quad device over the record. It falls at the trough, x = +-0.8 with
 w = 0.8, and `tests/test_multiplier.py` holds it within 5 mV of the dc operating point there at typ.
 
-The step was chosen from `python -m medrin.study thd_step --workers 5`, which runs the bench at typ with the same
+We chose the step with `python -m medrin.study thd_step --workers 5`, which runs the bench at typ with the same
 record and a smaller largest step:
 
 | Largest step, periods | THD, first record, dB | THD, second record, dB | ngspice, s |
@@ -96,30 +255,30 @@ on gave the same THD within 1e-5 dB. That run is not kept as a command.
 
 ## Harmonic distortion over mismatch
 
-The thd_mismatch row runs the thd bench over 40 fixed mismatch seeds at typ and judges every sample against
--40 dB. `signoff sim signoff/synapse.toml thd --schematic` meets it with -92.85 dB to -89.47 dB, the worst at seed
-16. `python -m medrin.study thd_mismatch --workers 5` runs seeds 1 to 40 at typ and at slow_hot_low:
+The thd_mismatch row runs the thd bench over 40 fixed mismatch seeds at typ and judges every sample against the thd
+row's limit. The rows over mismatch above give signoff's worst sample and median.
+`python -m medrin.study thd_mismatch --workers 5` runs seeds 1 to 40 at typ and at slow_hot_low:
 
-| Corner | Worst THD, dB | Worst seed | Median THD, dB | Worst second harmonic, dB | Samples past -40 dB |
+| Corner | Worst THD, dB | Worst seed | Median THD, dB | Worst second harmonic, dB | Samples past the limit |
 |---|---|---|---|---|---|
 | typ | -89.49 | 16 | -92.09 | -94.10 | 0 of 40 |
 | slow_hot_low | -85.79 | 16 | -87.58 | -90.76 | 0 of 40 |
 
 The study's worst figure at typ lies 0.02 dB from signoff's, and both put it at seed 16. Mismatch costs at most
 3.2 dB of THD at either corner, and the second harmonic, which the matched schematic cancels to about -149 dB,
-stays 50 dB under the row.
+stays 50 dB under the limit.
 
-With x on the diode pair, as in the first sizing, the same bench put 7 of 40 samples past -40 dB at typ, the worst
-at -32.2 dB (seed 39), with a median of -45.2 dB (`thd_mismatch` at commit 1b74dc4). A VBE mismatch shifted the
-pair's tanh argument by some theta, and tanh(atanh(x) + theta) is about x + theta (1 - x^2), so the second harmonic
-was 0.468 times the record's mean output in every sample. With x on the tails the output is
+With x on the diode pair, as in the first sizing, the same bench put 7 of 40 samples past the limit at typ, the
+worst at -32.2 dB (seed 39), with a median of -45.2 dB (`thd_mismatch` at commit 1b74dc4). A VBE mismatch shifted
+the pair's tanh argument by some theta, and tanh(atanh(x) + theta) is about x + theta (1 - x^2), so the second
+harmonic was 0.468 times the record's mean output in every sample. With x on the tails the output is
 I_XP T1(w) - I_XN T2(w), a straight line in the x currents, and mismatch leaves a gain error and an offset.
-`tests/test_multiplier.py` runs seed 39 at typ, which must meet -40 dB with its second harmonic under -60 dB.
+`tests/test_multiplier.py` runs seed 39 at typ, which must meet the limit with its second harmonic under -60 dB.
 
 The kit's npn13G2 takes mm_ok=0 to drop an instance's mismatch, and `python -m medrin.study mismatch_parts
 --workers 5` splits the record's mean over the same 40 seeds at typ:
 
-| Mismatch at typ | Mean output sigma, uA | Worst THD, dB | Samples past -40 dB |
+| Mismatch at typ | Mean output sigma, uA | Worst THD, dB | Samples past the limit |
 |---|---|---|---|
 | every device | 0.0430 | -89.49 | 0 of 40 |
 | w pair matched | 0.0393 | -90.85 | 0 of 40 |
@@ -174,9 +333,9 @@ Two checks stand behind the bench itself:
 
 ## Breakdown
 
-Every bench reports the largest VCE of any npn13G2. Over the thd transient and at the noise operating points it is
-0.773 V at the slow cold corners and 0.626 V at the fast hot corners, against the 1.5 V row, in both study runs
-above. It belongs to the diode-connected devices of the shunt and the w pair, whose VCE is their VBE.
+Every bench reports the largest VCE of any npn13G2, and each gives its own vce row in the figures above. All five
+benches find it on the same device, the diode under the collector reference, whose VCE is its VBE and does not move
+with the signal. It is greatest at the slow cold corners and least at the fast hot corners.
 
 ## Model range
 
