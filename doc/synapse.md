@@ -50,9 +50,8 @@ run at.
 ## Figures at every corner
 
 The tables of this section and the plots of the next come from one run of
-`signoff run signoff/synapse.toml --only spec` with signoff 1.6c at commit 19706bf, with changes in the worktree
-that were not yet committed. Since the run, benches/ac.sp changed, so that commit does not hold exactly the run's
-inputs. Signoff's verdict on that run was PARTIAL. Every figure is on the schematic.
+`signoff run signoff/synapse.toml --only spec` with signoff 1.6c at commit a8b9754. Signoff's verdict on that run
+was PARTIAL. Every figure is on the schematic.
 
 The table gives each row of the locked specification with its limit and its value at every corner. Worst is the
 least value of a row with a lower limit and the greatest of a row with an upper limit. The offset row has both, and
@@ -66,7 +65,7 @@ is not run.
 | nonlinearity | at most 1 | % FS | 0.01418 | 0.02259 | 0.02259 | 0.01435 | 0.01432 | 0.01222 | 0.01222 | 0.008870 | 0.008852 | 0.02259 | slow_cold_high | schematic |
 | thd | at most -40 | dB | -92.64 | -91.99 | -92.03 | -87.92 | -87.96 | -97.74 | -97.80 | -93.02 | -93.07 | -87.92 | slow_hot_low | schematic |
 | dynamic_range | at least 60 | dB | 71.89 | 71.88 | 71.88 | 71.90 | 71.90 | 71.89 | 71.89 | 71.90 | 71.90 | 71.88 | slow_cold_low | schematic |
-| bandwidth | at least 20 | MHz | 81.81 | 86.15 | 87.36 | 59.93 | 60.44 | 106.8 | 108.2 | 76.04 | 76.72 | 59.93 | slow_hot_low | schematic |
+| bandwidth | at least 20 | MHz | 81.81 | 86.14 | 87.36 | 59.93 | 60.44 | 106.7 | 108.2 | 76.04 | 76.72 | 59.93 | slow_hot_low | schematic |
 | offset | -2 to 2 | % FS | -1.783 to 1.715 |  |  |  | -1.779 to 1.712 |  |  |  | -1.784 to 1.716 | -1.784 | fast_hot_high, mean - 3 sigma | schematic |
 | vce_dc | at most 1.5 | V | 0.7082 | 0.7727 | 0.7727 | 0.6430 | 0.6430 | 0.7608 | 0.7609 | 0.6260 | 0.6261 | 0.7727 | slow_cold_high | schematic |
 | vce_offset | at most 1.5 | V | 0.7082 | 0.7727 | 0.7727 | 0.6430 | 0.6430 | 0.7608 | 0.7609 | 0.6260 | 0.6261 | 0.7727 | slow_cold_high | schematic |
@@ -121,20 +120,19 @@ Each row takes one figure that a bench's post script prints, named by bench and 
 
 ![dc transfer at typ](synapse_dc.png)
 
-*The dc bench at typ in the signoff 1.6c run at commit 19706bf with uncommitted changes. On the left the output
-current IOUTN - IOUTP against x for w from -0.8 to 0.8, on the right its deviation from the best-fit plane in x
-times w, in % of full scale.*
+*The dc bench at typ in the signoff 1.6c run at commit a8b9754. On the left the output current IOUTN - IOUTP against
+x for w from -0.8 to 0.8, on the right its deviation from the best-fit plane in x times w, in % of full scale.*
 
 ![harmonics at typ](synapse_thd.png)
 
-*The thd bench at typ in the signoff 1.6c run at commit 19706bf with uncommitted changes. Harmonics 1 to 10 of the
-first record, in dB under the fundamental, with the THD of harmonics 2 to 10 and the thd row's limit.*
+*The thd bench at typ in the signoff 1.6c run at commit a8b9754. Harmonics 1 to 10 of the first record, in dB under
+the fundamental, with the THD of harmonics 2 to 10 and the thd row's limit.*
 
 ![x to output at typ and slow_hot_low](synapse_ac.png)
 
-*The ac bench at typ and slow_hot_low in the signoff 1.6c run at commit 19706bf with uncommitted changes,
-slow_hot_low being the corner of least bandwidth in the figures above. The x-to-output response in dB relative to
-its level at the lowest frequency, with w at full scale, and the -3 dB line.*
+*The ac bench at typ and slow_hot_low in the signoff 1.6c run at commit a8b9754, slow_hot_low being the corner of
+least bandwidth in the figures above. The x-to-output response in dB relative to its level at the lowest frequency,
+with w at full scale, and the -3 dB line.*
 
 ## Small-signal response
 
