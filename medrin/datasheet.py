@@ -80,14 +80,18 @@ class Limits:
     rows: dict
 
 
-def read_limits(path=LIMITS):
+def read_toml(path, what):
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
-        raise DatasheetError(f"cannot read the locked specification {path}: {error.strerror}") from None
+        raise DatasheetError(f"cannot read {what} {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"the locked specification {path} is not TOML: {error}") from None
+        raise DatasheetError(f"{what} {path} is not TOML: {error}") from None
+
+
+def read_limits(path=LIMITS):
+    table = read_toml(path, "the locked specification")
 
     corners = tuple(corner.get("name") for corner in table.get("corner", []))
     if not corners or not all(isinstance(name, str) for name in corners):
@@ -458,13 +462,7 @@ def run_toml(run):
 
 
 def read_run(path):
-    try:
-        with open(path, "rb") as handle:
-            run = tomllib.load(handle)
-    except OSError as error:
-        raise DatasheetError(f"cannot read the run file {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"the run file {path} is not TOML: {error}") from None
+    run = read_toml(path, "the run file")
     for key, kind in RUN_KEYS.items():
         if not isinstance(run.get(key), kind):
             raise DatasheetError(f"the run file {path} has no {kind.__name__} {key}")
