@@ -37,10 +37,8 @@ BOUTN IOUTN VSS I = 50e-6 + 50e-6 * v(XP,XN)
 .ends synapse
 """
 
-# The noise stand-in holds one noise source that reaches an output, a 20 kohm resistor into the held IOUTN.
-# Its one npn13G2 stand-in carries IBIAS from VDD and sits at 1.0 V.
-NOISE_CELLS = """\
-* Stand-in synapse for the noise tests, {note}
+# Stand-in inputs and bias device
+INPUTS = """\
 .subckt npn13G2 c b e bn Nx=1 le=0.9u we=0.07u
 Rce c e 100k
 .ends npn13G2
@@ -51,24 +49,18 @@ RXP XP VSS 10k
 RXN XN VSS 10k
 RWP WP VSS 10k
 RWN WN VSS 10k
+"""
+
+# The noise stand-in holds one noise source that reaches an output, a 20 kohm resistor into the held IOUTN.
+# Its one npn13G2 stand-in carries IBIAS from VDD and sits at 1.0 V.
+NOISE_CELLS = "* Stand-in synapse for the noise tests, {note}\n" + INPUTS + """\
 RNOISE IOUTN VSS 20k
 .ends synapse
 """
 
 # The ac stand-in turns x = 5 v(XN, XP) and w = 5 v(WN, WP) into x w through a 10 MHz pole, with a w feedthrough of
 # 1 % of full scale and 0.1 % of VDD in the product.
-AC_CELLS = """\
-* Stand-in synapse for the ac tests, {note}
-.subckt npn13G2 c b e bn Nx=1 le=0.9u we=0.07u
-Rce c e 100k
-.ends npn13G2
-
-.subckt synapse VDD VSS XP XN WP WN IBIAS IOUTP IOUTN
-XQ1 VDD IBIAS IBIAS VSS npn13G2 Nx=1 le=0.9u we=0.07u
-RXP XP VSS 10k
-RXN XN VSS 10k
-RWP WP VSS 10k
-RWN WN VSS 10k
+AC_CELLS = "* Stand-in synapse for the ac tests, {note}\n" + INPUTS + """\
 BPRODUCT PRODUCT VSS V = 25 * v(XN, XP) * v(WN, WP) + 0.05 * v(WN, WP) + 1e-3 * v(VDD)
 RPOLE PRODUCT POLE 1k
 CPOLE POLE VSS 15.9155p
