@@ -171,9 +171,10 @@ Findings
        ``python -m medrin.study thd_step`` chose it, and the datasheet
        gives that table: at typ the step stands within 0.03 dB of a 1/512
        step at half its time. The bench times below give each corner.
-       ``.ci/run`` on a clean clone of c680bfb took 4 min 59 s in all, with
-       the signoff spec check at 82 s. Not yet built: a one-variant run
-       pinned to one core, with its stage times in the variants table.
+       ``.ci/run`` on a clean clone of fbb4b51 took 4 min 41 s in all, with
+       the signoff spec check, which now runs the ac bench, at 75 s. Not
+       yet built: a one-variant run pinned to one core, with its stage times
+       in the variants table.
 
 Found in the benches
 --------------------
