@@ -12,7 +12,6 @@ from . import gilbert, kit, measure, study
 
 GROUPS = {"fast": "fast_", "slow": "slow_"}
 SIGNOFF = Path("build/signoff/synapse")
-OFFSET_CORNERS = ("typ", "slow_hot_high", "fast_hot_high")
 
 
 class CheckError(RuntimeError):
@@ -199,20 +198,8 @@ def check(folder, corners_text, samples, seed, workers, signoff=SIGNOFF, output=
         print(f"No signoff report in {signoff}, so its figures are not shown.", file=output)
 
     if "typ" in names:
-        faults = typical_faults(results[Job("tanh", "typ", 0)])
+        faults = gilbert.faults(results[Job("tanh", "typ", 0)])
         for fault in faults:
             print(f"medrin check: at typ {fault}", file=progress)
         return 1 if faults else 0
     return 0
-
-
-def typical_faults(comparison):
-    faults = []
-    if not comparison.agree:
-        faults.append(f"the tanh-product model reads {comparison.model_pct_fs:.4f} % FS and the dc bench "
-                      f"{comparison.data_pct_fs:.4f} % FS, more than {comparison.allowed_pct_fs:.4f} % FS apart")
-    try:
-        measure.check_gain(comparison.k)
-    except measure.MeasureError as error:
-        faults.append(f"the tanh-product model's {error}")
-    return faults

@@ -145,18 +145,23 @@ def compare(x, w, out, i_x=measure.I_X, i_fs=measure.I_FS):
     return Comparison(data_pct_fs, model_pct_fs, allowed_pct_fs, model.k, agree, fit)
 
 
-def check(x, w, out, i_x=measure.I_X, i_fs=measure.I_FS, tolerance=measure.GAIN_TOLERANCE):
-    comparison = compare(x, w, out, i_x, i_fs)
-    faults = []
+def faults(comparison, tolerance=measure.GAIN_TOLERANCE):
+    """What is wrong with a comparison: a model gain outside the gate, or a model that disagrees with the data."""
+    found = []
     try:
         measure.check_gain(comparison.k, tolerance)
     except MeasureError as error:
-        faults.append(f"in the tanh-product model, {error}")
+        found.append(f"in the tanh-product model, {error}")
     if not comparison.agree:
-        faults.append(f"the tanh-product model reads {comparison.model_pct_fs:.4f} % FS of nonlinearity and the "
-                      f"data {comparison.data_pct_fs:.4f} % FS, more than {comparison.allowed_pct_fs:.4f} % FS apart")
-    if faults:
-        raise MeasureError("; ".join(faults))
+        found.append(f"the tanh-product model reads {comparison.model_pct_fs:.4f} % FS of nonlinearity and the "
+                     f"data {comparison.data_pct_fs:.4f} % FS, more than {comparison.allowed_pct_fs:.4f} % FS apart")
+    return found
+
+
+def check(x, w, out, i_x=measure.I_X, i_fs=measure.I_FS, tolerance=measure.GAIN_TOLERANCE):
+    comparison = compare(x, w, out, i_x, i_fs)
+    if found := faults(comparison, tolerance):
+        raise MeasureError("; ".join(found))
     return comparison
 
 

@@ -63,7 +63,7 @@ def test_a_single_sample_is_refused(built, capsys):
 # TYPICAL GATE
 @pytest.mark.parametrize("agree, k, count", [(True, 1.0, 0), (False, 1.0, 1), (True, -1.0, 1), (False, 0.9, 2)])
 def test_typical_gate_names_each_fault(agree, k, count):
-    assert len(check.typical_faults(comparison(agree, k))) == count
+    assert len(gilbert.faults(comparison(agree, k))) == count
 
 
 # MISSING FIGURES
