@@ -42,7 +42,7 @@ def library_table(configuration):
             settings = tomllib.load(stream)
     except OSError as error:
         raise ConfigurationError(f"{configuration}: cannot read the [library] cells list: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ConfigurationError(f"{configuration}: not TOML, so no [library] cells list: {error}") from None
 
     library = settings.get("library")

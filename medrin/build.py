@@ -1,6 +1,11 @@
 import contextlib
 import datetime
+import fcntl
+import os
 import re
+import signal
+import threading
+import uuid
 import warnings
 from pathlib import Path
 
@@ -71,18 +76,93 @@ def write_gds(top, path):
     check_gds(path.read_bytes())
 
 
+def part_path(path):
+    """A name beside path for its part, unique to this process and call, so that builds into one folder
+    from several processes never write into each other's parts."""
+    return path.with_name(f"{path.name}.{os.getpid()}.{uuid.uuid4().hex[:8]}.part")
+
+
+def remove_parts(*parts):
+    for part in parts:
+        with contextlib.suppress(OSError):
+            part.unlink(missing_ok=True)
+
+
+def stop(number, frame):
+    raise SystemExit(128 + number)
+
+
+@contextlib.contextmanager
+def terminable():
+    """Let SIGTERM raise SystemExit while a build runs, so that its parts and the PCell cache's temporary
+    folders are removed on the way out. A handler that the caller set is left alone."""
+    if (threading.current_thread() is not threading.main_thread()
+            or signal.getsignal(signal.SIGTERM) is not signal.SIG_DFL):
+        yield
+        return
+    signal.signal(signal.SIGTERM, stop)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+
+@contextlib.contextmanager
+def locked(folder):
+    """An exclusive lock on the folder itself, so that builds from other processes replace their pairs in
+    turn and leave no file of one build beside a file of another."""
+    handle = os.open(folder, os.O_RDONLY)
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
+    finally:
+        os.close(handle)
+
+
+def replace_pair(spice_part, spice, gds_part, gds):
+    """Move both parts into place, the netlist first, so that a GDS never stands without its SPICE. When the
+    GDS cannot be moved, the old netlist goes back, or the new one is removed when there was none."""
+    backup = part_path(spice)
+    try:
+        os.link(spice, backup)
+    except FileNotFoundError:
+        backup = None
+    except OSError as error:
+        raise BuildError(f"cannot keep the old {spice} while replacing it: {error.strerror}") from None
+    try:
+        os.replace(spice_part, spice)
+        try:
+            os.replace(gds_part, gds)
+        except OSError as error:
+            with contextlib.suppress(OSError):
+                if backup:
+                    os.replace(backup, spice)
+                else:
+                    spice.unlink()
+            raise BuildError(f"cannot move {gds_part} to {gds}: {error.strerror}") from None
+    except OSError as error:
+        raise BuildError(f"cannot move {spice_part} to {spice}: {error.strerror}") from None
+    finally:
+        if backup:
+            remove_parts(backup)
+
+
 def build_schematic(cell, folder):
     """Write NAME.spice alone, and warn which views are not written."""
     made = make_folder(folder)
     spice = folder / f"{cell.name}.spice"
-    spice_part = folder / f"{cell.name}.spice.part"
+    spice_part = part_path(spice)
     try:
         spice_part.write_text(multiplier.netlist(cell))
-        spice_part.replace(spice)
+        os.replace(spice_part, spice)
     except OSError as error:
-        spice_part.unlink(missing_ok=True)
+        remove_parts(spice_part)
         remove_folders(made)
         raise BuildError(f"cannot write {spice}: {error.strerror}") from None
+    except BaseException:
+        remove_parts(spice_part)
+        remove_folders(made)
+        raise
     warnings.warn(f"{cell.name}: wrote the SPICE netlist only; not written: {', '.join(SYNAPSE_UNWRITTEN)}, "
                   "because the synapse layout is not drawn yet", stacklevel=3)
     return None, spice
@@ -93,13 +173,18 @@ def build(cell, folder):
     The synapse has no layout yet, so it gets its SPICE netlist alone and the GDS path is None."""
     folder = Path(folder)
     check_cell(cell, folder)
-    if isinstance(cell, multiplier.Synapse):
-        return build_schematic(cell, folder)
+    with terminable():
+        if isinstance(cell, multiplier.Synapse):
+            return build_schematic(cell, folder)
+        return build_layout(cell, folder)
+
+
+def build_layout(cell, folder):
     made = make_folder(folder)
     gds = folder / f"{cell.name}.gds"
     spice = folder / f"{cell.name}.spice"
-    gds_part = folder / f"{cell.name}.gds.part"
-    spice_part = folder / f"{cell.name}.spice.part"
+    gds_part = part_path(gds)
+    spice_part = part_path(spice)
 
     try:
         # draw, then write both parts
@@ -114,13 +199,10 @@ def build(cell, folder):
         except (OSError, ValueError) as error:
             raise BuildError(f"cannot write {gds_part}: {getattr(error, 'strerror', None) or error}") from None
 
-        # The netlist goes first, so that a GDS never stands without its SPICE.
-        spice_part.replace(spice)
-        gds_part.replace(gds)
+        with locked(folder):
+            replace_pair(spice_part, spice, gds_part, gds)
     except BaseException:
-        for part in (spice_part, gds_part):
-            with contextlib.suppress(OSError):
-                part.unlink(missing_ok=True)
+        remove_parts(spice_part, gds_part)
         remove_folders(made)
         raise
     return gds, spice

@@ -86,7 +86,7 @@ def read_toml(path, what):
             return tomllib.load(handle)
     except OSError as error:
         raise DatasheetError(f"cannot read {what} {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DatasheetError(f"{what} {path} is not TOML: {error}") from None
 
 

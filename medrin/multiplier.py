@@ -1,4 +1,6 @@
 import math
+import numbers
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -38,7 +40,7 @@ def read_table(path, what):
             return tomllib.load(handle)
     except OSError as error:
         raise ValueError(f"cannot read the {what} {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ValueError(f"{path}: not TOML: {error}") from None
 
 
@@ -46,12 +48,78 @@ def read_sizing(path=SIZING_FILE):
     return read_table(path, "synapse sizing")
 
 
+# SIZING TABLE
+# The netlist reads these keys, by table. Counts are whole numbers of units or fingers, values positive
+# numbers. The booster table is read only for the regulated cascode.
+SIZING_COUNTS = {"": ("n_unit", "n_w", "n_shunt"), "mirror": ("ibias_units",),
+                 "reference": ("segments", "diode_units"), "cascode": ("ng",)}
+SIZING_VALUES = {"": ("i_fs", "supply", "i_w", "i_x", "i_shunt", "i_ref"), "mirror": ("w", "l"),
+                 "reference": ("squares", "width"), "cascode": ("w", "l"),
+                 "booster": ("i_bias", "i_tail", "bias_w", "tail_l", "input_w", "input_l", "load_w", "load_l",
+                             "cc_side", "rz_squares", "rz_width")}
+CASCODE_KINDS = ("none", "plain", "regulated")
+
+
+def is_number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def sizing_value(table, source, section, key):
+    """table[section][key], or ValueError naming the source and the key."""
+    name = f"{section}.{key}" if section else key
+    holder = table.get(section) if section else table
+    if not isinstance(holder, dict):
+        raise ValueError(f"{source}: no [{section}] table, so no {name}")
+    if key not in holder:
+        raise ValueError(f"{source}: no {name}")
+    return name, holder[key]
+
+
+def check_sizing(table, source):
+    """Raise ValueError, naming the source and the key, unless table holds every key the netlist reads."""
+    kind = sizing_value(table, source, "cascode", "kind")[1]
+    if kind not in CASCODE_KINDS:
+        raise ValueError(f"{source}: cascode.kind must be one of {', '.join(CASCODE_KINDS)}, not {kind!r}")
+    sections = [section for section in SIZING_VALUES if section != "booster" or kind == "regulated"]
+    for section in sections:
+        for key in SIZING_VALUES[section]:
+            name, value = sizing_value(table, source, section, key)
+            if not is_number(value) or value <= 0:
+                raise ValueError(f"{source}: {name} must be a positive number, not {value!r}")
+    for section, keys in SIZING_COUNTS.items():
+        for key in keys:
+            name, value = sizing_value(table, source, section, key)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise ValueError(f"{source}: {name} must be a whole number of units, 1 or more, not {value!r}")
+    if not is_number(table.get("r_e", 0)) or table.get("r_e", 0) < 0:
+        raise ValueError(f"{source}: r_e must be a resistance of 0 ohm or more, not {table['r_e']!r}")
+
+    # Each mirror branch is a whole number of bias units.
+    unit = I_BIAS / table["mirror"]["ibias_units"]
+    branches = {"2 i_w + i_shunt": 2 * table["i_w"] + table["i_shunt"], "i_ref": table["i_ref"]}
+    if kind == "regulated":
+        branches["booster.i_bias"] = table["booster"]["i_bias"]
+    for name, current in branches.items():
+        if current / unit < 0.5 or not math.isclose(current / unit, round(current / unit), rel_tol=1e-6):
+            raise ValueError(f"{source}: {name} = {current:g} A is not a whole number of mirror units of "
+                             f"{unit:g} A")
+
+
 def synapse(i_fs=20e-6, supply=3.3, sizing=None):
-    """The synapse cell at full-scale current i_fs and nominal supply, with the sizing study's devices."""
-    table = dict(sizing) if sizing is not None else read_sizing()
+    """The synapse cell at full-scale current i_fs and nominal supply, with the sizing study's devices. sizing
+    may be a table or a TOML file in place of medrin/synapse_sizing.toml."""
+    for name, value in (("i_fs", i_fs), ("supply", supply)):
+        if not is_number(value) or value <= 0:
+            raise ValueError(f"{name} must be a positive number, not {value!r}")
+    if sizing is None or isinstance(sizing, (str, os.PathLike)):
+        source = Path(sizing or SIZING_FILE)
+        table = read_sizing(source)
+    else:
+        source, table = "the sizing table given", dict(sizing)
+    check_sizing(table, source)
     for key, value in (("i_fs", i_fs), ("supply", supply)):
-        if not math.isclose(table.get(key, math.nan), value, rel_tol=1e-9):
-            raise ValueError(f"the synapse is sized for {key} = {table.get(key)}, not {value}; "
+        if not math.isclose(table[key], value, rel_tol=1e-9):
+            raise ValueError(f"the synapse is sized for {key} = {table[key]}, not {value}; "
                              "run the sizing study for another point")
     return Synapse("synapse", "synapse", i_fs, supply, table)
 

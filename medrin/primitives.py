@@ -28,9 +28,15 @@ class Cell:
         return [(device, n) for device in self.devices for n in range(1, self.nx + 1)]
 
 
+# A device of more units than this would take minutes to pattern and hundreds of megabytes of GDS.
+MAX_UNITS = 4096
+
+
 def check_size(nx, dummies):
     if isinstance(nx, bool) or not isinstance(nx, int) or nx < 1:
         raise ValueError(f"nx must be a whole number of units per device, 1 or more, not {nx!r}")
+    if nx > MAX_UNITS:
+        raise ValueError(f"nx = {nx}: a device may have at most {MAX_UNITS} units")
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
         raise ValueError(f"dummies must be a whole number of dummy rings, 0 or more, not {dummies!r}")
 

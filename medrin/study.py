@@ -37,7 +37,7 @@ def corners(limits=LIMITS):
     try:
         with open(limits, "rb") as handle:
             table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise StudyError(f"cannot read the corners of {limits}: {error}") from None
     found = {corner["name"]: corner for corner in table.get("corner", [])}
     if not found:

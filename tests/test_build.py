@@ -1,8 +1,11 @@
+import errno
 import hashlib
 import os
 import re
+import signal
 import subprocess
 import sys
+import time
 from types import SimpleNamespace
 
 import gdstk
@@ -101,7 +104,7 @@ def test_failed_gds_leaves_the_old_files(tmp_path, square_layout, monkeypatch, f
     (folder / "hbt_pair_nx2.spice").write_text("old netlist\n")
     monkeypatch.setattr(FailingLibrary, "fails", fails)
     monkeypatch.setattr(gdstk, "Library", FailingLibrary)
-    with pytest.raises(m.BuildError, match=re.escape(str(folder / "hbt_pair_nx2.gds.part"))):
+    with pytest.raises(m.BuildError, match=re.escape(str(folder / "hbt_pair_nx2.gds.")) + r"\d+\.\w+\.part"):
         m.build(m.hbt_pair(nx=2), folder)
     assert sorted(path.name for path in folder.iterdir()) == ["hbt_pair_nx2.gds", "hbt_pair_nx2.spice"]
     assert (folder / "hbt_pair_nx2.gds").read_text() == "old layout\n"
@@ -119,3 +122,82 @@ def test_same_parameters_give_the_same_gds(tmp_path, kit_present):
     assert hashlib.sha256(first.read_bytes()).hexdigest() == hashlib.sha256(second.read_bytes()).hexdigest()
     stamps = [stamp for kind, stamp in pcell.gds_records(first.read_bytes()) if kind in (pcell.BGNLIB, pcell.BGNSTR)]
     assert stamps and all(stamp == FIXED_STAMP for stamp in stamps)
+
+
+# RENAMES, PARALLEL BUILDS AND SIGTERM
+@pytest.mark.parametrize("old", [True, False])
+def test_failed_gds_rename_keeps_the_old_pair_or_neither(tmp_path, square_layout, monkeypatch, old):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    if old:
+        (folder / "hbt_pair_nx2.gds").write_text("old layout\n")
+        (folder / "hbt_pair_nx2.spice").write_text("old netlist\n")
+    replace = os.replace
+
+    def refuse_gds(source, target):
+        if str(target).endswith(".gds"):
+            raise OSError(errno.EXDEV, os.strerror(errno.EXDEV), str(source))
+        replace(source, target)
+
+    monkeypatch.setattr(os, "replace", refuse_gds)
+    with pytest.raises(m.BuildError, match=re.escape(f"to {folder / 'hbt_pair_nx2.gds'}")):
+        m.build(m.hbt_pair(nx=2), folder)
+    left = {path.name: path.read_text() for path in folder.iterdir()}
+    if old:
+        assert left == {"hbt_pair_nx2.gds": "old layout\n", "hbt_pair_nx2.spice": "old netlist\n"}
+    else:
+        assert left == {}
+
+
+def test_parallel_builds_into_one_folder(tmp_path, kit_present):
+    command = [sys.executable, "-m", "medrin", "build", "hbt_quad_nx16", str(tmp_path)]
+    runs = [subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for _ in range(6)]
+    for run in runs:
+        _, error = run.communicate(timeout=300)
+        assert run.returncode == 0, error
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["hbt_quad_nx16.gds", "hbt_quad_nx16.spice"]
+    pcell.check_gds((tmp_path / "hbt_quad_nx16.gds").read_bytes())
+    assert (tmp_path / "hbt_quad_nx16.spice").read_text() == netlist.write(m.hbt_quad(nx=16))
+
+
+def terminate_when(run, ready, limit=600):
+    """Send SIGTERM once ready() holds, polling at most limit times."""
+    for _ in range(limit):
+        if ready():
+            run.send_signal(signal.SIGTERM)
+            return run.wait(timeout=60)
+        if run.poll() is not None:
+            pytest.fail(f"the build ended with {run.returncode} before it could be stopped: {run.stderr.read()}")
+        time.sleep(0.05)
+    run.kill()
+    pytest.fail("the build never reached the point to stop it at")
+
+
+def test_sigterm_while_writing_leaves_no_part(tmp_path):
+    # The child draws a square and then stalls in the GDS writer, with the netlist part already written.
+    script = (
+        "import importlib, time, gdstk\n"
+        "import medrin as m\n"
+        "from medrin import layout\n"
+        "build = importlib.import_module('medrin.build')\n"
+        "layout.draw = lambda cell: gdstk.Cell(cell.name)\n"
+        "def stall(top, path):\n"
+        "    path.write_bytes(b'')\n"
+        "    time.sleep(120)\n"
+        "build.write_gds = stall\n"
+        f"m.build(m.hbt_pair(nx=2), {str(tmp_path / 'cells')!r})\n")
+    run = subprocess.Popen([sys.executable, "-c", script], stderr=subprocess.PIPE, text=True)
+    status = terminate_when(run, lambda: len(list((tmp_path / "cells").glob("*.part"))) == 2)
+    assert status == 128 + signal.SIGTERM
+    assert not (tmp_path / "cells").exists()
+
+
+def test_sigterm_while_klayout_draws_leaves_no_cache_folder(tmp_path, kit_present):
+    cache = tmp_path / "cache"
+    command = [sys.executable, "-m", "medrin", "build", "hbt_pair_nx2", str(tmp_path / "cells")]
+    run = subprocess.Popen(command, env=dict(os.environ, MEDRIN_PCELL_CACHE=str(cache)), stderr=subprocess.PIPE,
+                           text=True)
+    status = terminate_when(run, lambda: cache.is_dir() and any(path.is_dir() for path in cache.iterdir()))
+    assert status != 0
+    assert not [path for path in cache.iterdir() if path.is_dir()]
+    assert not (tmp_path / "cells").exists()

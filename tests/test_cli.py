@@ -75,6 +75,14 @@ def test_configuration_fault_names_file_and_key(tmp_path, capsys, builds, text, 
     assert builds == []
 
 
+def test_configuration_that_is_not_utf8_names_the_file(tmp_path, capsys, builds):
+    configuration = tmp_path / "lib.toml"
+    configuration.write_bytes('[library]\ncells = ["hbt_pair_nx2"]\n# Schöne Zellen\n'.encode("latin-1"))
+    assert main(["cells", str(configuration), str(tmp_path / "cells")]) == 1
+    assert f"medrin: {configuration}: not TOML" in capsys.readouterr().err
+    assert builds == []
+
+
 def test_configuration_folder_fails(tmp_path, capsys):
     assert main(["cells", str(tmp_path), str(tmp_path / "cells")]) == 1
     assert f"medrin: {tmp_path}: cannot read" in capsys.readouterr().err

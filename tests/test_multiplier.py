@@ -1,4 +1,7 @@
+import errno
 import math
+import os
+import pathlib
 import re
 import shutil
 import warnings
@@ -77,6 +80,62 @@ def test_other_operating_points_are_refused():
         m.synapse(supply=1.2)
 
 
+# SIZING TABLE
+def edited_sizing(tmp_path, old, new):
+    text = multiplier.SIZING_FILE.read_text()
+    assert re.search(old, text, re.M), old
+    path = tmp_path / "sizing.toml"
+    path.write_text(re.sub(old, new, text, count=1, flags=re.M))
+    return path
+
+
+@pytest.mark.parametrize("old, new, key", [
+    (r"^n_unit = \d+$", "n_unit = 0", "n_unit"),
+    (r"^n_unit = \d+$", "n_unit = -88", "n_unit"),
+    (r"^n_unit = \d+$", "n_unit = 87.5", "n_unit"),
+    (r"^n_unit = \d+$", "n_unit = true", "n_unit"),
+    (r"^n_w = \d+\n", "", "n_w"),
+    (r"^ibias_units = \d+$", "ibias_units = 0", "mirror.ibias_units"),
+    (r"^segments = \d+$", "segments = 1.5", "reference.segments"),
+    (r"^ng = \d+$", "ng = 0", "cascode.ng"),
+    (r"^\[reference\]$", "[other]", "reference"),
+    (r"^i_ref = \S+$", "i_ref = 7e-06", "i_ref"),
+    (r"^rz_width = \S+\n", "", "booster.rz_width"),
+    (r"^kind = \S+$", 'kind = "folded"', "cascode.kind"),
+    (r"^supply = \S+$", 'supply = "3.3"', "supply"),
+])
+def test_bad_sizing_table_names_file_and_key(tmp_path, old, new, key):
+    path = edited_sizing(tmp_path, old, new)
+    with pytest.raises(ValueError, match=re.escape(f"{path}: ") + ".*" + re.escape(key)):
+        m.synapse(sizing=path)
+
+
+def test_smallest_unit_counts_are_built(tmp_path):
+    path = edited_sizing(tmp_path, r"^n_unit = \d+$", "n_unit = 1")
+    text = multiplier.netlist(m.synapse(sizing=path))
+    assert len([line for line in text.splitlines() if line.startswith("XQA")]) == 1
+
+
+def test_table_with_no_quad_is_refused_as_a_table(cell):
+    table = dict(cell.sizing, n_unit=0)
+    with pytest.raises(ValueError, match="the sizing table given: n_unit must be a whole number"):
+        m.synapse(sizing=table)
+
+
+def test_command_refuses_a_bad_sizing_file_before_any_folder(tmp_path, capsys, monkeypatch):
+    path = edited_sizing(tmp_path, r"^n_unit = \d+$", "n_unit = 0")
+    monkeypatch.setattr(multiplier, "SIZING_FILE", path)
+    assert main(["build", "synapse", str(tmp_path / "out" / "synapse")]) == 1
+    assert f"{path}: n_unit must be a whole number" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("name, value", [("supply", "3.3"), ("supply", math.nan), ("i_fs", None), ("i_fs", -20e-6)])
+def test_operating_point_that_is_no_number_names_the_parameter(name, value):
+    with pytest.raises(ValueError, match=f"{name} must be a positive number"):
+        m.synapse(**{name: value})
+
+
 def test_benches_drive_the_sized_currents(cell):
     for bench in ("dc", "offset", "thd", "noise", "ac"):
         deck = (ROOT / "benches" / f"{bench}.sp").read_text()
@@ -101,6 +160,17 @@ def test_command_builds_the_synapse(tmp_path, capsys):
     assert main(["build", "synapse", str(tmp_path)]) == 0
     captured = capsys.readouterr()
     assert (tmp_path / "synapse.spice").exists() and "not written: GDS" in captured.err
+
+
+def test_read_only_folder_reports_the_write_error(cell, tmp_path, monkeypatch):
+    # A read-only mount refuses the removal of the missing part as well, which must not hide the first error.
+    def refuse(path, *arguments, **options):
+        raise OSError(errno.EROFS, os.strerror(errno.EROFS), str(path))
+
+    monkeypatch.setattr(pathlib.Path, "write_text", refuse)
+    monkeypatch.setattr(pathlib.Path, "unlink", refuse)
+    with pytest.raises(m.BuildError, match=re.escape(f"cannot write {tmp_path / 'synapse.spice'}: Read-only")):
+        m.build(cell, tmp_path)
 
 
 def test_command_refuses_an_unknown_cell(tmp_path, capsys):

@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 import medrin as m
@@ -47,6 +50,19 @@ def test_wrong_unit_count_fails():
 def test_bad_nx_names_nx(nx):
     with pytest.raises(ValueError, match="nx"):
         m.hbt_quad(nx=nx)
+
+
+def test_unit_count_at_the_cap_is_patterned():
+    assert sum(row.count("A") for row in m.hbt_pair(nx=4096).rows) == 4096
+
+
+@pytest.mark.parametrize("make, nx", [("hbt_pair", 4097), ("hbt_quad", 20000), ("hbt_quad", 10**9)])
+def test_unit_count_past_the_cap_fails_at_once(make, nx):
+    # A child process with a time limit, since a pattern of 10**9 units would never return.
+    script = f"import medrin as m; m.{make}(nx={nx})"
+    run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=30)
+    assert run.returncode != 0
+    assert f"nx = {nx}: a device may have at most 4096 units" in run.stderr
 
 
 def test_odd_nx_with_named_pattern_names_nx():
