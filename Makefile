@@ -51,7 +51,7 @@ symmetry: cells
 # SYNAPSE GAIN
 # The dc bench and its post at typ on the built netlist; the post fails unless k lies within 5 % of +1.
 gain: cells
-	$(PYTHON) -m medrin.study gain --netlist $(CELLS)/synapse.spice
+	$(PYTHON) -m medrin.analysis.study gain --netlist $(CELLS)/synapse.spice
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ VOUTN IOUTN 0 {vdd/2} ac 0
 IBIAS IBIAS 0 10u
 
 * INPUT SINKS
-* i_x is the tail current and i_w the w-pair current of medrin/synapse_sizing.toml; a test holds them equal.
+* i_x is the tail current and i_w the w-pair current of medrin/cells/synapse_sizing.toml; a test holds them equal.
 .param i_x=10u i_w=10u
 VX x 0 0 ac 0
 VW w 0 0 ac 0

@@ -1,6 +1,6 @@
 import numpy as np
 
-from medrin import measure, response
+from medrin.analysis import measure, response
 
 FEEDTHROUGH_HIGHEST = 20e6
 SUPPLY_FREQUENCY = 1e6

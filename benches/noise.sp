@@ -16,7 +16,7 @@ HSENSEP SENSEP 0 VSENSEP 1
 HSENSEN SENSEN 0 VSENSEN 1
 
 * INPUT SINKS
-* i_x is the tail current and i_w the w-pair current of medrin/synapse_sizing.toml; a test holds them equal.
+* i_x is the tail current and i_w the w-pair current of medrin/cells/synapse_sizing.toml; a test holds them equal.
 .param i_x=10u i_w=10u
 VX x 0 0 ac 1
 VW w 0 0

@@ -1,6 +1,6 @@
 import numpy as np
 
-from medrin import measure, spectrum
+from medrin.analysis import measure, spectrum
 
 
 def read_point(folder, point):

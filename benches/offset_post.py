@@ -1,4 +1,4 @@
-from medrin import measure
+from medrin.analysis import measure
 
 
 def figures(folder):

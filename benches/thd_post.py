@@ -1,4 +1,4 @@
-from medrin import measure, spectrum
+from medrin.analysis import measure, spectrum
 
 FREQUENCY = 100e3
 SECOND_PERIODS = 3

@@ -37,7 +37,7 @@ Findings
      - The ac bench, whose bandwidth row ``signoff run`` judges on the
        schematic at every corner. It reads 59.9 MHz at slow_hot_low and
        60.4 MHz at slow_hot_high, 39.9 and 40.4 MHz above the row. With the
-       sizing study's route allowance, ``python -m medrin.study ac`` at
+       sizing study's route allowance, ``python -m medrin.analysis.study ac`` at
        commit 19706bf gives 30.6 and 30.8 MHz, margins of 10.6 and
        10.8 MHz. Not yet built: the same bench after extraction.
    * - **R2** Offset sized with no margin
@@ -76,10 +76,10 @@ Findings
        diode-connected npn13G2. The sympy headroom model includes body effect
        and VSD(sat), and keeps at least 0.2 V across every current source at
        slow_cold_low.
-     - ``medrin.sizing``'s headroom and window model, and
-       ``python -m medrin.study op``, which prints every source's margin over
+     - ``medrin.analysis.sizing``'s headroom and window model, and
+       ``python -m medrin.analysis.study op``, which prints every source's margin over
        PSP's vdss, VB1 and the quad VBC and VCE at all nine corners. VB1
-       moves by at most 2 mV between the supplies. ``python -m medrin.study
+       moves by at most 2 mV between the supplies. ``python -m medrin.analysis.study
        sinks`` drives the inputs through hv nmos sinks at the edge of the
        compliance range: k falls to 0.970 at slow_hot_low, still inside the
        gate, and nonlinearity stays under 0.1 % FS. ``tests/test_study.py``
@@ -101,7 +101,7 @@ Findings
        output nodes, which must fail. ``tests/test_spectrum.py`` fails a
        density that is zero, negative or not finite.
        ``tests/test_multiplier.py`` holds the synapse's noise at typ within
-       5 % of the shot-noise estimate of ``medrin.sizing.output_noise``, at
+       5 % of the shot-noise estimate of ``medrin.analysis.sizing.output_noise``, at
        x = w = 0 and at the largest of the bench's nine points. The
        datasheet gives 3.598 nA against 3.580 nA at x = 1, w = 0, and
        0.9109 nA for the resistor on the kit.
@@ -168,7 +168,7 @@ Findings
        budget for one variant comes from a timed run.
      - The thd bench keeps a fixed record of one settling period and four
        recorded ones, with the largest step at 1/128 of a period.
-       ``python -m medrin.study thd_step`` chose it, and the datasheet
+       ``python -m medrin.analysis.study thd_step`` chose it, and the datasheet
        gives that table: at typ the step stands within 0.03 dB of a 1/512
        step at half its time. The bench times below give each corner.
        ``.ci/run`` on a clean clone of fbb4b51 took 4 min 41 s in all, with
@@ -200,7 +200,7 @@ they were found. Their severities are our own.
      - x drives the quad tails (R19), and thd_mismatch became a binding
        row (R22). Over the same 40 seeds the worst sample now reads
        -89.47 dB at typ and -85.79 dB at slow_hot_low, none past the row.
-     - The thd_mismatch row, ``python -m medrin.study thd_mismatch`` and
+     - The thd_mismatch row, ``python -m medrin.analysis.study thd_mismatch`` and
        ``mismatch_parts``, whose tables are in the datasheet, and
        seed 39 in ``tests/test_multiplier.py``, which now meets -40 dB with
        its second harmonic under -60 dB.
@@ -213,17 +213,17 @@ they were found. Their severities are our own.
      - None. The datasheet gives the large-signal bandwidth beside the
        row's figure. A hand estimate of the two tail poles, near 8 MHz and
        72 MHz, puts the mean response 3 dB down at about 12 MHz.
-     - ``python -m medrin.study damping``, whose table is in the sizing
+     - ``python -m medrin.analysis.study damping``, whose table is in the sizing
        note, and the ac bench's case at x = w = 0.8, which prints
        ``bandwidth_large_mhz`` at every corner. With the route allowance it
-       reads 11.9 MHz at the slow hot corners (``python -m medrin.study ac``
+       reads 11.9 MHz at the slow hot corners (``python -m medrin.analysis.study ac``
        at 19706bf), and 29.3 MHz on the schematic at slow_hot_low.
 
 Bench times
 -----------
 
 The thd and noise benches on the schematic, one ngspice thread a run, from
-``python -m medrin.study thd --workers 1`` and ``python -m medrin.study noise
+``python -m medrin.analysis.study thd --workers 1`` and ``python -m medrin.analysis.study noise
 --workers 1`` at commit 7b6aea6. The noise bench runs its nine points in one
 deck on the default solver, since ngspice refuses ``.noise`` under KLU, and
 is slowest at 85 C, where its operating points need gmin stepping.
@@ -352,7 +352,7 @@ and the dc and offset benches. R15 is answered by the ac bench.
        offset fall by the same factor.
      - High
      - No degeneration. N_u = 88 from 2 % / 1.233, and the k rule of R11.
-     - ``python -m medrin.study degeneration`` with R_E = 2 kOhm at typ: the
+     - ``python -m medrin.analysis.study degeneration`` with R_E = 2 kOhm at typ: the
        small-signal gain falls by 0.726 and the rms offset over ten seeds by
        0.726, against r_e/(r_e + R_E) = 0.721. Listed miss: the k fitted over
        +-0.8 falls by only 0.832, 15 % off the factor, because the
@@ -364,11 +364,11 @@ and the dc and offset benches. R15 is answered by the ac bench.
      - A regulated cascode with a lead-compensated booster. With x on the
        quad tails (R19) the tail pole joins the x path, and the quad's narrow
        emitter tracks and the route allowance of R21 keep it above 30 MHz.
-     - ``python -m medrin.study remedies``: seven cases at slow_hot_low with
+     - ``python -m medrin.analysis.study remedies``: seven cases at slow_hot_low with
        the allowed wiring, each beside its analytic figure. The chosen
        point gives 30.6 MHz with 0.37 dB of peaking. ``tests/test_study.py``
        compares the ngspice and analytic bandwidth there. The ac bench with
-       the allowance (``python -m medrin.study ac`` at 19706bf) gives
+       the allowance (``python -m medrin.analysis.study ac`` at 19706bf) gives
        30.6 MHz at slow_hot_low and 30.8 MHz at slow_hot_high, 10.6 and
        10.8 MHz above the row, and ``tests/test_multiplier.py`` holds it
        within 1 % of the study's deck at typ. Not yet built: the ac bench
@@ -391,9 +391,9 @@ and the dc and offset benches. R15 is answered by the ac bench.
      - High
      - The booster compares the collector with REF, an rppd drop above a
        diode, which stays inside the window at all nine corners.
-     - ``python -m medrin.study op`` and ``op_full_scale`` (quad VCE at
+     - ``python -m medrin.analysis.study op`` and ``op_full_scale`` (quad VCE at
        least 0.344 V, VBC at most 0.276 V, k from 0.989 to 0.999 in the dc
-       bench), and ``python -m medrin.study damping``, which gives at most
+       bench), and ``python -m medrin.analysis.study damping``, which gives at most
        0.24 dB of peaking at x = w = 0.8, where the weaker collector carries
        3.6 uA.
    * - **R17** The 40-sample margin left out the mean
@@ -409,7 +409,7 @@ and the dc and offset benches. R15 is answered by the ac bench.
      - The budget is stated as VBC, VCE and window limits, the bandwidth is
        judged with the real bias chain, and the sizing note names the model
        range.
-     - ``python -m medrin.study op``, which prints VB1 (1.745 V to 2.225 V),
+     - ``python -m medrin.analysis.study op``, which prints VB1 (1.745 V to 2.225 V),
        every quad VBC and VCE and each source's margin at all nine corners,
        and the remedy and bandwidth tables, which run with the real bias
        chain.
@@ -440,7 +440,7 @@ are those of the sizing note and the datasheet, at the commit they name.
      - x drives the quad tails and w the diode pair, so the output is
        I_XP T1(w) - I_XN T2(w), a straight line in the x currents for any
        mismatch sample.
-     - The thd_mismatch row (R22). ``python -m medrin.study thd_mismatch``
+     - The thd_mismatch row (R22). ``python -m medrin.analysis.study thd_mismatch``
        at typ and slow_hot_low and ``mismatch_parts``, whose tables are in
        the datasheet. ``tests/test_multiplier.py`` runs seed 39 at typ,
        which must now meet -40 dB, and holds the second harmonic of that
@@ -452,7 +452,7 @@ are those of the sizing note and the datasheet, at the commit they name.
      - High
      - Sign off on our own extracted netlist with a klayout.pex lead resistor
        from each unit's emitter, base and collector to its net.
-     - In part by ``medrin.resistance``, which extracts the quad's emitter
+     - In part by ``medrin.layout_checks.resistance``, which extracts the quad's emitter
        leads, and by the lead table of ``make symmetry``. Not yet built: the
        synapse layout, its own extracted netlist with lead resistors, and the
        planted long emitter lead that must fail the offset row. The pending
@@ -468,7 +468,7 @@ are those of the sizing note and the datasheet, at the commit they name.
        takes the effective tail capacitance from 819 fF to 657 fF. The sizing
        study plans routes of 0.4 fF a unit on each collector and tail net,
        where 0.444 fF reaches 30 MHz.
-     - ``python -m medrin.study remedies`` and ``bandwidth`` with that
+     - ``python -m medrin.analysis.study remedies`` and ``bandwidth`` with that
        allowance: 30.6 MHz and 0.37 dB at slow_hot_low.
        ``tests/test_sizing.py`` holds the analysis within 5 % of it and
        checks the route allowance. The tail wiring table of ``make
@@ -492,7 +492,7 @@ are those of the sizing note and the datasheet, at the commit they name.
      - The datasheet's model-range caveat names the quad's VCE as well
        as its VBE. The collector sits at REF, inside its window.
      - The thd post's ``quad_vce_min_v``, tabled at every corner by
-       ``python -m medrin.study thd``, and ``tests/test_multiplier.py``,
+       ``python -m medrin.analysis.study thd``, and ``tests/test_multiplier.py``,
        which holds it within 5 mV of the dc point at the trough at typ.
-       ``python -m medrin.study op_full_scale`` gives the quad VBC at full
+       ``python -m medrin.analysis.study op_full_scale`` gives the quad VBC at full
        scale.

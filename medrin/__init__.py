@@ -1,6 +1,6 @@
-from .build import BuildError, build
+from .cells.build import BuildError, build
+from .cells.multiplier import synapse
+from .cells.primitives import hbt_pair, hbt_quad
 from .kit import KitError
-from .primitives import hbt_pair, hbt_quad
-from .multiplier import synapse
 
 __all__ = ["build", "hbt_pair", "hbt_quad", "synapse", "BuildError", "KitError"]

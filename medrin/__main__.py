@@ -6,12 +6,13 @@ import tomllib
 import warnings
 from pathlib import Path
 
-from .build import BuildError, build
-from .check import SIGNOFF, CheckError, check
+from .analysis.check import SIGNOFF, CheckError, check
+from .cells.build import BuildError, build
+from .cells.multiplier import synapse
+from .cells.primitives import hbt_pair, hbt_quad
 from .kit import KitError
-from .primitives import hbt_pair, hbt_quad
-from .multiplier import synapse
-from .symmetry import ReportError, report
+from .layout_checks.network import ReportError
+from .layout_checks.symmetry import report
 
 KINDS = {"hbt_pair": hbt_pair, "hbt_quad": hbt_quad}
 CELL_NAME = re.compile(r"(?P<kind>[a-z_]+?)_nx(?P<nx>\d+)(?:_d(?P<dummies>\d+))?$")

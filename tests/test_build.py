@@ -12,7 +12,8 @@ import gdstk
 import pytest
 
 import medrin as m
-from medrin import layout, netlist, pcell
+from medrin.cells import layout, netlist
+from medrin.kit import pcell
 
 # Year since 1900, month, day, hour, minute and second of the last change, then of the last access.
 FIXED_STAMP = bytes.fromhex("0064 0001 0001 0000 0000 0000" * 2)
@@ -176,10 +177,9 @@ def terminate_when(run, ready, limit=600):
 def test_sigterm_while_writing_leaves_no_part(tmp_path):
     # The child draws a square and then stalls in the GDS writer, with the netlist part already written.
     script = (
-        "import importlib, time, gdstk\n"
+        "import time, gdstk\n"
         "import medrin as m\n"
-        "from medrin import layout\n"
-        "build = importlib.import_module('medrin.build')\n"
+        "from medrin.cells import build, layout\n"
         "layout.draw = lambda cell: gdstk.Cell(cell.name)\n"
         "def stall(top, path):\n"
         "    path.write_bytes(b'')\n"

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from medrin import check, gilbert, study
+from medrin.analysis import check, corners, gilbert, study
 from medrin.__main__ import main
 
 from conftest import ROOT
@@ -10,7 +10,7 @@ from conftest import ROOT
 
 @pytest.fixture
 def locked():
-    return study.corners()
+    return corners.locked()
 
 
 @pytest.fixture(scope="module")

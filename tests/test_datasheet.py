@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from medrin import datasheet
-from medrin.datasheet import DatasheetError
+from medrin.analysis import datasheet
+from medrin.analysis.datasheet import DatasheetError
 
 CASES = Path(__file__).with_name("cases") / "datasheet"
 COLUMNS = "row,where,value,unit,netlist\n"
@@ -56,12 +56,13 @@ def inputs(folder, lines, template=TEMPLATE):
 def test_committed_datasheet_is_what_its_generator_writes(tmp_path):
     output = tmp_path / "synapse.md"
     datasheet.write_datasheet(output=output)
-    assert output.read_text() == datasheet.OUTPUT.read_text(), "doc/synapse.md is stale: run python -m medrin.datasheet"
+    stale = "doc/synapse.md is stale: run python -m medrin.analysis.datasheet"
+    assert output.read_text() == datasheet.OUTPUT.read_text(), stale
 
 
 def test_datasheet_begins_with_its_one_comment_line():
     first, second = datasheet.OUTPUT.read_text().splitlines()[:2]
-    assert first.startswith("<!-- ") and first.endswith(" -->") and "python -m medrin.datasheet" in first
+    assert first.startswith("<!-- ") and first.endswith(" -->") and "python -m medrin.analysis.datasheet" in first
     assert second == "# Synapse datasheet"
 
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from medrin import gilbert, measure
-from medrin.measure import MeasureError
+from medrin.analysis import gilbert, measure
+from medrin.analysis.measure import MeasureError
 
 # THE DC BENCH GRID
 LEVELS = np.round(np.arange(-8, 9) / 10, 1)

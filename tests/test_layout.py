@@ -2,7 +2,8 @@ import gdstk
 import pytest
 
 import medrin as m
-from medrin import kit, layout
+from medrin import kit
+from medrin.cells import layout
 
 METALS = {kit.METAL4_LABEL: kit.METAL4, kit.METAL1_LABEL: kit.METAL1}
 

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from medrin import measure
-from medrin.measure import MeasureError
+from medrin.analysis import measure
+from medrin.analysis.measure import MeasureError
 
 CASES = Path(__file__).with_name("cases") / "measure"
 ROOT = Path(__file__).resolve().parents[1]

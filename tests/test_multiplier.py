@@ -9,7 +9,8 @@ import warnings
 import pytest
 
 import medrin as m
-from medrin import measure, multiplier, response, sizing, study
+from medrin.analysis import corners, measure, response, sizing, study
+from medrin.cells import multiplier
 from medrin.__main__ import main
 
 from conftest import ROOT
@@ -180,12 +181,12 @@ def test_command_refuses_an_unknown_cell(tmp_path, capsys):
 
 # REVIEW CASES ON THE SCHEMATIC
 def test_half_scale_output_is_five_microamperes(cell, kit_present):
-    point = study.operating_point(cell, study.corners()["typ"], 0.5, 0.5)
+    point = study.operating_point(cell, corners.locked()["typ"], 0.5, 0.5)
     assert point["output_ua"] == pytest.approx(5.0, rel=0.02)
 
 
 def test_fitted_gain_at_slow_hot_low_agrees_with_the_analysis(cell, text, kit_present):
-    figures = study.bench_run(text, "dc", study.corners()["slow_hot_low"], post=False)
+    figures = study.bench_run(text, "dc", corners.locked()["slow_hot_low"], post=False)
     corner = sizing.CORNERS["slow_hot_low"]
     expected = sizing.gain(cell["i_x"], temperature=corner.temperature, beta=sizing.quad_beta(cell.sizing, corner),
                            i_w=cell["i_w"])
@@ -211,7 +212,7 @@ def far_raised_bases(text):
 
 
 def assert_post_fails_on_gain(text):
-    code, output, error = study.bench_run(text, "dc", study.corners()["typ"])
+    code, output, error = study.bench_run(text, "dc", corners.locked()["typ"])
     assert code != 0 and "gain k" in error and not output.strip()
 
 
@@ -229,23 +230,23 @@ def test_dc_post_fails_with_bases_half_a_volt_up(text, kit_present):
 
 def test_raised_bases_sit_half_a_volt_above_the_collectors(cell, text, kit_present, monkeypatch):
     monkeypatch.setattr(multiplier, "netlist", lambda *arguments, **keywords: raised_bases(text))
-    point = study.operating_point(cell, study.corners()["typ"])
+    point = study.operating_point(cell, corners.locked()["typ"])
     assert 0.45 <= max(device["vbc"] for device in point["quad"].values()) <= 0.6
 
 
 # SIGNAL PATH AT TYP
 def test_thd_agrees_on_both_records_at_typ(cell, text, kit_present):
-    _, figures = study.timed_bench(text, "thd", study.corners()["typ"])
+    _, figures = study.timed_bench(text, "thd", corners.locked()["typ"])
     assert abs(figures["thd_db"] - figures["thd_second_db"]) <= 1.0
 
     # The record's trough is the dc point at x = +-0.8 with w = 0.8.
-    troughs = [study.operating_point(cell, study.corners()["typ"], x, 0.8)["quad"] for x in (0.8, -0.8)]
+    troughs = [study.operating_point(cell, corners.locked()["typ"], x, 0.8)["quad"] for x in (0.8, -0.8)]
     least = min(device["vce"] for quad in troughs for device in quad.values())
     assert figures["quad_vce_min_v"] == pytest.approx(least, abs=0.005)
 
 
 def test_noise_matches_the_shot_noise_estimate_at_typ(cell, text, kit_present):
-    _, figures = study.timed_bench(text, "noise", study.corners()["typ"])
+    _, figures = study.timed_bench(text, "noise", corners.locked()["typ"])
     worst, _ = sizing.worst_output_noise(cell["i_x"], cell["i_w"])
     assert figures["noise_na"] == pytest.approx(worst * 1e9, rel=0.05)
     still = sizing.output_noise(cell["i_x"], cell["i_w"], 0, 0)
@@ -257,8 +258,8 @@ def test_ac_bandwidth_agrees_with_the_study_at_typ(cell, kit_present):
     # The study drives the tails from two current sources in antiphase and reads the -3 dB point with ngspice's meas,
     # on the netlist with the wiring allowance, whose tail pole sets the figure.
     wired = multiplier.netlist(cell, study.WIRING)
-    _, figures = study.timed_bench(wired, "ac", study.corners()["typ"])
-    expected, _ = study.bandwidth(cell, study.corners()["typ"])
+    _, figures = study.timed_bench(wired, "ac", corners.locked()["typ"])
+    expected, _ = study.bandwidth(cell, corners.locked()["typ"])
     assert figures["bandwidth_mhz"] == pytest.approx(expected, rel=0.01)
 
 
@@ -268,7 +269,7 @@ def test_ac_feedthrough_of_a_tail_imbalance_matches_the_hand_figure(text, kit_pr
     def imbalance(deck):
         return deck.replace("BXP XP 0 I = {i_x}*(1 + v(x))", "BXP XP 0 I = {i_x}*(1.01 + v(x))")
 
-    _, figures = study.timed_bench(text, "ac", study.corners()["typ"], edit=imbalance)
+    _, figures = study.timed_bench(text, "ac", corners.locked()["typ"], edit=imbalance)
     assert figures["feedthrough_db"] == pytest.approx(20 * math.log10(0.01 / 2.01), abs=0.1)
 
 
@@ -278,7 +279,7 @@ def test_ac_supply_path_of_a_resistor_matches_the_hand_figure(text, kit_present)
     def leak(deck):
         return deck.replace("IBIAS IBIAS 0 10u", "IBIAS IBIAS 0 10u\nRLEAK VDD IOUTN 100k")
 
-    _, figures = study.timed_bench(text, "ac", study.corners()["typ"], edit=leak)
+    _, figures = study.timed_bench(text, "ac", corners.locked()["typ"], edit=leak)
     assert figures["psrr_db"] == pytest.approx(20 * math.log10((20e-6 / 3.3) / 5e-6), abs=0.1)
 
 
@@ -287,7 +288,7 @@ def test_ac_supply_rejection_is_lower_away_from_the_balance_point(text, kit_pres
     def balanced(deck):
         return deck.replace("* SUPPLY TO OUTPUT, X AND W AT 80 % FS\n", "alter vx dc = 0\n")
 
-    corner = study.corners()["typ"]
+    corner = corners.locked()["typ"]
     _, figures = study.timed_bench(text, "ac", corner)
     folder = study.bench_folder(text, "ac", corner, edit=balanced)
     try:
@@ -304,7 +305,7 @@ def test_ac_supply_rejection_is_lower_away_from_the_balance_point(text, kit_pres
 
 # Seed 39 of the typ mismatch draw gave -32.2 dB when x drove the pair, with 7 of 40 seeds past the row.
 def test_thd_with_mismatch_seed_39_meets_the_row(text, kit_present):
-    code, output, error = study.bench_run(text, "thd", study.corners()["typ"], True, 39)
+    code, output, error = study.bench_run(text, "thd", corners.locked()["typ"], True, 39)
     assert code == 0, error
     figures = study.printed(output)
     assert figures["thd_db"] <= -40

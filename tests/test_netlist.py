@@ -3,7 +3,7 @@ import re
 import pytest
 
 import medrin as m
-from medrin import netlist
+from medrin.cells import netlist
 
 
 @pytest.mark.parametrize("make, devices", [(m.hbt_pair, 2), (m.hbt_quad, 4)])

@@ -4,7 +4,7 @@ import sys
 import pytest
 
 import medrin as m
-from medrin import pattern
+from medrin.cells import pattern
 
 QUAD = list("ABCD")
 

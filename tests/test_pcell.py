@@ -5,7 +5,8 @@ import gdstk
 import pytest
 
 import medrin as m
-from medrin import kit, pcell
+from medrin import kit
+from medrin.kit import pcell
 
 UNIT = {"Nx": "1", "le": "0.9u", "we": "0.07u"}
 

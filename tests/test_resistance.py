@@ -6,9 +6,10 @@ import gdstk
 import pytest
 
 import medrin as m
-from medrin import kit, resistance, symmetry
-from medrin.layout import Device
-from medrin.symmetry import ReportError
+from medrin import kit
+from medrin.layout_checks import resistance, symmetry
+from medrin.cells.layout import Device
+from medrin.layout_checks.network import ReportError
 
 # KIT VALUES OF THE DEFAULT MAGIC STYLE
 METAL4_SHEET = 0.088

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from medrin import response
-from medrin.measure import MeasureError
+from medrin.analysis import response
+from medrin.analysis.measure import MeasureError
 
 FREQUENCY = np.logspace(3, 9, 241)
 

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from medrin import multiplier, sizing, study
-from medrin.multiplier import SIZING_FILE, read_sizing
+from medrin.analysis import corners, sizing, study
+from medrin.cells import multiplier
+from medrin.cells.multiplier import SIZING_FILE, read_sizing
 
 
 @pytest.fixture(scope="module")
@@ -56,7 +57,7 @@ def test_reference_falls_about_one_millivolt_per_kelvin(design):
 
 def test_resistor_drawn_unlike_its_measurement_is_refused(design):
     redrawn = {**design, "reference": {**design["reference"], "segments": 5}}
-    with pytest.raises(ValueError, match="rerun medrin/data/fit_mos.py"):
+    with pytest.raises(ValueError, match="rerun python -m medrin.analysis.fit_mos"):
         sizing.reference_resistance(redrawn, 27.0)
 
 
@@ -68,7 +69,7 @@ def test_worst_headroom_is_the_smallest_in_either_order():
 
 # BANDWIDTH
 def test_bandwidth_at_slow_hot_low_within_5_percent_of_ngspice(design):
-    # 30.6 MHz from python -m medrin.study bandwidth, with the wiring allowance
+    # 30.6 MHz from python -m medrin.analysis.study bandwidth, with the wiring allowance
     edge, _ = sizing.bandwidth(design, sizing.CORNERS["slow_hot_low"])
     assert edge == pytest.approx(30.6e6, rel=0.05)
 
@@ -129,7 +130,7 @@ def test_collector_currents_follow_the_output_sign():
 
 def test_off_centre_operating_point_agrees_with_ngspice(kit_present):
     cell = multiplier.synapse()
-    simulated = study.operating_point(cell, study.corners()["typ"], 0.5, 0.5)
+    simulated = study.operating_point(cell, corners.locked()["typ"], 0.5, 0.5)
     analytic = sizing.operating_point(cell.sizing, sizing.CORNERS["typ"], 0.5, 0.5)
     for node in ("XP", "XN", "WP", "WN", "GP", "GN"):
         assert simulated["voltage"][node] == pytest.approx(analytic[node], abs=0.02)

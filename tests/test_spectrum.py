@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from medrin import spectrum
-from medrin.measure import MeasureError
+from medrin.analysis import spectrum
+from medrin.analysis.measure import MeasureError
 
 FREQUENCY = 100e3
 PERIOD = 1 / FREQUENCY

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import medrin as m
-from medrin import sizing, study
+from medrin.analysis import corners, sizing, study
 
 from conftest import ROOT
 
@@ -19,7 +19,7 @@ def project_root(monkeypatch):
 
 # CORNERS
 def test_corners_come_from_the_locked_limits():
-    table = study.corners()
+    table = corners.locked()
     assert len(table) == 9 and table["slow_hot_low"]["vdd"] == 2.97 and table["slow_hot_low"]["temp"] == 85
 
 
@@ -28,12 +28,12 @@ def test_missing_or_garbled_limits_fail(tmp_path, text):
     path = tmp_path / "limits.toml"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(study.StudyError):
-        study.corners(path)
+    with pytest.raises(corners.CornerError):
+        corners.locked(path)
 
 
 def test_header_picks_the_corner_sections(kit_present):
-    text = study.header(study.corners()["fast_cold_low"], mismatch=True, seed=7)
+    text = study.header(corners.locked()["fast_cold_low"], mismatch=True, seed=7)
     assert "mos_ff_mismatch" in text and "hbt_bcs_mismatch" in text and ".temp -20" in text
     assert ".param vdd=2.97" in text and ".option seed=7" in text
 
@@ -77,24 +77,24 @@ def test_resistor_noise_reads_its_thermal_figure(kit_present):
 def test_timed_bench_with_failing_post_fails(kit_present):
     # A netlist with no synapse leaves the thd bench's instance unresolved, so ngspice stops and writes no raw file.
     with pytest.raises(study.StudyError, match="thd_typ"):
-        study.timed_bench(".subckt other a b\nR1 a b 1k\n.ends other\n", "thd", study.corners()["typ"])
+        study.timed_bench(".subckt other a b\nR1 a b 1k\n.ends other\n", "thd", corners.locked()["typ"])
 
 
 def test_missing_bandwidth_fails(cell, monkeypatch, kit_present):
     monkeypatch.setattr(study, "run", lambda deck, name: {"peaking_db": 0.1})
     with pytest.raises(study.StudyError, match="no -3 dB point"):
-        study.bandwidth(cell, study.corners()["typ"])
+        study.bandwidth(cell, corners.locked()["typ"])
 
 
 def test_missing_operating_point_figure_fails(cell, monkeypatch, kit_present):
     monkeypatch.setattr(study, "run", lambda deck, name: {"v_vb1": 2.0})
     with pytest.raises(study.StudyError, match="no figure for"):
-        study.operating_point(cell, study.corners()["typ"])
+        study.operating_point(cell, corners.locked()["typ"])
 
 
 # SECOND METHODS
 def test_bandwidth_agrees_with_the_analysis(cell, kit_present):
-    corner = study.corners()["slow_hot_low"]
+    corner = corners.locked()["slow_hot_low"]
     simulated, peaking = study.bandwidth(cell, corner)
     analytic, analytic_peaking = sizing.bandwidth(cell.sizing, sizing.CORNERS["slow_hot_low"])
     assert simulated == pytest.approx(analytic / 1e6, rel=0.2)
@@ -102,7 +102,7 @@ def test_bandwidth_agrees_with_the_analysis(cell, kit_present):
 
 
 def test_operating_point_agrees_with_the_analysis(cell, kit_present):
-    simulated = study.operating_point(cell, study.corners()["slow_cold_low"])
+    simulated = study.operating_point(cell, corners.locked()["slow_cold_low"])
     analytic = sizing.operating_point(cell.sizing, sizing.CORNERS["slow_cold_low"])
     for node in ("VB1", "XP", "WP", "C1", "REF"):
         assert simulated["voltage"][node] == pytest.approx(analytic[node], abs=0.02)
@@ -177,7 +177,7 @@ def test_narrowest_sinks_without_a_fit_fail():
 
 
 def test_sinks_saturate_below_the_compliance_edges(cell, kit_present):
-    saturation = study.edge_saturation(cell, study.corners()["slow_hot_low"])
+    saturation = study.edge_saturation(cell, corners.locked()["slow_hot_low"])
     assert saturation["W"] + 0.05 <= study.W_COMPLIANCE
     assert saturation["X"] + 0.05 <= study.X_COMPLIANCE
 
@@ -185,17 +185,17 @@ def test_sinks_saturate_below_the_compliance_edges(cell, kit_present):
 def test_missing_dc_bench_fails(cell, monkeypatch, kit_present):
     monkeypatch.setattr(study, "BENCHES", ROOT / "tests" / "no_such_folder")
     with pytest.raises(study.StudyError, match="cannot read the dc bench"):
-        study.sink_case(cell, study.corners()["typ"])
+        study.sink_case(cell, corners.locked()["typ"])
 
 
 def test_sink_run_without_a_sweep_fails(cell, monkeypatch, kit_present):
     monkeypatch.setattr(study, "sink_deck", lambda text: "* no analysis\n.end\n")
     with pytest.raises(study.StudyError):
-        study.sink_case(cell, study.corners()["typ"])
+        study.sink_case(cell, corners.locked()["typ"])
 
 
 def test_hv_nmos_sinks_hold_the_gain(cell, kit_present):
-    result = study.sink_case(cell, study.corners()["slow_hot_low"])
+    result = study.sink_case(cell, corners.locked()["slow_hot_low"])
     assert result["gain_k"] == pytest.approx(1.0, rel=0.05)
     assert result["pin_margin_v"] > 0
 
@@ -246,7 +246,7 @@ def test_mismatch_parts_table_takes_each_part_worst(cell, monkeypatch, order):
 def test_failing_mismatch_run_fails(monkeypatch):
     monkeypatch.setattr(study, "bench_run", lambda *arguments: (1, "", "thd_post.py: no raw file"))
     with pytest.raises(study.StudyError, match="seed 4: the post script failed"):
-        study.mismatch_thd("", study.corners()["typ"], 4)
+        study.mismatch_thd("", corners.locked()["typ"], 4)
 
 
 # COMMAND LINE

@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 import medrin as m
-from medrin import symmetry
-from medrin.symmetry import ReportError
+from medrin.layout_checks import symmetry
+from medrin.layout_checks.network import ReportError
 
 CASES = Path(__file__).with_name("cases")
 ROOT = Path(__file__).resolve().parents[1]

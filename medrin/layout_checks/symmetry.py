@@ -7,9 +7,10 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-import numpy as np
-
-from . import kit, layout
+from .. import kit
+from ..cells import layout
+from .network import ReportError, device_leads
+from .resistance import emitter_leads, method_gap
 
 # The layout and route figures of an emitter lead must agree this closely
 METHOD_GAP = 0.02
@@ -30,10 +31,6 @@ COLLECTOR_V = 2.0
 SEEDS = range(1, 41)
 SPICE_VALUE = re.compile(r"^([-+0-9.eE]+)(meg|[fpnumkgt])?$", re.I)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
-class ReportError(RuntimeError):
-    pass
 
 
 # WIRING CAPACITANCE
@@ -239,35 +236,6 @@ def emitter_network(cell):
     return networks
 
 
-def solve(resistors, injections):
-    """Node voltages with the port at 0 V and the given currents drawn out of the network at nodes."""
-    nodes = sorted({node for a, b, _ in resistors for node in (a, b)} - {("port",)}, key=repr)
-    index = {node: n for n, node in enumerate(nodes)}
-    conductance = np.zeros((len(nodes), len(nodes)))
-    for a, b, ohm in resistors:
-        if ohm <= 0:
-            raise ReportError(f"resistor {a} to {b} of {ohm} ohm")
-        g = 1.0 / ohm
-        for node, other in ((a, b), (b, a)):
-            if node in index:
-                conductance[index[node], index[node]] += g
-                if other in index:
-                    conductance[index[node], index[other]] -= g
-    current = np.zeros(len(nodes))
-    for node, amperes in injections.items():
-        current[index[node]] += amperes
-    return dict(zip(nodes, np.linalg.solve(conductance, current)))
-
-
-def device_leads(resistors, units, tail):
-    """Per device of one emitter net, the mean drop from the port to its units over its own current, with
-    the tail shared equally by every unit on the net."""
-    share = tail / sum(len(nodes) for nodes in units.values())
-    voltages = solve(resistors, {node: share for nodes in units.values() for node in nodes})
-    return {letter: float(sum(voltages[node] for node in nodes) / len(nodes) / (share * len(nodes)))
-            for letter, nodes in units.items()}
-
-
 def emitter_resistance(cell, tail=I_X):
     """Per device, the emitter lead of the drawn route."""
     table = {}
@@ -365,8 +333,6 @@ def check_methods(name, gap, worst):
 def report(cells, extracted, layouts):
     """Markdown tables of base coupling, emitter leads, collector wiring, offset and tail wiring, and every
     coupling fault found."""
-    # Imported here because medrin.resistance builds on this module's solver.
-    from .resistance import emitter_leads, method_gap
 
     couplings = ["| Cell | Device | Base | Own C | Other C | C ratio | Own E | Other E | E ratio |",
                  "|---|---|---|---:|---:|---:|---:|---:|---:|"]

@@ -8,14 +8,14 @@ import numpy as np
 import sympy as sp
 from scipy.optimize import brentq
 
-from .layout import PITCH_X, PITCH_Y
-from .pattern import interleaved
+from ..cells.layout import PITCH_X, PITCH_Y
+from ..cells.multiplier import ALLOWED_WIRING, I_BIAS, QUAD_WIRING, ROUTE_ALLOWANCE, SIZING_FILE, Wiring, read_table
+from ..cells.pattern import interleaved
+from . import corners
 from .spectrum import NOISE_POINTS, dynamic_range_db, shot_noise
-from . import study
-from .multiplier import ALLOWED_WIRING, I_BIAS, QUAD_WIRING, ROUTE_ALLOWANCE, SIZING_FILE, Wiring, read_table
 
-FIT_FILE = Path(__file__).parent / "data" / "mos_fit.toml"
-HEADER = "# Written by python -m medrin.sizing; do not edit.\n"
+FIT_FILE = Path(__file__).with_name("mos_fit.toml")
+HEADER = "# Written by python -m medrin.analysis.sizing; do not edit.\n"
 
 
 # CORNERS
@@ -35,7 +35,7 @@ class Corner:
 def corner_table():
     """The locked corners, with the typical HBT section at the typical process."""
     table = {}
-    for name, corner in study.corners().items():
+    for name, corner in corners.locked().items():
         hbt = corner.get("hbt", "typ")
         table[name] = Corner(name, corner["process"], hbt, float(corner["vdd"]), float(corner["temp"]))
     return table
@@ -285,7 +285,7 @@ def check_geometry(sizing, process):
         p = mos_parameters(device, process)
         if not (math.isclose(p["w"], w) and math.isclose(p["l"], l) and p["ng"] == ng):
             raise ValueError(f"the {device} device is w={w:g}u l={l:g}u ng={ng}, but {FIT_FILE.name} was fitted "
-                             f"at w={p['w']:g}u l={p['l']:g}u ng={p['ng']}; rerun medrin/data/fit_mos.py")
+                             f"at w={p['w']:g}u l={p['l']:g}u ng={p['ng']}; rerun python -m medrin.analysis.fit_mos")
 
 
 def measured_resistance(name, drawn, temperature):
@@ -298,7 +298,7 @@ def measured_resistance(name, drawn, temperature):
     if not (drawn[0] == measured[0] and drawn[1] == measured[1] and math.isclose(drawn[2], measured[2])):
         raise ValueError(f"the {name} resistor is {drawn[0]} squares in {drawn[1]} segments {drawn[2]:g}u wide, "
                          f"but {FIT_FILE.name} measured {measured[0]} in {measured[1]} at {measured[2]:g}u; "
-                         "rerun medrin/data/fit_mos.py")
+                         "rerun python -m medrin.analysis.fit_mos")
     return resistance(name, temperature)
 
 
@@ -785,11 +785,34 @@ def w_node_pole(sizing, corner, point=None, wiring=ALLOWED_WIRING):
     return gm / (2 * math.pi * capacitance)
 
 
+# REMEDY CASES
+@dataclass(frozen=True)
+class Remedy:
+    name: str
+    kind: str
+    i_w: float
+    wiring: Wiring
+
+
+# A quiet track between the emitter tracks would turn the tail coupling into capacitance to ground. The last
+# regulated case takes it at the same size.
+REMEDIES = (
+    Remedy("plain cascode, allowed wiring", "plain", 0.0, ALLOWED_WIRING),
+    Remedy("regulated cascode, allowed wiring, I_W = 5 uA", "regulated", 5e-6, ALLOWED_WIRING),
+    Remedy("regulated cascode, allowed wiring, I_W = 10 uA", "regulated", 10e-6, ALLOWED_WIRING),
+    Remedy("regulated cascode, allowed wiring, I_W = 20 uA", "regulated", 20e-6, ALLOWED_WIRING),
+    Remedy("regulated cascode, no wiring", "regulated", 0.0, Wiring()),
+    Remedy("regulated cascode, tail coupling taken to ground", "regulated", 0.0,
+           Wiring(collector=ALLOWED_WIRING.collector, tail=ALLOWED_WIRING.tail, base=ALLOWED_WIRING.base)),
+    Remedy("no cascode, allowed wiring", "none", 0.0, ALLOWED_WIRING),
+)
+
+
 def remedy_column(corner_name=WORST_SPEED, sizing=None):
     """Analytic bandwidth at slow_hot_low for each of the study's remedy cases, as (case, Hz)."""
     base = sizing or choose()
     table = []
-    for remedy in study.REMEDIES:
+    for remedy in REMEDIES:
         design = with_w_current(base, remedy.i_w) if remedy.i_w else base
         table.append((remedy.name, bandwidth(design, CORNERS[corner_name], remedy.kind, remedy.wiring)[0]))
     return table
@@ -888,7 +911,7 @@ def pair_current_checks(design):
 
 
 def choose():
-    """The design point as medrin/synapse_sizing.toml holds it: the least w-pair current that keeps the quad's
+    """The design point as medrin/cells/synapse_sizing.toml holds it: the least w-pair current that keeps the quad's
     base current error and the noise in bounds. With x on the tails, the pair node carries only w, so the pair
     current does not enter the x bandwidth."""
     base = copied(BIAS_SIZES)

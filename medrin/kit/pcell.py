@@ -8,7 +8,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import kit
+from .. import kit
 
 SCRIPT = Path(__file__).with_name("pcell_script.py")
 DEFAULT_CACHE = Path("build") / "pcells"

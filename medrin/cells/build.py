@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 
 from . import layout, multiplier, netlist
-from .pcell import check_gds
+from ..kit.pcell import check_gds
 
 # Writing the same fixed time into every GDS makes a rebuild from the same parameters byte-identical.
 TIMESTAMP = datetime.datetime(2000, 1, 1)

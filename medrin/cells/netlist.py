@@ -9,7 +9,7 @@ def unit_line(device, number):
 def write(cell):
     """The schematic netlist of a primitive, one instance for each unit; dummies are left out."""
     lines = [f"* {cell.name}: {len(cell.devices)} npn13G2 devices of {cell.nx} units, "
-             "written by medrin.netlist from the cell's parameters",
+             "written by medrin.cells.netlist from the cell's parameters",
              f".subckt {cell.name} {' '.join(cell.ports)}"]
     lines += [unit_line(device, number) for device, number in cell.units]
     lines += [f".ends {cell.name}", ""]

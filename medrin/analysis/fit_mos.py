@@ -1,4 +1,5 @@
-# Writes medrin/data/mos_fit.toml from ngspice operating points of single hv devices: python medrin/data/fit_mos.py
+# Writes medrin/analysis/mos_fit.toml from ngspice operating points of single hv devices:
+# python -m medrin.analysis.fit_mos
 import math
 import os
 import shutil
@@ -146,7 +147,7 @@ def main():
         with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
             results = dict(zip(jobs, pool.map(lambda job: run(*job, root), jobs)))
 
-    lines = ["# Written by python medrin/data/fit_mos.py from ngspice operating points; do not edit.",
+    lines = ["# Written by python -m medrin.analysis.fit_mos from ngspice operating points; do not edit.",
              f"phi2 = {PHI2}", f"t_nominal = {T_NOMINAL}", ""]
     worst = {}
     for process in PROCESSES:

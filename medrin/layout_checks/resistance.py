@@ -4,8 +4,9 @@ from pathlib import Path
 import klayout.db as db
 import klayout.pex as pex
 
-from . import kit, layout
-from .symmetry import ReportError, device_leads
+from .. import kit
+from ..cells import layout
+from .network import ReportError, device_leads
 
 METAL2, VIA2, METAL3, VIA3, METAL4 = kit.METAL2, kit.VIA2, kit.METAL3, kit.VIA3, kit.METAL4
 VIA4, METAL5 = kit.VIA4, kit.METAL5

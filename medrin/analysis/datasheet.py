@@ -19,7 +19,7 @@ import numpy as np
 
 from . import measure, response, spectrum
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 DOC = ROOT / "doc"
 LIMITS = ROOT / "signoff" / "synapse.limits.toml"
 CONFIGURATION = "signoff/synapse.toml"
@@ -30,7 +30,7 @@ VALUES = DOC / "synapse_values.csv"
 RUN = DOC / "synapse_run.toml"
 PLOTS = {"dc": "synapse_dc.png", "thd": "synapse_thd.png", "ac": "synapse_ac.png"}
 
-HEADER = ("<!-- Written by python -m medrin.datasheet from doc/synapse.in.md and the signoff values. "
+HEADER = ("<!-- Written by python -m medrin.analysis.datasheet from doc/synapse.in.md and the signoff values. "
           "Edit those and regenerate, not this file. -->\n")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "extracted")
@@ -748,7 +748,7 @@ def from_signoff(folder, template=TEMPLATE, doc=DOC, limits=LIMITS):
 
 # COMMAND LINE
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m medrin.datasheet",
+    parser = argparse.ArgumentParser(prog="python -m medrin.analysis.datasheet",
                                      description="Write doc/synapse.md from its template and the signoff values.")
     parser.add_argument("--signoff", type=Path, metavar="FOLDER",
                         help="a signoff run folder, such as build/signoff/synapse, to take the values and plots from")
@@ -756,7 +756,7 @@ def main(argv=None):
     try:
         written = from_signoff(arguments.signoff) if arguments.signoff else write_datasheet()
     except DatasheetError as error:
-        print(f"medrin.datasheet: {' '.join(str(error).split())}", file=sys.stderr)
+        print(f"medrin.analysis.datasheet: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     for path in written:
         print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")

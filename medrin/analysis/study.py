@@ -9,20 +9,17 @@ import subprocess
 import sys
 import tempfile
 import time
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure, spectrum
-from . import multiplier
+from .. import kit
+from ..cells import multiplier
+from . import corners, measure, sizing, spectrum
 
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "synapse.limits.toml"
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
 STUDY_CORNER = "slow_hot_low"
 WIRING = multiplier.ALLOWED_WIRING
-I_BIAS = 10e-6
 RUN_LIMIT = 1800
 SMALL_SIGNAL = 0.05
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*(\S+)", re.I)
@@ -32,19 +29,7 @@ class StudyError(RuntimeError):
     pass
 
 
-# CORNERS AND HEADER
-def corners(limits=LIMITS):
-    try:
-        with open(limits, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StudyError(f"cannot read the corners of {limits}: {error}") from None
-    found = {corner["name"]: corner for corner in table.get("corner", [])}
-    if not found:
-        raise StudyError(f"{limits} has no [[corner]] entries")
-    return found
-
-
+# MODEL HEADER
 def header(corner, mismatch=False, seed=1):
     models = kit.root() / "libs.tech" / "ngspice" / "models"
     statistics = "_mismatch" if mismatch else ""
@@ -130,7 +115,6 @@ NODESET_NODES = {"xdut.vb1": "VB1", "xdut.s1": "S1", "xdut.s2": "S2", "wp": "WP"
 
 
 def nodeset(cell, corner, x, w):
-    from . import sizing
     x, w = (min(max(value, -0.98), 0.98) for value in (x, w))
     point = sizing.operating_point(cell.sizing, sizing.CORNERS[corner["name"]], x, w)
     return ".nodeset " + " ".join(f"v({node})={point[name]:.3f}" for node, name in NODESET_NODES.items())
@@ -145,7 +129,7 @@ def drivers(cell, corner, x, w, ac):
         "VDD VDD 0 {vdd}",
         "VOUTP IOUTP 0 {vdd/2}",
         "VOUTN IOUTN 0 {vdd/2}",
-        f"IBIAS IBIAS 0 {I_BIAS:g}",
+        f"IBIAS IBIAS 0 {multiplier.I_BIAS:g}",
         f"IXP XP 0 dc {i_x * (1 + x):g}{x_ac}",
         f"IXN XN 0 dc {i_x * (1 - x):g}{x_ac_n}",
         f"IWP WP 0 {i_w * (1 + w):g}",
@@ -244,31 +228,8 @@ def variant(cell, **changes):
     return multiplier.Synapse(cell.name, cell.kind, cell.i_fs, cell.supply, sizing)
 
 
-@dataclass(frozen=True)
-class Remedy:
-    name: str
-    kind: str
-    i_w: float
-    wiring: multiplier.Wiring
-
-
-# A quiet track between the emitter tracks would turn the tail coupling into capacitance to ground. The last
-# regulated case takes it at the same size.
-REMEDIES = (
-    Remedy("plain cascode, allowed wiring", "plain", 0.0, WIRING),
-    Remedy("regulated cascode, allowed wiring, I_W = 5 uA", "regulated", 5e-6, WIRING),
-    Remedy("regulated cascode, allowed wiring, I_W = 10 uA", "regulated", 10e-6, WIRING),
-    Remedy("regulated cascode, allowed wiring, I_W = 20 uA", "regulated", 20e-6, WIRING),
-    Remedy("regulated cascode, no wiring", "regulated", 0.0, multiplier.Wiring()),
-    Remedy("regulated cascode, tail coupling taken to ground", "regulated", 0.0,
-           multiplier.Wiring(collector=WIRING.collector, tail=WIRING.tail, base=WIRING.base)),
-    Remedy("no cascode, allowed wiring", "none", 0.0, WIRING),
-)
-
-
 def remedy_cell(cell, remedy):
     """The cell with the remedy's cascode and, where it names one, its w-pair current at the shunt's density."""
-    from . import sizing
     table = sizing.with_w_current(cell.sizing, remedy.i_w) if remedy.i_w else copy.deepcopy(cell.sizing)
     table["cascode"] = dict(table["cascode"], kind=remedy.kind)
     return multiplier.Synapse(cell.name, cell.kind, cell.i_fs, cell.supply, table)
@@ -296,7 +257,7 @@ def post_script(bench, folder):
 
 def bench_run(netlist_text, bench, corner, mismatch=False, seed=1, post=True):
     """Run benches/BENCH.sp on a synapse netlist in its own folder, as signoff would at one corner, then either
-    its post script, giving (exit code, output, error text), or medrin.measure's figures from the raw files."""
+    its post script, giving (exit code, output, error text), or medrin.analysis.measure's figures from the raw files."""
     folder = bench_folder(netlist_text, bench, corner, mismatch, seed)
     try:
         ngspice(folder, f"{bench}_{corner['name']}")
@@ -346,7 +307,7 @@ def printed(text):
 def degeneration_case(cell, resistance=2e3, seeds=range(1, 11), workers=4):
     """Fitted k and the rms mismatch offset over the same seeds, without and with R_E in the quad emitters and the
     w pair degenerated to the same current-resistance product, at typ."""
-    corner = corners()["typ"]
+    corner = corners.locked()["typ"]
     degenerated = variant(cell, r_e=resistance)
     jobs = [(bench_run, (multiplier.netlist(each), "dc", corner, False, 1, False)) for each in (cell, degenerated)]
     jobs += [(bench_run, (multiplier.netlist(each), "offset", corner, True, seed, False))
@@ -374,7 +335,7 @@ SINK_GRID = tuple(round(0.3 + 0.1 * step, 1) for step in range(78))
 SEARCH_CORNERS = ("slow_hot_low", "slow_hot_high")
 
 # The narrowest widths on a 0.1 um grid whose vdss plus 50 mV stays at or below the compliance voltage at 1.8 times
-# the pin's bias, with the sink's drain held at that voltage, at all nine corners (python -m medrin.study
+# the pin's bias, with the sink's drain held at that voltage, at all nine corners (python -m medrin.analysis.study
 # sink_widths). slow_hot_low and slow_hot_high are the worst, with 0.9410 V on the W sink and 0.5472 V on the X sink.
 # The sinks are 4 um long because at 2 um their output conductance took k to 0.946 at slow_hot_low.
 W_SINK_WIDTH = 1.1
@@ -492,7 +453,7 @@ def narrowest_sinks(saturations, grid=SINK_GRID):
 
 
 def sink_width_table(cell, workers):
-    table = corners()
+    table = corners.locked()
     searched = [table[name] for name in SEARCH_CORNERS]
     jobs = [(edge_saturation, (cell, corner, {"W": width, "X": width})) for width in SINK_GRID for corner in searched]
     results = parallel(jobs, workers)
@@ -509,17 +470,17 @@ def sink_width_table(cell, workers):
 
 # TABLES
 def remedy_table(cell, workers):
-    corner = corners()[STUDY_CORNER]
-    results = parallel([(bandwidth, (remedy_cell(cell, remedy), corner, remedy.wiring)) for remedy in REMEDIES],
+    corner = corners.locked()[STUDY_CORNER]
+    results = parallel([(bandwidth, (remedy_cell(cell, remedy), corner, remedy.wiring)) for remedy in sizing.REMEDIES],
                        workers)
     lines = [f"| Case at {STUDY_CORNER} | Bandwidth, MHz | Peaking, dB |", "|---|---|---|"]
     lines += [f"| {remedy.name} | {figure:.1f} | {peaking:.2f} |"
-              for remedy, (figure, peaking) in zip(REMEDIES, results)]
+              for remedy, (figure, peaking) in zip(sizing.REMEDIES, results)]
     return "\n".join(lines)
 
 
 def damping_table(cell, workers):
-    table = corners()
+    table = corners.locked()
     names = list(table)
     results = parallel([(bandwidth, (cell, table[name], WIRING, 0.8, 0.8)) for name in names], workers)
     lines = ["| Corner | Bandwidth at x = w = 0.8, MHz | Peaking, dB |", "|---|---|---|"]
@@ -528,7 +489,7 @@ def damping_table(cell, workers):
 
 
 def bandwidth_table(cell, workers):
-    table = corners()
+    table = corners.locked()
     names = list(table)
     results = parallel([(bandwidth, (cell, table[name])) for name in names], workers)
     lines = ["| Corner | Bandwidth, MHz | Peaking, dB |", "|---|---|---|"]
@@ -537,7 +498,7 @@ def bandwidth_table(cell, workers):
 
 
 def op_table(cell, workers, x=0.0, w=0.0):
-    table = corners()
+    table = corners.locked()
     names = list(table)
     results = parallel([(operating_point, (cell, table[name], x, w)) for name in names], workers)
     sources = list(results[0]["margins"])
@@ -560,8 +521,7 @@ def op_table(cell, workers, x=0.0, w=0.0):
 
 def degeneration_table(cell, workers, resistance=2e3):
     result = degeneration_case(cell, resistance, workers=workers)
-    corner = corners()["typ"]
-    from . import sizing
+    corner = corners.locked()["typ"]
     expected = sizing.gain(cell["i_x"], resistance, corner["temp"])
     k, small, offset = result["k"], result["k_small_signal"], result["offset_rms"]
     return "\n".join([
@@ -575,7 +535,7 @@ def degeneration_table(cell, workers, resistance=2e3):
 
 
 def sink_table(cell, workers):
-    table = corners()
+    table = corners.locked()
     names = list(table)
     netlist = multiplier.netlist(cell)
     jobs = [(bench_run, (netlist, "dc", table[name], False, 1, False)) for name in names]
@@ -593,7 +553,7 @@ def sink_table(cell, workers):
 
 def timed_corners(cell, bench, workers):
     """(corner, seconds, figures) of one bench at every corner."""
-    table = corners()
+    table = corners.locked()
     netlist = multiplier.netlist(cell)
     results = parallel([(timed_bench, (netlist, bench, corner)) for corner in table.values()], workers)
     return [(name, seconds, figures) for name, (seconds, figures) in zip(table, results)]
@@ -627,7 +587,7 @@ def thd_step(deck, divisions):
 
 
 def step_table(cell, workers):
-    corner = corners()["typ"]
+    corner = corners.locked()["typ"]
     netlist = multiplier.netlist(cell)
     edits = [functools.partial(thd_step, divisions=divisions) for divisions in STEP_DIVISIONS]
     results = parallel([(timed_bench, (netlist, "thd", corner, edit)) for edit in edits], workers)
@@ -656,7 +616,7 @@ THD_MISMATCH_CORNERS = ("typ", "slow_hot_low")
 def thd_mismatch_table(cell, workers, seeds=range(1, 41), names=THD_MISMATCH_CORNERS):
     """THD over mismatch seeds at each corner: worst, median and count past the row, then each corner's five worst
     seeds with the second harmonic against the record's mean output."""
-    table = corners()
+    table = corners.locked()
     netlist = multiplier.netlist(cell)
     seeds = list(seeds)
     results = parallel([(mismatch_thd, (netlist, table[name], seed)) for name in names for seed in seeds], workers)
@@ -692,7 +652,7 @@ def matched(netlist_text, prefixes):
 
 def mismatch_parts_table(cell, workers, seeds=range(1, 41)):
     """The mean output's spread and THD at typ over mismatch, with the x pair or the quad held matched."""
-    corner = corners()["typ"]
+    corner = corners.locked()["typ"]
     netlist = multiplier.netlist(cell)
     jobs = [(mismatch_thd, (matched(netlist, prefixes), corner, seed))
             for prefixes in MISMATCH_PARTS.values() for seed in seeds]
@@ -723,7 +683,7 @@ RESISTOR = 20e3
 
 def resistor_noise():
     """The noise bench's reading, in amperes rms, of a 20 kohm resistor into a short at typ."""
-    corner = corners()["typ"]
+    corner = corners.locked()["typ"]
     folder = bench_folder(RESISTOR_CELL, "noise", corner)
     try:
         code, output = ngspice(folder, "noise_resistor")
@@ -739,7 +699,6 @@ def resistor_noise():
 
 
 def noise_table(cell, workers):
-    from . import sizing
     worst, point = sizing.worst_output_noise(cell["i_x"], cell["i_w"])
     still = sizing.output_noise(cell["i_x"], cell["i_w"], 0, 0)
     reading, thermal = resistor_noise()
@@ -758,7 +717,7 @@ def noise_table(cell, workers):
 # SMALL-SIGNAL RESPONSE
 def ac_table(cell, workers):
     """The ac bench at every corner, on the schematic and with the wiring allowance."""
-    table = corners()
+    table = corners.locked()
     netlists = (multiplier.netlist(cell), multiplier.netlist(cell, WIRING))
     results = parallel([(timed_bench, (text, "ac", corner)) for text in netlists for corner in table.values()],
                        workers)
@@ -783,7 +742,7 @@ def mismatch_ac(netlist_text, corner, seed):
 
 def ac_mismatch_table(cell, workers, seeds=range(1, 41)):
     """The ac bench's figures over mismatch seeds at typ on the schematic, where the w feedthrough comes from."""
-    corner = corners()["typ"]
+    corner = corners.locked()["typ"]
     netlist = multiplier.netlist(cell)
     seeds = list(seeds)
     results = parallel([(mismatch_ac, (netlist, corner, seed)) for seed in seeds], workers)
@@ -808,7 +767,7 @@ def gain_check(netlist):
         text = netlist.read_text()
     except OSError as error:
         raise StudyError(f"cannot read the built netlist {netlist}: {error.strerror}") from None
-    code, output, error = bench_run(text, "dc", corners()["typ"])
+    code, output, error = bench_run(text, "dc", corners.locked()["typ"])
     print(output + error, end="")
     return code
 
@@ -825,7 +784,7 @@ TABLES = {"remedies": remedy_table, "bandwidth": bandwidth_table, "damping": dam
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m medrin.study")
+    parser = argparse.ArgumentParser(prog="python -m medrin.analysis.study")
     parser.add_argument("table", choices=[*TABLES, "gain"])
     parser.add_argument("--netlist", type=Path, default=Path("build/cells/synapse.spice"))
     parser.add_argument("--workers", type=int, default=4)
@@ -835,7 +794,7 @@ def main(arguments=None):
             return gain_check(options.netlist)
         print(TABLES[options.table](multiplier.synapse(), options.workers))
     except (StudyError, kit.KitError) as error:
-        print(f"medrin.study: {error}", file=sys.stderr)
+        print(f"medrin.analysis.study: {error}", file=sys.stderr)
         return 1
     return 0
 

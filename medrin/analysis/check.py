@@ -8,7 +8,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import gilbert, kit, measure, study
+from .. import kit
+from . import corners, gilbert, measure, study
 
 GROUPS = {"fast": "fast_", "slow": "slow_"}
 SIGNOFF = Path("build/signoff/synapse")
@@ -186,7 +187,7 @@ def check(folder, corners_text, samples, seed, workers, signoff=SIGNOFF, output=
         raise CheckError(f"the offset needs at least 2 mismatch samples for its sigma, not {samples}")
     if workers < 1:
         raise CheckError(f"workers must be at least 1, not {workers}")
-    locked = study.corners()
+    locked = corners.locked()
     names = corner_names(corners_text, locked)
     theirs = signoff_figures(Path(signoff))
 

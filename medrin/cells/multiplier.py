@@ -107,7 +107,7 @@ def check_sizing(table, source):
 
 def synapse(i_fs=20e-6, supply=3.3, sizing=None):
     """The synapse cell at full-scale current i_fs and nominal supply, with the sizing study's devices. sizing
-    may be a table or a TOML file in place of medrin/synapse_sizing.toml."""
+    may be a table or a TOML file in place of medrin/cells/synapse_sizing.toml."""
     for name, value in (("i_fs", i_fs), ("supply", supply)):
         if not is_number(value) or value <= 0:
             raise ValueError(f"{name} must be a positive number, not {value!r}")
@@ -195,8 +195,8 @@ def netlist(cell, wiring=Wiring()):
     kind = cascode["kind"]
     unit = I_BIAS / mirror["ibias_units"]
     reference_drain = "VCG" if kind == "plain" else "REF"
-    lines = [f"* synapse: i_fs = {cell.i_fs * 1e6:g} uA at {cell.supply:g} V, written by medrin.multiplier "
-             "from medrin/synapse_sizing.toml",
+    lines = [f"* synapse: i_fs = {cell.i_fs * 1e6:g} uA at {cell.supply:g} V, written by medrin.cells.multiplier "
+             "from medrin/cells/synapse_sizing.toml",
              f".subckt synapse {' '.join(PORTS)}"]
 
     # BIAS MIRROR

@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 import gdstk
 
-from . import kit, pcell
+from .. import kit
+from ..kit import pcell
 
 UNIT_PARAMETERS = {"Nx": "1", "le": "0.9u", "we": "0.07u"}
 

@@ -43,9 +43,9 @@ beside its own when `build/signoff/synapse/report.json` exists. It judges no lim
 non-zero when a run fails, a figure is missing, or the tanh model and the plane fit disagree at typ by more than
 0.05 % FS or 20 % of the figure.
 
-`python -m medrin.sizing` rewrites medrin/synapse_sizing.toml from the sympy analysis, prints its figures per
+`python -m medrin.analysis.sizing` rewrites medrin/cells/synapse_sizing.toml from the sympy analysis, prints its figures per
 corner and the route allowance that the synapse layout must keep on the quad's collector and tail nets.
-`python -m medrin.study op`, `op_full_scale`, `remedies`, `bandwidth`, `damping`, `degeneration`, `sinks` and
+`python -m medrin.analysis.study op`, `op_full_scale`, `remedies`, `bandwidth`, `damping`, `degeneration`, `sinks` and
 `sink_widths` print the ngspice tables of the sizing note, and `thd`, `thd_step`, `thd_mismatch`, `mismatch_parts`,
 `noise`, `ac` and `ac_mismatch` those of the synapse datasheet. `make gain` runs the dc bench and its gain check at
 typ on the built netlist.
@@ -63,7 +63,7 @@ items, and every one of them stands in signoff/pending with its reason. `.ci/run
 |---|---|
 | doc/primitives.md | the HBT pair and quad, their layout and the symmetry and matching table |
 | doc/sizing.md | the synapse circuit, its operating points, the bandwidth remedies and the chosen point |
-| doc/synapse.md | the synapse datasheet: ports, conditions, every row's figure at every corner, plots, and the studies behind distortion, noise and the small-signal response; written by `python -m medrin.datasheet` from doc/synapse.in.md and a signoff run |
+| doc/synapse.md | the synapse datasheet: ports, conditions, every row's figure at every corner, plots, and the studies behind distortion, noise and the small-signal response; written by `python -m medrin.analysis.datasheet` from doc/synapse.in.md and a signoff run |
 | doc/design_review.rst | each design review finding, its fix and the test that covers it |
 | signoff/synapse.limits.toml | the locked specification, copied with `rsync -rl --exclude pending` from the lock |
 | signoff/pending | what is not met or not built yet |

@@ -142,7 +142,7 @@ row of the ac bench.
 | hbt_quad_nx16 | 16 | 1.0000 | 1.0026 | 1.0005 | 1.235 | 1.250 | 0.988 |
 | hbt_quad_nx88 | 88 | 1.0000 | 1.0033 | 1.0002 | 0.502 | 0.533 | 0.942 |
 
-- **Emitter lead, layout.** `medrin.resistance` traces each emitter net from its pin label through Metal2 to Metal5
+- **Emitter lead, layout.** `medrin.layout_checks.resistance` traces each emitter net from its pin label through Metal2 to Metal5
   in the GDS and hands its shapes to the klayout.pex resistance extractor, with square counting on every metal. The
   sheet and via values are the typical ones of the kit's Magic extraction rules, read from its tech file: 0.088 ohm
   per square on Metal2 to Metal5 and 9 ohm a via. Each unit's emitter pad is one node and the pin is at 0 V. Every
@@ -150,7 +150,7 @@ row of the ac bench.
   own current. The path inside the kit unit is the same for every unit and is left out. Extraction through
   `signoff extract` gives npn13G2 nets no wire resistance, so this stand-in is listed in signoff/pending as a tool
   row.
-- **Emitter lead, route.** `medrin.symmetry` solves the route that the generator draws, segment by segment, with the
+- **Emitter lead, route.** `medrin.layout_checks.symmetry` solves the route that the generator draws, segment by segment, with the
   same sheet and via values typed in. The report fails where the two methods differ by more than 2 % for any device.
   In this run they differ by 0.63 % at most.
 - **Lead ratios.** The two devices of a tail see the same lead, since each column holds both of them equally often.

@@ -5,9 +5,9 @@ over the nine locked corners, the offset and gain, the bandwidth remedies we com
 its margins. The layout and the extraction come later, so every figure here is on the schematic. The thd, noise and
 ac figures are in the synapse datasheet.
 
-Unless a line says otherwise, each table comes from one command run at commit 7b6aea6. The `medrin.study` tables
+Unless a line says otherwise, each table comes from one command run at commit 7b6aea6. The `medrin.analysis.study` tables
 run ngspice 45 on the kit's models, each run in its own folder. The analytic figures come from
-`python -m medrin.sizing`, and the row figures from `signoff sim signoff/synapse.toml BENCH --schematic`.
+`python -m medrin.analysis.sizing`, and the row figures from `signoff sim signoff/synapse.toml BENCH --schematic`.
 
 ## Design
 
@@ -32,7 +32,7 @@ currents for any mismatch sample (see Port roles below).
   mirror load (2 um / 1 um), and 400 fF of cap_cmim in series with 40 kohm of rppd from the gate to ground.
 
 No ideal element is in the block, and no instance carries m=. The netlist comes from `medrin/multiplier.py`, which
-reads the design point from `medrin/synapse_sizing.toml`. `python -m medrin.sizing` writes that file from the
+reads the design point from `medrin/cells/synapse_sizing.toml`. `python -m medrin.analysis.sizing` writes that file from the
 analysis, and reproduces it unchanged at 7b6aea6.
 
 | Port | Direction | Function |
@@ -55,7 +55,7 @@ now runs through the tail node, whose pole is I_X / (2 pi n V_T C_tail), and the
 
 ## Operating points
 
-At x = w = 0 (`python -m medrin.study op`):
+At x = w = 0 (`python -m medrin.analysis.study op`):
 
 | Corner | VB1 | WP | XP | C1 | REF | Quad VBC | Quad VCE | Supply, uA |
 |---|---|---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ to 80 mV above PSP's, gives 0.121 V.
 
 ## Input pins and the driver's sinks
 
-Over the nine corners at x = w = 0 and at the four full-scale points x, w = +-0.8, the pins sit at (`medrin.study.
+Over the nine corners at x = w = 0 and at the four full-scale points x, w = +-0.8, the pins sit at (`medrin.analysis.study.
 operating_point`):
 
 | Pins | Least | Greatest |
@@ -125,7 +125,7 @@ operating_point`):
 | IBIAS | 1.831 V, slow_cold_low, x = w = -0.8 | 2.647 V, fast_hot_high, x = w = 0.8 |
 
 The driver's sinks must hold their current with the pin as low as 0.6 V on XP and XN and 1.0 V on WP and WN.
-We drove the dc bench through sg13_hv_nmos sinks that meet that compliance (`python -m medrin.study sinks`). Each
+We drove the dc bench through sg13_hv_nmos sinks that meet that compliance (`python -m medrin.analysis.study sinks`). Each
 pin's sink mirrors 1:1 from a diode-connected copy, 4 um long, and is the narrowest width on a 0.1 um grid whose
 vdss plus 50 mV stays within the compliance at 1.8 times the pin's bias at every corner (`sink_widths`): 1.1 um on
 the W pins and 3.5 um on the X pins. The worst vdss plus 50 mV is 0.991 V on W and 0.597 V on X, both at
@@ -174,14 +174,14 @@ The dc bench fits IOUTN - IOUTP = k 2 I_X x w + c over x and w in +-0.8 and fail
 The schematic gives k from 0.989 (slow_hot_low) to 0.999 (fast_cold) and at most 0.023 % FS of nonlinearity
 (`signoff sim ... dc --schematic`). The quad's base current now comes out of the w pair's emitter currents, and
 more of it on the side that carries less, so it narrows the split that the quad sees by 1/(1 + 2 r), with
-r = I_X / (beta I_W). With the quad's alpha, `medrin.sizing.gain` puts k at 0.988 (slow_hot_low) to 0.998
+r = I_X / (beta I_W). With the quad's alpha, `medrin.analysis.sizing.gain` puts k at 0.988 (slow_hot_low) to 0.998
 (fast_cold), within 0.13 % of the dc bench at each corner. `tests/test_multiplier.py` holds the two within 0.3 % at
 slow_hot_low, where the quad's current gain is least and the base current takes 0.80 % of the gain.
 At x = w = 0.5 the output lies within 2 % of 5 uA at typ, as `tests/test_multiplier.py` checks.
 
 Emitter degeneration buys no offset. With R_E in each quad device's emitter and the w pair degenerated to the same
 current-resistance product, the small-signal gain falls by r_e/(r_e + R_E), with r_e = 2 V_T / I_X, and the offset
-falls by the same factor (`python -m medrin.study degeneration`, R_E = 2 kohm, 10 seeds):
+falls by the same factor (`python -m medrin.analysis.study degeneration`, R_E = 2 kohm, 10 seeds):
 
 | Figure at typ | R_E = 0 | R_E = 2 kohm | Ratio | r_e/(r_e + R_E) |
 |---|---|---|---|---|
@@ -206,7 +206,7 @@ The quad's own wiring comes from signoff's extraction of hbt_quad_nx88 with the 
 primitives note, section Tail wiring): 401.75 fF on each collector net and 538.96 fF on each tail net, 117.85 fF of
 which couples XP to XN. That is 2.28 fF, 3.06 fF and 0.67 fF a unit over the 176 units of a net. With this wiring
 alone the analysis gives 32.1 MHz at slow_hot_low. The synapse's routes from the quad ports to the cascodes and the
-tail drivers come on top. `python -m medrin.sizing` finds that 0.444 fF a unit, to ground on each collector and
+tail drivers come on top. `python -m medrin.analysis.sizing` finds that 0.444 fF a unit, to ground on each collector and
 tail net, takes slow_hot_low to 30 MHz, and we plan 0.4 fF a unit, 70 fF a net. The synapse layout must keep its
 collector and tail nets within these figures:
 
@@ -282,7 +282,7 @@ damped.
 
 ### w-pair current
 
-The pair current no longer sets the x bandwidth, so `medrin.sizing.choose` takes the least of 5, 10 and 20 uA that
+The pair current no longer sets the x bandwidth, so `medrin.analysis.sizing.choose` takes the least of 5, 10 and 20 uA that
 keeps the quad's base current error within 1 % at every corner and the hand dynamic range 6 dB above the row at the
 noise bench's worst point:
 
@@ -319,11 +319,11 @@ nets at their allowance, and marks the quad as extracted and with the route allo
 
 The row figures come from `signoff sim ... dc --schematic` and `offset --schematic` at 7b6aea6. The bandwidth is the
 `remedies` figure with the route allowance on the schematic. The ac bench reads 30.6 MHz there too, and 59.9 MHz
-without the allowance (`python -m medrin.study ac` at 19706bf). The largest
+without the allowance (`python -m medrin.analysis.study ac` at 19706bf). The largest
 VCE belongs to the diode-connected devices, whose VCE is their VBE. The thd, thd_mismatch and dynamic range
 figures are in the datasheet.
 
-The area is an estimate from the unit count (`medrin.sizing.area`). The quad with one ring of dummies takes
+The area is an estimate from the unit count (`medrin.analysis.sizing.area`). The quad with one ring of dummies takes
 15,560 um2 at the hbt_quad pitch, and the w pair, shunt, mirror, boosters, capacitors and resistors take the rest.
 Under this kit's mismatch model the quad alone needs 4 x 86 units, so the 10,000 um2 stretch row stays unmet, and
 N_u is not cut.

@@ -1,4 +1,4 @@
-<!-- Written by python -m medrin.datasheet from doc/synapse.in.md and the signoff values. Edit those and regenerate, not this file. -->
+<!-- Written by python -m medrin.analysis.datasheet from doc/synapse.in.md and the signoff values. Edit those and regenerate, not this file. -->
 # Synapse datasheet
 
 The synapse is a four-quadrant current-mode translinear multiplier on IHP SG13G2. The driver sinks the two inputs
@@ -147,7 +147,7 @@ On the matched schematic the two halves of the w path cancel down to ngspice's n
 weight_feedthrough figure says only that they cancel. Mismatch and the layout will set its real value.
 
 The figures above are on the schematic, which has no wiring. The sizing study plans a route allowance on the quad's
-collector and tail nets, and the tail pole it adds sets the x bandwidth. `python -m medrin.study ac --workers 4` at
+collector and tail nets, and the tail pole it adds sets the x bandwidth. `python -m medrin.analysis.study ac --workers 4` at
 commit 19706bf runs the bench at every corner on the schematic and with that allowance:
 
 | Corner | Bandwidth, MHz | With allowance, MHz | Peaking with allowance, dB | At x = w = 0.8 with allowance, MHz | PSRR, dB | PSRR with allowance, dB |
@@ -170,7 +170,7 @@ commit 19706bf runs the bench at every corner on the schematic and with that all
 - PSRR is least at slow_hot_high, 2.8 dB above the stretch row. The allowance hardly moves it.
 
 On the matched schematic the two halves of the w path cancel, and the weight_feedthrough figure sits at ngspice's
-numerical floor. `python -m medrin.study ac_mismatch --workers 4` at the same commit runs the bench over mismatch
+numerical floor. `python -m medrin.analysis.study ac_mismatch --workers 4` at the same commit runs the bench over mismatch
 seeds 1 to 40 at typ:
 
 | Figure at typ | Least | Median | Greatest | Worst seed |
@@ -213,7 +213,7 @@ The study tables of this and the following sections each come from one command r
 ngspice thread a run, and the command is given with each table. The design review gives each bench's time per
 corner in its bench times, under R10.
 
-From `python -m medrin.study thd --workers 1`:
+From `python -m medrin.analysis.study thd --workers 1`:
 
 | Corner | THD, first record, dB | THD, second record, dB | Difference, dB | Fundamental, uA | Quad VCE min, V |
 |---|---|---|---|---|---|
@@ -236,7 +236,7 @@ at every corner, against the 1 dB that `tests/test_multiplier.py` allows at typ.
 The post also prints the least VCE of any quad device over the record. It falls at the trough, x = +-0.8 with
 w = 0.8, and `tests/test_multiplier.py` holds it within 5 mV of the dc operating point there at typ.
 
-We chose the step with `python -m medrin.study thd_step --workers 5`, which runs the bench at typ with the same
+We chose the step with `python -m medrin.analysis.study thd_step --workers 5`, which runs the bench at typ with the same
 record and a smaller largest step:
 
 | Largest step, periods | THD, first record, dB | THD, second record, dB | ngspice, s |
@@ -255,7 +255,7 @@ on gave the same THD within 1e-5 dB. That run is not kept as a command.
 
 The thd_mismatch row runs the thd bench over 40 fixed mismatch seeds at typ and judges every sample against the thd
 row's limit. The rows over mismatch above give signoff's worst sample and median.
-`python -m medrin.study thd_mismatch --workers 5` runs seeds 1 to 40 at typ and at slow_hot_low:
+`python -m medrin.analysis.study thd_mismatch --workers 5` runs seeds 1 to 40 at typ and at slow_hot_low:
 
 | Corner | Worst THD, dB | Worst seed | Median THD, dB | Worst second harmonic, dB | Samples past the limit |
 |---|---|---|---|---|---|
@@ -273,7 +273,7 @@ harmonic was 0.468 times the record's mean output in every sample. With x on the
 I_XP T1(w) - I_XN T2(w), a straight line in the x currents, and mismatch leaves a gain error and an offset.
 `tests/test_multiplier.py` runs seed 39 at typ, which must meet the limit with its second harmonic under -60 dB.
 
-The kit's npn13G2 takes mm_ok=0 to drop an instance's mismatch, and `python -m medrin.study mismatch_parts
+The kit's npn13G2 takes mm_ok=0 to drop an instance's mismatch, and `python -m medrin.analysis.study mismatch_parts
 --workers 5` splits the record's mean over the same 40 seeds at typ:
 
 | Mismatch at typ | Mean output sigma, uA | Worst THD, dB | Samples past the limit |
@@ -295,7 +295,7 @@ decade, at x = w = 0 and at each of the eight combinations of x and w at 0 and f
 density squared over the band, takes the largest total and gives the dynamic range as the rms of a full-scale sine,
 14.14 uA, over it. It fails on a total that is zero, negative or not finite.
 
-From `python -m medrin.study noise --workers 5`:
+From `python -m medrin.analysis.study noise --workers 5`:
 
 | Corner | Noise at x = w = 0, nA rms | Largest noise, nA rms | Dynamic range, dB |
 |---|---|---|---|
@@ -309,7 +309,7 @@ From `python -m medrin.study noise --workers 5`:
 | fast_hot_low | 2.540 | 3.595 | 71.90 |
 | fast_hot_high | 2.540 | 3.595 | 71.90 |
 
-The output noise is shot noise, and its hand figure comes from `medrin.sizing.output_noise`:
+The output noise is shot noise, and its hand figure comes from `medrin.analysis.sizing.output_noise`:
 
 - Each tail's two collectors share a current held by its sink, so their shot noise reaches the difference as
   2q I_t (1 - w^2), or 2q 2 I_X (1 - w^2) over both tails.
