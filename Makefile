@@ -2,6 +2,7 @@ VENV ?= $(abspath .venv)
 PYTHON ?= $(VENV)/bin/python
 CONFIG := signoff/synapse.toml
 CELLS := build/cells
+JOBS ?= $(shell nproc)
 
 # The benches' post scripts run as python3 under signoff, so the venv comes first on PATH.
 export PATH := $(VENV)/bin:$(PATH)
@@ -34,10 +35,10 @@ pytest: cells
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 test: pytest
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 # QUAD SYMMETRY
 # The tables of doc/primitives.md. The command fails on a base that couples unequally to the two

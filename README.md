@@ -17,11 +17,15 @@ m.build(syn, "build/synapse")       # writes synapse.spice, and warns that GDS, 
 
 ## What the project needs
 
-- Python 3.11 with the packages in pyproject.toml
-- the IHP SG13G2 kit under `PDK_ROOT`
-- KLayout, ngspice, Magic and Netgen on PATH (the klayout Python package, for its resistance extractor, comes
-  with pyproject.toml)
-- `signoff`, the sign-off command that judges every layout, netlist and bench
+| Tool | Where it comes from |
+|---|---|
+| Python 3.11 or newer | `make` builds .venv with the first `python3` on PATH. In a login shell here that is Python 3.11.7 from pyenv. Under `.ci/run`, whose PATH holds only /usr/local/bin, /usr/bin and /bin, it is the system's Python 3.13.5. |
+| gdstk, klayout, NumPy, SciPy, SymPy, pytest, matplotlib | PyPI, installed into the venv from pyproject.toml. The klayout package brings the resistance extractor. |
+| KLayout 0.30.8, ngspice 45, Magic 8.3.629, Netgen 1.5.321 | the machine's image, in /usr/local/bin. Neither `make` nor `.ci/run` installs them, and `.ci/run` stops when one is missing. |
+| signoff | the machine's image, /usr/local/bin/signoff, which links to /opt/signoff. It judges every layout, netlist and bench. |
+| IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2`, with PDK_ROOT at /opt/pdk here |
+
+`.ci/run` installs make, patch and rsync with apt when they are missing, and builds its own venv in build/venv.
 
 ## Fresh machine
 
@@ -29,6 +33,14 @@ m.build(syn, "build/synapse")       # writes synapse.spice, and warns that GDS, 
 make synapse    # makes .venv, installs medrin into it, writes build/synapse and every cell of signoff/synapse.toml
 make test       # runs pytest, then signoff run signoff/synapse.toml
 ```
+
+`make test` took 4 min 55 s on this machine's 8 cores and 8 min 30 s with `JOBS=2`, in two runs on a clone of
+dd7be69 with the `JOBS` variable added. pytest runs on one core and took about 2 min 20 s of each. `JOBS` sets the
+cores of `signoff run` and defaults to what `nproc` gives, for example `make test JOBS=4`.
+
+KLayout draws each kit PCell once, and we keep its GDS in build/pcells, or in the folder that `MEDRIN_PCELL_CACHE`
+names. An entry's name holds a hash of the kit's PCell library and of our drawing script, so a changed kit is drawn
+afresh. The folder may be removed at any time.
 
 After `. .venv/bin/activate` the `medrin` command is on PATH, for example `medrin build synapse build/synapse`.
 
@@ -52,6 +64,20 @@ typ on the built netlist.
 
 `make symmetry` extracts the quads, prints the coupling, emitter-lead and offset tables kept in doc/primitives.md, and
 fails when a base couples to the two collectors or the two emitters more than 5 % apart.
+
+## Package layout
+
+The package is grouped by job, and each folder imports only from its own modules and the folders above it in this
+table. `tests/test_package.py` holds the order.
+
+| Folder | Holds |
+|---|---|
+| medrin/kit | the kit's layers and rules, and the KLayout PCell runner with its cache |
+| medrin/cells | the drawn cells: the pattern grid, the layout and netlist of the primitives, the synapse schematic and its sizing table, and the build that writes their views |
+| medrin/analysis | the locked corners, the sizing analysis, the ngspice studies, the bench measurements, the spectrum and response figures, `medrin check` and the datasheet generator |
+| medrin/layout_checks | the quad's symmetry report and the emitter-lead resistance from the drawn metal |
+
+`import medrin as m` gives `m.hbt_pair`, `m.hbt_quad`, `m.synapse` and `m.build`.
 
 ## Sign-off
 
