@@ -2,13 +2,12 @@ import argparse
 import os
 import re
 import sys
-import tomllib
 import warnings
 from pathlib import Path
 
 from .analysis.check import SIGNOFF, CheckError, check
 from .cells.build import BuildError, build
-from .cells.multiplier import synapse
+from .cells.multiplier import read_table, synapse
 from .cells.primitives import hbt_pair, hbt_quad
 from .kit import KitError
 from .layout_checks.network import ReportError
@@ -38,14 +37,7 @@ class ConfigurationError(ValueError):
 
 def library_table(configuration):
     """The [library] table of a signoff configuration."""
-    try:
-        with open(configuration, "rb") as stream:
-            settings = tomllib.load(stream)
-    except OSError as error:
-        raise ConfigurationError(f"{configuration}: cannot read the [library] cells list: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ConfigurationError(f"{configuration}: not TOML, so no [library] cells list: {error}") from None
-
+    settings = read_table(configuration, "[library] cells list", ConfigurationError)
     library = settings.get("library")
     if library is None:
         raise ConfigurationError(f"{configuration}: no [library] table with a cells key")

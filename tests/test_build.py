@@ -126,13 +126,18 @@ def test_same_parameters_give_the_same_gds(tmp_path, kit_present):
 
 
 # RENAMES, PARALLEL BUILDS AND SIGTERM
-@pytest.mark.parametrize("old", [True, False])
-def test_failed_gds_rename_keeps_the_old_pair_or_neither(tmp_path, square_layout, monkeypatch, old):
+@pytest.mark.parametrize("old, links", [(True, True), (True, False), (False, True)])
+def test_failed_gds_rename_keeps_the_old_pair_or_neither(tmp_path, square_layout, monkeypatch, old, links):
     folder = tmp_path / "cells"
     folder.mkdir()
     if old:
         (folder / "hbt_pair_nx2.gds").write_text("old layout\n")
         (folder / "hbt_pair_nx2.spice").write_text("old netlist\n")
+    if not links:
+        def refuse_link(source, target):
+            raise OSError(errno.EPERM, os.strerror(errno.EPERM), str(source))
+
+        monkeypatch.setattr(os, "link", refuse_link)
     replace = os.replace
 
     def refuse_gds(source, target):

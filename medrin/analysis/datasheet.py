@@ -11,12 +11,12 @@ import subprocess
 import sys
 import tempfile
 import textwrap
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from ..cells.multiplier import read_table
 from . import measure, response, spectrum
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -80,18 +80,8 @@ class Limits:
     rows: dict
 
 
-def read_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise DatasheetError(f"cannot read {what} {path}: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{what} {path} is not TOML: {error}") from None
-
-
 def read_limits(path=LIMITS):
-    table = read_toml(path, "the locked specification")
+    table = read_table(path, "locked specification", DatasheetError)
 
     corners = tuple(corner.get("name") for corner in table.get("corner", []))
     if not corners or not all(isinstance(name, str) for name in corners):
@@ -462,7 +452,7 @@ def run_toml(run):
 
 
 def read_run(path):
-    run = read_toml(path, "the run file")
+    run = read_table(path, "run file", DatasheetError)
     for key, kind in RUN_KEYS.items():
         if not isinstance(run.get(key), kind):
             raise DatasheetError(f"the run file {path} has no {kind.__name__} {key}")

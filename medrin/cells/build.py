@@ -3,6 +3,7 @@ import datetime
 import fcntl
 import os
 import re
+import shutil
 import signal
 import threading
 import uuid
@@ -127,8 +128,13 @@ def replace_pair(spice_part, spice, gds_part, gds):
         os.link(spice, backup)
     except FileNotFoundError:
         backup = None
-    except OSError as error:
-        raise BuildError(f"cannot keep the old {spice} while replacing it: {error.strerror}") from None
+    except OSError:
+        # Some file systems refuse hard links, so the old netlist is copied instead.
+        try:
+            shutil.copyfile(spice, backup)
+        except OSError as error:
+            remove_parts(backup)
+            raise BuildError(f"cannot keep the old {spice} while replacing it: {error.strerror}") from None
     try:
         os.replace(spice_part, spice)
         try:
@@ -155,13 +161,11 @@ def build_schematic(cell, folder):
     try:
         spice_part.write_text(multiplier.netlist(cell))
         os.replace(spice_part, spice)
-    except OSError as error:
+    except BaseException as error:
         remove_parts(spice_part)
         remove_folders(made)
-        raise BuildError(f"cannot write {spice}: {error.strerror}") from None
-    except BaseException:
-        remove_parts(spice_part)
-        remove_folders(made)
+        if isinstance(error, OSError):
+            raise BuildError(f"cannot write {spice}: {error.strerror}") from None
         raise
     warnings.warn(f"{cell.name}: wrote the SPICE netlist only; not written: {', '.join(SYNAPSE_UNWRITTEN)}, "
                   "because the synapse layout is not drawn yet", stacklevel=3)

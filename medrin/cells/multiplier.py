@@ -33,15 +33,15 @@ class Synapse:
         return self.sizing[key]
 
 
-def read_table(path, what):
-    """A TOML file, or ValueError naming it and what it should have held."""
+def read_table(path, what, error=ValueError):
+    """A TOML file, or the given error naming it and what it should have held."""
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
-    except OSError as error:
-        raise ValueError(f"cannot read the {what} {path}: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path}: not TOML: {error}") from None
+    except OSError as fault:
+        raise error(f"{path}: cannot read the {what}: {fault.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as fault:
+        raise error(f"{path}: not TOML, so no {what}: {fault}") from None
 
 
 def read_sizing(path=SIZING_FILE):
