@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 # The benches' post scripts run as python3 under signoff, so the venv comes first on PATH.
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: synapse cells test pytest signoff symmetry gain clean
+.PHONY: synapse cells test pytest signoff symmetry matching gain margins clean
 
 # SET-UP
 # The venv is made once, when missing. It has no prerequisite, so that a copy of the project (as the fault runs
@@ -37,7 +37,7 @@ pytest: cells
 signoff: cells
 	signoff run -j $(JOBS) $(CONFIG)
 
-test: pytest
+test: pytest margins
 	signoff run -j $(JOBS) $(CONFIG)
 
 # QUAD SYMMETRY
@@ -49,10 +49,24 @@ symmetry: cells
 	signoff extract $(CONFIG) $(QUADS)
 	$(PYTHON) -m medrin symmetry $(CONFIG) build/extracted $(QUADS)
 
+# MIRROR MATCHING
+# The mirror table of doc/primitives.md. The command fails where klayout.pex and Magic's RC extraction give a
+# route more than 20 % apart.
+MIRRORS := hv_pmos_mirror_r1_1_1_1_f4 hv_pmos_mirror_r2_6_2_1_f2 hv_nmos_mirror_r5_1_1_f4_w2
+
+matching: cells
+	signoff extract $(CONFIG) $(MIRRORS)
+	$(PYTHON) -m medrin matching $(CONFIG) build/extracted $(MIRRORS)
+
 # SYNAPSE GAIN
 # The dc bench and its post at typ on the built netlist; the post fails unless k lies within 5 % of +1.
 gain: cells
 	$(PYTHON) -m medrin.analysis.study gain --netlist $(CELLS)/synapse.spice
+
+# KIT RULE MARGINS
+# The LU.b and wide-metal spacing margins of every listed cell. It fails past a limit or where it cannot measure.
+margins: cells
+	$(PYTHON) -m medrin.layout_checks.margins $(CONFIG)
 
 clean:
 	rm -rf build

@@ -7,23 +7,40 @@ from pathlib import Path
 
 from .analysis.check import SIGNOFF, CheckError, check
 from .cells.build import BuildError, build
+from .cells.mirror import mos_mirror
 from .cells.multiplier import read_table, synapse
 from .cells.primitives import hbt_pair, hbt_quad
 from .kit import KitError
+from .layout_checks.matching import matching_table
 from .layout_checks.network import ReportError
 from .layout_checks.symmetry import report
 
 KINDS = {"hbt_pair": hbt_pair, "hbt_quad": hbt_quad}
 CELL_NAME = re.compile(r"(?P<kind>[a-z_]+?)_nx(?P<nx>\d+)(?:_d(?P<dummies>\d+))?$")
+MIRROR_NAME = re.compile(r"(?P<device>hv_[np]mos)_mirror_r(?P<ratio>\d+(?:_\d+)+)_f(?P<fingers>\d+)"
+                         r"(?:_w(?P<width>\d+(?:p\d+)?))?(?:_l(?P<length>\d+(?:p\d+)?))?(?:_(?P<pattern>[A-Z]+))?$")
+
+
+def mirror_from_name(match):
+    sizes = {key: float(match[key].replace("p", ".")) for key in ("width", "length") if match[key]}
+    ratio = [int(units) for units in match["ratio"].split("_")]
+    return mos_mirror(f"sg13_{match['device']}", ratio, int(match["fingers"]), pattern=match["pattern"], **sizes)
 
 
 def from_name(name):
-    """The cell a library name stands for, such as hbt_quad_nx16, hbt_pair_nx2_d2 or synapse."""
+    """The cell a library name stands for, such as hbt_quad_nx16, hbt_pair_nx2_d2, hv_pmos_mirror_r1_1_f4
+    or synapse."""
     if name == "synapse":
         return synapse()
+    if match := MIRROR_NAME.match(name):
+        cell = mirror_from_name(match)
+        if cell.name != name:
+            raise ValueError(f"cell name {name!r} would be built as {cell.name}")
+        return cell
     match = CELL_NAME.match(name)
     if not match or match["kind"] not in KINDS:
-        raise ValueError(f"cell name {name!r} is not synapse, KIND_nxN or KIND_nxN_dD with KIND one of {', '.join(KINDS)}")
+        raise ValueError(f"cell name {name!r} is not synapse, KIND_nxN or KIND_nxN_dD with KIND one of "
+                         f"{', '.join(KINDS)}, or hv_pmos_mirror_rA_B_fN or hv_nmos_mirror_rA_B_fN")
     dummies = int(match["dummies"]) if match["dummies"] else 1
     cell = KINDS[match["kind"]](nx=int(match["nx"]), dummies=dummies)
     if cell.name != name:
@@ -93,6 +110,18 @@ def symmetry_report(options):
     return 1 if faults else 0
 
 
+def matching_report(options):
+    listed = library_cells(options.configuration)
+    if missing := [name for name in options.cells if name not in listed]:
+        raise ValueError(f"{', '.join(missing)} not listed in {options.configuration}")
+    cells = [from_name(name) for name in options.cells]
+    text, faults = matching_table(cells, layout_path(options.configuration), options.extracted)
+    print(text, end="")
+    for fault in faults:
+        print(f"medrin: {fault}", file=sys.stderr)
+    return 1 if faults else 0
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="medrin")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -106,6 +135,11 @@ def main(arguments=None):
     symmetry.add_argument("configuration", type=Path)
     symmetry.add_argument("extracted", type=Path)
     symmetry.add_argument("cells", nargs="+")
+    matching = commands.add_parser("matching", help="mirror centroid and route table from the GDS and Magic's "
+                                   "RC netlists")
+    matching.add_argument("configuration", type=Path)
+    matching.add_argument("extracted", type=Path)
+    matching.add_argument("cells", nargs="+")
     checks = commands.add_parser("check", help="the project's own checks on a built synapse, beside signoff's figures")
     checks.add_argument("folder", type=Path)
     checks.add_argument("--corners", default="typ", help="locked corner names, or fast and slow, comma-separated")
@@ -128,6 +162,8 @@ def main(arguments=None):
         elif options.command == "check":
             return check(options.folder, options.corners, options.mc, options.seed, options.workers,
                          options.signoff)
+        elif options.command == "matching":
+            return matching_report(options)
         else:
             return symmetry_report(options)
     except (KitError, BuildError, ReportError, CheckError, ValueError, KeyError, OSError) as error:

@@ -131,13 +131,17 @@ def place_unit(cell, shapes, x, y):
 def ring_contacts(cell, start, stop, across, horizontal):
     """Contacts along one ring segment between two crossings, kept clear of the crossings."""
     margin = RING_WIDTH / 2 + 0.1 + kit.CONT_SIZE / 2
-    length = stop - start - 2 * margin
-    if length < 0:
+    if stop - start - 2 * margin < 0:
         return
-    count = int(length / CONTACT_PITCH) + 1
-    first = (start + stop) / 2 - (count - 1) * CONTACT_PITCH / 2
+    contact_row(cell, start + margin, stop - margin, across, horizontal)
+
+
+def contact_row(cell, start, stop, across, horizontal, pitch=CONTACT_PITCH):
+    """As many contacts at the pitch as fit from start to stop, centred on the span, along x or along y."""
+    count = int((stop - start) / pitch) + 1
+    first = (start + stop) / 2 - (count - 1) * pitch / 2
     for n in range(count):
-        along = first + n * CONTACT_PITCH
+        along = first + n * pitch
         x, y = (along, across) if horizontal else (across, along)
         square(cell, kit.CONT, x, y, kit.CONT_SIZE)
 

@@ -1,3 +1,5 @@
+import functools
+import json
 import os
 from pathlib import Path
 
@@ -5,16 +7,25 @@ NAME = "ihp-sg13g2"
 TECHNOLOGY = "sg13g2"
 LIBRARY = "SG13_dev"
 PYCELL_LIBRARY = Path("libs.tech", "klayout", "python", "sg13g2_pycell_lib")
+TECH_PARAMETERS = PYCELL_LIBRARY / "sg13g2_tech.json"
+GRID = 0.005
 
 # LAYERS
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
+GATPOLY_PIN = (5, 2)
 CONT = (6, 0)
 PSD = (14, 0)
+NWELL = (31, 0)
+SUBSTRATE = (40, 0)
+THICK_GATE_OXIDE = (44, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_LABEL = (8, 25)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_LABEL = (10, 25)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 VIA3 = (49, 0)
@@ -58,3 +69,25 @@ def root():
 
 def klayout_path():
     return root() / "libs.tech" / "klayout"
+
+
+@functools.cache
+def technology_parameters(folder):
+    path = Path(folder) / TECH_PARAMETERS
+    try:
+        table = json.loads(path.read_text())["techParams"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise KitError(f"cannot read the kit's technology parameters from {path}: {error}") from None
+    if not isinstance(table, dict):
+        raise KitError(f"{path}: techParams is not a table")
+    return table
+
+
+def parameters():
+    """The techParams table of the kit's PCell library: models, minimum sizes and rule values."""
+    return technology_parameters(root())
+
+
+def models():
+    """Every model name that the kit's PCells draw."""
+    return {value for key, value in parameters().items() if key.endswith("_model")}

@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -8,13 +9,33 @@ from .. import kit
 from ..cells import layout
 from .network import ReportError, device_leads
 
+METAL1, VIA1 = kit.METAL1, kit.VIA1
 METAL2, VIA2, METAL3, VIA3, METAL4 = kit.METAL2, kit.VIA2, kit.METAL3, kit.VIA3, kit.METAL4
 VIA4, METAL5 = kit.VIA4, kit.METAL5
 METAL4_PIN, METAL4_LABEL = kit.METAL4_PIN, kit.METAL4_LABEL
 
 # Magic type of each conductor, and of each via with the conductors below and above it
-CONDUCTORS = {METAL2: "allm2", METAL3: "allm3", METAL4: "allm4", METAL5: "allm5"}
-VIAS = {VIA2: ("via2", METAL2, METAL3), VIA3: ("via3", METAL3, METAL4), VIA4: ("via4", METAL4, METAL5)}
+CONDUCTORS = {METAL1: "allm1", METAL2: "allm2", METAL3: "allm3", METAL4: "allm4", METAL5: "allm5"}
+VIAS = {VIA1: ("via1", METAL1, METAL2), VIA2: ("via2", METAL2, METAL3), VIA3: ("via3", METAL3, METAL4),
+        VIA4: ("via4", METAL4, METAL5)}
+
+
+@dataclass(frozen=True)
+class Stack:
+    """The conductors of a route, the layers of its pins and labels, and the conductor its pads lie on."""
+    conductors: tuple
+    pin: tuple
+    label: tuple
+    labelled: tuple
+    pads: tuple
+
+    @property
+    def vias(self):
+        return {via: value for via, value in VIAS.items()
+                if value[1] in self.conductors and value[2] in self.conductors}
+
+
+EMITTER_STACK = Stack((METAL2, METAL3, METAL4, METAL5), METAL4_PIN, METAL4_LABEL, METAL4, METAL2)
 
 # EMITTER PAD OF THE KIT UNIT, UM FROM THE UNIT ORIGIN
 PAD = (-0.925, -0.785, 0.925, 0.77)
@@ -106,9 +127,10 @@ def magic_values(tech=None):
 
 # NETS OF THE DRAWN CELL
 class Drawing:
-    """The top cell of a GDS with Metal2 to Metal5 joined into nets named by the Metal4 labels."""
+    """The top cell of a GDS with the conductors of a stack joined into nets named by its labels."""
 
-    def __init__(self, gds_path, cell_name):
+    def __init__(self, gds_path, cell_name, stack=EMITTER_STACK):
+        self.stack = stack
         self.path = Path(gds_path)
         if not self.path.is_file():
             raise ReportError(f"no GDS {self.path}")
@@ -118,48 +140,49 @@ class Drawing:
         if self.top is None:
             raise ReportError(f"{self.path}: no cell {cell_name}")
         self.indexes = {}
-        for layer in (METAL4_PIN, METAL4_LABEL):
+        for layer in (stack.pin, stack.label):
             index = self.layout.find_layer(*layer)
             if index is None:
                 raise ReportError(f"{self.path}: no layer {layer_name(layer)}")
             self.indexes[layer] = index
         # A conductor or via layer that the cell does not draw, such as Metal5 without a bus twist, is
         # taken as empty.
-        for layer in (*CONDUCTORS, *VIAS):
+        for layer in (*stack.conductors, *stack.vias):
             self.indexes[layer] = self.layout.layer(*layer)
 
         self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
         self.layers = {layer: self.netlist.make_layer(self.indexes[layer], layer_name(layer))
-                       for layer in (*CONDUCTORS, *VIAS)}
-        labels = self.netlist.make_text_layer(self.indexes[METAL4_LABEL], "labels")
+                       for layer in (*stack.conductors, *stack.vias)}
+        labels = self.netlist.make_text_layer(self.indexes[stack.label], "labels")
         for region in self.layers.values():
             self.netlist.connect(region)
-        for via, (_, bottom, upper) in VIAS.items():
+        for via, (_, bottom, upper) in stack.vias.items():
             self.netlist.connect(self.layers[bottom], self.layers[via])
             self.netlist.connect(self.layers[via], self.layers[upper])
-        self.netlist.connect(self.layers[METAL4], labels)
+        self.netlist.connect(self.layers[stack.labelled], labels)
         self.netlist.extract_netlist()
 
     def pins(self, name):
         """Pin shapes under the labels of a port, and the net they sit on."""
-        texts = db.Texts(self.top.begin_shapes_rec(self.indexes[METAL4_LABEL]))
+        stack = self.stack
+        texts = db.Texts(self.top.begin_shapes_rec(self.indexes[stack.label]))
         spots = [text.position() for text in texts.each() if text.string == name]
         if not spots:
-            raise ReportError(f"{self.path}: no label {name} on layer {layer_name(METAL4_LABEL)}")
-        shapes = list(db.Region(self.top.begin_shapes_rec(self.indexes[METAL4_PIN])).merged().each())
+            raise ReportError(f"{self.path}: no label {name} on layer {layer_name(stack.label)}")
+        shapes = list(db.Region(self.top.begin_shapes_rec(self.indexes[stack.pin])).merged().each())
         pins = []
         nets = set()
         for spot in spots:
             where = f"label {name} at {spot.to_dtype(self.layout.dbu)}"
             under = [pin for pin in shapes if pin.inside(spot)]
             if not under:
-                raise ReportError(f"{self.path}: {where} sits on no pin of layer {layer_name(METAL4_PIN)}")
+                raise ReportError(f"{self.path}: {where} sits on no pin of layer {layer_name(stack.pin)}")
             for pin in under:
                 if pin not in pins:
                     pins.append(pin)
-            net = self.netlist.probe_net(self.layers[METAL4], spot)
+            net = self.netlist.probe_net(self.layers[stack.labelled], spot)
             if net is None:
-                raise ReportError(f"{self.path}: {where} is off layer {layer_name(METAL4)}")
+                raise ReportError(f"{self.path}: {where} is off layer {layer_name(stack.labelled)}")
             if net.name != name:
                 raise ReportError(f"{self.path}: the net under {where} carries the labels {net.name}")
             nets.add(net.cluster_id)
@@ -204,18 +227,18 @@ def emitter_geometry(drawing, cell, net):
 
 
 # RESISTOR NETWORK
-def extractor_tech(resist, contact, cuts):
+def extractor_tech(resist, contact, cuts, stack=EMITTER_STACK):
     tech = pex.RExtractorTech()
     # Keep the elements as drawn, since the pad nodes are merged afterwards and a series chain that
     # simplification folds through a pad could not be split again.
     tech.skip_simplify = True
-    for layer, name in CONDUCTORS.items():
+    for layer in stack.conductors:
         conductor = pex.RExtractorTechConductor()
         conductor.layer = layer[0]
-        conductor.resistance = resist[name]
+        conductor.resistance = resist[CONDUCTORS[layer]]
         conductor.algorithm = pex.Algorithm.SquareCounting
         tech.add_conductor(conductor)
-    for layer, (name, bottom, upper) in VIAS.items():
+    for layer, (name, bottom, upper) in stack.vias.items():
         if cuts[layer] is None:
             continue
         via = pex.RExtractorTechVia()
@@ -243,15 +266,16 @@ def cut_area(drawing, net, layer, region):
 class Nodes:
     """Node names of an extracted network, with shorted nodes joined."""
 
-    def __init__(self, pads):
+    def __init__(self, pads, stack=EMITTER_STACK):
         self.pads = pads
+        self.stack = stack
         self.parent = {}
 
     def name(self, node, units):
         if node.type() == pex.RNode.PolygonPort:
-            return PORT if node.layer() == METAL4[0] else units[node.port_index()]
-        # The emitter pad is one node, so every Metal2 node on it is that unit's node.
-        if node.layer() == METAL2[0]:
+            return PORT if node.layer() == self.stack.labelled[0] else units[node.port_index()]
+        # A pad is one node, so every node on it is that unit's node.
+        if node.layer() == self.stack.pads[0]:
             centre = node.location().center()
             for unit, pad in self.pads.items():
                 if pad.contains(centre):
@@ -284,16 +308,18 @@ def reached(resistors, start):
     return found
 
 
-def emitter_network(drawing, net, geometry, resist, contact):
-    """Resistors of one emitter net from its pin to every unit's emitter pad, and the node of each unit."""
+def route_network(drawing, net, geometry, resist, contact):
+    """Resistors of one net from its pin to every unit's pad, and the nodes of each unit's device. Units are
+    (key, device, x, y) and pads are keyed by unit."""
     shapes, pins, pads = geometry
-    cuts = {layer: cut_area(drawing, net, layer, shapes[layer]) for layer in VIAS}
+    stack = drawing.stack
+    cuts = {layer: cut_area(drawing, net, layer, shapes[layer]) for layer in stack.vias}
     dbu = drawing.layout.dbu
-    ports = {METAL4[0]: pins, METAL2[0]: [pad.to_itype(dbu) for pad in pads.values()]}
-    network = pex.RNetExtractor(dbu).extract(extractor_tech(resist, contact, cuts),
+    ports = {stack.labelled[0]: pins, stack.pads[0]: [pad.to_itype(dbu) for pad in pads.values()]}
+    network = pex.RNetExtractor(dbu).extract(extractor_tech(resist, contact, cuts, stack),
                                              {layer[0]: region for layer, region in shapes.items()}, {}, ports)
 
-    nodes = Nodes(pads)
+    nodes = Nodes(pads, stack)
     units = list(pads)
     elements = [(nodes.name(element.a(), units), nodes.name(element.b(), units), element.resistance())
                 for element in network.each_element()]
@@ -324,7 +350,7 @@ def emitter_leads(gds_path, cell, tail=TAIL, tech=None):
     resist, contact = magic_values(tech)
     table = {}
     for net in nets:
-        table.update(device_leads(*emitter_network(drawing, net, geometry[net], resist, contact), tail))
+        table.update(device_leads(*route_network(drawing, net, geometry[net], resist, contact), tail))
     if bad := {letter: ohm for letter, ohm in table.items() if not math.isfinite(ohm) or ohm <= 0}:
         raise ReportError(f"{drawing.path}: emitter leads without a positive finite figure: {bad}")
     if unplaced := [device.letter for device in cell.devices if device.letter not in table]:

@@ -1,0 +1,247 @@
+import math
+import string
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kit
+from ..cells import mirror as mirrors
+from ..cells import mirror_layout
+from .network import ReportError, solve
+from .resistance import Drawing, Stack, magic_values, route_network
+
+MIRROR_STACK = Stack((kit.METAL1, kit.METAL2, kit.METAL3), kit.METAL2_PIN, kit.METAL2_LABEL, kit.METAL2,
+                     kit.METAL1)
+
+# The figures are ratios of drop to current, so any finger current gives them.
+FINGER_CURRENT = 1e-6
+DIFFUSION_CONTACT = "alldiffcont"
+
+
+def fingers(mirror):
+    """(branch, source region, drain region) of every real finger, left to right."""
+    found = []
+    for slot, branch in enumerate(mirror.slots):
+        drain = 2 * slot + 2
+        found += [(branch, drain - 1, drain), (branch, drain + 1, drain)]
+    return found
+
+
+def region_pads(drawn, regions):
+    """The PCell's Metal1 strip over each S/D region as the pad of that region."""
+    return {("region", index, drawn.regions[index].centre, drawn.regions[index].bottom):
+            db.DBox(drawn.regions[index].left, drawn.regions[index].bottom, drawn.regions[index].right,
+                    drawn.regions[index].top) for index in regions}
+
+
+def net_regions(drawing, net, drawn, regions, resist, contact):
+    """Resistors of one net from its pin and the network node of each of the given regions."""
+    pins, found = drawing.pins(net)
+    shapes = drawing.shapes(found)
+    if not (db.Region(pins) - shapes[kit.METAL2]).is_empty():
+        raise ReportError(f"{drawing.path}: a pin of {net} reaches beyond its {kit.METAL2[0]}/{kit.METAL2[1]}")
+    dbu = drawing.layout.dbu
+    pads = region_pads(drawn, regions)
+    for (_, index, x, y), pad in pads.items():
+        if not (db.Region(pad.to_itype(dbu)) - shapes[kit.METAL1]).is_empty():
+            raise ReportError(f"{drawing.path}: {net} does not cover the S/D strip {index} at ({x:.3f}, {y:.3f}) um")
+    resistors, by_region = route_network(drawing, net, (shapes, pins, pads), resist, contact)
+    return resistors, {index: nodes[0] for index, nodes in by_region.items()}
+
+
+def contact_ohms(drawn, regions, contact):
+    """Resistance of the diffusion contacts under each S/D strip, from Magic's value a cut."""
+    ohms = {}
+    for index in regions:
+        region = drawn.regions[index]
+        cuts = 0
+        for polygon in drawn.polygons:
+            if (polygon.layer, polygon.datatype) == kit.CONT:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                cuts += region.left <= (x0 + x1) / 2 <= region.right and region.bottom <= (y0 + y1) / 2 <= region.top
+        if not cuts:
+            raise ReportError(f"the PCell draws no contact on S/D region {index}")
+        ohms[index] = contact[DIFFUSION_CONTACT] / cuts
+    return ohms
+
+
+def finger_drops(resistors, nodes, contacts, regions):
+    """Drop from the pin to the diffusion of each finger, every finger drawing FINGER_CURRENT through the
+    S/D region given for it."""
+    load = Counter(regions)
+    injections = {}
+    for region, count in load.items():
+        injections[nodes[region]] = injections.get(nodes[region], 0.0) + count * FINGER_CURRENT
+    voltages = solve(resistors, injections)
+    return [float(voltages[nodes[region]]) + contacts[region] * load[region] * FINGER_CURRENT
+            for region in regions]
+
+
+def branch_routes(mirror, drain_drops, source_drops):
+    """Per branch, its drain and source route in ohm from the drops of its fingers."""
+    placed = fingers(mirror)
+    table = []
+    for branch in range(len(mirror.ratio)):
+        own = [n for n, (each, _, _) in enumerate(placed) if each == branch]
+        current = len(own) * FINGER_CURRENT
+        drain = sum(drain_drops[branch]) / len(own) / current
+        source = sum(source_drops[n] for n in own) / len(own) / current
+        table.append((drain, source))
+    if bad := [row for row in table if not all(math.isfinite(ohm) and ohm > 0 for ohm in row)]:
+        raise ReportError(f"{mirror.name}: routes without a positive finite resistance: {bad}")
+    return table
+
+
+def mirror_routes(gds_path, mirror, tech=None):
+    """Per branch, its drain route and its share of the source route in ohm, from the drawn Metal1 to Metal3
+    and the diffusion contacts.
+
+    Each is the mean drop from the pin to the diffusion of the branch's fingers over the branch's current,
+    with every real finger drawing the same current. The source drop therefore holds the other branches'
+    currents too.
+    """
+    drawing = Drawing(gds_path, mirror.name, MIRROR_STACK)
+    drawn = mirror_layout.pcell_device(mirror)
+    resist, contact = magic_values(tech)
+    placed = fingers(mirror)
+    contacts = contact_ohms(drawn, range(len(drawn.regions)), contact)
+
+    sources = [source for _, source, _ in placed]
+    source_resistors, source_nodes = net_regions(drawing, mirror.rail, drawn, sorted(set(sources)), resist,
+                                                 contact)
+    source_drops = finger_drops(source_resistors, source_nodes, contacts, sources)
+
+    drain_drops = []
+    for branch, drain_net in enumerate(mirror.drains):
+        drains = [drain for each, _, drain in placed if each == branch]
+        resistors, nodes = net_regions(drawing, drain_net, drawn, sorted(set(drains)), resist, contact)
+        drain_drops.append(finger_drops(resistors, nodes, contacts, drains))
+    return branch_routes(mirror, drain_drops, source_drops)
+
+
+# SECOND METHOD
+SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    lowered = text.lower()
+    for suffix, scale in SUFFIXES.items():
+        if lowered.endswith(suffix):
+            return float(lowered[:-len(suffix)]) * scale
+    return float(lowered)
+
+
+def magic_netlist(path):
+    """Devices as (drain, gate, source) and resistors as (a, b, ohm) of a flat netlist that Magic extracted."""
+    devices, resistors = [], []
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise ReportError(f"cannot read the extracted netlist {path}: {error.strerror}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        try:
+            if words[0][0] in "Xx":
+                devices.append((words[1], words[2], words[3]))
+            elif words[0][0] in "Rr":
+                resistors.append((words[1], words[2], spice_number(words[3])))
+            elif words[0][0] not in "Cc":
+                raise ValueError("not a device, resistor or capacitor")
+        except (IndexError, ValueError) as error:
+            raise ReportError(f"{path}:{number}: cannot read {line.strip()!r}: {error}") from None
+    if not devices:
+        raise ReportError(f"{path}: no device")
+    return devices, resistors
+
+
+def net_of(node):
+    return node.split("__")[0]
+
+
+def magic_routes(netlist_path, mirror):
+    """The same figures from Magic's RC extraction, where the drops run from the port's label to each finger's
+    terminal and the contacts are in Magic's wires."""
+    devices, resistors = magic_netlist(netlist_path)
+    real = [device for device in devices if net_of(device[1]) != mirror.rail]
+    by_branch = {drain: [] for drain in mirror.drains}
+    sources = []
+    for first, _, second in real:
+        drain, source = (first, second) if net_of(first) != mirror.rail else (second, first)
+        if net_of(drain) not in by_branch or net_of(source) != mirror.rail:
+            raise ReportError(f"{netlist_path}: a finger from {first} to {second} is not between a drain and "
+                              f"{mirror.rail}")
+        by_branch[net_of(drain)].append(drain)
+        sources.append((net_of(drain), source))
+
+    def drops(net, terminals):
+        own = [(a if net_of(a) != net else ("port",) if a == net else a,
+                b if net_of(b) != net else ("port",) if b == net else b, ohm)
+               for a, b, ohm in resistors if net_of(a) == net and net_of(b) == net]
+        nodes = {terminal: ("port",) if terminal == net else terminal for terminal in terminals}
+        if not own:
+            raise ReportError(f"{netlist_path}: no resistor on {net}")
+        injections = Counter(nodes[terminal] for terminal in terminals)
+        voltages = solve(own, {node: count * FINGER_CURRENT for node, count in injections.items()})
+        voltages[("port",)] = 0.0
+        return [float(voltages[nodes[terminal]]) for terminal in terminals]
+
+    placed = fingers(mirror)
+    if len(real) != len(placed):
+        raise ReportError(f"{netlist_path}: {len(real)} real fingers, not the {len(placed)} of {mirror.name}")
+    source_by_finger = drops(mirror.rail, [terminal for _, terminal in sources])
+    branch_of = [net for net, _ in sources]
+    drain_drops = [drops(drain, by_branch[drain]) for drain in mirror.drains]
+    table = []
+    for drain, own in zip(mirror.drains, drain_drops):
+        count = len(own)
+        current = count * FINGER_CURRENT
+        source = [drop for net, drop in zip(branch_of, source_by_finger) if net == drain]
+        table.append((sum(own) / count / current, sum(source) / len(source) / current))
+    return table
+
+
+# The two extractions differ in how they split a via array and a contact row into squares.
+METHOD_GAP = 0.2
+
+
+def method_faults(cell, ours, magic):
+    """One line for each route where the two extractions differ by more than METHOD_GAP."""
+    faults = []
+    for drain, mine, theirs in zip(cell.drains, ours, magic):
+        for kind, a, b in (("drain", mine[0], theirs[0]), ("source", mine[1], theirs[1])):
+            if not math.isfinite(b) or b <= 0 or abs(a - b) > METHOD_GAP * b:
+                faults.append(f"{cell.name} {drain}: {kind} route {a:.2f} ohm from klayout.pex against {b:.2f} "
+                              f"ohm from Magic, more than {METHOD_GAP:.0%} apart")
+    return faults
+
+
+def matching_table(cells, layout_path, extracted, tech=None):
+    """Markdown table of each mirror's branches: units, centroid offset and the route resistances from
+    klayout.pex and from Magic's RC netlists in the folder extracted, and the faults between the two."""
+    lines = ["| cell | branch | units | drains | centroid offset (um) | drain route (ohm) | drain, Magic (ohm) "
+             "| source route (ohm) | source, Magic (ohm) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    notes, faults = [], []
+    for cell in cells:
+        if not isinstance(cell, mirrors.Mirror):
+            continue
+        pitch = mirror_layout.pcell_device(cell).pitch
+        offsets = mirrors.centroid_offsets(cell, pitch)
+        ours = mirror_routes(layout_path.format(cell=cell.name), cell, tech)
+        magic = magic_routes(Path(extracted) / f"{cell.name}.spice", cell)
+        faults += method_faults(cell, ours, magic)
+        for branch, (units, offset, mine, theirs) in enumerate(zip(cell.ratio, offsets, ours, magic)):
+            lines.append(f"| {cell.name} | {cell.drains[branch]} | {units} | {cell.slots.count(branch)} | "
+                         f"{offset:+.3f} | {mine[0]:.2f} | {theirs[0]:.2f} | {mine[1]:.2f} | {theirs[1]:.2f} |")
+        pattern = "".join(string.ascii_uppercase[branch] for branch in cell.slots)
+        if any(abs(offset) > 1e-9 for offset in offsets):
+            notes.append(f"{cell.name}: drains {pattern}, which cannot put every branch's centroid on the "
+                         "array centre")
+        else:
+            notes.append(f"{cell.name}: drains {pattern}, every branch centred")
+    if len(lines) == 2:
+        raise ReportError("no mos_mirror cell to tabulate")
+    return "\n".join(lines + [""] + notes) + "\n", faults
