@@ -2,14 +2,17 @@
 
 Medrin is a Python library of IHP SG13G2 layout primitives and the analog computing cells built from them. Its first
 cell is the synapse, a four-quadrant current-mode translinear multiplier. This release holds the two matched npn13G2
-primitives that the synapse's quad is made of, and the sized synapse schematic with its dc, offset, thd, noise and ac
-benches. The synapse layout is not drawn yet.
+primitives that the synapse's quad is made of, the interdigitated sg13_hv mirror of its bias chain and boosters, and
+the sized synapse schematic with its dc, offset, thd, noise and ac benches. The synapse layout is not drawn yet.
 
 ```python
 import medrin as m
 
 quad = m.hbt_quad(nx=2, pattern="ABBA", dummies=1)
 m.build(quad, "build/cells")        # writes hbt_quad_nx2.gds and hbt_quad_nx2.spice
+
+mirror = m.mos_mirror("sg13_hv_pmos", ratio=(1, 1, 1, 1), fingers=4)
+m.build(mirror, "build/cells")      # writes hv_pmos_mirror_r1_1_1_1_f4.gds and .spice
 
 syn = m.synapse(i_fs=20e-6, supply=3.3)
 m.build(syn, "build/synapse")       # writes synapse.spice, and warns that GDS, LEF, Verilog-A and symbol are not written
@@ -31,7 +34,7 @@ m.build(syn, "build/synapse")       # writes synapse.spice, and warns that GDS, 
 
 ```sh
 make synapse    # makes .venv, installs medrin into it, writes build/synapse and every cell of signoff/synapse.toml
-make test       # runs pytest, then signoff run signoff/synapse.toml
+make test       # runs pytest and make margins, then signoff run signoff/synapse.toml
 ```
 
 `make test` took 4 min 55 s on this machine's 8 cores and 8 min 30 s with `JOBS=2`, in two runs on a clone of
@@ -63,7 +66,10 @@ corner and the route allowance that the synapse layout must keep on the quad's c
 typ on the built netlist.
 
 `make symmetry` extracts the quads, prints the coupling, emitter-lead and offset tables kept in doc/primitives.md, and
-fails when a base couples to the two collectors or the two emitters more than 5 % apart.
+fails when a base couples to the two collectors or the two emitters more than 5 % apart. `make matching` extracts the
+mirrors and prints their centroid and route table, also kept in doc/primitives.md, and fails when klayout.pex and
+Magic give a route more than 20 % apart. `make margins` measures the LU.b and wide-metal spacing margins of every
+listed cell (doc/margins.md) and fails past a kit limit.
 
 ## Package layout
 
@@ -72,12 +78,12 @@ table. `tests/test_package.py` holds the order.
 
 | Folder | Holds |
 |---|---|
-| medrin/kit | the kit's layers and rules, and the KLayout PCell runner with its cache |
-| medrin/cells | the drawn cells: the pattern grid, the layout and netlist of the primitives, the synapse schematic and its sizing table, and the build that writes their views |
+| medrin/kit | the kit's layers, rules and technology parameters, and the KLayout PCell runner with its cache |
+| medrin/cells | the drawn cells: the pattern grid, the layout and netlist of the HBT primitives and the mirror, the synapse schematic and its sizing table, and the build that writes their views |
 | medrin/analysis | the locked corners, the sizing analysis, the ngspice studies, the bench measurements, the spectrum and response figures, `medrin check` and the datasheet generator |
-| medrin/layout_checks | the quad's symmetry report and the emitter-lead resistance from the drawn metal |
+| medrin/layout_checks | the quad's symmetry report, the emitter-lead resistance from the drawn metal, the mirror matching table and the kit rule margins |
 
-`import medrin as m` gives `m.hbt_pair`, `m.hbt_quad`, `m.synapse` and `m.build`.
+`import medrin as m` gives `m.hbt_pair`, `m.hbt_quad`, `m.mos_mirror`, `m.synapse` and `m.build`.
 
 ## Sign-off
 
@@ -87,7 +93,8 @@ items, and every one of them stands in signoff/pending with its reason. `.ci/run
 
 | Document | Content |
 |---|---|
-| doc/primitives.md | the HBT pair and quad, their layout and the symmetry and matching table |
+| doc/primitives.md | the HBT pair and quad and the sg13_hv mirror, their layout, and the symmetry and matching tables |
+| doc/margins.md | the LU.b and wide-metal spacing margins of every cell, and how they are measured |
 | doc/sizing.md | the synapse circuit, its operating points, the bandwidth remedies and the chosen point |
 | doc/synapse.md | the synapse datasheet: ports, conditions, every row's figure at every corner, plots, and the studies behind distortion, noise and the small-signal response; written by `python -m medrin.analysis.datasheet` from doc/synapse.in.md and a signoff run |
 | doc/design_review.rst | each design review finding, its fix and the test that covers it |

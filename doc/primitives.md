@@ -1,4 +1,9 @@
-# HBT primitives
+# Layout primitives
+
+The library draws two kinds of primitive: the matched npn13G2 pair and quad of the synapse's core, and the
+interdigitated sg13_hv mirror of its bias chain and boosters. Both are built from the kit's own PCells.
+
+## HBT pair and quad
 
 `hbt_pair` and `hbt_quad` are the matched npn13G2 cells that the synapse's x pair and cross-coupled quad are built
 from. Each device is nx separate unit instances of the kit's npn13G2 (Nx = 1, le = 0.9 um, we = 0.07 um). The kit
@@ -13,7 +18,7 @@ quad = m.hbt_quad(nx=88)
 m.build(quad, "build/cells")
 ```
 
-## Ports
+### Ports
 
 | Cell | Port | Layer | Connects |
 |---|---|---|---|
@@ -29,7 +34,7 @@ m.build(quad, "build/cells")
 
 The pair's nets take the quad's places, A's where the quad has C1, B1 and E1 and B's where it has C2, B2 and E2.
 
-## Layout
+### Layout
 
 We draw the unit with the kit's SG13_dev PCell in KLayout, cache it under build/pcells, and place flattened copies
 with gdstk. Units sit on a 5.8 um by 6.21 um pitch, so neighbouring units share one 0.5 um p+ ring line. Every ring
@@ -69,7 +74,7 @@ These figures come from extractions of trial orders during this design and are n
 stands for them is the table below, and `tests/test_layout.py` checks that the drawn track lengths beside each base
 are equal for both nets of each kind.
 
-## Sizes
+### Sizes
 
 Areas are from `signoff run signoff/synapse.toml` (signoff 1.6c) at commit b2b4aa6.
 
@@ -81,12 +86,12 @@ Areas are from `signoff run signoff/synapse.toml` (signoff 1.6c) at commit b2b4a
 | hbt_quad_nx16 | 8 x 8 | 10 x 10 | 3710.7 |
 | hbt_quad_nx88 | 16 x 22 | 18 x 24 | 15786 |
 
-## Symmetry and matching of the quad
+### Symmetry and matching of the quad
 
 All figures below come from one run of `make symmetry` at commit 023d311. It extracts the three quads with
 `signoff extract` (signoff 1.6c) and then runs `python -m medrin symmetry` with klayout.pex and ngspice 45.
 
-### Base coupling
+#### Base coupling
 
 | Cell | Device | Base | Own C (fF) | Other C (fF) | C ratio | Own E (fF) | Other E (fF) | E ratio |
 |---|---|---|---:|---:|---:|---:|---:|---:|
@@ -119,7 +124,7 @@ The emitters do not couple equally to the two collectors. At nx = 88 E1 couples 
 check judges this yet. It can carry the tail signal into the output difference and will show in the feedthrough
 row of the ac bench.
 
-### Emitter leads, collector wiring and offset
+#### Emitter leads, collector wiring and offset
 
 | Cell | Device | Emitter | Lead, layout (ohm) | Lead, route (ohm) | Collector | Collector C (fF) |
 |---|---|---|---:|---:|---|---:|
@@ -167,7 +172,7 @@ row of the ac bench.
   0.1/sqrt(nx). The output is (I_X/2)(d_A - d_B - d_C + d_D), whose sigma is twice one device's. A 40-sample sigma
   is uncertain by about 11 %, and all three simulated figures lie within 6 % of the hand figure.
 
-## Tail wiring
+### Tail wiring
 
 In the synapse the x input drives the quad's two tails, E1 and E2, in antiphase. Each tail node has its pole at
 I_X / (2 pi n V_T C_tail), so the wiring on E1 and E2 sets the bandwidth. A capacitor from E1 to E2 sees twice the
@@ -180,7 +185,7 @@ They lie 0.9 um apart, keep their 0.5 um to the base tracks, and their Via2 keep
 them. The collector and base tracks do not move. The narrower tracks raise the emitter lead from 16.4 ohm to
 17.2 ohm at nx = 88, which the table above shows.
 
-### Options
+#### Options
 
 We tried a quiet track and two ways of widening the gap on hbt_quad_nx88. Each trial changed the layout constants of
 fd1e5b1 as listed, ran `make cells` and `signoff extract signoff/synapse.toml hbt_quad_nx16 hbt_quad_nx88`, and
@@ -206,7 +211,7 @@ summed the capacitors of the extracted netlist as `make symmetry` does. The tria
 Neither quiet-track trial went through drc or lvs. With the quiet track the coupling fell to 26 fF, so most of the
 coupling that is left still passes across the gap.
 
-### Before and after
+#### Before and after
 
 | Cell | Commit | C1 (fF) | C2 (fF) | E1 (fF) | E2 (fF) | E1 to E2 (fF) | E1 effective (fF) | E2 effective (fF) |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
@@ -219,7 +224,7 @@ Each row is the last table of `make symmetry` at its commit. The drawing of fd1e
 other tables are those that this note gave before. The effective tail capacitance falls by 20 % at nx = 88 and by
 18 % at nx = 16, and the coupling by 40 % and 39 %. The collector nets lose 1 %.
 
-### Wiring allowance per unit
+#### Wiring allowance per unit
 
 A quad of N_u units per device has 2 N_u units on each collector net and each tail net. Per unit, taking the larger
 net of each kind at 023d311:
@@ -233,6 +238,116 @@ The nx88 row is the allowance for the synapse, whose quad has N_u = 88. It cover
 ports. The routes from those ports to the cascodes and the tail drivers come on top. The smaller array spends more
 per unit on its buses and edges, so a smaller quad needs the nx16 row.
 
+## sg13_hv mirror
+
+`mos_mirror` draws an interdigitated current mirror of sg13_hv_pmos or sg13_hv_nmos. Branch n has `ratio[n]` unit
+devices, each `width` by `length` um over `fingers` fingers, and the first branch is the diode. The defaults are
+the synapse's bias unit of 4 um by 2 um.
+
+```python
+mirror = m.mos_mirror("sg13_hv_pmos", ratio=(1, 1, 1, 1), fingers=4)
+m.build(mirror, "build/cells")     # writes hv_pmos_mirror_r1_1_1_1_f4.gds and .spice
+```
+
+The cell name holds the device, the ratio and the finger count, and the width, the length and an explicit pattern
+when they are given, for example hv_nmos_mirror_r5_1_1_f4_w2.
+
+### Ports
+
+| Port | Layer | Connects |
+|---|---|---|
+| VDD (pmos) or VSS (nmos) | Metal2, the track nearest the diffusion, pin at its left end | every source, both dummies and the body ring |
+| D1 | Metal2, the next track down | drains of the diode branch and every real gate |
+| D2 to Dn | Metal2, one track each further down | drains of branch n |
+
+Each pin is 1 um of its track, left of the body ring.
+
+### Layout
+
+We draw all gates of the mirror as one multi-finger PCell of the kit (pmosHV or nmosHV), so that the diffusion is
+continuous and each finger sees the same neighbours. The S/D strips, gates, diffusion and thick oxide are read back
+from the drawn PCell, so the layout follows the kit's pitch rather than a copy of it.
+
+- **Drain slots.** The two fingers either side of a drain belong to one branch, so a slot is one drain with its two
+  fingers, and every slot has a source on both sides. A unit of f fingers takes f/2 slots, which is why `fingers`
+  must be even.
+- **Order.** Half of each branch's slots are spread evenly over one half of the row, the other half is its mirror
+  image, and the odd slots left over sit in the middle, the larger branches nearest the centre. A branch whose
+  slots all come in pairs is then centred exactly. More than one odd branch cannot all be centred, and the table
+  below says so for such a ratio. `pattern` may give the slots' branch letters instead, left to right.
+- **Dummies.** One dummy gate at each end has its gate and both S/D regions on the rail, so lvs drops it as a
+  shorted device.
+- **Gates.** A poly strap 0.12 um above the diffusion joins the real gates, with a contact and a Metal1 bar over
+  every gate. The dummies' poly stops short of the strap. At the array centre, Via1 and Via2 on the bar and a
+  Metal3 link take the gates down to the D1 track.
+- **Tracks.** Metal2 tracks 0.4 um wide at a 0.8 um pitch run below the diffusion, the rail first and then D1 to Dn.
+  Each S/D strip runs down on Metal1 to its own track and lands there with one Via1.
+- **Body ring.** A closed ring of Activ, contacts and Metal1, 0.5 um wide and 1.5 um from the diffusion at the
+  sides, surrounds the mirror and its tracks. For pmos it is an n+ tap, and one n-well covers the mirror and the
+  ring. The ring lies outside the thick oxide, where Magic reads it as a well contact. For nmos it is a p+ tap under
+  pSD. The rail track takes a Via1 to the ring on both sides.
+
+`mos_mirror` refuses, before anything is drawn, a device that the kit does not have (its techParams list the
+models) or one other than the two hv devices, a ratio entry that is not a whole number of 1 or more, a ratio of one
+branch, an odd finger count, a finger under the kit's minimum width or off the 5 nm grid (10 nm below 0.3 um), a
+length under the kit's minimum or off the grid, and more gates than the kit's PCell draws. Each message names the
+parameter.
+
+### Cells
+
+`signoff/synapse.toml` lists three mirrors, each extracted with wire resistance (`parasitics = "rc"`). Areas and
+wiring capacitance are from `signoff run signoff/synapse.toml` (signoff 1.6c) at commit 4991182.
+
+| Cell | Use | Slots, left to right | Area (um2) | Wiring (fF) |
+|---|---|---|---:|---:|
+| hv_pmos_mirror_r1_1_1_1_f4 | the user's mirror, four equal branches | ABCDDCBA | 467.81 | 38.66 |
+| hv_pmos_mirror_r2_6_2_1_f2 | the synapse's bias mirror | BABCBDBCBAB | 667.18 | 55.63 |
+| hv_nmos_mirror_r5_1_1_f4_w2 | the boosters' nmos mirror | AABACAAAACABAA | 586.54 | 49.40 |
+
+The bias mirror's units are 5 uA each: IBIAS into the diode (2), VB1 (6), REF (2) and the booster bias (1). The nmos
+mirror is the boosters' bias diode (5) and their two tails (1 each) at 2 um by 2 um a unit.
+
+### Matching
+
+`make matching` extracts the mirrors with `signoff extract` and runs `python -m medrin matching`. It gives each
+branch's centroid offset from the array centre and two route figures, each from two extractions:
+
+- **Drain route.** The mean drop from the drain pin to the diffusion of the branch's fingers, over the branch's
+  current.
+- **Source route.** The same from the rail pin to the branch's sources, with every real finger of the mirror
+  drawing the same current. The drop at a branch's sources therefore holds the other branches' currents too.
+
+Our figure comes from the drawn Metal1 to Metal3 with klayout.pex, with Magic's sheet and via values and its 17 ohm
+a diffusion contact, divided among the contacts of each S/D strip. The second is from Magic's RC netlist of the same
+cell. Both end a route at the middle of the S/D strip. The command fails where the two differ by more than 20 %.
+All figures are from one run of `make matching` at commit 4991182.
+
+| cell | branch | units | drains | centroid offset (um) | drain route (ohm) | drain, Magic (ohm) | source route (ohm) | source, Magic (ohm) |
+|---|---|---|---|---|---|---|---|---|
+| hv_pmos_mirror_r1_1_1_1_f4 | D1 | 1 | 2 | +0.000 | 11.58 | 11.55 | 16.89 | 15.86 |
+| hv_pmos_mirror_r1_1_1_1_f4 | D2 | 1 | 2 | +0.000 | 12.38 | 12.35 | 20.39 | 19.88 |
+| hv_pmos_mirror_r1_1_1_1_f4 | D3 | 1 | 2 | +0.000 | 13.18 | 13.15 | 21.44 | 20.93 |
+| hv_pmos_mirror_r1_1_1_1_f4 | D4 | 1 | 2 | +0.000 | 13.97 | 13.95 | 21.96 | 21.45 |
+| hv_pmos_mirror_r2_6_2_1_f2 | D1 | 2 | 2 | +0.000 | 11.64 | 11.55 | 26.37 | 25.05 |
+| hv_pmos_mirror_r2_6_2_1_f2 | D2 | 6 | 6 | +0.000 | 7.29 | 7.26 | 8.99 | 8.50 |
+| hv_pmos_mirror_r2_6_2_1_f2 | D3 | 2 | 2 | +0.000 | 13.24 | 13.15 | 29.51 | 28.20 |
+| hv_pmos_mirror_r2_6_2_1_f2 | D4 | 1 | 1 | +0.000 | 22.15 | 21.96 | 61.12 | 58.49 |
+| hv_nmos_mirror_r5_1_1_f4_w2 | D1 | 5 | 10 | +0.000 | 8.76 | 8.77 | 8.81 | 8.31 |
+| hv_nmos_mirror_r5_1_1_f4_w2 | D2 | 1 | 2 | +0.000 | 20.05 | 20.08 | 43.96 | 41.65 |
+| hv_nmos_mirror_r5_1_1_f4_w2 | D3 | 1 | 2 | +0.000 | 21.37 | 21.40 | 47.62 | 45.32 |
+
+Every branch of the three mirrors sits on the array centre. The two extractions agree within 1 % on the drain
+routes, and Magic's source routes read 2 to 6 % lower. At 1 uA a finger, the source drops of one mirror's branches
+lie within 20 uV of each other in the user's mirror, 17 uV in the bias mirror and 15 uV in the nmos mirror. The
+branches in the middle of the row see the most, as the rail is fed from its two ends.
+
+tests/test_mirror.py compares one drain route with a hand figure. For the branch of hv_pmos_mirror_r1_1_f2 that
+holds one drain, that is 0.088 ohm a square over the Metal2 track from the pin, one 9 ohm Via1, 0.11 ohm a square
+over the Metal1 strip up to the middle of the diffusion, and 17 ohm over the strip's six contacts. The extracted
+figure lies within 5 % of it. It also holds the centroid offsets of a lopsided pattern AABB at two gate pitches,
+with the pitch worked from the kit's rules as the gate length plus twice the 0.11 um contact-to-gate space plus
+the 0.16 um contact, 2.38 um at a 2 um gate.
+
 ## Builds
 
 A build writes NAME.spice and NAME.gds into the folder together, or neither. It checks the cell and the folder first,
@@ -244,11 +359,14 @@ folder and a hash of the kit's PCell library, and draws a cut or garbled entry a
 
 | What | Where |
 |---|---|
-| drc, lvs and pex of all five cells | `signoff run signoff/synapse.toml` |
+| drc, lvs and pex of the five HBT cells and the three mirrors | `signoff run signoff/synapse.toml` |
 | collector short across the quad, caught by lvs | tests/faults/collector_short.patch |
 | Metal3 spacing cut, caught by drc | tests/faults/spacing_cut.patch |
 | side-by-side track and bus order, caught by `make symmetry` | tests/faults/side_by_side.patch |
+| one mirror output opened on its track, caught by lvs | tests/faults/mirror_open.patch |
 | equal track lengths beside each base, track ends, Via2 count, emitter Via2 on the emitter pad, port labels | tests/test_layout.py |
 | base coupling sums and the 5 % limit, tail wiring sums, the pair's emitter lead against a hand figure, the nx = 2 offset sigma against the hand figure | tests/test_symmetry.py |
 | emitter lead from the layout against a hand figure and against the route model | tests/test_resistance.py |
+| mirror parameter refusals, slot order and centroids against the hand figures, netlist, the drain route against a hand figure, both extractions at one point, unreadable Magic netlists | tests/test_mirror.py |
+| LU.b and wide-metal spacing margins on drawn cases at each limit | tests/test_margins.py |
 | pattern check, netlist writer, PCell cache, builds, command line | tests/test_pattern.py, test_netlist.py, test_pcell.py, test_build.py, test_cli.py |
