@@ -52,7 +52,8 @@ symmetry: cells
 # MIRROR MATCHING
 # The mirror table of doc/primitives.md. The command fails where klayout.pex and Magic's RC extraction give a
 # route more than 20 % apart.
-MIRRORS := hv_pmos_mirror_r1_1_1_1_f4 hv_pmos_mirror_r2_6_2_1_f2 hv_nmos_mirror_r5_1_1_f4_w2
+MIRRORS := hv_pmos_mirror_r1_1_1_1_f4 hv_pmos_mirror_r2_6_2_1_f2 hv_nmos_mirror_r5_1_1_f4_w2 \
+	hv_nmos_mirror_r1_1_1_f2_l0p45
 
 matching: cells
 	signoff extract $(CONFIG) $(MIRRORS)

@@ -2,6 +2,7 @@ import subprocess
 from pathlib import Path
 
 import gdstk
+import klayout.db as db
 import pytest
 
 import medrin as m
@@ -156,6 +157,18 @@ def test_ports_are_labelled_on_metal2(tmp_path):
     assert labels == {"D1", "D2", "VDD"}
 
 
+@pytest.mark.parametrize("ratio, pattern", [((1, 1, 1), None), ((1, 1), "BBAA"), ((1, 1), "AABB")])
+def test_diode_track_reaches_the_gate_link(tmp_path, ratio, pattern):
+    cell = m.mos_mirror("sg13_hv_nmos", ratio=ratio, fingers=2 if pattern is None else 4, length=0.45,
+                        pattern=pattern)
+    gds, _ = m.build(cell, tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    via2, metal2 = (db.Region(top.begin_shapes_rec(layout.find_layer(*layer))) for layer in (kit.VIA2, kit.METAL2))
+    assert via2.count() == 2 and (via2 - metal2).is_empty()
+
+
 # ROUTE RESISTANCE
 def hand_drain_route(cell):
     """Drain route of branch A of a one-drain-a-branch mirror: Metal2 from the pin's edge to the strip, one Via1,
@@ -230,6 +243,26 @@ def test_finger_off_the_rail_fails(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text("X0 D1 D1 D2 VDD sg13_hv_pmos w=1u l=2u\nR0 D1 D1__a 1\n")
     with pytest.raises(ReportError, match="not between a drain and VDD"):
+        matching.magic_routes(netlist, cell)
+
+
+def test_finger_terminal_without_wire_fails(tmp_path):
+    cell = m.mos_mirror("sg13_hv_pmos", ratio=(1, 1), fingers=2)
+    netlist = tmp_path / "cell.spice"
+    fingers = ["X0 D2__a D1 VDD__a VDD sg13_hv_pmos", "X1 D2__a D1 VDD__b VDD sg13_hv_pmos",
+               "X2 D1__a D1 VDD__b VDD sg13_hv_pmos", "X3 D1__a D1 VDD__c VDD sg13_hv_pmos"]
+    wires = ["R0 D1 D1__a 1", "R1 D2 D2__a 1", "R2 VDD VDD__a 1", "R3 VDD VDD__b 1", "R4 VDD__x VDD__c 1"]
+    netlist.write_text("\n".join(fingers + wires) + "\n")
+    with pytest.raises(ReportError, match="no wire joins VDD__c to the port VDD"):
+        matching.magic_routes(netlist, cell)
+
+
+def test_branch_without_fingers_fails(tmp_path):
+    cell = m.mos_mirror("sg13_hv_pmos", ratio=(1, 1), fingers=2)
+    netlist = tmp_path / "cell.spice"
+    fingers = [f"X{n} D1__a D1 VDD__a VDD sg13_hv_pmos" for n in range(4)]
+    netlist.write_text("\n".join(fingers + ["R0 D1 D1__a 1", "R1 VDD VDD__a 1"]) + "\n")
+    with pytest.raises(ReportError, match="no finger on D2"):
         matching.magic_routes(netlist, cell)
 
 

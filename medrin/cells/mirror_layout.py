@@ -150,9 +150,14 @@ def gate_strap(top, mirror, drawn):
     return middle
 
 
+def link_x(mirror, drawn):
+    """Where the gates go down to the diode's drain track: over the gate right of the array centre."""
+    return drawn.gates[len(mirror.slots) + 1].centre
+
+
 def diode_link(top, mirror, drawn, bar_y, levels):
     """The gate bar to the diode's drain track: Via1 and Via2 on the bar, Metal3 down, Via2 on the track."""
-    x = drawn.gates[len(mirror.slots) + 1].centre
+    x = link_x(mirror, drawn)
     track_y = levels[mirror.drains[0]]
     square(top, kit.VIA1, x, bar_y, kit.VIA_SIZE)
     square(top, kit.METAL2, x, bar_y, LINK_PAD)
@@ -176,12 +181,12 @@ def strips(top, mirror, drawn, levels):
     return reach
 
 
-def tracks(top, mirror, levels, reach, ring):
-    """Metal2 tracks from their pins left of the ring to their last strip. The rail runs on across the ring and
-    takes Via1 to it on both sides."""
+def tracks(top, mirror, levels, reach, ring, link):
+    """Metal2 tracks from their pins left of the ring to their last strip, and the diode's on to the gate link.
+    The rail runs on across the ring and takes Via1 to it on both sides."""
     start = ring.left - RING_WIDTH - PIN_GAP - PIN_LENGTH
     for net, y in levels.items():
-        end = max(reach[net]) + VIA_PAD / 2
+        end = max(reach[net] + ([link] if net == mirror.drains[0] else [])) + VIA_PAD / 2
         if net == mirror.rail:
             end = ring.right + RING_WIDTH
             for x in (ring.left - RING_WIDTH / 2, ring.right + RING_WIDTH / 2):
@@ -229,6 +234,6 @@ def draw(mirror):
     bar_y = gate_strap(top, mirror, drawn)
     reach = strips(top, mirror, drawn, levels)
     diode_link(top, mirror, drawn, bar_y, levels)
-    tracks(top, mirror, levels, reach, ring)
+    tracks(top, mirror, levels, reach, ring, link_x(mirror, drawn))
     body_ring(top, mirror, ring)
     return top

@@ -9,7 +9,7 @@ from .. import kit
 from ..cells import mirror as mirrors
 from ..cells import mirror_layout
 from .network import ReportError, solve
-from .resistance import Drawing, Stack, magic_values, route_network
+from .resistance import Drawing, Stack, magic_values, reached, route_network
 
 MIRROR_STACK = Stack((kit.METAL1, kit.METAL2, kit.METAL3), kit.METAL2_PIN, kit.METAL2_LABEL, kit.METAL2,
                      kit.METAL1)
@@ -62,6 +62,8 @@ def contact_ohms(drawn, regions, contact):
                 cuts += region.left <= (x0 + x1) / 2 <= region.right and region.bottom <= (y0 + y1) / 2 <= region.top
         if not cuts:
             raise ReportError(f"the PCell draws no contact on S/D region {index}")
+        if DIFFUSION_CONTACT not in contact:
+            raise ReportError(f"Magic's extract section gives no {DIFFUSION_CONTACT} value")
         ohms[index] = contact[DIFFUSION_CONTACT] / cuts
     return ohms
 
@@ -177,20 +179,24 @@ def magic_routes(netlist_path, mirror):
         sources.append((net_of(drain), source))
 
     def drops(net, terminals):
-        own = [(a if net_of(a) != net else ("port",) if a == net else a,
-                b if net_of(b) != net else ("port",) if b == net else b, ohm)
-               for a, b, ohm in resistors if net_of(a) == net and net_of(b) == net]
-        nodes = {terminal: ("port",) if terminal == net else terminal for terminal in terminals}
-        if not own:
-            raise ReportError(f"{netlist_path}: no resistor on {net}")
-        injections = Counter(nodes[terminal] for terminal in terminals)
-        voltages = solve(own, {node: count * FINGER_CURRENT for node, count in injections.items()})
-        voltages[("port",)] = 0.0
-        return [float(voltages[nodes[terminal]]) for terminal in terminals]
+        port = ("port",)
+        wires = [(port if a == net else a, port if b == net else b, ohm)
+                 for a, b, ohm in resistors if net_of(a) == net and net_of(b) == net]
+        nodes = [port if terminal == net else terminal for terminal in terminals]
+        joined = reached(wires, port)
+        if stray := sorted({str(node) for node in nodes if node not in joined}):
+            raise ReportError(f"{netlist_path}: no wire joins {', '.join(stray)} to the port {net}")
+        load = Counter(node for node in nodes if node != port)
+        voltages = solve([wire for wire in wires if wire[0] in joined],
+                         {node: count * FINGER_CURRENT for node, count in load.items()})
+        voltages[port] = 0.0
+        return [float(voltages[node]) for node in nodes]
 
     placed = fingers(mirror)
     if len(real) != len(placed):
         raise ReportError(f"{netlist_path}: {len(real)} real fingers, not the {len(placed)} of {mirror.name}")
+    if empty := [drain for drain, terminals in by_branch.items() if not terminals]:
+        raise ReportError(f"{netlist_path}: no finger on {', '.join(empty)}")
     source_by_finger = drops(mirror.rail, [terminal for _, terminal in sources])
     branch_of = [net for net, _ in sources]
     drain_drops = [drops(drain, by_branch[drain]) for drain in mirror.drains]
