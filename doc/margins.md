@@ -73,8 +73,9 @@ its run.
 
 ## Results
 
-The table is from `make margins` within `.ci/run` on a clean clone of commit 4991182, where every rule passed. The
-script alone took 7.8 s in two runs on this machine at the same commit, most of it on hbt_quad_nx88.
+The table is from `make margins` within `.ci/run` on a clean clone of commit 6011d6c, where every rule passed. The
+script alone took 7.8 s in two runs on this machine at commit 4991182, which had one mirror fewer, most of it on
+hbt_quad_nx88.
 
 Each entry is the worst figure and its margin, both in um.
 
@@ -88,6 +89,7 @@ Each entry is the worst figure and its margin, both in um.
 | hv_pmos_mirror_r1_1_1_1_f4 | no N+ outside a well | 1.300, 1.080 | 0.400, 0.160 | no wide line | no wide line | no wide line |
 | hv_pmos_mirror_r2_6_2_1_f2 | no N+ outside a well | 1.300, 1.080 | 0.400, 0.160 | no wide line | no wide line | no wide line |
 | hv_nmos_mirror_r5_1_1_f4_w2 | 2.320, 17.680 | 1.300, 1.080 | 0.400, 0.160 | no wide line | no wide line | no wide line |
+| hv_nmos_mirror_r1_1_1_f2_l0p45 | 3.820, 16.180 | 1.300, 1.080 | 0.400, 0.160 | no wide line | no wide line | no wide line |
 | synapse | no layout yet | | | | | |
 
 No cell has a line wide enough for M1.f, M2.f to M5.f or TM2.bR. The HBT cells keep every N+ area within 2.1 um of

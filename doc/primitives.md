@@ -295,17 +295,21 @@ parameter.
 
 ### Cells
 
-`signoff/synapse.toml` lists three mirrors, each extracted with wire resistance (`parasitics = "rc"`). Areas and
-wiring capacitance are from `signoff run signoff/synapse.toml` (signoff 1.6c) at commit 4991182.
+`signoff/synapse.toml` lists four mirrors, each extracted with wire resistance (`parasitics = "rc"`). Areas and
+wiring capacitance are from `signoff run signoff/synapse.toml` (signoff 1.6c) within `.ci/run` on a clean clone of
+commit 6011d6c.
 
 | Cell | Use | Slots, left to right | Area (um2) | Wiring (fF) |
 |---|---|---|---:|---:|
 | hv_pmos_mirror_r1_1_1_1_f4 | the user's mirror, four equal branches | ABCDDCBA | 467.81 | 38.66 |
 | hv_pmos_mirror_r2_6_2_1_f2 | the synapse's bias mirror | BABCBDBCBAB | 667.18 | 55.63 |
 | hv_nmos_mirror_r5_1_1_f4_w2 | the boosters' nmos mirror | AABACAAAACABAA | 586.54 | 49.40 |
+| hv_nmos_mirror_r1_1_1_f2_l0p45 | three odd branches at the kit's shortest hv nmos gate | BAC | 114.59 | 7.06 |
 
 The bias mirror's units are 5 uA each: IBIAS into the diode (2), VB1 (6), REF (2) and the booster bias (1). The nmos
-mirror is the boosters' bias diode (5) and their two tails (1 each) at 2 um by 2 um a unit.
+mirror is the boosters' bias diode (5) and their two tails (1 each) at 2 um by 2 um a unit. The fourth mirror has
+no place in the synapse. It holds the one layout where the diode's drains lie left of the gate link, and a ratio
+that the table must report as off centre.
 
 ### Matching
 
@@ -320,7 +324,7 @@ branch's centroid offset from the array centre and two route figures, each from 
 Our figure comes from the drawn Metal1 to Metal3 with klayout.pex, with Magic's sheet and via values and its 17 ohm
 a diffusion contact, divided among the contacts of each S/D strip. The second is from Magic's RC netlist of the same
 cell. Both end a route at the middle of the S/D strip. The command fails where the two differ by more than 20 %.
-All figures are from one run of `make matching` at commit 4991182.
+All figures are from one run of `make matching` at commit 6011d6c.
 
 | cell | branch | units | drains | centroid offset (um) | drain route (ohm) | drain, Magic (ohm) | source route (ohm) | source, Magic (ohm) |
 |---|---|---|---|---|---|---|---|---|
@@ -335,10 +339,14 @@ All figures are from one run of `make matching` at commit 4991182.
 | hv_nmos_mirror_r5_1_1_f4_w2 | D1 | 5 | 10 | +0.000 | 8.76 | 8.77 | 8.81 | 8.31 |
 | hv_nmos_mirror_r5_1_1_f4_w2 | D2 | 1 | 2 | +0.000 | 20.05 | 20.08 | 43.96 | 41.65 |
 | hv_nmos_mirror_r5_1_1_f4_w2 | D3 | 1 | 2 | +0.000 | 21.37 | 21.40 | 47.62 | 45.32 |
+| hv_nmos_mirror_r1_1_1_f2_l0p45 | D1 | 1 | 1 | +0.000 | 14.94 | 14.76 | 16.61 | 16.42 |
+| hv_nmos_mirror_r1_1_1_f2_l0p45 | D2 | 1 | 1 | -1.660 | 15.13 | 14.95 | 12.69 | 12.55 |
+| hv_nmos_mirror_r1_1_1_f2_l0p45 | D3 | 1 | 1 | +1.660 | 16.41 | 16.23 | 13.67 | 11.94 |
 
-Every branch of the three mirrors sits on the array centre. The two extractions agree within 1 % on the drain
-routes, and Magic's source routes read 2 to 6 % lower. At 1 uA a finger, the source drops of one mirror's branches
-lie within 20 uV of each other in the user's mirror, 17 uV in the bias mirror and 15 uV in the nmos mirror. The
+Every branch of the first three mirrors sits on the array centre. In the fourth, B and C lie one drain, two gates
+of 0.83 um, either side of A. The two extractions agree within 1.3 % on the drain routes, and Magic's source routes
+read 1 to 13 % lower. At 1 uA a finger, the source drops of one mirror's branches lie within 21 uV of each other in
+the user's mirror, 17 uV in the bias mirror, 15 uV in the boosters' nmos mirror and 8 uV in the fourth. The
 branches in the middle of the row see the most, as the rail is fed from its two ends.
 
 tests/test_mirror.py compares one drain route with a hand figure. For the branch of hv_pmos_mirror_r1_1_f2 that
@@ -359,7 +367,7 @@ folder and a hash of the kit's PCell library, and draws a cut or garbled entry a
 
 | What | Where |
 |---|---|
-| drc, lvs and pex of the five HBT cells and the three mirrors | `signoff run signoff/synapse.toml` |
+| drc, lvs and pex of the five HBT cells and the four mirrors | `signoff run signoff/synapse.toml` |
 | collector short across the quad, caught by lvs | tests/faults/collector_short.patch |
 | Metal3 spacing cut, caught by drc | tests/faults/spacing_cut.patch |
 | side-by-side track and bus order, caught by `make symmetry` | tests/faults/side_by_side.patch |
