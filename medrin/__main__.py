@@ -7,8 +7,9 @@ from pathlib import Path
 
 from .analysis.check import SIGNOFF, CheckError, check
 from .cells.build import BuildError, build
+from .cells.configuration import ConfigurationError, layout_path, library_cells
 from .cells.mirror import mos_mirror
-from .cells.multiplier import read_table, synapse
+from .cells.multiplier import synapse
 from .cells.primitives import hbt_pair, hbt_quad
 from .kit import KitError
 from .layout_checks.matching import matching_table
@@ -48,34 +49,6 @@ def from_name(name):
     return cell
 
 
-class ConfigurationError(ValueError):
-    pass
-
-
-def library_table(configuration):
-    """The [library] table of a signoff configuration."""
-    settings = read_table(configuration, "[library] cells list", ConfigurationError)
-    library = settings.get("library")
-    if library is None:
-        raise ConfigurationError(f"{configuration}: no [library] table with a cells key")
-    if not isinstance(library, dict):
-        raise ConfigurationError(f"{configuration}: [library] is {library!r}, not a table with a cells key")
-    return library
-
-
-def library_cells(configuration):
-    """The cell names listed under [library] cells of a signoff configuration."""
-    library = library_table(configuration)
-    if "cells" not in library:
-        raise ConfigurationError(f"{configuration}: [library] has no cells key")
-    names = library["cells"]
-    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
-        raise ConfigurationError(f"{configuration}: [library] cells must be a list of cell names, not {names!r}")
-    if not names:
-        raise ConfigurationError(f"{configuration}: [library] cells is empty")
-    return names
-
-
 def listed_cells(configuration):
     """Every cell of [library] cells, or one error naming each name that is not a cell."""
     cells, faults = [], []
@@ -88,14 +61,6 @@ def listed_cells(configuration):
         raise ConfigurationError(f"{configuration}: [library] cells has names that medrin cannot build:\n  "
                                  + "\n  ".join(faults))
     return cells
-
-
-def layout_path(configuration):
-    """The [library] layout path, with {cell} standing for the cell name."""
-    path = library_table(configuration).get("layout")
-    if not isinstance(path, str) or "{cell}" not in path:
-        raise ConfigurationError(f"{configuration}: [library] layout must be a path with {{cell}} in it, not {path!r}")
-    return path
 
 
 def symmetry_report(options):

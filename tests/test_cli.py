@@ -4,6 +4,7 @@ import pytest
 
 from medrin import __main__ as cli
 from medrin.__main__ import from_name, main
+from medrin.cells.configuration import cell_layouts
 
 
 @pytest.fixture
@@ -125,3 +126,22 @@ def test_symmetry_needs_a_layout_path(tmp_path, capsys):
     configuration.write_text('[library]\ncells = ["hbt_quad_nx2"]\nlayout = "cells/quad.gds"\n')
     assert main(["symmetry", str(configuration), str(tmp_path), "hbt_quad_nx2"]) == 1
     assert re.search(r"lib\.toml: \[library\] layout must be a path with \{cell\}", capsys.readouterr().err)
+
+
+@pytest.mark.parametrize("table, layouts", [
+    ('[[cell]]\nname = "b"\nlayout = ""\n', {"a": "cells/a.gds", "b": None}),
+    ('[[cell]]\nname = "b"\nlayout = "other/b.gds"\n', {"a": "cells/a.gds", "b": "other/b.gds"}),
+])
+def test_cell_tables_override_the_layout(tmp_path, table, layouts):
+    configuration = tmp_path / "lib.toml"
+    configuration.write_text(f'[library]\ncells = ["a", "b"]\nlayout = "cells/{{cell}}.gds"\n{table}')
+    found = cell_layouts(configuration)
+    assert {name: path and str(path) for name, path in found.items()} == layouts
+
+
+@pytest.mark.parametrize("table", ['[[cell]]\nname = "b"\nlayout = 3\n', "cell = 3\n"])
+def test_bad_cell_tables_fail(tmp_path, table):
+    configuration = tmp_path / "lib.toml"
+    configuration.write_text(f'{table}[library]\ncells = ["a", "b"]\nlayout = "cells/{{cell}}.gds"\n')
+    with pytest.raises(cli.ConfigurationError, match=r"\[\[cell\]\]"):
+        cell_layouts(configuration)

@@ -11,7 +11,7 @@ import klayout.db as db
 import numpy as np
 
 from .. import kit
-from ..cells.multiplier import read_table
+from ..cells.configuration import ConfigurationError, cell_layouts
 
 RULE_DECKS = Path("libs.tech", "klayout", "tech", "drc", "rule_decks")
 LAYER_MAP = "layers_def.drc"
@@ -100,36 +100,6 @@ def read_deck(folder=None):
     if not isinstance(values, dict):
         raise MarginError(f"{folder / RULE_VALUES}: drc_rules is not a table")
     return Deck(folder, layers, values)
-
-
-# CONFIGURATION
-def listed_layouts(configuration):
-    """Each cell of [library] cells with its layout path, or None where layout is ""."""
-    settings = read_table(configuration, "[library] cells list", MarginError)
-    library = settings.get("library")
-    if not isinstance(library, dict):
-        raise MarginError(f"{configuration}: no [library] table")
-    names = library.get("cells")
-    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
-        raise MarginError(f"{configuration}: [library] cells must be a list of cell names, not {names!r}")
-    pattern = library.get("layout")
-    if not isinstance(pattern, str) or "{cell}" not in pattern:
-        raise MarginError(f"{configuration}: [library] layout must be a path with {{cell}} in it, not {pattern!r}")
-    tables = settings.get("cell", [])
-    if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
-        raise MarginError(f"{configuration}: [[cell]] must be tables")
-
-    layouts = {}
-    for name in names:
-        path = pattern.replace("{cell}", name)
-        for table in tables:
-            if table.get("name") == name and "layout" in table:
-                path = table["layout"]
-                if not isinstance(path, str):
-                    raise MarginError(f"{configuration}: [[cell]] {name} layout must be a path, not {path!r}")
-                break
-        layouts[name] = Path(path) if path else None
-    return layouts
 
 
 # LAYOUT
@@ -364,7 +334,7 @@ def row_line(cell, row, width):
 
 def check(configuration, deck_folder=None):
     """The report lines and the faults for every cell of a signoff configuration."""
-    layouts = listed_layouts(configuration)
+    layouts = cell_layouts(configuration)
     deck = read_deck(deck_folder)
     width = max(len("cell"), *(len(name) for name in layouts))
     lines = [f"{'cell':<{width}}  {'rule':<7} {'limit um':>9} {'measured um':>12} {'margin um':>10}  at x, y um"]
@@ -397,7 +367,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         lines, faults = check(options.configuration, options.deck)
-    except (MarginError, kit.KitError) as fault:
+    except (MarginError, ConfigurationError, kit.KitError) as fault:
         print(f"margins: {fault}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -37,10 +37,7 @@ def region_pads(drawn, regions):
 
 def net_regions(drawing, net, drawn, regions, resist, contact):
     """Resistors of one net from its pin and the network node of each of the given regions."""
-    pins, found = drawing.pins(net)
-    shapes = drawing.shapes(found)
-    if not (db.Region(pins) - shapes[kit.METAL2]).is_empty():
-        raise ReportError(f"{drawing.path}: a pin of {net} reaches beyond its {kit.METAL2[0]}/{kit.METAL2[1]}")
+    pins, shapes = drawing.net(net)
     dbu = drawing.layout.dbu
     pads = region_pads(drawn, regions)
     for (_, index, x, y), pad in pads.items():

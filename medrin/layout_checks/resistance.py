@@ -190,6 +190,14 @@ class Drawing:
             raise ReportError(f"{self.path}: the labels {name} sit on {len(nets)} separate nets")
         return pins, net
 
+    def net(self, name):
+        """Pins and shapes of the net under the labels of a port, each pin inside the labelled conductor."""
+        pins, found = self.pins(name)
+        shapes = self.shapes(found)
+        if not (db.Region(pins) - shapes[self.stack.labelled]).is_empty():
+            raise ReportError(f"{self.path}: a pin of {name} reaches beyond its {layer_name(self.stack.labelled)}")
+        return pins, shapes
+
     def shapes(self, net):
         return {layer: self.netlist.shapes_of_net(net, region, True).merged() for layer, region in self.layers.items()}
 
@@ -208,11 +216,8 @@ def emitter_units(cell, net):
 
 def emitter_geometry(drawing, cell, net):
     """Shapes of one emitter net, its pins and the emitter pad of each of its units."""
-    pins, found = drawing.pins(net)
-    shapes = drawing.shapes(found)
+    pins, shapes = drawing.net(net)
     dbu = drawing.layout.dbu
-    if not (db.Region(pins) - shapes[METAL4]).is_empty():
-        raise ReportError(f"{drawing.path}: a pin of {net} reaches beyond its {layer_name(METAL4)}")
     units = emitter_units(cell, net)
     if not units:
         raise ReportError(f"{cell.name}: no unit has its emitter on {net}")

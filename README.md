@@ -79,7 +79,7 @@ table. `tests/test_package.py` holds the order.
 | Folder | Holds |
 |---|---|
 | medrin/kit | the kit's layers, rules and technology parameters, and the KLayout PCell runner with its cache |
-| medrin/cells | the drawn cells: the pattern grid, the layout and netlist of the HBT primitives and the mirror, the synapse schematic and its sizing table, and the build that writes their views |
+| medrin/cells | the drawn cells: the pattern grid, the layout and netlist of the HBT primitives and the mirror, the synapse schematic and its sizing table, the build that writes their views, and the reader of a signoff configuration's cells and layouts |
 | medrin/analysis | the locked corners, the sizing analysis, the ngspice studies, the bench measurements, the spectrum and response figures, `medrin check` and the datasheet generator |
 | medrin/layout_checks | the quad's symmetry report, the emitter-lead resistance from the drawn metal, the mirror matching table and the kit rule margins |
 
