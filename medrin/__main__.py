@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import sys
 import warnings
 from pathlib import Path
@@ -8,59 +7,11 @@ from pathlib import Path
 from .analysis.check import SIGNOFF, CheckError, check
 from .cells.build import BuildError, build
 from .cells.configuration import ConfigurationError, layout_path, library_cells
-from .cells.mirror import mos_mirror
-from .cells.multiplier import synapse
-from .cells.primitives import hbt_pair, hbt_quad
+from .cells.names import from_name, listed_cells
 from .kit import KitError
 from .layout_checks.matching import matching_table
 from .layout_checks.network import ReportError
 from .layout_checks.symmetry import report
-
-KINDS = {"hbt_pair": hbt_pair, "hbt_quad": hbt_quad}
-CELL_NAME = re.compile(r"(?P<kind>[a-z_]+?)_nx(?P<nx>\d+)(?:_d(?P<dummies>\d+))?$")
-MIRROR_NAME = re.compile(r"(?P<device>hv_[np]mos)_mirror_r(?P<ratio>\d+(?:_\d+)+)_f(?P<fingers>\d+)"
-                         r"(?:_w(?P<width>\d+(?:p\d+)?))?(?:_l(?P<length>\d+(?:p\d+)?))?(?:_(?P<pattern>[A-Z]+))?$")
-
-
-def mirror_from_name(match):
-    sizes = {key: float(match[key].replace("p", ".")) for key in ("width", "length") if match[key]}
-    ratio = [int(units) for units in match["ratio"].split("_")]
-    return mos_mirror(f"sg13_{match['device']}", ratio, int(match["fingers"]), pattern=match["pattern"], **sizes)
-
-
-def from_name(name):
-    """The cell a library name stands for, such as hbt_quad_nx16, hbt_pair_nx2_d2, hv_pmos_mirror_r1_1_f4
-    or synapse."""
-    if name == "synapse":
-        return synapse()
-    if match := MIRROR_NAME.match(name):
-        cell = mirror_from_name(match)
-        if cell.name != name:
-            raise ValueError(f"cell name {name!r} would be built as {cell.name}")
-        return cell
-    match = CELL_NAME.match(name)
-    if not match or match["kind"] not in KINDS:
-        raise ValueError(f"cell name {name!r} is not synapse, KIND_nxN or KIND_nxN_dD with KIND one of "
-                         f"{', '.join(KINDS)}, or hv_pmos_mirror_rA_B_fN or hv_nmos_mirror_rA_B_fN")
-    dummies = int(match["dummies"]) if match["dummies"] else 1
-    cell = KINDS[match["kind"]](nx=int(match["nx"]), dummies=dummies)
-    if cell.name != name:
-        raise ValueError(f"cell name {name!r} would be built as {cell.name}")
-    return cell
-
-
-def listed_cells(configuration):
-    """Every cell of [library] cells, or one error naming each name that is not a cell."""
-    cells, faults = [], []
-    for name in library_cells(configuration):
-        try:
-            cells.append(from_name(name))
-        except ValueError as error:
-            faults.append(f"{name}: {error}")
-    if faults:
-        raise ConfigurationError(f"{configuration}: [library] cells has names that medrin cannot build:\n  "
-                                 + "\n  ".join(faults))
-    return cells
 
 
 def symmetry_report(options):

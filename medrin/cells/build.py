@@ -12,7 +12,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import layout, mirror, mirror_layout, multiplier, netlist
+from . import mirror, multiplier, rings, views
 from ..kit.pcell import check_gds
 
 # Writing the same fixed time into every GDS makes a rebuild from the same parameters byte-identical.
@@ -29,7 +29,7 @@ SYNAPSE_UNWRITTEN = ("GDS", "LEF", "Verilog-A", "xschem symbol")
 
 
 def check_cell(cell, folder):
-    if isinstance(cell, (multiplier.Synapse, mirror.Mirror)):
+    if isinstance(cell, (multiplier.Synapse, mirror.Mirror, rings.GuardRing)):
         pass
     elif not all(hasattr(cell, attribute) for attribute in ("name", "rows", "devices")):
         raise BuildError(f"cannot build {cell!r} into {folder}: it is not a medrin primitive cell "
@@ -192,10 +192,7 @@ def build_layout(cell, folder):
 
     try:
         # draw, then write both parts
-        if isinstance(cell, mirror.Mirror):
-            top, text = mirror_layout.draw(cell), mirror.netlist(cell)
-        else:
-            top, text = layout.draw(cell), netlist.write(cell)
+        top, text = views.draw(cell), views.schematic(cell)
         try:
             spice_part.write_text(text)
         except OSError as error:

@@ -4,7 +4,8 @@ import gdstk
 
 from .. import kit
 from ..kit import pcell
-from .layout import contact_row, rectangle, square
+from . import rings
+from .layout import rectangle, square
 
 # PCELL SHAPES LEFT OUT
 # The kit marks a MOS PCell's pins on Metal1 and GatPoly and its body on the Substrate layer. Our own
@@ -34,9 +35,7 @@ RING_WIDTH = 0.5
 RING_SIDE = 1.5
 RING_TOP = 1.2
 RING_BOTTOM = 0.5
-RING_CONTACT_PITCH = 0.5
 WELL_OVER_RING = 0.5
-IMPLANT_OVER_RING = 0.18
 
 
 class Box:
@@ -199,28 +198,13 @@ def tracks(top, mirror, levels, reach, ring, link):
 
 # BODY RING
 def body_ring(top, mirror, ring):
-    """A closed tap ring on Activ, contacts and Metal1: an ntap in one n-well over the whole mirror for pmos,
-    a ptap under pSD for nmos."""
-    outer = Box(ring.left - RING_WIDTH, ring.bottom - RING_WIDTH, ring.right + RING_WIDTH, ring.top + RING_WIDTH)
-    sides = ((outer.left, outer.bottom, outer.right, ring.bottom), (outer.left, ring.top, outer.right, outer.top),
-             (outer.left, outer.bottom, ring.left, outer.top), (ring.right, outer.bottom, outer.right, outer.top))
-    for layer in (kit.ACTIV, kit.METAL1):
-        for side in sides:
-            rectangle(top, layer, *side)
-    half = RING_WIDTH / 2
-    contact_row(top, outer.left + half, outer.right - half, ring.bottom - half, True, RING_CONTACT_PITCH)
-    contact_row(top, outer.left + half, outer.right - half, ring.top + half, True, RING_CONTACT_PITCH)
-    inner = RING_CONTACT_PITCH + half
-    contact_row(top, outer.bottom + inner, outer.top - inner, ring.left - half, False, RING_CONTACT_PITCH)
-    contact_row(top, outer.bottom + inner, outer.top - inner, ring.right + half, False, RING_CONTACT_PITCH)
-
-    if mirror.rail == "VDD":
+    """A closed tap ring: an ntap in one n-well over the whole mirror for pmos, a ptap under pSD for nmos."""
+    pmos = mirror.rail == "VDD"
+    outer = rings.tap_ring(top, "ntap" if pmos else "ptap", rings.Box(ring.left, ring.bottom, ring.right, ring.top),
+                           RING_WIDTH)
+    if pmos:
         rectangle(top, kit.NWELL, outer.left - WELL_OVER_RING, outer.bottom - WELL_OVER_RING,
                   outer.right + WELL_OVER_RING, outer.top + WELL_OVER_RING)
-        return
-    margin = IMPLANT_OVER_RING
-    for x0, y0, x1, y1 in sides:
-        rectangle(top, kit.PSD, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
 
 def draw(mirror):

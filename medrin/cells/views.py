@@ -1,0 +1,19 @@
+from . import layout, mirror, mirror_layout, netlist, rings
+
+
+def draw(cell):
+    """The flattened top cell of a drawn cell."""
+    if isinstance(cell, rings.GuardRing):
+        return rings.draw(cell, draw(cell.around))
+    if isinstance(cell, mirror.Mirror):
+        return mirror_layout.draw(cell)
+    return layout.draw(cell)
+
+
+def schematic(cell):
+    """The schematic netlist of a drawn cell, written from its parameters apart from the layout."""
+    if isinstance(cell, rings.GuardRing):
+        return rings.netlist(cell, schematic(cell.around))
+    if isinstance(cell, mirror.Mirror):
+        return mirror.netlist(cell)
+    return netlist.write(cell)
