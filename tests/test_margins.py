@@ -16,6 +16,12 @@ def needs_kit(kit_present):
     pass
 
 
+@pytest.fixture(autouse=True)
+def no_rings(monkeypatch):
+    """The cells drawn here have made-up names and no rings."""
+    monkeypatch.setattr(margins, "cell_rings", lambda name: ())
+
+
 def draw(path, name, shapes):
     """A GDS file with one top cell of (layer, datatype, x1, y1, x2, y2) rectangles in um."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -39,6 +39,11 @@ class Mirror:
         return DEVICES[self.device][1]
 
     @property
+    def rings(self):
+        """(kind, tap) of the body ring."""
+        return (("body", "ntap" if self.rail == "VDD" else "ptap"),)
+
+    @property
     def drains(self):
         return [f"D{n}" for n in range(1, len(self.ratio) + 1)]
 

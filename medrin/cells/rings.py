@@ -92,8 +92,8 @@ class GuardRing:
 
     @property
     def rings(self):
-        """(kind, net) of every ring of the cell, innermost first."""
-        return getattr(self.around, "rings", ()) + ((self.kind, self.net),)
+        """(kind, tap) of every ring of the cell, innermost first."""
+        return getattr(self.around, "rings", ()) + ((self.kind, self.tap),)
 
 
 def guard_ring(kind, around):

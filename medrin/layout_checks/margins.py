@@ -12,6 +12,7 @@ import numpy as np
 
 from .. import kit
 from ..cells.configuration import ConfigurationError, cell_layouts
+from ..cells.names import from_name
 
 RULE_DECKS = Path("libs.tech", "klayout", "tech", "drc", "rule_decks")
 LAYER_MAP = "layers_def.drc"
@@ -208,17 +209,19 @@ def farthest_corner(region, ties):
     return points[worst], float(distances[worst])
 
 
-def farthest_point(area, ties, step, error):
+def farthest_point(area, ties, step, error, ceiling=None):
     """A point of area farthest from the ties, and the distance that no point of area exceeds, in database units.
 
     The distance is the upper end of the bisection, which errs on the safe side within the grid. The point lies in
-    the last part of area left outside the grown ties.
+    the last part of area left outside the grown ties. A ceiling, where given, must already hold for every point.
     """
     # Bounds from the corners of the area
     # nact_fet lies outside pSD and ptap inside, so a corner's distance to the tie edges is its distance to the ties.
     # No point of an area polygon lies farther from a tie than one of its corners plus the polygon's diagonal.
     point, low = farthest_corner(area, ties)
     high = low + max(math.hypot(polygon.bbox().width(), polygon.bbox().height()) for polygon in area.each())
+    if ceiling is not None:
+        high = min(high, ceiling)
 
     # Bisection on the grown ties
     while high - low > step:
@@ -232,19 +235,21 @@ def farthest_point(area, ties, step, error):
     return point, high
 
 
-def latchup_margin(layout, cell, deck):
-    """LU.b: the largest distance from N+ Activ outside an n-well to a pSD substrate tie."""
-    limit = deck.value("LU_b")
+def derived(layout, cell, deck):
+    """The deck's N+ area outside a well (nact_fet), its substrate tie (ptap) and its well tie (ntap)."""
     activ, psd, nsd_block, nwell, pwell_block, digisub = (drawn(layout, cell, deck, name)
                                                           for name in LATCHUP_LAYERS)
-
-    # The deck's derivations
     digisub_gap = digisub - digisub.sized(-in_units(layout, 0.001))
     pwell = db.Region(cell.bbox()) - pwell_block - nwell - digisub_gap
     nactiv = activ - (psd + nsd_block)
-    ptap = (activ & psd) & pwell
-    nact_fet = nactiv & pwell
+    return {"nact_fet": nactiv & pwell, "ptap": (activ & psd) & pwell, "ntap": nactiv & nwell}
 
+
+def latchup_margin(layout, cell, deck):
+    """LU.b: the largest distance from N+ Activ outside an n-well to a pSD substrate tie."""
+    limit = deck.value("LU_b")
+    areas = derived(layout, cell, deck)
+    nact_fet, ptap = areas["nact_fet"], areas["ptap"]
     if nact_fet.is_empty():
         return Row("LU.b", limit, note="no N+ outside a well")
     if ptap.is_empty():
@@ -307,9 +312,94 @@ def spacing_margin(layout, cell, deck, rule):
     return Row(rule.name, required, space * layout.dbu, margin, place, "least space beside a wide line")
 
 
+# RING CONTINUITY
+# A ring is the part of its tap diffusion that Metal1 covers. Its contacts must reach every part of it within
+# this distance, so that a long stretch of diffusion never hangs from the metal by its ends.
+CONTACT_REACH = 1.0
+
+# A ring holds hundreds of contacts, so its distance is found to 2 nm rather than 1 nm, which takes half the time.
+RING_ERROR = 0.002
+DEVICE_LAYERS = ("trans_drw", "polyres_drw", "mim_drw")
+
+
+def devices(layout, cell, deck):
+    """Where the cell's devices lie: each npn13G2's TRANS, each MOS gate, each rppd body and each MIM."""
+    found = (drawn(layout, cell, deck, "gatpoly_drw") & drawn(layout, cell, deck, "activ_drw"))
+    for name in DEVICE_LAYERS:
+        found += drawn(layout, cell, deck, name)
+    return found.merged()
+
+
+def ring_row(layout, cell, deck, kind, tap, taps, guarded):
+    """The row of one ring, or MarginError saying why it is no closed loop around the devices.
+
+    The ring is the outermost shape of its tap diffusion under Metal1. It must have exactly one hole, and that
+    hole must hold every device of the cell.
+    """
+    rule = f"ring {tap}"
+    shapes = (taps[tap] & drawn(layout, cell, deck, "metal1_drw")).merged()
+    if shapes.is_empty():
+        raise MarginError(f"no {tap} diffusion under Metal1, so no {kind} ring")
+    ring = max(shapes.each(), key=lambda polygon: polygon.bbox().area())
+    box = ring.bbox().to_dtype(layout.dbu)
+    where = f"the {kind} ring ({tap}) of ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) um"
+    if ring.holes() == 0:
+        raise MarginError(f"{where} is open: its diffusion and Metal1 make no closed loop")
+    if ring.holes() > 1:
+        raise MarginError(f"{where} has {ring.holes()} holes, not one")
+    if guarded.is_empty():
+        raise MarginError(f"{where} guards no device")
+    hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    if not (outside := guarded - hole).is_empty():
+        centre = outside.bbox().center().to_dtype(layout.dbu)
+        raise MarginError(f"{where} leaves a device outside its hole, at ({centre.x:.3f}, {centre.y:.3f}) um")
+
+    loop = db.Region(ring)
+    contacts = drawn(layout, cell, deck, "cont_drw") & loop
+    if contacts.is_empty():
+        raise MarginError(f"{where} has no contact")
+    reach, error = in_units(layout, CONTACT_REACH), RING_ERROR / layout.dbu
+    if not (far := loop - grown(contacts, reach, error)).is_empty():
+        centre = far.bbox().center().to_dtype(layout.dbu)
+        raise MarginError(f"{where} runs more than {CONTACT_REACH:g} um from any contact, at ({centre.x:.3f}, "
+                          f"{centre.y:.3f}) um")
+    point, distance = farthest_point(loop, contacts, error, error, reach)
+    distance = round(distance * layout.dbu, 6)
+    place = (float(point[0]) * layout.dbu, float(point[1]) * layout.dbu)
+    devices_inside = sum(1 for _ in guarded.each())
+    return Row(rule, CONTACT_REACH, distance, round(CONTACT_REACH - distance, 6), place,
+               f"{kind} ring closed around {devices_inside} device shapes, farthest point from a contact")
+
+
+def ring_rows(layout, cell, deck, rings):
+    """A row for each (kind, tap) ring, and a fault for each ring that is not closed around the devices."""
+    if not rings:
+        return [], []
+    taps = derived(layout, cell, deck)
+    guarded = devices(layout, cell, deck)
+    rows, faults = [], []
+    for kind, tap in rings:
+        try:
+            rows.append(ring_row(layout, cell, deck, kind, tap, taps, guarded))
+        except MarginError as fault:
+            rows.append(Row(f"ring {tap}", None, note=f"not closed: {fault}"))
+            faults.append(f"{cell.name} {kind} ring: {fault}")
+    return rows, faults
+
+
+def cell_rings(name):
+    """(kind, tap) of each ring that the medrin cell of this name draws."""
+    try:
+        cell = from_name(name)
+    except ValueError as fault:
+        raise MarginError(f"not a medrin cell, so its rings are unknown: {fault}") from None
+    return tuple(getattr(cell, "rings", ()))
+
+
 # REPORT
-def measure_cell(name, path, deck):
-    """Every rule's row for one cell, and a fault for each rule that could not be measured."""
+def measure_cell(name, path, deck, rings=()):
+    """Every rule's row for one cell and each of its (kind, tap) rings, and a fault for each rule that could not
+    be measured or ring that is not closed."""
     layout, cell = read_cell(path, name)
     measures = [functools.partial(latchup_margin, layout, cell, deck)]
     measures += [functools.partial(spacing_margin, layout, cell, deck, rule) for rule in SPACING_RULES]
@@ -320,12 +410,13 @@ def measure_cell(name, path, deck):
         except MarginError as fault:
             rows.append(Row(rule, None, note=f"not measured: {fault}"))
             faults.append(f"{name} {rule}: {fault}")
-    return rows, faults
+    ring_found, ring_faults = ring_rows(layout, cell, deck, rings)
+    return rows + ring_found, faults + ring_faults
 
 
 def row_line(cell, row, width):
     limit = "" if row.limit is None else f"{row.limit:.3f}"
-    line = f"{cell:<{width}}  {row.rule:<7} {limit:>9}"
+    line = f"{cell:<{width}}  {row.rule:<9} {limit:>9}"
     if row.margin is None:
         return f"{line} {'':>12} {'':>10}  {row.note}"
     x, y = row.place
@@ -337,14 +428,20 @@ def check(configuration, deck_folder=None):
     layouts = cell_layouts(configuration)
     deck = read_deck(deck_folder)
     width = max(len("cell"), *(len(name) for name in layouts))
-    lines = [f"{'cell':<{width}}  {'rule':<7} {'limit um':>9} {'measured um':>12} {'margin um':>10}  at x, y um"]
+    lines = [f"{'cell':<{width}}  {'rule':<9} {'limit um':>9} {'measured um':>12} {'margin um':>10}  at x, y um"]
     faults = []
     for name, path in layouts.items():
         if path is None:
             lines.append(f"{name:<{width}}  no layout yet, not measured")
             continue
         try:
-            rows, cell_faults = measure_cell(name, path, deck)
+            rings = cell_rings(name)
+        except MarginError as fault:
+            lines.append(f"{name:<{width}}  not measured: {fault}")
+            faults.append(f"{name} rings: {fault}")
+            continue
+        try:
+            rows, cell_faults = measure_cell(name, path, deck, rings)
         except MarginError as fault:
             lines.append(f"{name:<{width}}  not measured: {fault}")
             faults.append(f"{name} {', '.join(RULE_NAMES)}: {fault}")
@@ -361,7 +458,8 @@ def check(configuration, deck_folder=None):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m medrin.layout_checks.margins",
-                                     description="LU.b and wide-metal spacing margins of every listed cell")
+                                     description="LU.b and wide-metal spacing margins and guard ring continuity of every "
+                                     "listed cell")
     parser.add_argument("configuration", type=Path)
     parser.add_argument("--deck", type=Path, help="the kit's rule_decks folder, in place of the one under PDK_ROOT")
     options = parser.parse_args(arguments)
