@@ -49,15 +49,17 @@ symmetry: cells
 	signoff extract $(CONFIG) $(QUADS)
 	$(PYTHON) -m medrin symmetry $(CONFIG) build/extracted $(QUADS)
 
-# MIRROR MATCHING
-# The mirror table of doc/primitives.md. The command fails where klayout.pex and Magic's RC extraction give a
-# route more than 20 % apart.
+# MIRROR AND RESISTOR MATCHING
+# The mirror and rppd array tables of doc/primitives.md. The command fails where klayout.pex and Magic's RC
+# extraction give a mirror route more than 20 % apart, where an array's branch lies off the centre, or where the
+# arrays' branches carry wiring more than 1000 ppm of themselves apart. The arrays need no extraction.
 MIRRORS := hv_pmos_mirror_r1_1_1_1_f4 hv_pmos_mirror_r2_6_2_1_f2 hv_nmos_mirror_r5_1_1_f4_w2 \
 	hv_nmos_mirror_r1_1_1_f2_l0p45
+RESISTORS := rppd_array_r2_w0p5_l46p25 rppd_array_r2_2_w0p5_l37p5
 
 matching: cells
 	signoff extract $(CONFIG) $(MIRRORS)
-	$(PYTHON) -m medrin matching $(CONFIG) build/extracted $(MIRRORS)
+	$(PYTHON) -m medrin matching $(CONFIG) build/extracted $(MIRRORS) $(RESISTORS)
 
 # SYNAPSE GAIN
 # The dc bench and its post at typ on the built netlist; the post fails unless k lies within 5 % of +1.

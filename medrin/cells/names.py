@@ -4,6 +4,7 @@ from .configuration import ConfigurationError, library_cells
 from .mirror import mos_mirror
 from .multiplier import synapse
 from .primitives import hbt_pair, hbt_quad
+from .resistor_array import rppd_array
 from .rings import KINDS as RING_KINDS
 from .rings import guard_ring
 
@@ -11,6 +12,8 @@ KINDS = {"hbt_pair": hbt_pair, "hbt_quad": hbt_quad}
 CELL_NAME = re.compile(r"(?P<kind>[a-z_]+?)_nx(?P<nx>\d+)(?:_d(?P<dummies>\d+))?$")
 MIRROR_NAME = re.compile(r"(?P<device>hv_[np]mos)_mirror_r(?P<ratio>\d+(?:_\d+)+)_f(?P<fingers>\d+)"
                          r"(?:_w(?P<width>\d+(?:p\d+)?))?(?:_l(?P<length>\d+(?:p\d+)?))?(?:_(?P<pattern>[A-Z]+))?$")
+RPPD_NAME = re.compile(r"rppd_array_r(?P<ratio>\d+(?:_\d+)*)_w(?P<width>\d+(?:p\d+)?)_l(?P<length>\d+(?:p\d+)?)"
+                       r"(?P<parallel>_parallel)?(?:_d(?P<dummies>\d+))?(?:_(?P<pattern>[A-Z]+))?$")
 RING_SUFFIXES = {f"_{tap}": kind for kind, (tap, _) in RING_KINDS.items()}
 
 
@@ -18,6 +21,13 @@ def mirror_from_name(match):
     sizes = {key: float(match[key].replace("p", ".")) for key in ("width", "length") if match[key]}
     ratio = [int(units) for units in match["ratio"].split("_")]
     return mos_mirror(f"sg13_{match['device']}", ratio, int(match["fingers"]), pattern=match["pattern"], **sizes)
+
+
+def rppd_from_name(match):
+    width, length = (float(match[key].replace("p", ".")) for key in ("width", "length"))
+    ratio = [int(count) for count in match["ratio"].split("_")]
+    return rppd_array(ratio, width, length, "parallel" if match["parallel"] else "series",
+                      int(match["dummies"]) if match["dummies"] else 1, match["pattern"])
 
 
 def named(name):
@@ -28,10 +38,13 @@ def named(name):
             return guard_ring(kind, from_name(name.removesuffix(suffix)))
     if match := MIRROR_NAME.match(name):
         return mirror_from_name(match)
+    if match := RPPD_NAME.match(name):
+        return rppd_from_name(match)
     match = CELL_NAME.match(name)
     if not match or match["kind"] not in KINDS:
         raise ValueError(f"cell name {name!r} is not synapse, KIND_nxN or KIND_nxN_dD with KIND one of "
-                         f"{', '.join(KINDS)}, or hv_pmos_mirror_rA_B_fN or hv_nmos_mirror_rA_B_fN, each "
+                         f"{', '.join(KINDS)}, hv_pmos_mirror_rA_B_fN or hv_nmos_mirror_rA_B_fN, or "
+                         "rppd_array_rA_B_wW_lL, each "
                          f"perhaps with {' or '.join(RING_SUFFIXES)} for each guard ring")
     dummies = int(match["dummies"]) if match["dummies"] else 1
     return KINDS[match["kind"]](nx=int(match["nx"]), dummies=dummies)
@@ -39,7 +52,7 @@ def named(name):
 
 def from_name(name):
     """The cell a library name stands for, such as hbt_quad_nx16, hbt_pair_nx2_d2, hv_pmos_mirror_r1_1_f4,
-    hbt_quad_nx16_ptap_ntap or synapse."""
+    rppd_array_r2_2_w0p5_l37p5, hbt_quad_nx16_ptap_ntap or synapse."""
     cell = named(name)
     if cell.name != name:
         raise ValueError(f"cell name {name!r} would be built as {cell.name}")

@@ -1,4 +1,4 @@
-from . import layout, mirror, mirror_layout, netlist, rings
+from . import layout, mirror, mirror_layout, netlist, resistor_array, resistor_layout, rings
 
 
 def draw(cell):
@@ -7,6 +7,8 @@ def draw(cell):
         return rings.draw(cell, draw(cell.around))
     if isinstance(cell, mirror.Mirror):
         return mirror_layout.draw(cell)
+    if isinstance(cell, resistor_array.ResistorArray):
+        return resistor_layout.draw(cell)
     return layout.draw(cell)
 
 
@@ -16,4 +18,6 @@ def schematic(cell):
         return rings.netlist(cell, schematic(cell.around))
     if isinstance(cell, mirror.Mirror):
         return mirror.netlist(cell)
+    if isinstance(cell, resistor_array.ResistorArray):
+        return resistor_array.netlist(cell)
     return netlist.write(cell)
