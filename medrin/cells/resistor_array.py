@@ -34,6 +34,11 @@ class ResistorArray:
         return [end for branch in range(len(self.ratio)) for end in self.ends(branch)] + ["VSS"]
 
     @property
+    def rings(self):
+        """(kind, tap) of the substrate ring around the row."""
+        return (("substrate", "ptap"),)
+
+    @property
     def positions(self):
         """Segments drawn, dummies included."""
         return len(self.order) + 2 * self.dummies
