@@ -6,11 +6,13 @@ from pathlib import Path
 
 from .analysis.check import SIGNOFF, CheckError, check
 from .cells.build import BuildError, build
+from .cells.capacitor_array import CapacitorArray
 from .cells.configuration import ConfigurationError, layout_path, library_cells
 from .cells.mirror import Mirror
 from .cells.names import from_name, listed_cells
 from .cells.resistor_array import ResistorArray
 from .kit import KitError
+from .layout_checks.capacitor_matching import capacitor_table
 from .layout_checks.matching import matching_table
 from .layout_checks.network import ReportError
 from .layout_checks.resistor_matching import resistor_table
@@ -34,16 +36,20 @@ def matching_report(options):
     if missing := [name for name in options.cells if name not in listed]:
         raise ValueError(f"{', '.join(missing)} not listed in {options.configuration}")
     cells = [from_name(name) for name in options.cells]
-    if stray := [cell.name for cell in cells if not isinstance(cell, (Mirror, ResistorArray))]:
-        raise ValueError(f"{', '.join(stray)}: the matching table holds mos_mirror and rppd_array cells only")
+    if stray := [cell.name for cell in cells if not isinstance(cell, (Mirror, ResistorArray, CapacitorArray))]:
+        raise ValueError(f"{', '.join(stray)}: the matching table holds mos_mirror, rppd_array and cmim_array "
+                         "cells only")
     layouts = layout_path(options.configuration)
     mirrors = [cell for cell in cells if isinstance(cell, Mirror)]
     arrays = [cell for cell in cells if isinstance(cell, ResistorArray)]
+    capacitors = [cell for cell in cells if isinstance(cell, CapacitorArray)]
     tables = []
     if mirrors:
         tables.append(matching_table(mirrors, layouts, options.extracted))
     if arrays:
         tables.append(resistor_table(arrays, layouts))
+    if capacitors:
+        tables.append(capacitor_table(capacitors, layouts, options.extracted))
     print("\n".join(text for text, _ in tables), end="")
     faults = [fault for _, found in tables for fault in found]
     for fault in faults:
@@ -65,7 +71,8 @@ def main(arguments=None):
     symmetry.add_argument("extracted", type=Path)
     symmetry.add_argument("cells", nargs="+")
     matching = commands.add_parser("matching", help="centroid and route tables of mirrors, from the GDS and "
-                                   "Magic's RC netlists, and of rppd arrays, from the GDS")
+                                   "Magic's RC netlists, of rppd arrays, from the GDS, and of cmim arrays, from the "
+                                   "GDS and Magic's RC netlists")
     matching.add_argument("configuration", type=Path)
     matching.add_argument("extracted", type=Path)
     matching.add_argument("cells", nargs="+")

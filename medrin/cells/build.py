@@ -12,7 +12,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import mirror, multiplier, resistor_array, rings, views
+from . import capacitor_array, mirror, multiplier, resistor_array, rings, views
 from ..kit.pcell import check_gds
 
 # Writing the same fixed time into every GDS makes a rebuild from the same parameters byte-identical.
@@ -29,7 +29,8 @@ SYNAPSE_UNWRITTEN = ("GDS", "LEF", "Verilog-A", "xschem symbol")
 
 
 def check_cell(cell, folder):
-    if isinstance(cell, (multiplier.Synapse, mirror.Mirror, resistor_array.ResistorArray, rings.GuardRing)):
+    if isinstance(cell, (multiplier.Synapse, mirror.Mirror, resistor_array.ResistorArray,
+                         capacitor_array.CapacitorArray, rings.GuardRing)):
         pass
     elif not all(hasattr(cell, attribute) for attribute in ("name", "rows", "devices")):
         raise BuildError(f"cannot build {cell!r} into {folder}: it is not a medrin primitive cell "

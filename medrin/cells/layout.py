@@ -100,14 +100,8 @@ def square(cell, layer, x, y, size):
 
 def unit_shapes():
     """Polygons and labels of one kit unit, without the kit's Metal1 pins and stray device texts."""
-    library = gdstk.read_gds(pcell.draw("npn13G2", UNIT_PARAMETERS))
-    tops = library.top_level()
-    if len(tops) != 1:
-        raise kit.KitError(f"the npn13G2 PCell gave {len(tops)} top cells, not one")
-    source = tops[0]
-    source.flatten()
-    polygons = [p for p in source.polygons if (p.layer, p.datatype) not in kit.DROPPED]
-    labels = [label for label in source.labels if kept(label)]
+    polygons, labels = pcell.flat_shapes("npn13G2", UNIT_PARAMETERS, kit.DROPPED)
+    labels = [label for label in labels if kept(label)]
     return polygons, labels
 
 

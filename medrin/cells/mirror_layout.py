@@ -79,13 +79,7 @@ def pcell_device(mirror):
     """The kit's multi-finger PCell of every gate of the mirror, its dummies included."""
     parameters = {"w": f"{mirror.finger_width * mirror.gates:.10g}u", "l": f"{mirror.length:.10g}u",
                   "ng": str(mirror.gates)}
-    library = gdstk.read_gds(pcell.draw(mirror.pcell, parameters))
-    tops = library.top_level()
-    if len(tops) != 1:
-        raise kit.KitError(f"the {mirror.pcell} PCell gave {len(tops)} top cells, not one")
-    source = tops[0]
-    source.flatten()
-    polygons = [polygon for polygon in source.polygons if (polygon.layer, polygon.datatype) not in DROPPED]
+    polygons, _ = pcell.flat_shapes(mirror.pcell, parameters, DROPPED)
 
     regions = boxes(polygons, kit.METAL1)
     gates = boxes(polygons, kit.GATPOLY)

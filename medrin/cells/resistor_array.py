@@ -111,17 +111,17 @@ def branch_ohms(cell, branch):
 
 
 # PARAMETER CHECKS
-def check_ratio(ratio):
+def check_ratio(ratio, item="segment"):
     if isinstance(ratio, (str, bytes)) or not hasattr(ratio, "__iter__"):
-        raise ValueError(f"ratio must be a sequence of whole segment counts, one a branch, not {ratio!r}")
+        raise ValueError(f"ratio must be a sequence of whole {item} counts, one a branch, not {ratio!r}")
     ratio = tuple(ratio)
     if not ratio:
-        raise ValueError("ratio is empty; give at least one branch's segment count")
+        raise ValueError(f"ratio is empty; give at least one branch's {item} count")
     if len(ratio) > len(BRANCH_LETTERS):
         raise ValueError(f"ratio {ratio!r}: at most {len(BRANCH_LETTERS)} branches, one a pattern letter")
     for n, count in enumerate(ratio, 1):
         if not is_whole(count) or count < 1:
-            raise ValueError(f"ratio {ratio!r}: branch {n} must be a whole number of segments, 1 or more, "
+            raise ValueError(f"ratio {ratio!r}: branch {n} must be a whole number of {item}s, 1 or more, "
                              f"not {count!r}")
     return tuple(int(count) for count in ratio)
 

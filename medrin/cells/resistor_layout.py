@@ -47,13 +47,7 @@ class Segment:
 def pcell_segment(cell):
     """One straight rppd segment of the cell's size, drawn by the kit's PCell."""
     parameters = {"w": f"{cell.width:.10g}u", "l": f"{cell.length:.10g}u", "b": "0"}
-    library = gdstk.read_gds(pcell.draw("rppd", parameters))
-    tops = library.top_level()
-    if len(tops) != 1:
-        raise kit.KitError(f"the rppd PCell gave {len(tops)} top cells, not one")
-    source = tops[0]
-    source.flatten()
-    polygons = [polygon for polygon in source.polygons if (polygon.layer, polygon.datatype) not in DROPPED]
+    polygons, _ = pcell.flat_shapes("rppd", parameters, DROPPED)
 
     heads = sorted(boxes(polygons, kit.METAL1), key=lambda box: box.bottom)
     bodies = boxes(polygons, POLYRES)

@@ -1,4 +1,5 @@
-from . import layout, mirror, mirror_layout, netlist, resistor_array, resistor_layout, rings
+from . import (capacitor_array, capacitor_layout, layout, mirror, mirror_layout, netlist, resistor_array,
+               resistor_layout, rings)
 
 
 def draw(cell):
@@ -9,6 +10,8 @@ def draw(cell):
         return mirror_layout.draw(cell)
     if isinstance(cell, resistor_array.ResistorArray):
         return resistor_layout.draw(cell)
+    if isinstance(cell, capacitor_array.CapacitorArray):
+        return capacitor_layout.draw(cell)
     return layout.draw(cell)
 
 
@@ -20,4 +23,6 @@ def schematic(cell):
         return mirror.netlist(cell)
     if isinstance(cell, resistor_array.ResistorArray):
         return resistor_array.netlist(cell)
+    if isinstance(cell, capacitor_array.CapacitorArray):
+        return capacitor_array.netlist(cell)
     return netlist.write(cell)

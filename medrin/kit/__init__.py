@@ -34,6 +34,14 @@ METAL4_PIN = (50, 2)
 METAL4_LABEL = (50, 25)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
+METAL5_PIN = (67, 2)
+METAL5_LABEL = (67, 25)
+MIM = (36, 0)
+VMIM = (129, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_LABEL = (126, 25)
 
 # PCELL SHAPES LEFT OUT
 # The kit's Metal1 pin shapes would add unnamed ports to the top cell. The DRC decks find each npn13G2

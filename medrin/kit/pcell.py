@@ -8,6 +8,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+import gdstk
+
 from .. import kit
 
 SCRIPT = Path(__file__).with_name("pcell_script.py")
@@ -156,3 +158,13 @@ def draw(device, parameters, cache=None, timeout=300):
             raise kit.KitError(f"KLayout wrote a broken GDS for {key} ({fault}):\n{tail}") from None
         os.replace(output, target)
     return target
+
+
+def flat_shapes(device, parameters, dropped):
+    """Polygons and labels of one kit PCell, its one top cell flattened, without the polygons on dropped layers."""
+    tops = gdstk.read_gds(draw(device, parameters)).top_level()
+    if len(tops) != 1:
+        raise kit.KitError(f"the {device} PCell gave {len(tops)} top cells, not one")
+    source = tops[0]
+    source.flatten()
+    return [polygon for polygon in source.polygons if (polygon.layer, polygon.datatype) not in dropped], source.labels

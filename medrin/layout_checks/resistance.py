@@ -12,12 +12,14 @@ from .network import ReportError, device_leads
 METAL1, VIA1 = kit.METAL1, kit.VIA1
 METAL2, VIA2, METAL3, VIA3, METAL4 = kit.METAL2, kit.VIA2, kit.METAL3, kit.VIA3, kit.METAL4
 VIA4, METAL5 = kit.VIA4, kit.METAL5
+TOPVIA1, TOPMETAL1 = kit.TOPVIA1, kit.TOPMETAL1
 METAL4_PIN, METAL4_LABEL = kit.METAL4_PIN, kit.METAL4_LABEL
 
 # Magic type of each conductor, and of each via with the conductors below and above it
-CONDUCTORS = {METAL1: "allm1", METAL2: "allm2", METAL3: "allm3", METAL4: "allm4", METAL5: "allm5"}
+CONDUCTORS = {METAL1: "allm1", METAL2: "allm2", METAL3: "allm3", METAL4: "allm4", METAL5: "allm5",
+              TOPMETAL1: "allm6"}
 VIAS = {VIA1: ("via1", METAL1, METAL2), VIA2: ("via2", METAL2, METAL3), VIA3: ("via3", METAL3, METAL4),
-        VIA4: ("via4", METAL4, METAL5)}
+        VIA4: ("via4", METAL4, METAL5), TOPVIA1: ("via5", METAL5, TOPMETAL1)}
 
 
 @dataclass(frozen=True)
@@ -271,14 +273,21 @@ def cut_area(drawing, net, layer, region):
 class Nodes:
     """Node names of an extracted network, with shorted nodes joined."""
 
-    def __init__(self, pads, stack=EMITTER_STACK):
+    def __init__(self, pads, stack=EMITTER_STACK, pins=0):
         self.pads = pads
         self.stack = stack
+        self.pins = pins
         self.parent = {}
 
     def name(self, node, units):
         if node.type() == pex.RNode.PolygonPort:
-            return PORT if node.layer() == self.stack.labelled[0] else units[node.port_index()]
+            index = node.port_index()
+            if node.layer() != self.stack.labelled[0]:
+                return units[index]
+            if self.stack.pads != self.stack.labelled:
+                return PORT
+            # Pads on the pin layer follow the pins in one list of ports.
+            return PORT if index < self.pins else units[index - self.pins]
         # A pad is one node, so every node on it is that unit's node.
         if node.layer() == self.stack.pads[0]:
             centre = node.location().center()
@@ -320,11 +329,14 @@ def route_network(drawing, net, geometry, resist, contact):
     stack = drawing.stack
     cuts = {layer: cut_area(drawing, net, layer, shapes[layer]) for layer in stack.vias}
     dbu = drawing.layout.dbu
-    ports = {stack.labelled[0]: pins, stack.pads[0]: [pad.to_itype(dbu) for pad in pads.values()]}
+    if stack.pads == stack.labelled:
+        ports = {stack.labelled[0]: [*pins, *(db.Polygon(pad.to_itype(dbu)) for pad in pads.values())]}
+    else:
+        ports = {stack.labelled[0]: pins, stack.pads[0]: [pad.to_itype(dbu) for pad in pads.values()]}
     network = pex.RNetExtractor(dbu).extract(extractor_tech(resist, contact, cuts, stack),
                                              {layer[0]: region for layer, region in shapes.items()}, {}, ports)
 
-    nodes = Nodes(pads, stack)
+    nodes = Nodes(pads, stack, len(pins))
     units = list(pads)
     elements = [(nodes.name(element.a(), units), nodes.name(element.b(), units), element.resistance())
                 for element in network.each_element()]

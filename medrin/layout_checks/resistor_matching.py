@@ -23,9 +23,9 @@ WIRING_SPREAD = 1e-3
 
 
 # SEGMENTS OF THE DRAWN CELL
-def read_drawing(gds_path, cell):
+def read_drawing(gds_path, cell, stack=STACK):
     try:
-        return Drawing(gds_path, cell.name, STACK)
+        return Drawing(gds_path, cell.name, stack)
     except RuntimeError as fault:
         raise ReportError(f"{gds_path} is not a readable GDS: {str(fault).splitlines()[0]}") from None
 
