@@ -2,8 +2,9 @@
 
 Medrin is a Python library of IHP SG13G2 layout primitives and the analog computing cells built from them. Its first
 cell is the synapse, a four-quadrant current-mode translinear multiplier. This release holds the two matched npn13G2
-primitives that the synapse's quad is made of, the interdigitated sg13_hv mirror of its bias chain and boosters, and
-the sized synapse schematic with its dc, offset, thd, noise and ac benches. The synapse layout is not drawn yet.
+primitives that the synapse's quad is made of, the interdigitated sg13_hv mirror of its bias chain and boosters, the
+matched rppd and cap_cmim arrays of its reference and damping networks, substrate and collector guard rings, and the
+sized synapse schematic with its dc, offset, thd, noise and ac benches. The synapse layout is not drawn yet.
 
 ```python
 import medrin as m
@@ -13,6 +14,15 @@ m.build(quad, "build/cells")        # writes hbt_quad_nx2.gds and hbt_quad_nx2.s
 
 mirror = m.mos_mirror("sg13_hv_pmos", ratio=(1, 1, 1, 1), fingers=4)
 m.build(mirror, "build/cells")      # writes hv_pmos_mirror_r1_1_1_1_f4.gds and .spice
+
+damping = m.rppd_array((2, 2), 0.5, 37.5)
+m.build(damping, "build/cells")     # two matched 150-square branches, ABBA, in a substrate ring
+
+capacitors = m.cmim_array((2, 2), 11.5)
+m.build(capacitors, "build/cells")  # two matched 400 fF branches, AB over BA, in a ring of dummies
+
+ringed = m.guard_ring("collector", m.guard_ring("substrate", m.hbt_quad(nx=16)))
+m.build(ringed, "build/cells")      # writes hbt_quad_nx16_ptap_ntap.gds and .spice
 
 syn = m.synapse(i_fs=20e-6, supply=3.3)
 m.build(syn, "build/synapse")       # writes synapse.spice, and warns that GDS, LEF, Verilog-A and symbol are not written
@@ -37,9 +47,10 @@ make synapse    # makes .venv, installs medrin into it, writes build/synapse and
 make test       # runs pytest and make margins, then signoff run signoff/synapse.toml
 ```
 
-`make test` took 4 min 55 s on this machine's 8 cores and 8 min 30 s with `JOBS=2`, in two runs on a clone of
-dd7be69 with the `JOBS` variable added. pytest runs on one core and took about 2 min 20 s of each. `JOBS` sets the
-cores of `signoff run` and defaults to what `nproc` gives, for example `make test JOBS=4`.
+`.ci/run` took 6 min 25 s on this machine's 8 cores on a clean clone of 54994cc, with 2 min 28 s of pytest on one
+core. Two earlier runs of `make test` on a clone of dd7be69, before the arrays and rings, took 4 min 55 s on 8 cores
+and 8 min 30 s with `JOBS=2`. `JOBS` sets the cores of `signoff run` and defaults to what `nproc` gives, for example
+`make test JOBS=4`.
 
 KLayout draws each kit PCell once, and we keep its GDS in build/pcells, or in the folder that `MEDRIN_PCELL_CACHE`
 names. An entry's name holds a hash of the kit's PCell library and of our drawing script, so a changed kit is drawn
@@ -67,9 +78,11 @@ typ on the built netlist.
 
 `make symmetry` extracts the quads, prints the coupling, emitter-lead and offset tables kept in doc/primitives.md, and
 fails when a base couples to the two collectors or the two emitters more than 5 % apart. `make matching` extracts the
-mirrors and prints their centroid and route table, also kept in doc/primitives.md, and fails when klayout.pex and
-Magic give a route more than 20 % apart. `make margins` measures the LU.b and wide-metal spacing margins of every
-listed cell (doc/margins.md) and fails past a kit limit.
+mirrors and the cap_cmim arrays and prints their centroid and route tables, and the same for the rppd arrays, also
+kept in doc/primitives.md. It fails when klayout.pex and Magic give a mirror route more than 20 % apart, or when an
+array branch is off centre or its wiring differs from another branch's. `make margins` measures the LU.b and wide-metal spacing margins of every
+listed cell and proves each guard and body ring one closed loop around its devices (doc/margins.md). It fails past a
+kit limit or on an open ring.
 
 ## Package layout
 
@@ -79,11 +92,12 @@ table. `tests/test_package.py` holds the order.
 | Folder | Holds |
 |---|---|
 | medrin/kit | the kit's layers, rules and technology parameters, and the KLayout PCell runner with its cache |
-| medrin/cells | the drawn cells: the pattern grid, the layout and netlist of the HBT primitives and the mirror, the synapse schematic and its sizing table, the build that writes their views, and the reader of a signoff configuration's cells and layouts |
+| medrin/cells | the drawn cells: the pattern grid, the layout and netlist of the HBT primitives, the mirror, the rppd and cap_cmim arrays and the guard rings, the synapse schematic and its sizing table, the build that writes their views, and the reader of a signoff configuration's cells and layouts |
 | medrin/analysis | the locked corners, the sizing analysis, the ngspice studies, the bench measurements, the spectrum and response figures, `medrin check` and the datasheet generator |
-| medrin/layout_checks | the quad's symmetry report, the emitter-lead resistance from the drawn metal, the mirror matching table and the kit rule margins |
+| medrin/layout_checks | the quad's symmetry report, the emitter-lead resistance from the drawn metal, the mirror and array matching tables, and the kit rule margins with ring continuity |
 
-`import medrin as m` gives `m.hbt_pair`, `m.hbt_quad`, `m.mos_mirror`, `m.synapse` and `m.build`.
+`import medrin as m` gives `m.hbt_pair`, `m.hbt_quad`, `m.mos_mirror`, `m.rppd_array`, `m.cmim_array`,
+`m.guard_ring`, `m.synapse` and `m.build`.
 
 ## Sign-off
 
@@ -93,8 +107,8 @@ items, and every one of them stands in signoff/pending with its reason. `.ci/run
 
 | Document | Content |
 |---|---|
-| doc/primitives.md | the HBT pair and quad and the sg13_hv mirror, their layout, and the symmetry and matching tables |
-| doc/margins.md | the LU.b and wide-metal spacing margins of every cell, and how they are measured |
+| doc/primitives.md | the HBT pair and quad, the sg13_hv mirror, the rppd and cap_cmim arrays and the guard rings, their layout, and the symmetry and matching tables |
+| doc/margins.md | the LU.b and wide-metal spacing margins and the ring continuity of every cell, and how they are measured |
 | doc/sizing.md | the synapse circuit, its operating points, the bandwidth remedies and the chosen point |
 | doc/synapse.md | the synapse datasheet: ports, conditions, every row's figure at every corner, plots, and the studies behind distortion, noise and the small-signal response; written by `python -m medrin.analysis.datasheet` from doc/synapse.in.md and a signoff run |
 | doc/design_review.rst | each design review finding, its fix and the test that covers it |

@@ -4,7 +4,8 @@ The kit's DRC tells us whether a cell passes a rule, not by how much. For two ru
 design, we measure the margin itself. `medrin.layout_checks.margins` reads the GDS of every cell listed under
 `[library] cells` in signoff/synapse.toml, measures the LU.b distance and the wide-metal spacing with klayout.db, and
 prints the worst figure of each rule with its place and its margin to the kit's limit. A negative margin is past the
-limit.
+limit. The same command proves each guard and body ring closed, which neither the DRC nor an R/C extraction can
+show.
 
 We take the layer numbers from the kit's own layer map, rule_decks/layers_def.drc, by the deck's layer names, and
 every limit from rule_decks/sg13g2_tech_default.json. Nothing of the kit is copied into the project.
@@ -50,6 +51,33 @@ wide part leaves out `ind_drw`, as in the deck, where TM2.bR is a recommended ru
 - We search 10 um around each wide line rather than stopping at the limit, so that we get the least space and not
   only the violations. A cell with no wide line, or no neighbour within 10 um, prints that and passes.
 
+## Ring continuity
+
+A ring with a gap is still one net, so lvs and pex pass it. We check its shape instead. Each medrin cell names its
+rings as a kind and a tap, innermost first, and a cell that names none gets no ring row.
+
+| Cell | Rings named |
+|---|---|
+| guard_ring cells, for example hbt_quad_nx16_ptap_ntap | each guard ring, substrate (ptap) or collector (ntap) |
+| mos_mirror | its body ring, ntap for pmos and ptap for nmos |
+| rppd_array | its substrate ring (ptap) |
+| cmim_array | its substrate ring (ptap) |
+
+For each named ring we take the deck's tap diffusion, `ptap` or `ntap` as for LU.b, where Metal1 covers it, and merge
+it. The ring is the shape of largest extent, and it passes when:
+
+- it has exactly one hole, so it is one closed loop,
+- the hole holds every device of the cell, that is each TRANS of an npn13G2, each MOS gate, each rppd body and each
+  MIM,
+- every point of the loop lies within 1 um of a contact on it, so that no stretch of diffusion hangs from the metal
+  by its ends alone.
+
+The printed figure is the greatest distance from a contact, found as for LU.b by bisection, here to 2 nm, against
+the 1 um limit. A gap in either the diffusion or the Metal1 opens the loop, as only their overlap counts. The row
+fails, naming the cell, the kind and the tap and giving the ring's box, when the ring is open, has two holes or
+more, leaves a device outside, guards no device or has no contact, and when the cell has no tap diffusion under
+Metal1 of the named kind at all. A name that is not a medrin cell fails too, as its rings are unknown.
+
 ## Running
 
 ```sh
@@ -64,18 +92,20 @@ with status 1 when a margin is negative or when it cannot measure, that is when:
 - the configuration is not TOML or lacks `[library] cells` or `layout`,
 - a listed cell's GDS is missing or cannot be read, or lacks a top cell of the cell's name,
 - the kit's layer map lacks a layer that a rule needs, or its rule values lack a limit,
-- a cell has N+ outside a well and no substrate tie.
+- a cell has N+ outside a well and no substrate tie,
+- a named ring is not closed around the cell's devices, or the cell's rings cannot be known.
 
 A cell whose `[[cell]]` table sets `layout = ""` has no layout yet. It prints as not measured and passes.
 `--deck` points at another rule_decks folder, which the tests use for a layer map with a layer taken out.
 tests/test_margins.py draws its own small cells, with each rule just inside and just past its limit, its width and
-its run.
+its run. tests/test_rings.py draws rings with a one-step gap in the diffusion only and in the Metal1 only, a closed
+ring against its hand figure, a ring with two holes, a device outside its ring, a listed ring that is not drawn,
+contacts just inside and just past the 1 um reach, a missing layer and a garbled GDS.
 
 ## Results
 
-The table is from `make margins` within `.ci/run` on a clean clone of commit 6011d6c, where every rule passed. The
-script alone took 7.8 s in two runs on this machine at commit 4991182, which had one mirror fewer, most of it on
-hbt_quad_nx88.
+The table is from `make margins` within `.ci/run` on a clean clone of commit 54994cc, where every rule passed. The
+script alone took 28.6 s and 26.3 s in two runs on this machine at commit 54994cc.
 
 Each entry is the worst figure and its margin, both in um.
 
@@ -90,12 +120,38 @@ Each entry is the worst figure and its margin, both in um.
 | hv_pmos_mirror_r2_6_2_1_f2 | no N+ outside a well | 1.300, 1.080 | 0.400, 0.160 | no wide line | no wide line | no wide line |
 | hv_nmos_mirror_r5_1_1_f4_w2 | 2.320, 17.680 | 1.300, 1.080 | 0.400, 0.160 | no wide line | no wide line | no wide line |
 | hv_nmos_mirror_r1_1_1_f2_l0p45 | 3.820, 16.180 | 1.300, 1.080 | 0.400, 0.160 | no wide line | no wide line | no wide line |
+| hbt_pair_nx16_ptap | 2.100, 17.900 | 1.370, 1.150 | 0.255, 0.015 | 0.250, 0.010 | 0.500, 0.260 | no neighbour |
+| hbt_quad_nx16_ptap_ntap | 2.100, 17.900 | 1.370, 1.150 | 0.255, 0.015 | 0.250, 0.010 | 0.500, 0.260 | no neighbour |
+| rppd_array_r2_w0p5_l46p25 | no N+ outside a well | 1.040, 0.820 | 0.400, 0.160 | no wide line | no wide line | no wide line |
+| rppd_array_r2_2_w0p5_l37p5 | no N+ outside a well | 1.040, 0.820 | 0.400, 0.160 | no wide line | no wide line | no wide line |
+| cmim_array_r2_2_s11p5 | no N+ outside a well | no neighbour | no neighbour | no neighbour | 0.600, 0.360 | 0.600, 0.360 |
 | synapse | no layout yet | | | | | |
 
-No cell has a line wide enough for M1.f, M2.f to M5.f or TM2.bR. The HBT cells keep every N+ area within 2.1 um of
+Only the cap_cmim array has a line wide enough for one of M1.f, M2.f to M5.f or TM2.bR. Its Metal5 plates keep
+0.800 um apart, 0.200 um more than M5.f asks. The HBT cells keep every N+ area within 2.1 um of
 the substrate mesh. The thin spacing margins are worth watching when the cells change:
 
 | Cell | Rule | Space, um | Margin, um | At x, y, um |
 |---|---|---|---|---|
 | hbt_pair_nx16, hbt_quad_nx16 | M3.e | 0.250 | 0.010 | (25.775, -2.555) |
 | each HBT cell, for example hbt_pair_nx2 | M2.e | 0.255 | 0.015 | (5.040, 5.298) |
+| cmim_array_r2_2_s11p5 | M5.f | 0.800 | 0.200 | (25.600, -12.500) |
+
+Every named ring was closed around all of its cell's devices. Each entry is the greatest distance from a contact
+and its margin to the 1 um reach, both in um.
+
+| Cell | Ring | Devices inside | Farthest from a contact | At x, y, um |
+|---|---|---:|---|---|
+| hbt_pair_nx16_ptap | substrate (ptap) | 60 | 0.408, 0.592 | (-4.850, -4.830) |
+| hbt_quad_nx16_ptap_ntap | substrate (ptap) | 100 | 0.408, 0.592 | (-4.850, -4.830) |
+| hbt_quad_nx16_ptap_ntap | collector (ntap) | 100 | 0.437, 0.563 | (-7.880, -7.860) |
+| hv_pmos_mirror_r1_1_1_1_f4 | body (ntap) | 18 | 0.295, 0.705 | (-2.000, -5.200) |
+| hv_pmos_mirror_r2_6_2_1_f2 | body (ntap) | 24 | 0.417, 0.583 | (-2.000, -5.200) |
+| hv_nmos_mirror_r5_1_1_f4_w2 | body (ptap) | 30 | 0.324, 0.676 | (73.700, -3.895) |
+| hv_nmos_mirror_r1_1_1_f2_l0p45 | body (ptap) | 8 | 0.428, 0.572 | (-2.000, -4.400) |
+| rppd_array_r2_w0p5_l46p25 | substrate (ptap) | 4 | 0.411, 0.589 | (-1.700, -2.728) |
+| rppd_array_r2_2_w0p5_l37p5 | substrate (ptap) | 6 | 0.408, 0.592 | (-1.700, -4.830) |
+| cmim_array_r2_2_s11p5 | substrate (ptap) | 16 | 0.295, 0.705 | (-2.100, -64.557) |
+
+The devices are counted as merged shapes of the device layers, dummies included, so a mirror counts each gate and
+the cap_cmim array each MIM.

@@ -1,7 +1,8 @@
 # Layout primitives
 
-The library draws two kinds of primitive: the matched npn13G2 pair and quad of the synapse's core, and the
-interdigitated sg13_hv mirror of its bias chain and boosters. Both are built from the kit's own PCells.
+The library draws the matched npn13G2 pair and quad of the synapse's core, the interdigitated sg13_hv mirror of
+its bias chain and boosters, the matched rppd and cap_cmim arrays of its reference and damping networks, and the
+guard rings that close around any of them. All are built from the kit's own PCells.
 
 ## HBT pair and quad
 
@@ -356,6 +357,251 @@ figure lies within 5 % of it. It also holds the centroid offsets of a lopsided p
 with the pitch worked from the kit's rules as the gate length plus twice the 0.11 um contact-to-gate space plus
 the 0.16 um contact, 2.38 um at a 2 um gate.
 
+## rppd array
+
+`rppd_array` draws matched straight rppd segments in one row. Branch n has `ratio[n]` segments, each `width` by
+`length` um, joined in series or in parallel, and `dummies` dummy segments stand at each end of the row.
+
+```python
+reference = m.rppd_array((2,), 0.5, 46.25)          # 185 squares, two segments in series
+damping = m.rppd_array((2, 2), 0.5, 37.5)           # two branches of 150 squares, ABBA
+m.build(damping, "build/cells")                     # writes rppd_array_r2_2_w0p5_l37p5.gds and .spice
+```
+
+The cell name holds the ratio, the width and the length, and the connection, the dummy count and an explicit
+pattern when they differ from the defaults.
+
+### Ports
+
+| Port | Layer | Connects |
+|---|---|---|
+| A1, B1 to An, Bn | Metal2, one track each, pin 1 um long left of the ring | the two ends of branch n |
+| VSS | Metal1, lower left ring corner | the substrate ring, the dummies and the resistors' body |
+
+### Layout
+
+Each segment is the kit's rppd PCell with 'b 0', so it has no bends and two Metal1 heads, one at each end. We drop
+the PCell's Metal1 pins and texts and place flattened copies with gdstk.
+
+- **Row.** Segments stand side by side at a pitch of the width plus 1 um, which keeps neighbouring SalBlock and
+  EXTBlock 0.6 um apart. A row without a pattern is a palindrome, so every branch with an even segment count sits
+  on the row's centre. `pattern` may give the segments' branch letters instead, left to right, and is refused when
+  a branch is off centre.
+- **Branches.** In series a branch's chain turns at every segment, so its links join neighbouring heads of one side.
+  In parallel both ends of every segment of the branch meet on the two port tracks.
+- **Tracks.** Each head runs on Metal1, as wide as the head, to its own Metal2 track, where as many Via1 as fit land
+  it. The tracks are 0.4 um wide at a 0.8 um pitch, below the bottom heads and above the top heads, in branch order.
+  A port's track runs on to its pin across the ring, and a link's track stops at its last via.
+- **Dummies.** Both heads of each end dummy are strapped on Metal2 to the ring, with a Via1 at every head and on the
+  ring, so lvs drops them as shorted devices. The straps stay off Metal1 so that the ring's Metal1 remains a plain
+  loop.
+- **Substrate ring.** A closed ptap ring, 0.5 um wide, surrounds the row 1 um from the outer segments and 0.5 um
+  beyond the outermost tracks. It ties the resistors' body, which the netlist puts on VSS.
+
+`rppd_array` refuses a ratio that is not a sequence of whole segment counts of 1 or more, an empty ratio, a width or
+length under the kit's rppd minimum, over its maximum or off the 5 nm grid, a connection other than series or
+parallel, a negative dummy count, a pattern whose letters or counts do not match the ratio, and a pattern or a ratio
+with several odd branches that the row cannot centre. Each message names the parameter.
+
+### Cells
+
+Both arrays are extracted with wire resistance (`parasitics = "rc"`). Areas and wiring capacitance are from
+`signoff run signoff/synapse.toml` (signoff 1.6c) within `.ci/run` on a clean clone of commit 54994cc.
+
+| Cell | Use | Segments, left to right | Branch (kohm) | Area (um2) | Wiring (fF) |
+|---|---|---|---:|---:|---:|
+| rppd_array_r2_w0p5_l46p25 | the synapse's REF resistor, 185 squares | .AA. | 47.81 | 526.88 | 25.53 |
+| rppd_array_r2_2_w0p5_l37p5 | the two booster damping resistors, 150 squares each | .ABBA. | 38.82 | 600.63 | 33.90 |
+
+The branch figure is the kit PCell's own formula, the sheet resistance over the squares of the strip widened by
+`rppdG2_lwd`, plus the head transition at each end. The kit's model card reads 1.2 % lower at 27 C, as it widens the
+strip once more.
+
+### Matching
+
+`make matching` also runs `python -m medrin matching` on the rppd arrays. For each branch it gives the centroid offset
+from the row's centre and three routes over the drawn Metal1 and Metal2, extracted with klayout.pex and Magic's sheet
+and via values:
+
+- **A route and B route.** The mean drop from the port's pin to the heads it reaches, over their current. The
+  heads' contacts belong to the device and are left out.
+- **Links.** The sum of the head-to-head resistance of every link of the branch.
+
+The wiring column is the three routes over the branch resistance. The command fails where a centroid is off centre
+or where the wiring of two branches of one array differs by more than 1000 ppm. The figures are from one run of
+`make matching` at commit 54994cc.
+
+| cell | branch | segments | joined | centroid offset (um) | A route (ohm) | links (ohm) | B route (ohm) | branch (ohm) | wiring (ppm) |
+|---|---|---|---|---|---|---|---|---|---|
+| rppd_array_r2_w0p5_l46p25 | A | 2 | series | +0.000 | 10.21 | 18.78 | 10.73 | 47810 | 831 |
+| rppd_array_r2_2_w0p5_l37p5 | A | 2 | series | +0.000 | 10.21 | 19.44 | 11.39 | 38818 | 1057 |
+| rppd_array_r2_2_w0p5_l37p5 | B | 2 | series | +0.000 | 10.92 | 19.17 | 11.44 | 38818 | 1070 |
+
+The two damping branches differ in wiring by 0.5 ohm, 13 ppm of a branch.
+
+tests/test_rppd_array.py compares the route from A1 of the REF array with a hand figure, the Metal2 track from the
+pin to the via, one Via1 and the Metal1 stub up to the head, within 5 %. It also compares the branch resistance that
+ngspice gives for two segments of 0.5 um by 46.25 um, in series and in parallel, with the hand figure of the kit's
+formula, 23,905 ohm a segment, within 2 %.
+
+## cap_cmim array
+
+`cmim_array` draws matched square cap_cmim units in a grid. Branch n has `ratio[n]` units of `side` by `side` um in
+parallel, and `dummies` rings of dummy units surround the grid.
+
+```python
+damping = m.cmim_array((2, 2), 11.5)                # two branches of two 200.2 fF units, AB/BA
+m.build(damping, "build/cells")                     # writes cmim_array_r2_2_s11p5.gds and .spice
+```
+
+The cell name holds the ratio and the side, and the dummy count and an explicit pattern when they differ from the
+defaults.
+
+### Ports
+
+| Port | Layer | Connects |
+|---|---|---|
+| T1 to Tn | TopMetal1, one track each, pin 1 um long left of the ring | the top plates of branch n |
+| B1 to Bn | Metal5, one track each, pin 1 um long above the ring | the bottom plates of branch n |
+| VSS | Metal1, lower left ring corner | the substrate ring and both plates of every dummy |
+
+The netlist gives each unit as one cap_cmim, top plate first, and leaves the dummies out.
+
+### Layout
+
+Each unit is the kit's cmim PCell of the unit's side, a MIM between a Metal5 bottom plate and a TopMetal1 top
+plate. We drop the PCell's pins and place flattened copies with gdstk.
+
+- **Grid.** A grid without a pattern is the rppd row's palindrome read into the squarest grid, row by row, which
+  is its own image through the grid's centre, so every branch with an even unit count sits on the centre. The
+  damping pair becomes A B over B A. `pattern` may give the rows instead, such as `AB/BA`, and is refused when a
+  branch is off centre. Neighbouring MIMs stand 2 um apart, which keeps the wide Metal5 plates 0.8 um apart.
+- **Channels.** Rows pair up about a horizontal channel between them, and columns about a vertical one. An odd last
+  row or column takes the channel after it. Pairing leaves a plain gap between two channels, where the dummies at
+  the ends of the rows find a dummy neighbour to be shorted to.
+- **Top plates.** Each channel holds one TopMetal1 track a branch, 2 um wide at a 3.7 um pitch, ordered so that the
+  branch with more units on a side lies nearer that side. A unit reaches the nearest track with a straight
+  TopMetal1 stub, and a farther track through a TopVia1, a Metal5 bridge under the tracks between, and a second
+  TopVia1.
+- **Bottom plates.** The vertical channels hold one Metal5 track a branch, 1 um wide at a 1.6 um pitch. A unit
+  reaches the nearest track on Metal5 and a farther one through a Via4, a Metal4 bridge and a second Via4.
+- **Spines.** Where a branch has tracks in more than one channel, a Metal5 spine left of the grid joins its top
+  plate tracks, and a Metal4 spine above the grid its bottom plate tracks.
+- **Dummies.** Neighbouring dummies across a gap without tracks are joined on Metal5 and on TopMetal1, with a
+  TopVia1 between, which shorts both plates of both. Each dummy has a via stack from its Metal5 down to Metal1 and
+  a Metal1 tie to the ring, so lvs drops the dummies as shorted devices.
+- **Substrate ring.** A closed ptap ring, 0.5 um wide, surrounds everything drawn 1 um off it. The T tracks cross it
+  on TopMetal1 and the B tracks on Metal5.
+
+We draw no PWell block near the array, since the kit's LVS takes a MIM inside one for cap_rfcmim, a device of
+its own with a substrate terminal.
+
+`cmim_array` refuses a ratio that is not a sequence of whole unit counts of 1 or more, an empty ratio, a side under
+the kit's cap_cmim minimum (the larger of its least width and the side of MIM.f's least area), over its maximum or
+off the 5 nm grid, a negative dummy count, a pattern whose letters or counts do not match the ratio, and a pattern
+or a ratio with several odd branches that the grid cannot centre. Each message names the parameter. The layout
+also refuses a side under 5 um, where the plate connections would reach past the unit's own MIM.
+
+### Cells
+
+The array is extracted with wire resistance (`parasitics = "rc"`). Its area and wiring capacitance are from
+`signoff run signoff/synapse.toml` (signoff 1.6c) within `.ci/run` on a clean clone of commit 54994cc.
+
+| Cell | Use | Units, top row first | Branch (fF) | Area (um2) | Wiring (fF) |
+|---|---|---|---:|---:|---:|
+| cmim_array_r2_2_s11p5 | the two booster damping capacitors | AB/BA inside 12 dummies | 400.4 | 4219.7 | 47.36 |
+
+The branch figure is the kit's cap_cmim model, 1.5 fF/um2 over the MIM and 0.04 fF/um along its edge, 200.2 fF a
+unit.
+
+### Matching
+
+`make matching` extracts the array with `signoff extract` and runs `python -m medrin matching` on it. For each
+branch it gives the centroid offset of its units from the centre of all real units, found from the MIMs and the
+labelled nets on their plates, and two routes over the drawn metal, extracted with klayout.pex and Magic's sheet
+and via values:
+
+- **Top route.** The mean drop from the T pin to the edge of each unit's top plate, over their current, on
+  TopMetal1 and Metal5.
+- **Bottom route.** The same from the B pin to each bottom plate, on Metal5 and Metal4.
+
+The wiring columns are the capacitance that Magic's extraction puts on each plate net, with a capacitor between two
+nets counted on both. The command fails where a centroid is off centre, where a plate net or a branch's units are
+missing from the extraction, or where the wiring of two branches on the same plate, each over its branch
+capacitance, differs by more than 500 ppm. The kit's cap_cmim mismatch, 1 % over the unit side in um, gives the
+damping pair's ratio a sigma of 870 ppm. The figures are from one run of `make matching` at commit 54994cc.
+
+| cell | branch | plates | units | centroid x (um) | centroid y (um) | top route (ohm) | bottom route (ohm) | top wiring (fF) | bottom wiring (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| cmim_array_r2_2_s11p5 | A | T1 B1 | 2 | +0.000 | +0.000 | 1.60 | 7.17 | 14.711 | 17.518 |
+| cmim_array_r2_2_s11p5 | B | T2 B2 | 2 | +0.000 | +0.000 | 1.60 | 7.21 | 14.680 | 17.439 |
+
+The routes add at most 7.2 ohm to the 38.8 kohm damping resistor in series with each capacitor. On the top plates
+the two branches' wiring differs by 0.031 fF, 77 ppm of a branch, and on the bottom plates by 0.079 fF, 196 ppm.
+
+tests/test_cmim_array.py compares the unit capacitance with the hand figure from the kit's area and perimeter
+values, 198.375 fF plus 1.84 fF, and with the capacitance that ngspice gives one unit at 1 MHz, within 0.01 %. It
+also compares both plate routes of each branch with the same figure solved on Magic's RC netlist of the array,
+within 20 %.
+
+## Guard rings
+
+`guard_ring(kind, around)` draws a cell inside a closed tap ring. It takes any drawn primitive, a cell already
+inside a ring of the other kind among them, and adds the ring's tap to the name.
+
+```python
+pair = m.guard_ring("substrate", m.hbt_pair(nx=16))                            # hbt_pair_nx16_ptap
+quad = m.guard_ring("collector", m.guard_ring("substrate", m.hbt_quad(nx=16)))  # hbt_quad_nx16_ptap_ntap
+```
+
+| Kind | Tap | Net | Layers |
+|---|---|---|---|
+| substrate | ptap | VSS | Activ under pSD, contacts at a 0.5 um pitch, Metal1 |
+| collector | ntap | VDD | Activ, contacts and Metal1 in an NWell band 3.2 um wide, over the nBuLay that the kit derives |
+
+### Layout
+
+Each ring is a band of Activ and Metal1 0.5 um wide, drawn as four rectangles that overlap at the corners, with one
+row of contacts along each side. The inner edge stands 1 um off the outline of the guarded cell, and for the
+collector ring that 1 um is kept from the edge of its well. A Metal1 pin of the ring's net, 1 um long, lies at the
+lower left corner.
+
+- **Substrate ring.** The ptap ring lies under pSD, which overhangs it by 0.18 um. Where the guarded cell has a
+  Metal1 pin of VSS, a 0.5 um Metal1 strap runs from it straight to the nearer side of the ring, so that the two meet
+  in metal and not only through the substrate.
+- **Collector ring.** An n-type ring around an npn13G2 group collects the electrons that a collector driven into
+  saturation, or a neighbour, injects into the substrate, and it only does so if it reaches as deep as the HBT's
+  buried collector. The kit has no separate deep n-well, but its DRC derives nBuLay under every NWell wider than
+  2.99 um, 1 um inside each edge. We draw the ring's well 3.2 um wide, so that it carries a buried layer 1.2 um wide,
+  above the 1 um minimum width of NBL.a, and place the ntap in the middle of it. The ring sits on VDD, the highest
+  potential of the synapse, so its junction to the substrate stays reverse biased.
+
+The ring is a wire in the schematic, so the netlist adds only its net as a port, and only where the guarded cell
+lacks it. `guard_ring` refuses a kind other than substrate or collector, anything that is not a medrin cell with a
+name and ports, the synapse until it has a layout, and a cell that already lies inside a ring of the same kind.
+
+### Cells
+
+Areas and wiring capacitance are from `signoff run signoff/synapse.toml` (signoff 1.6c) within `.ci/run` on a clean
+clone of commit 54994cc, with the bare cells beside them.
+
+| Cell | Rings | Area (um2) | Bare area (um2) | Wiring (fF) | Bare wiring (fF) |
+|---|---|---:|---:|---:|---:|
+| hbt_pair_nx16_ptap | substrate | 2585 | 2247.6 | 175.8 | 175.8 |
+| hbt_quad_nx16_ptap_ntap | substrate, then collector | 5282.5 | 3710.7 | 338.2 | 324.8 |
+
+The substrate ring leaves the pair's wiring figure unchanged, and the two rings add 13.4 fF to the quad's. Together
+they add 42 % to the quad's area at nx = 16.
+
+### Ring continuity
+
+R/C extraction sees a ring with a gap as the same net, so `make margins` proves every ring closed from the GDS
+(doc/margins.md, section Ring continuity). It checks the rings that the cell's generator names: the substrate and
+collector rings, the body rings of the mirrors and the substrate rings of the rppd and cap_cmim arrays. In the run
+of commit 54994cc every ring was one closed loop holding all the cell's devices, with every point of it within 0.44 um
+of a contact. The fault guard_ring_gap leaves one 5 nm step of the bottom side of every tap ring undrawn, in the
+Activ and the Metal1, and `make margins` fails on it naming each ring.
+
 ## Builds
 
 A build writes NAME.spice and NAME.gds into the folder together, or neither. It checks the cell and the folder first,
@@ -367,14 +613,18 @@ folder and a hash of the kit's PCell library, and draws a cut or garbled entry a
 
 | What | Where |
 |---|---|
-| drc, lvs and pex of the five HBT cells and the four mirrors | `signoff run signoff/synapse.toml` |
+| drc, lvs and pex of the five HBT cells, the two ring cells, the four mirrors, the rppd arrays and the cap_cmim array | `signoff run signoff/synapse.toml` |
 | collector short across the quad, caught by lvs | tests/faults/collector_short.patch |
 | Metal3 spacing cut, caught by drc | tests/faults/spacing_cut.patch |
 | side-by-side track and bus order, caught by `make symmetry` | tests/faults/side_by_side.patch |
 | one mirror output opened on its track, caught by lvs | tests/faults/mirror_open.patch |
+| one grid step of every tap ring left undrawn, caught by `make margins` | tests/faults/guard_ring_gap.patch |
 | equal track lengths beside each base, track ends, Via2 count, emitter Via2 on the emitter pad, port labels | tests/test_layout.py |
 | base coupling sums and the 5 % limit, tail wiring sums, the pair's emitter lead against a hand figure, the nx = 2 offset sigma against the hand figure | tests/test_symmetry.py |
 | emitter lead from the layout against a hand figure and against the route model | tests/test_resistance.py |
 | mirror parameter refusals, slot order and centroids against the hand figures, netlist, the drain route against a hand figure, both extractions at one point, unreadable Magic netlists | tests/test_mirror.py |
 | LU.b and wide-metal spacing margins on drawn cases at each limit | tests/test_margins.py |
+| ring names, ports and netlist, gap, width and strap; continuity with a one-step gap in the diffusion only and in the Metal1 only, a closed ring against its hand figure, two holes, a device outside, a listed ring not drawn, the contact reach at its limit, a missing layer and a garbled GDS | tests/test_rings.py |
+| rppd parameter refusals, names, netlists, centroids, ports and ring, the branch resistance from ngspice and one port route against hand figures, the centroid and wiring limits in both orders, missing and garbled GDS | tests/test_rppd_array.py |
+| cap_cmim parameter refusals, names, default grids, netlist, units, dummies, ring and ports, every unit on its plates in six grids, the unit capacitance against the kit's area and perimeter and ngspice, the plate routes against Magic's RC netlist, the centroid and wiring limits in both orders, a plate net missing from the extraction, a missing or garbled extraction | tests/test_cmim_array.py |
 | pattern check, netlist writer, PCell cache, builds, command line | tests/test_pattern.py, test_netlist.py, test_pcell.py, test_build.py, test_cli.py |
