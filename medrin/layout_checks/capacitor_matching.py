@@ -7,18 +7,15 @@ import klayout.db as db
 
 from .. import kit
 from ..cells import capacitor_array, capacitor_layout
-from .matching import net_of, spice_number
-from .network import ReportError, solve
-from .resistance import Stack, magic_values, route_network
+from .matching import magic_elements, net_of
+from .network import ReportError
+from .resistance import Stack, magic_values, mean_route
 from .resistor_matching import read_drawing
 
 TOP_STACK = Stack((kit.METAL5, kit.TOPMETAL1), kit.TOPMETAL1_PIN, kit.TOPMETAL1_LABEL, kit.TOPMETAL1,
                   kit.TOPMETAL1)
 BOTTOM_STACK = Stack((kit.METAL4, kit.METAL5), kit.METAL5_PIN, kit.METAL5_LABEL, kit.METAL5, kit.METAL5)
 MODEL = "cap_cmim"
-
-# The figures are ratios of drop to current, so any unit current gives them.
-UNIT_CURRENT = 1e-6
 
 # LIMITS
 # A branch's centroid may sit off the centre of the real units by rounding only. The plate wiring of two
@@ -92,21 +89,14 @@ def centroid_offsets(cell, units):
 
 
 # ROUTES
-def plate_route(drawing, net, plates, resist, contact):
-    """Mean drop from a port's pin to its units' plates over their current, every unit drawing the same
-    current."""
-    pins, shapes = drawing.net(net)
-    pads = {("unit", f"{net}.{number}", box.center().x, box.center().y): box for number, box in enumerate(plates, 1)}
-    resistors, by_unit = route_network(drawing, net, (shapes, pins, pads), resist, contact)
-    nodes = [node for each in by_unit.values() for node in each]
-    voltages = solve(resistors, {node: nodes.count(node) * UNIT_CURRENT for node in set(nodes)})
-    return sum(float(voltages[node]) for node in nodes) / len(nodes) / (len(nodes) * UNIT_CURRENT)
-
-
-def plate_boxes(unit, box, plate):
-    """The PCell's plate of one drawn MIM."""
-    dx, dy = box.left - unit.mim.left, box.bottom - unit.mim.bottom
-    return db.DBox(plate.left + dx, plate.bottom + dy, plate.right + dx, plate.top + dy)
+def plate_pads(net, unit, mims, plate):
+    """The PCell's plate of each drawn MIM, keyed as a unit of the net."""
+    pads = {}
+    for number, box in enumerate(mims, 1):
+        dx, dy = box.left - unit.mim.left, box.bottom - unit.mim.bottom
+        pads[("unit", f"{net}.{number}", box.center().x, box.center().y)] = db.DBox(
+            plate.left + dx, plate.bottom + dy, plate.right + dx, plate.top + dy)
+    return pads
 
 
 def branch_routes(cell, gds_path, tech=None):
@@ -122,9 +112,8 @@ def branch_routes(cell, gds_path, tech=None):
     for branch, offset in enumerate(offsets):
         own = [box for each, box in units if each == branch]
         top, bottom = cell.plates(branch)
-        top_route = plate_route(top_drawing, top, [plate_boxes(unit, box, unit.top) for box in own], resist, contact)
-        bottom_route = plate_route(bottom_drawing, bottom, [plate_boxes(unit, box, unit.bottom) for box in own],
-                                   resist, contact)
+        top_route = mean_route(top_drawing, top, plate_pads(top, unit, own, unit.top), resist, contact)
+        bottom_route = mean_route(bottom_drawing, bottom, plate_pads(bottom, unit, own, unit.bottom), resist, contact)
         if not all(math.isfinite(ohm) and ohm > 0 for ohm in (top_route, bottom_route)):
             raise ReportError(f"{cell.name}: {top} or {bottom} has no positive finite route: {top_route}, "
                               f"{bottom_route}")
@@ -135,30 +124,7 @@ def branch_routes(cell, gds_path, tech=None):
 # MAGIC'S EXTRACTION
 def magic_plates(path):
     """Devices as (top, bottom) and capacitors as (a, b, farads) of a flat netlist that Magic extracted."""
-    devices, capacitors = [], []
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise ReportError(f"cannot read the extracted netlist {path}: {error.strerror}") from None
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith(("*", ".")):
-            continue
-        try:
-            if words[0][0] in "Xx":
-                if words[3] != MODEL:
-                    raise ValueError(f"a {words[3]}, not a {MODEL}")
-                devices.append((words[1], words[2]))
-            elif words[0][0] in "Cc":
-                capacitors.append((words[1], words[2], spice_number(words[3])))
-            elif words[0][0] in "Rr":
-                spice_number(words[3])
-            else:
-                raise ValueError("not a device, resistor or capacitor")
-        except (IndexError, ValueError) as error:
-            raise ReportError(f"{path}:{number}: cannot read {line.strip()!r}: {error}") from None
-    if not devices:
-        raise ReportError(f"{path}: no {MODEL}")
+    devices, _, capacitors = magic_elements(path, 2, MODEL)
     return devices, capacitors
 
 

@@ -131,9 +131,10 @@ def spice_number(text):
     return float(lowered)
 
 
-def magic_netlist(path):
-    """Devices as (drain, gate, source) and resistors as (a, b, ohm) of a flat netlist that Magic extracted."""
-    devices, resistors = [], []
+def magic_elements(path, terminals, model=None):
+    """Devices as their first `terminals` nodes, and resistors and capacitors as (a, b, value), of a flat netlist
+    that Magic extracted. Where a model is given, every device must be one."""
+    devices, resistors, capacitors = [], [], []
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -144,15 +145,27 @@ def magic_netlist(path):
             continue
         try:
             if words[0][0] in "Xx":
-                devices.append((words[1], words[2], words[3]))
+                if len(words) < terminals + 2:
+                    raise ValueError(f"a device needs {terminals} nodes and a model")
+                if model is not None and words[terminals + 1] != model:
+                    raise ValueError(f"a {words[terminals + 1]}, not a {model}")
+                devices.append(tuple(words[1:terminals + 1]))
             elif words[0][0] in "Rr":
                 resistors.append((words[1], words[2], spice_number(words[3])))
-            elif words[0][0] not in "Cc":
+            elif words[0][0] in "Cc":
+                capacitors.append((words[1], words[2], spice_number(words[3])))
+            else:
                 raise ValueError("not a device, resistor or capacitor")
         except (IndexError, ValueError) as error:
             raise ReportError(f"{path}:{number}: cannot read {line.strip()!r}: {error}") from None
     if not devices:
-        raise ReportError(f"{path}: no device")
+        raise ReportError(f"{path}: no {model or 'device'}")
+    return devices, resistors, capacitors
+
+
+def magic_netlist(path):
+    """Devices as (drain, gate, source) and resistors as (a, b, ohm) of a flat netlist that Magic extracted."""
+    devices, resistors, _ = magic_elements(path, 3)
     return devices, resistors
 
 

@@ -7,7 +7,7 @@ import klayout.pex as pex
 
 from .. import kit
 from ..cells import layout
-from .network import ReportError, device_leads
+from .network import ReportError, device_leads, solve
 
 METAL1, VIA1 = kit.METAL1, kit.VIA1
 METAL2, VIA2, METAL3, VIA3, METAL4 = kit.METAL2, kit.VIA2, kit.METAL3, kit.VIA3, kit.METAL4
@@ -322,28 +322,34 @@ def reached(resistors, start):
     return found
 
 
+def extracted_resistors(drawing, name, shapes, ports, nodes, keys, resist, contact):
+    """Resistors of one net between the given ports, extracted with klayout.pex, with the shorted nodes joined.
+    A port of the layer that the ports list gives it is named by its place in keys."""
+    cuts = {layer: cut_area(drawing, name, layer, shapes[layer]) for layer in drawing.stack.vias}
+    network = pex.RNetExtractor(drawing.layout.dbu).extract(extractor_tech(resist, contact, cuts, drawing.stack),
+                                                            {layer[0]: region for layer, region in shapes.items()},
+                                                            {}, ports)
+    elements = [(nodes.name(element.a(), keys), nodes.name(element.b(), keys), element.resistance())
+                for element in network.each_element()]
+    for a, b, ohm in elements:
+        if ohm == 0:
+            nodes.join(a, b)
+    return [(nodes.find(a), nodes.find(b), ohm) for a, b, ohm in elements if nodes.find(a) != nodes.find(b)]
+
+
 def route_network(drawing, net, geometry, resist, contact):
     """Resistors of one net from its pin to every unit's pad, and the nodes of each unit's device. Units are
     (key, device, x, y) and pads are keyed by unit."""
     shapes, pins, pads = geometry
     stack = drawing.stack
-    cuts = {layer: cut_area(drawing, net, layer, shapes[layer]) for layer in stack.vias}
     dbu = drawing.layout.dbu
     if stack.pads == stack.labelled:
         ports = {stack.labelled[0]: [*pins, *(db.Polygon(pad.to_itype(dbu)) for pad in pads.values())]}
     else:
         ports = {stack.labelled[0]: pins, stack.pads[0]: [pad.to_itype(dbu) for pad in pads.values()]}
-    network = pex.RNetExtractor(dbu).extract(extractor_tech(resist, contact, cuts, stack),
-                                             {layer[0]: region for layer, region in shapes.items()}, {}, ports)
-
     nodes = Nodes(pads, stack, len(pins))
     units = list(pads)
-    elements = [(nodes.name(element.a(), units), nodes.name(element.b(), units), element.resistance())
-                for element in network.each_element()]
-    for a, b, ohm in elements:
-        if ohm == 0:
-            nodes.join(a, b)
-    resistors = [(nodes.find(a), nodes.find(b), ohm) for a, b, ohm in elements if nodes.find(a) != nodes.find(b)]
+    resistors = extracted_resistors(drawing, net, shapes, ports, nodes, units, resist, contact)
 
     joined = reached(resistors, PORT)
     for unit in units:
@@ -356,6 +362,16 @@ def route_network(drawing, net, geometry, resist, contact):
     for unit in units:
         by_device.setdefault(unit[1], []).append(nodes.find(unit))
     return [resistor for resistor in resistors if resistor[0] in joined], by_device
+
+
+def mean_route(drawing, net, pads, resist, contact):
+    """Mean drop from a port's pin to its pads over their current, every pad drawing the same current. Pads are
+    keyed as the units of route_network."""
+    pins, shapes = drawing.net(net)
+    resistors, by_unit = route_network(drawing, net, (shapes, pins, pads), resist, contact)
+    nodes = [node for each in by_unit.values() for node in each]
+    voltages = solve(resistors, {node: float(nodes.count(node)) for node in set(nodes)})
+    return sum(float(voltages[node]) for node in nodes) / len(nodes) / len(nodes)
 
 
 def emitter_leads(gds_path, cell, tail=TAIL, tech=None):

@@ -2,18 +2,14 @@ import math
 import string
 
 import klayout.db as db
-import klayout.pex as pex
 
 from .. import kit
 from ..cells import resistor_array, resistor_layout
 from .network import ReportError, solve
-from .resistance import PORT, Drawing, Nodes, Stack, cut_area, extractor_tech, magic_values, reached, route_network
+from .resistance import PORT, Drawing, Nodes, Stack, extracted_resistors, magic_values, mean_route, reached
 
 STACK = Stack((kit.METAL1, kit.METAL2), kit.METAL2_PIN, kit.METAL2_LABEL, kit.METAL2, kit.METAL1)
 HEAD = ("head",)
-
-# The figures are ratios of drop to current, so any segment current gives them.
-SEGMENT_CURRENT = 1e-6
 
 # LIMITS
 # A branch's centroid may sit off the centre by rounding only. Its wiring, taken relative to the branch, may
@@ -91,36 +87,16 @@ def chains(nets):
 
 
 # ROUTES
-def port_route(drawing, port, pads, resist, contact):
-    """Mean drop from a port's pin to its heads over their current, every head drawing the same current."""
-    pins, shapes = drawing.net(port)
-    keyed = {("segment", number, pad.center().x, pad.center().y): pad for number, pad in pads}
-    resistors, by_segment = route_network(drawing, port, (shapes, pins, keyed), resist, contact)
-    nodes = [node for each in by_segment.values() for node in each]
-    voltages = solve(resistors, {node: nodes.count(node) * SEGMENT_CURRENT for node in set(nodes)})
-    return sum(float(voltages[node]) for node in nodes) / len(nodes) / (len(nodes) * SEGMENT_CURRENT)
-
-
 def link_route(drawing, net, pads, resist, contact):
     """Resistance of a link from one head to the other."""
     shapes = drawing.shapes(net)
     name = f"the link of segments {pads[0][0]} and {pads[1][0]}"
-    cuts = {layer: cut_area(drawing, name, layer, shapes[layer]) for layer in STACK.vias}
-    dbu = drawing.layout.dbu
     ends = {PORT: pads[0][1], HEAD: pads[1][1]}
-    network = pex.RNetExtractor(dbu).extract(extractor_tech(resist, contact, cuts, STACK),
-                                             {layer[0]: region for layer, region in shapes.items()}, {},
-                                             {kit.METAL1[0]: [pad.to_itype(dbu) for pad in ends.values()]})
 
     # The two heads are ports of the Metal1 layer, numbered as given.
     nodes = Nodes(ends, STACK)
-    names = list(ends)
-    elements = [(nodes.name(element.a(), names), nodes.name(element.b(), names), element.resistance())
-                for element in network.each_element()]
-    for a, b, ohm in elements:
-        if ohm == 0:
-            nodes.join(a, b)
-    resistors = [(nodes.find(a), nodes.find(b), ohm) for a, b, ohm in elements if nodes.find(a) != nodes.find(b)]
+    ports = {kit.METAL1[0]: [pad.to_itype(drawing.layout.dbu) for pad in ends.values()]}
+    resistors = extracted_resistors(drawing, name, shapes, ports, nodes, list(ends), resist, contact)
     joined = reached(resistors, PORT)
     if nodes.find(HEAD) == PORT or nodes.find(HEAD) not in joined:
         raise ReportError(f"{drawing.path}: the extracted network of {name} does not run from head to head")
@@ -155,7 +131,9 @@ def branch_figures(drawing, cell, tech=None):
             raise ReportError(f"{drawing.path}: branch {string.ascii_uppercase[branch]} joins {len(group)} "
                               f"segments, not the {cell.ratio[branch]} of {cell.name}")
 
-        routes = [port_route(drawing, end, heads, resist, contact) for end, heads in zip(ends, on_end)]
+        routes = [mean_route(drawing, end, {("segment", number, pad.center().x, pad.center().y): pad
+                                            for number, pad in heads}, resist, contact)
+                  for end, heads in zip(ends, on_end)]
         links = {}
         for number in sorted(group):
             for side in (0, 1):
