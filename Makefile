@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 # The benches' post scripts run as python3 under signoff, so the venv comes first on PATH.
 export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: synapse cells test pytest signoff symmetry matching gain margins clean
+.PHONY: synapse cells extract test pytest signoff symmetry matching gain margins clean
 
 # SET-UP
 # The venv is made once, when missing. It has no prerequisite, so that a copy of the project (as the fault runs
@@ -34,20 +34,28 @@ cells: $(SETUP)
 pytest: cells
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: extract
 	signoff run -j $(JOBS) $(CONFIG)
 
-test: pytest margins
+test: pytest margins extract
 	signoff run -j $(JOBS) $(CONFIG)
+
+# OWN EXTRACTED NETLISTS
+# The quads are signed off on netlists of ours, which add a klayout.pex lead resistor from each unit terminal to
+# Magic's capacitors. Emptying each quad's entry of [vars] makes signoff extract write Magic's own netlist.
+QUADS := hbt_quad_nx2 hbt_quad_nx16 hbt_quad_nx88
+MAGIC := build/magic
+LEADS := build/leads
+
+extract: cells
+	signoff extract $(foreach quad,$(QUADS),-D $(quad)=) --to $(MAGIC) $(CONFIG) $(QUADS)
+	$(PYTHON) -m medrin extract $(CONFIG) $(MAGIC) $(LEADS) $(QUADS)
 
 # QUAD SYMMETRY
-# The tables of doc/primitives.md. The command fails on a base that couples unequally to the two
-# collectors or to the two emitters.
-QUADS := hbt_quad_nx2 hbt_quad_nx16 hbt_quad_nx88
-
-symmetry: cells
-	signoff extract $(CONFIG) $(QUADS)
-	$(PYTHON) -m medrin symmetry $(CONFIG) build/extracted $(QUADS)
+# The tables of doc/primitives.md, from our own extracted netlists. The command fails on a base that couples
+# unequally to the two collectors or to the two emitters, and on a systematic offset past 0.05 % FS.
+symmetry: extract
+	$(PYTHON) -m medrin symmetry $(CONFIG) $(LEADS) $(QUADS)
 
 # MIRROR, RESISTOR AND CAPACITOR MATCHING
 # The mirror and rppd array tables of doc/primitives.md, and the cmim array table. The command fails where

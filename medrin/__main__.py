@@ -12,6 +12,8 @@ from .cells.mirror import Mirror
 from .cells.names import from_name, listed_cells
 from .cells.resistor_array import ResistorArray
 from .kit import KitError
+from .cells.primitives import Cell
+from .layout_checks import leads
 from .layout_checks.capacitor_matching import capacitor_table
 from .layout_checks.matching import matching_table
 from .layout_checks.network import ReportError
@@ -29,6 +31,20 @@ def symmetry_report(options):
     for fault in faults:
         print(f"medrin: {fault}", file=sys.stderr)
     return 1 if faults else 0
+
+
+def extract_netlists(options):
+    listed = library_cells(options.configuration)
+    if missing := [name for name in options.cells if name not in listed]:
+        raise ValueError(f"{', '.join(missing)} not listed in {options.configuration}")
+    cells = [from_name(name) for name in options.cells]
+    if stray := [cell.name for cell in cells if not isinstance(cell, Cell)]:
+        raise ValueError(f"{', '.join(stray)}: medrin extract writes lead netlists of hbt_pair and hbt_quad "
+                         "cells only")
+    layouts = layout_path(options.configuration)
+    for cell in cells:
+        print(f"{cell.name}: {leads.write(cell, options.magic, options.folder, layouts)}")
+    return 0
 
 
 def matching_report(options):
@@ -70,6 +86,12 @@ def main(arguments=None):
     symmetry.add_argument("configuration", type=Path)
     symmetry.add_argument("extracted", type=Path)
     symmetry.add_argument("cells", nargs="+")
+    extract = commands.add_parser("extract", help="npn13G2 cells' own extracted netlists: Magic's capacitors "
+                                  "and one klayout.pex lead resistor from each unit terminal to its net")
+    extract.add_argument("configuration", type=Path)
+    extract.add_argument("magic", type=Path, help="folder of Magic's netlists from signoff extract")
+    extract.add_argument("folder", type=Path)
+    extract.add_argument("cells", nargs="+")
     matching = commands.add_parser("matching", help="centroid and route tables of mirrors, from the GDS and "
                                    "Magic's RC netlists, of rppd arrays, from the GDS, and of cmim arrays, from the "
                                    "GDS and Magic's RC netlists")
@@ -100,6 +122,8 @@ def main(arguments=None):
                          options.signoff)
         elif options.command == "matching":
             return matching_report(options)
+        elif options.command == "extract":
+            return extract_netlists(options)
         else:
             return symmetry_report(options)
     except (KitError, BuildError, ReportError, CheckError, ValueError, KeyError, OSError) as error:

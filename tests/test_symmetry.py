@@ -143,13 +143,13 @@ def test_quad_leads_are_balanced_in_each_tail(nx):
 
 
 def test_methods_within_limit_pass():
-    symmetry.check_methods("hbt_quad_nx2", 0.0199, "A")
+    assert symmetry.method_faults("hbt_quad_nx2", 0.0199, "A") == []
 
 
 @pytest.mark.parametrize("gap", [0.0201, math.nan])
 def test_methods_past_limit_fail(gap):
-    with pytest.raises(ReportError, match="device A"):
-        symmetry.check_methods("hbt_quad_nx2", gap, "A")
+    faults = symmetry.method_faults("hbt_quad_nx2", gap, "A")
+    assert len(faults) == 1 and "device A" in faults[0]
 
 
 def test_explicit_pattern_shows_unequal_leads():

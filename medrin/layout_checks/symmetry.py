@@ -246,10 +246,16 @@ def emitter_resistance(cell, tail=I_X):
 
 # OFFSET OVER SEEDS
 def offset_deck(cell_name, netlist, seed, corner_lib):
+    """The quad alone at x = w = 0; with no seed it runs without mismatch and at tight tolerances, since a
+    systematic offset is a difference of a few parts in a million of the collector currents."""
+    if seed is None:
+        head = [f"quad systematic offset, {cell_name}", f".lib {corner_lib} hbt_typ",
+                ".option reltol=1e-9 abstol=1e-16 vntol=1e-12"]
+    else:
+        head = [f"quad offset, {cell_name}, seed {seed}", f".lib {corner_lib} hbt_typ_mismatch",
+                f".option seed={seed}"]
     return "\n".join([
-        f"quad offset, {cell_name}, seed {seed}",
-        f".lib {corner_lib} hbt_typ_mismatch",
-        f".option seed={seed}",
+        *head,
         ".temp 27",
         f".include {netlist}",
         f"XQUAD c1 b e1 c2 b e2 0 {cell_name}",
@@ -275,8 +281,8 @@ TOTAL = re.compile(r"^collectors = (\S+)\s*$", re.M)
 ALPHA_RANGE = (0.9, 1.0)
 
 
-def offset_samples(cell_name, netlist, seeds=SEEDS, timeout=120):
-    """Collector current of C1 less that of C2, quad alone at x = w = 0, one ngspice run a seed, in amperes."""
+def quad_offsets(cell_name, netlist, seeds, timeout=120):
+    """Collector current of C1 less that of C2, one ngspice run a seed (None for no mismatch), in amperes."""
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise ReportError(f"no netlist {netlist}")
@@ -289,31 +295,138 @@ def offset_samples(cell_name, netlist, seeds=SEEDS, timeout=120):
         Path(work, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
         environment = dict(os.environ, SPICE_USERINIT_DIR=work)
         for seed in seeds:
+            run_name = "the run without mismatch" if seed is None else f"seed {seed}"
             deck = Path(work, f"seed{seed}.sp")
             deck.write_text(offset_deck(cell_name, netlist, seed, corner_lib))
             try:
                 run = subprocess.run([ngspice, "-b", str(deck)], cwd=work, env=environment, capture_output=True,
                                      text=True, timeout=timeout)
             except subprocess.TimeoutExpired:
-                raise ReportError(f"ngspice did not finish seed {seed} within {timeout} s") from None
+                raise ReportError(f"ngspice did not finish {run_name} within {timeout} s") from None
             found = RESULT.findall(run.stdout)
             total = TOTAL.findall(run.stdout)
             if run.returncode != 0 or len(found) != 1 or len(total) != 1 or \
                     re.search(r"(?im)^\s*error", run.stdout + run.stderr):
                 tail = "\n".join((run.stdout + run.stderr).strip().splitlines()[-5:])
-                raise ReportError(f"ngspice failed on seed {seed}:\n{tail}")
+                raise ReportError(f"ngspice failed on {run_name}:\n{tail}")
             alpha = float(total[0]) / (2 * I_X)
             if not ALPHA_RANGE[0] < alpha < ALPHA_RANGE[1]:
-                raise ReportError(f"seed {seed}: the collectors carry {alpha:.3g} of the two tails, so the quad is "
+                raise ReportError(f"{run_name}: the collectors carry {alpha:.3g} of the two tails, so the quad is "
                                   f"not at its operating point")
             samples.append(float(found[0]))
+    return samples
+
+
+def offset_samples(cell_name, netlist, seeds=SEEDS, timeout=120):
+    """Offset of the quad alone at x = w = 0 over mismatch seeds, in amperes."""
+    samples = quad_offsets(cell_name, netlist, seeds, timeout)
     if len(samples) > 1 and len(set(samples)) < 2:
         raise ReportError("every seed gave the same offset, so mismatch did not act")
     return samples
 
 
+def systematic_offset(cell_name, netlist, timeout=120):
+    """Offset of the quad alone at x = w = 0 with mismatch off, in amperes."""
+    return quad_offsets(cell_name, netlist, [None], timeout)[0]
+
+
 def hand_offset_sigma(nx, tail=I_X, unit_sigma=UNIT_AREA_SIGMA):
     return tail / 2 * unit_sigma * 2 / math.sqrt(nx)
+
+
+# SYSTEMATIC OFFSET FROM THE LEADS
+# The offset row's systematic allowance at N_u = 88, in % FS
+SYSTEMATIC_LIMIT = 0.05
+
+# Forward ideality of the kit's npn13G2 card, and the thermal voltage at 27 C
+IDEALITY = 1.018
+THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
+UNIT_NAME = re.compile(r"^XQ([A-Z])\d+$")
+
+
+def netlist_leads(cell, text):
+    """Per device, the mean drop of its collector, base and emitter over its own current, in ohm, from the lead
+    resistors of a netlist that medrin extract wrote. Each unit's terminal is a piece NET__n joined to NET by
+    one resistor."""
+    resistors = {}
+    units = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        if words[0][0] in "Rr":
+            if len(words) != 4 or words[1].split("__")[0] != words[2] or "__" not in words[1]:
+                raise ReportError(f"line {number}: {line.strip()!r} is not a lead resistor from NET__n to NET")
+            try:
+                resistors[words[1]] = spice_number(words[3])
+            except ValueError:
+                raise ReportError(f"line {number}: resistor value {words[3]!r} is not a number") from None
+        elif match := UNIT_NAME.match(words[0]):
+            units.append((number, match[1], words[1:4]))
+    if not resistors:
+        raise ReportError("the netlist holds no lead resistors; it is not one that medrin extract wrote")
+    by_letter = {device.letter: device for device in cell.devices}
+    sums = {letter: {"collector": [], "base": [], "emitter": []} for letter in by_letter}
+    for number, letter, nodes in units:
+        if letter not in by_letter:
+            raise ReportError(f"line {number}: unit of device {letter}, which {cell.name} does not have")
+        device = by_letter[letter]
+        for role, node in zip(("collector", "base", "emitter"), nodes):
+            if node.split("__")[0] != getattr(device, role):
+                raise ReportError(f"line {number}: the {role} of a unit of {letter} is on {node}, not on a piece "
+                                  f"of {getattr(device, role)}")
+            if node not in resistors:
+                raise ReportError(f"line {number}: no lead resistor on {node}")
+            sums[letter][role].append(resistors[node])
+    table = {}
+    for letter, roles in sums.items():
+        if len(roles["emitter"]) != cell.nx:
+            raise ReportError(f"{cell.name}: device {letter} has {len(roles['emitter'])} units in the netlist, "
+                              f"not {cell.nx}")
+        table[letter] = {role: sum(ohms) / len(ohms) ** 2 for role, ohms in roles.items()}
+    return table
+
+
+def hand_systematic(cell, leads, tail=I_X):
+    """C1 less C2 from the emitter leads alone: in each tail, the device with the longer lead loses the drop
+    difference over n V_T, times the device current."""
+    offset = 0.0
+    first_collector = cell.groups[0]["collector"]
+    for group in cell.groups:
+        pair = [device for device in cell.devices if device.emitter == group["emitter"]]
+        current = tail / len(pair)
+        mean = sum(leads[device.letter]["emitter"] for device in pair) / len(pair)
+        for device in pair:
+            shift = -(leads[device.letter]["emitter"] - mean) * current * current / (IDEALITY * THERMAL_VOLTAGE)
+            offset += shift if device.collector == first_collector else -shift
+    return offset
+
+
+def systematic_faults(name, offset):
+    percent = 100 * offset / I_FS
+    if not math.isfinite(percent):
+        return [f"{name}: the systematic offset is {percent}, not a number"]
+    if abs(percent) > SYSTEMATIC_LIMIT:
+        return [f"{name}: systematic offset {percent:+.4f} % FS with mismatch off, past {SYSTEMATIC_LIMIT} % FS"]
+    return []
+
+
+# WIRING A UNIT
+def units_a_net(cell):
+    counts = {sum(getattr(device, role) == group[role] for device in cell.devices) * cell.nx
+              for role in ("collector", "emitter") for group in cell.groups}
+    if len(counts) != 1:
+        raise ReportError(f"{cell.name}: its collector and emitter nets hold {sorted(counts)} units")
+    return counts.pop()
+
+
+def unit_wiring(cell, totals, between):
+    """Wiring capacitance of each collector and emitter net, and between the two emitter nets, over the units
+    on one net, in farads."""
+    count = units_a_net(cell)
+    table = {group[role]: totals[group[role]] / count for role in ("collector", "emitter") for group in cell.groups}
+    table[" to ".join(group["emitter"] for group in cell.groups)] = between / count
+    return table
 
 
 # REPORT
@@ -324,26 +437,31 @@ def lead_ratios(cell, leads):
     return max(largest_ratio(tail)[0] for tail in tails), largest_ratio(leads)[0]
 
 
-def check_methods(name, gap, worst):
+def method_faults(name, gap, worst):
     if not gap <= METHOD_GAP:
-        raise ReportError(f"{name}: the emitter lead of device {worst} from the layout is {100 * gap:.2f} % off "
-                          f"the route model, past {100 * METHOD_GAP:g} %")
+        return [f"{name}: the emitter lead of device {worst} from the layout is {100 * gap:.2f} % off the route "
+                f"model, past {100 * METHOD_GAP:g} %"]
+    return []
 
 
 def report(cells, extracted, layouts):
-    """Markdown tables of base coupling, emitter leads, collector wiring, offset and tail wiring, and every
-    coupling fault found."""
+    """Markdown tables of base coupling, emitter leads, the own netlist's leads, collector wiring, offset and tail
+    wiring, and every fault found. The netlists are those that medrin extract wrote."""
 
     couplings = ["| Cell | Device | Base | Own C | Other C | C ratio | Own E | Other E | E ratio |",
                  "|---|---|---|---:|---:|---:|---:|---:|---:|"]
     devices = ["| Cell | Device | Emitter | Lead, layout (ohm) | Lead, route (ohm) | Collector | Collector C (fF) |",
                "|---|---|---|---:|---:|---|---:|"]
+    netlists = ["| Cell | Device | Emitter lead (ohm) | Base lead (ohm) | Collector lead (ohm) |",
+                "|---|---|---:|---:|---:|"]
     quads = ["| Cell | nx | Lead ratio in a tail | Lead ratio, all | Collector C ratio | Offset sigma (% FS) | "
-             "Hand sigma (% FS) | Ratio |",
-             "|---|---:|---:|---:|---:|---:|---:|---:|"]
+             "Hand sigma (% FS) | Ratio | Systematic offset (% FS) | Hand systematic (% FS) |",
+             "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
     tails = ["| Cell | C1 (fF) | C2 (fF) | E1 (fF) | E2 (fF) | E1 to E2 (fF) | E1 effective (fF) | "
              "E2 effective (fF) |",
              "|---|---:|---:|---:|---:|---:|---:|---:|"]
+    units = ["| Cell | Units a net | C1 (fF) | C2 (fF) | E1 (fF) | E2 (fF) | E1 to E2 (fF) |",
+             "|---|---:|---:|---:|---:|---:|---:|"]
     faults = []
     for cell in cells:
         netlist = Path(extracted) / f"{cell.name}.spice"
@@ -364,21 +482,32 @@ def report(cells, extracted, layouts):
         figures = [totals[group[role]] for role in ("collector", "emitter") for group in cell.groups]
         figures += [between] + [effective[group["emitter"]] for group in cell.groups]
         tails.append(f"| {cell.name} | {' | '.join(f'{value * 1e15:.2f}' for value in figures)} |")
+        per_unit = unit_wiring(cell, totals, between)
+        units.append(f"| {cell.name} | {units_a_net(cell)} | "
+                     f"{' | '.join(f'{value * 1e15:.3f}' for value in per_unit.values())} |")
 
         collectors = sorted({device.collector for device in cell.devices})
         capacitance = net_capacitance(text, collectors)
-        leads = emitter_leads(Path(str(layouts).format(cell=cell.name)), cell)
+        layout_leads = emitter_leads(Path(str(layouts).format(cell=cell.name)), cell)
         route = emitter_resistance(cell)
-        check_methods(cell.name, *method_gap(leads, route))
+        faults += method_faults(cell.name, *method_gap(layout_leads, route))
         for device in cell.devices:
-            devices.append(f"| {cell.name} | {device.letter} | {device.emitter} | {leads[device.letter]:.3f} | "
+            devices.append(f"| {cell.name} | {device.letter} | {device.emitter} | {layout_leads[device.letter]:.3f} | "
                            f"{route[device.letter]:.3f} | {device.collector} | "
                            f"{capacitance[device.collector] * 1e15:.2f} |")
-        in_tail, overall = lead_ratios(cell, leads)
+        leads = netlist_leads(cell, text)
+        for device in cell.devices:
+            lead = leads[device.letter]
+            netlists.append(f"| {cell.name} | {device.letter} | {lead['emitter']:.3f} | {lead['base']:.3f} | "
+                            f"{lead['collector']:.3f} |")
+        in_tail, overall = lead_ratios(cell, layout_leads)
         capacitance_ratio = largest_ratio({d.letter: capacitance[d.collector] for d in cell.devices})[0]
         sigma = statistics.stdev(offset_samples(cell.name, netlist))
         hand = hand_offset_sigma(cell.nx)
+        systematic = systematic_offset(cell.name, netlist)
+        faults += systematic_faults(cell.name, systematic)
         quads.append(f"| {cell.name} | {cell.nx} | {in_tail:.4f} | {overall:.4f} | {capacitance_ratio:.4f} | "
-                     f"{100 * sigma / I_FS:.3f} | {100 * hand / I_FS:.3f} | {sigma / hand:.3f} |")
-    text = "\n\n".join("\n".join(table) for table in (couplings, devices, quads, tails)) + "\n"
+                     f"{100 * sigma / I_FS:.3f} | {100 * hand / I_FS:.3f} | {sigma / hand:.3f} | "
+                     f"{100 * systematic / I_FS:+.6f} | {100 * hand_systematic(cell, leads) / I_FS:+.6f} |")
+    text = "\n\n".join("\n".join(table) for table in (couplings, devices, netlists, quads, tails, units)) + "\n"
     return text, faults

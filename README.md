@@ -44,7 +44,7 @@ m.build(syn, "build/synapse")       # writes synapse.spice, and warns that GDS, 
 
 ```sh
 make synapse    # makes .venv, installs medrin into it, writes build/synapse and every cell of signoff/synapse.toml
-make test       # runs pytest and make margins, then signoff run signoff/synapse.toml
+make test       # runs pytest, make margins and make extract, then signoff run signoff/synapse.toml
 ```
 
 `.ci/run` took 6 min 25 s on this machine's 8 cores on a clean clone of 54994cc, with 2 min 28 s of pytest on one
@@ -76,8 +76,12 @@ corner and the route allowance that the synapse layout must keep on the quad's c
 `noise`, `ac` and `ac_mismatch` those of the synapse datasheet. `make gain` runs the dc bench and its gain check at
 typ on the built netlist.
 
-`make symmetry` extracts the quads, prints the coupling, emitter-lead and offset tables kept in doc/primitives.md, and
-fails when a base couples to the two collectors or the two emitters more than 5 % apart. `make matching` extracts the
+`make extract` writes the quads' own extracted netlists into build/leads, which signoff signs off instead of
+Magic's. `medrin extract` takes Magic's capacitors from `signoff extract` (written into build/magic) and adds one
+klayout.pex resistor from each npn13G2 unit's collector, base and emitter to its net. `make symmetry` runs on those
+netlists, prints the coupling, lead, offset and wiring tables kept in doc/primitives.md, and fails when a base
+couples to the two collectors or the two emitters more than 5 % apart or when a quad's systematic offset passes
+0.05 % FS. `make matching` extracts the
 mirrors and the cap_cmim arrays and prints their centroid and route tables, and the same for the rppd arrays, also
 kept in doc/primitives.md. It fails when klayout.pex and Magic give a mirror route more than 20 % apart, or when an
 array branch is off centre or its wiring differs from another branch's. `make margins` measures the LU.b and wide-metal spacing margins of every
@@ -94,7 +98,7 @@ table. `tests/test_package.py` holds the order.
 | medrin/kit | the kit's layers, rules and technology parameters, and the KLayout PCell runner with its cache |
 | medrin/cells | the drawn cells: the pattern grid, the layout and netlist of the HBT primitives, the mirror, the rppd and cap_cmim arrays and the guard rings, the synapse schematic and its sizing table, the build that writes their views, and the reader of a signoff configuration's cells and layouts |
 | medrin/analysis | the locked corners, the sizing analysis, the ngspice studies, the bench measurements, the spectrum and response figures, `medrin check` and the datasheet generator |
-| medrin/layout_checks | the quad's symmetry report, the emitter-lead resistance from the drawn metal, the mirror and array matching tables, and the kit rule margins with ring continuity |
+| medrin/layout_checks | the quad's symmetry report, the emitter-lead resistance from the drawn metal, the quads' own extracted netlists with their lead resistors, the mirror and array matching tables, and the kit rule margins with ring continuity |
 
 `import medrin as m` gives `m.hbt_pair`, `m.hbt_quad`, `m.mos_mirror`, `m.rppd_array`, `m.cmim_array`,
 `m.guard_ring`, `m.synapse` and `m.build`.
