@@ -420,7 +420,8 @@ Port roles and the synapse layout
 The review of the port roles and the synapse layout raised R19 to R23. R19
 and R22 are answered by the new roles and the binding row, R21 in part by the
 quad's narrow emitter tracks and the sizing study's wiring allowance, and R23
-by the datasheet. R20 waits for the synapse layout. The runs named here
+by the datasheet. R20 is answered for the quads by their own extracted netlists
+and waits for the synapse layout for the rest. The runs named here
 are those of the sizing note and the datasheet, at the commit they name.
 
 .. list-table::
@@ -452,11 +453,18 @@ are those of the sizing note and the datasheet, at the commit they name.
      - High
      - Sign off on our own extracted netlist with a klayout.pex lead resistor
        from each unit's emitter, base and collector to its net.
-     - In part by ``medrin.layout_checks.resistance``, which extracts the quad's emitter
-       leads, and by the lead table of ``make symmetry``. Not yet built: the
-       synapse layout, its own extracted netlist with lead resistors, and the
-       planted long emitter lead that must fail the offset row. The pending
-       row ``medrin:symmetry:emitter_resistance`` names the tool's limit.
+     - For the quads: ``make extract`` writes their own extracted netlists,
+       on which signoff signs them off, and ``make symmetry`` fails on a
+       systematic offset past 0.05 % FS. The planted fault ``long_lead``
+       must make it fail. Tests in ``tests/test_leads.py``: two units worked
+       by hand resistor by resistor, a deleted Via1 that raises one unit's
+       lead and the offset by the hand figures, unequal leads in both orders,
+       the limit from either side, and a missing unit terminal, an unknown
+       unit and garbled netlists, which must fail. Not yet built: the synapse
+       layout and its own extracted netlist, and a second entry of the long
+       lead that must fail the offset row, which comes with the layout. The
+       pending row ``medrin:symmetry:emitter_resistance`` names the tool's
+       limit.
    * - **R21** The tail pole costs more bandwidth than the no-wiring probe
      - The x path runs through the tail node, whose pole is
        I_X / (2 pi n V_T C_tail). With the wiring of the first

@@ -89,8 +89,9 @@ Areas are from `signoff run signoff/synapse.toml` (signoff 1.6c) at commit b2b4a
 
 ### Symmetry and matching of the quad
 
-All figures below come from one run of `make symmetry` at commit 023d311. It extracts the three quads with
-`signoff extract` (signoff 1.6c) and then runs `python -m medrin symmetry` with klayout.pex and ngspice 45.
+All figures below come from one run of `make symmetry` at commit 4ce871b, unless a table names another. It
+extracts the three quads with `signoff extract` (signoff 1.6c), writes our own extracted netlists with `medrin
+extract`, and runs `python -m medrin symmetry` on them with klayout.pex and ngspice 45.
 
 #### Base coupling
 
@@ -142,11 +143,11 @@ row of the ac bench.
 | hbt_quad_nx88 | C | E2 | 17.147 | 17.176 | C1 | 401.75 |
 | hbt_quad_nx88 | D | E2 | 17.147 | 17.176 | C2 | 401.65 |
 
-| Cell | nx | Lead ratio in a tail | Lead ratio, all | Collector C ratio | Offset sigma (% FS) | Hand sigma (% FS) | Ratio |
-|---|---:|---:|---:|---:|---:|---:|---:|
-| hbt_quad_nx2 | 2 | 1.0000 | 1.0171 | 1.0042 | 3.379 | 3.536 | 0.956 |
-| hbt_quad_nx16 | 16 | 1.0000 | 1.0026 | 1.0005 | 1.235 | 1.250 | 0.988 |
-| hbt_quad_nx88 | 88 | 1.0000 | 1.0033 | 1.0002 | 0.502 | 0.533 | 0.942 |
+| Cell | nx | Lead ratio in a tail | Lead ratio, all | Collector C ratio | Offset sigma (% FS) | Hand sigma (% FS) | Ratio | Systematic offset (% FS) | Hand systematic (% FS) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| hbt_quad_nx2 | 2 | 1.0000 | 1.0171 | 1.0042 | 3.732 | 3.536 | 1.055 | -0.000035 | -0.000000 |
+| hbt_quad_nx16 | 16 | 1.0000 | 1.0026 | 1.0005 | 1.398 | 1.250 | 1.118 | -0.000001 | -0.000000 |
+| hbt_quad_nx88 | 88 | 1.0000 | 1.0033 | 1.0002 | 0.521 | 0.533 | 0.977 | -0.000000 | +0.000000 |
 
 - **Emitter lead, layout.** `medrin.layout_checks.resistance` traces each emitter net from its pin label through Metal2 to Metal5
   in the GDS and hands its shapes to the klayout.pex resistance extractor, with square counting on every metal. The
@@ -154,8 +155,8 @@ row of the ac bench.
   per square on Metal2 to Metal5 and 9 ohm a via. Each unit's emitter pad is one node and the pin is at 0 V. Every
   unit on a net draws the same share of a 10 uA tail, and a device's figure is the mean drop to its units over its
   own current. The path inside the kit unit is the same for every unit and is left out. Extraction through
-  `signoff extract` gives npn13G2 nets no wire resistance, so this stand-in is listed in signoff/pending as a tool
-  row.
+  `signoff extract` gives npn13G2 nets no wire resistance, so our own extracted netlist below carries the leads,
+  and signoff/pending lists it as a tool row.
 - **Emitter lead, route.** `medrin.layout_checks.symmetry` solves the route that the generator draws, segment by segment, with the
   same sheet and via values typed in. The report fails where the two methods differ by more than 2 % for any device.
   In this run they differ by 0.63 % at most.
@@ -171,7 +172,92 @@ row of the ac bench.
   mismatch section at 27 C with seeds 1 to 40. The sigma is in percent of i_fs = 20 uA.
 - **Hand sigma** is (I_X/2) x 0.1 x 2 / sqrt(nx). Each device carries I_X/2 and has a relative area sigma of
   0.1/sqrt(nx). The output is (I_X/2)(d_A - d_B - d_C + d_D), whose sigma is twice one device's. A 40-sample sigma
-  is uncertain by about 11 %, and all three simulated figures lie within 6 % of the hand figure.
+  is uncertain by about 11 %, and the three simulated figures lie within 12 % of the hand figure. They ran on
+  Magic's netlist before 4ce871b and gave 0.956, 0.988 and 0.942 of it then. Our netlist lists the units in
+  another order, so each seed draws other areas for them: with every lead resistor set to 1 mOhm, seeds 1 to 3
+  give -1003, 398 and -881 nA on our netlist of hbt_quad_nx2 and 352, -1439 and 248 nA on Magic's.
+- **Systematic offset** is the same offset on our own extracted netlist with the kit's typical section without
+  mismatch, run at tight tolerances. `make symmetry` fails past 0.05 % FS, which is the systematic allowance of
+  the offset row at N_u = 88. The hand figure and the planted long lead are described below.
+
+### Lead resistance in the signed-off netlist
+
+Magic gives npn13G2 nets no wire resistance, and its resistance pass ran for more than nine minutes on hbt_quad_nx88
+without finishing. So at DC a capacitance-only extraction of a quad is its schematic, and no bench would see a tail
+bus that feeds one device through 15 ohm more than its partner, although that costs about 0.07 % FS of offset at
+N_u = 88. We sign the quads off on netlists of our own instead.
+
+`make extract` runs `signoff extract` with each quad's entry of [vars] in signoff/synapse.toml emptied, which
+writes Magic's capacitance-only netlists into build/magic. `medrin extract` (medrin.layout_checks.leads) then
+writes build/leads/CELL.spice, and the quads' `extracted` entries point signoff there. Each file holds:
+
+| Part | Lines |
+|---|---|
+| units | one npn13G2 a unit, named as in the schematic (XQA1 and on), with its collector, base and emitter on the pieces NET__n of their nets |
+| dummies | one npn13G2 a dummy, every terminal on VSS |
+| leads | one resistor from each piece NET__n to NET |
+| wiring | Magic's capacitors, unchanged, on the port nets |
+
+Its first line says that `medrin extract` wrote it and from which files. Pieces are numbered along the pattern
+rows. hbt_quad_nx88 has 1056 lead resistors, three for each of its 352 units. In the `.ci/run` of 4ce871b,
+signoff's pex passed hbt_quad_nx2, nx16 and nx88 on these netlists with 45.57, 324.8 and 1724 fF of wiring and 24,
+192 and 1056 resistors. `medrin extract` fails where Magic's npn13G2 units are not the pattern's units plus shorted
+dummies, where a capacitor lies on a net that is no port, where Magic's netlist already holds resistors or the
+wrong ports, and where a unit terminal has no lead.
+
+- **Leads.** For each collector, base and emitter net, klayout.pex extracts the drawn Metal1 to Metal5 from the
+  pin to the kit unit's Metal1 over each unit's terminal, which is one node. The values are those of the kit's
+  Magic rules: 0.11 ohm per square on Metal1, 0.088 on Metal2 to Metal5 and 9 ohm a cut of Via1 to Via4. So the
+  lead now includes the unit's own Via1, which the emitter table above leaves out (9/8 ohm a unit).
+- **Lumping.** Every unit on a net draws the same current, and a unit's resistor is its terminal's drop over that
+  current. The unit voltages are then exact at x = w = 0. A drop on a shared bus counts in every unit's resistor,
+  so the netlist overstates the degeneration of a signal that moves current between units of one net. It is at
+  most the whole lead against r_e, 17.2 ohm against 5.2 kOhm at nx = 88, or 0.3 % of gain.
+- **Device leads** in the table below are the mean of a device's unit resistors over their count, which is the mean
+  drop over the device's own current. The emitter figures are those of the emitter table plus about 9/8 ohm over
+  nx for the units' Via1.
+
+| Cell | Device | Emitter lead (ohm) | Base lead (ohm) | Collector lead (ohm) |
+|---|---|---:|---:|---:|
+| hbt_quad_nx2 | A | 18.841 | 11.026 | 16.551 |
+| hbt_quad_nx2 | B | 18.841 | 12.648 | 17.594 |
+| hbt_quad_nx2 | C | 18.533 | 12.648 | 16.551 |
+| hbt_quad_nx2 | D | 18.533 | 11.026 | 17.594 |
+| hbt_quad_nx16 | A | 12.234 | 6.121 | 11.264 |
+| hbt_quad_nx16 | B | 12.234 | 6.696 | 11.287 |
+| hbt_quad_nx16 | C | 12.203 | 6.696 | 11.264 |
+| hbt_quad_nx16 | D | 12.203 | 6.121 | 11.287 |
+| hbt_quad_nx88 | A | 17.216 | 11.499 | 16.431 |
+| hbt_quad_nx88 | B | 17.216 | 11.908 | 16.554 |
+| hbt_quad_nx88 | C | 17.160 | 11.908 | 16.431 |
+| hbt_quad_nx88 | D | 17.160 | 11.499 | 16.554 |
+
+#### Systematic offset
+
+The drawn quads sit near zero, because the two devices of each tail have the same mean emitter lead. The
+-0.000035 % FS of hbt_quad_nx2 comes from the spread of single units' emitter leads within a device. With every
+emitter resistor of that netlist set to 30 ohm the figure falls to 0.0000017 % FS, while setting every base resistor
+equal leaves it at -0.000035 % FS.
+
+The hand figure counts the emitter leads only. In each tail the device with the longer lead loses the drop
+difference over n V_T, times the device current: delta I = -(R_A - R_B) I_dev^2 / (n V_T), with I_dev = 5 uA, the
+card's n = 1.018 and V_T = 25.87 mV at 27 C.
+
+We check it on the planted fault tests/faults/long_lead.patch, which gives device A of every quad its own Metal5 tail
+strap with a meander of about 300 ohm. `make symmetry` on a copy of the tree of 4ce871b with the patch applied
+gave:
+
+| Cell | A lead (ohm) | B lead (ohm) | Systematic offset (% FS) | Hand (% FS) |
+|---|---:|---:|---:|---:|
+| hbt_quad_nx2 | 311.604 | 10.781 | -1.373866 | -1.428111 |
+| hbt_quad_nx16 | 309.606 | 6.288 | -1.388403 | -1.439959 |
+| hbt_quad_nx88 | 310.927 | 8.639 | -1.383268 | -1.435063 |
+
+The simulation gives 3.6 % to 3.8 % less than the hand figure. The hand figure leaves out the leads' own
+degeneration: A's current falls, and so does its drop. Adding R_A + R_B to the 2 n V_T / I_dev = 10.53 kOhm of the
+pair lowers the hand figure by 3.0 % at nx = 2. B's lead falls because A's current no longer flows in the shared E1
+track and bus. The run fails on each quad naming the systematic offset, and also on the emitter lead of A, which the
+route model does not know.
 
 ### Tail wiring
 
@@ -227,14 +313,16 @@ other tables are those that this note gave before. The effective tail capacitanc
 
 #### Wiring allowance per unit
 
-A quad of N_u units per device has 2 N_u units on each collector net and each tail net. Per unit, taking the larger
-net of each kind at 023d311:
+A quad of N_u units per device has 2 N_u units on each collector net and each tail net. The last table of `make
+symmetry` gives the wiring of each net over those units, from the same netlists as the tables above:
 
-| Cell | Units per net | Collector net (fF) | Tail net (fF) | E1 to E2 (fF) | Effective tail (fF) |
-|---|---:|---:|---:|---:|---:|
-| hbt_quad_nx16 | 32 | 2.45 | 3.05 | 0.60 | 3.65 |
-| hbt_quad_nx88 | 176 | 2.28 | 3.06 | 0.67 | 3.73 |
+| Cell | Units a net | C1 (fF) | C2 (fF) | E1 (fF) | E2 (fF) | E1 to E2 (fF) |
+|---|---:|---:|---:|---:|---:|---:|
+| hbt_quad_nx2 | 4 | 3.033 | 3.021 | 3.127 | 3.151 | 0.532 |
+| hbt_quad_nx16 | 32 | 2.450 | 2.451 | 3.045 | 3.048 | 0.601 |
+| hbt_quad_nx88 | 176 | 2.283 | 2.282 | 3.062 | 3.062 | 0.670 |
 
+The effective tail a unit is the tail net's figure plus the coupling, 3.73 fF at nx = 88 and 3.65 fF at nx = 16.
 The nx88 row is the allowance for the synapse, whose quad has N_u = 88. It covers the quad's wiring up to its Metal4
 ports. The routes from those ports to the cascodes and the tail drivers come on top. The smaller array spends more
 per unit on its buses and edges, so a smaller quad needs the nx16 row.
@@ -613,15 +701,17 @@ folder and a hash of the kit's PCell library, and draws a cut or garbled entry a
 
 | What | Where |
 |---|---|
-| drc, lvs and pex of the five HBT cells, the two ring cells, the four mirrors, the rppd arrays and the cap_cmim array | `signoff run signoff/synapse.toml` |
+| drc, lvs and pex of the five HBT cells, with the three quads judged on their own extracted netlists, the two ring cells, the four mirrors, the rppd arrays and the cap_cmim array | `signoff run signoff/synapse.toml` |
 | collector short across the quad, caught by lvs | tests/faults/collector_short.patch |
 | Metal3 spacing cut, caught by drc | tests/faults/spacing_cut.patch |
 | side-by-side track and bus order, caught by `make symmetry` | tests/faults/side_by_side.patch |
 | one mirror output opened on its track, caught by lvs | tests/faults/mirror_open.patch |
+| device A of each quad on its own emitter lead about 300 ohm long, caught by `make symmetry` on the systematic offset | tests/faults/long_lead.patch |
 | one grid step of every tap ring left undrawn, caught by `make margins` | tests/faults/guard_ring_gap.patch |
 | equal track lengths beside each base, track ends, Via2 count, emitter Via2 on the emitter pad, port labels | tests/test_layout.py |
 | base coupling sums and the 5 % limit, tail wiring sums, the pair's emitter lead against a hand figure, the nx = 2 offset sigma against the hand figure | tests/test_symmetry.py |
 | emitter lead from the layout against a hand figure and against the route model | tests/test_resistance.py |
+| the own extracted netlist of two units against the drawn squares worked by hand, a deleted Via1 against the hand rise of the lead and of the systematic offset, unequal leads in both orders, the 0.05 % FS limit from either side, a unit cut off its net, a missing terminal lead, an unknown unit, garbled Magic and own netlists, and the cells that `medrin extract` refuses | tests/test_leads.py |
 | mirror parameter refusals, slot order and centroids against the hand figures, netlist, the drain route against a hand figure, both extractions at one point, unreadable Magic netlists | tests/test_mirror.py |
 | LU.b and wide-metal spacing margins on drawn cases at each limit | tests/test_margins.py |
 | ring names, ports and netlist, gap, width and strap; continuity with a one-step gap in the diffusion only and in the Metal1 only, a closed ring against its hand figure, two holes, a device outside, a listed ring not drawn, the contact reach at its limit, a missing layer and a garbled GDS | tests/test_rings.py |
