@@ -135,10 +135,14 @@ def test_deleted_via1_raises_the_lead_and_the_offset(tmp_path, kit_present):
                 assert after[unit][role] == pytest.approx(before[unit][role], abs=1e-6)
 
     folders = [tmp_path / "drawn", tmp_path / "cut"]
-    offsets = []
+    offsets, device_leads = [], []
     for folder, gds in zip(folders, (drawn, cut)):
         folder.mkdir()
-        offsets.append(symmetry.systematic_offset(cell.name, own_netlist(folder, cell, gds)))
+        netlist = own_netlist(folder, cell, gds)
+        offsets.append(symmetry.systematic_offset(cell.name, netlist))
+        device_leads.append(symmetry.netlist_leads(cell, netlist.read_text())["A"]["emitter"])
+    # Device A's two units: the mean rise over their count
+    assert device_leads[1] - device_leads[0] == pytest.approx(rise / 4, rel=0.05)
     # Four units share E1 at 2.5 uA each; A1 loses the drop over n V_T times its current.
     unit_current = 10e-6 / 4
     hand = -rise * unit_current ** 2 / (symmetry.IDEALITY * THERMAL_VOLTAGE)
@@ -217,6 +221,7 @@ GOOD = {role: 10.0 for role in leads.ROLES}
 
 @pytest.mark.parametrize("change, message", [
     (("X10 CA BA EA VSS", "X10 CA BB EA VSS"), "extra: 1 on CA BB EA VSS"),
+    (("X11 CB BB EB VSS npn13g2 nx=1\n", ""), "missing: 1 on CB BB EB VSS"),
     (("Cw0 CA VSS 1f", "Cw0 CA VSS 1q"), "cannot read"),
     (("Cw0 CA VSS 1f", "Cw0 CA__2 VSS 1f"), "no port"),
     (("Cw0 CA VSS 1f", "Cw0 CA VSS -1f"), "a capacitor of"),

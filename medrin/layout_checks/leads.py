@@ -94,18 +94,6 @@ def unit_leads(gds_path, cell, tech=None):
     return table
 
 
-def device_leads(cell, leads, role):
-    """Per device, the mean drop of one terminal over the device's current, in ohm: the mean of its units' leads
-    over their count, which is the lead of the drawn route with every unit at the same current."""
-    table = {}
-    for device in cell.devices:
-        ohms = [terminals[role] for name, terminals in leads.items() if name.rstrip("0123456789") == device.letter]
-        if not ohms:
-            raise ReportError(f"{cell.name}: no lead of device {device.letter}")
-        table[device.letter] = sum(ohms) / len(ohms) ** 2
-    return table
-
-
 # MAGIC'S NETLIST
 def magic_subcircuit(path, cell):
     """Magic's devices and capacitors of one cell, with its .subckt line checked against the cell's ports."""
@@ -147,9 +135,9 @@ def netlist(cell, magic_path, leads, gds_path):
     devices, capacitors = magic_subcircuit(magic_path, cell)
     places = unit_places(cell)
     check_devices(magic_path, cell, devices, places)
-    if set(leads) != {f"{device.letter}{number}" for device, number, _, _ in places}:
-        stray = sorted(set(leads) - {f"{d.letter}{n}" for d, n, _, _ in places})
-        lost = sorted({f"{d.letter}{n}" for d, n, _, _ in places} - set(leads))
+    drawn = {f"{device.letter}{number}" for device, number, _, _ in places}
+    if set(leads) != drawn:
+        stray, lost = sorted(set(leads) - drawn), sorted(drawn - set(leads))
         raise ReportError(f"{cell.name}: the lead table names units {', '.join(stray) or 'none'} that the pattern "
                           f"does not draw, and misses {', '.join(lost) or 'none'}")
 
