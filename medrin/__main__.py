@@ -10,9 +10,9 @@ from .cells.capacitor_array import CapacitorArray
 from .cells.configuration import ConfigurationError, layout_path, library_cells
 from .cells.mirror import Mirror
 from .cells.names import from_name, listed_cells
+from .cells.primitives import Cell
 from .cells.resistor_array import ResistorArray
 from .kit import KitError
-from .cells.primitives import Cell
 from .layout_checks import leads
 from .layout_checks.capacitor_matching import capacitor_table
 from .layout_checks.matching import matching_table
@@ -21,11 +21,16 @@ from .layout_checks.resistor_matching import resistor_table
 from .layout_checks.symmetry import report
 
 
-def symmetry_report(options):
+def chosen_cells(options):
+    """The cells named on the command line, each of which the configuration must list."""
     listed = library_cells(options.configuration)
     if missing := [name for name in options.cells if name not in listed]:
         raise ValueError(f"{', '.join(missing)} not listed in {options.configuration}")
-    cells = [from_name(name) for name in options.cells]
+    return [from_name(name) for name in options.cells]
+
+
+def symmetry_report(options):
+    cells = chosen_cells(options)
     text, faults = report(cells, options.extracted, layout_path(options.configuration))
     print(text, end="")
     for fault in faults:
@@ -34,10 +39,7 @@ def symmetry_report(options):
 
 
 def extract_netlists(options):
-    listed = library_cells(options.configuration)
-    if missing := [name for name in options.cells if name not in listed]:
-        raise ValueError(f"{', '.join(missing)} not listed in {options.configuration}")
-    cells = [from_name(name) for name in options.cells]
+    cells = chosen_cells(options)
     if stray := [cell.name for cell in cells if not isinstance(cell, Cell)]:
         raise ValueError(f"{', '.join(stray)}: medrin extract writes lead netlists of hbt_pair and hbt_quad "
                          "cells only")
@@ -48,10 +50,7 @@ def extract_netlists(options):
 
 
 def matching_report(options):
-    listed = library_cells(options.configuration)
-    if missing := [name for name in options.cells if name not in listed]:
-        raise ValueError(f"{', '.join(missing)} not listed in {options.configuration}")
-    cells = [from_name(name) for name in options.cells]
+    cells = chosen_cells(options)
     if stray := [cell.name for cell in cells if not isinstance(cell, (Mirror, ResistorArray, CapacitorArray))]:
         raise ValueError(f"{', '.join(stray)}: the matching table holds mos_mirror, rppd_array and cmim_array "
                          "cells only")

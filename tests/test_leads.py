@@ -37,7 +37,7 @@ def draw(cell, folder):
 
 def magic_text(cell):
     """Magic's form of the cell's netlist: its units and dummies as npn13g2 and one capacitor a net."""
-    places = leads.unit_places(cell)
+    places = layout.core_units(cell)
     total = (len(cell.rows) + 2 * cell.dummies) * (len(cell.rows[0]) + 2 * cell.dummies)
     lines = [f"* {cell.name}, extracted by Magic", f".subckt {cell.name} {' '.join(cell.ports)}"]
     lines += [f"X{n} VSS VSS VSS VSS npn13g2 nx=1" for n in range(total - len(places))]
@@ -62,7 +62,7 @@ def own_netlist(folder, cell, gds, table=None):
 def delete_via1(gds, cell, unit, role, count, out):
     """A copy of the GDS with count of the Via1 cuts over one unit terminal's Metal1 removed."""
     boxes = leads.terminal_boxes()
-    device, number, x, y = next(place for place in leads.unit_places(cell)
+    device, number, x, y = next(place for place in layout.core_units(cell)
                                 if f"{place[0].letter}{place[1]}" == unit)
     x0, y0, x1, y1 = boxes[role]
     drawing = db.Layout()

@@ -89,6 +89,20 @@ def core_origin(core_row, core_column, core_rows, dummies):
     return unit_origin(core_column + dummies, core_rows - 1 - core_row + dummies)
 
 
+def core_units(cell):
+    """(device, number, x, y) of every core unit along the pattern rows, numbered for each device."""
+    by_letter = {device.letter: device for device in cell.devices}
+    counts = {}
+    units = []
+    for core_row, row in enumerate(cell.rows):
+        for core_column, letter in enumerate(row):
+            if letter in by_letter:
+                counts[letter] = counts.get(letter, 0) + 1
+                x, y = core_origin(core_row, core_column, len(cell.rows), cell.dummies)
+                units.append((by_letter[letter], counts[letter], x, y))
+    return units
+
+
 def rectangle(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                              layer=layer[0], datatype=layer[1]))

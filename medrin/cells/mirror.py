@@ -187,18 +187,23 @@ def common_centroid(slots):
     return tuple(half + middle + half[::-1])
 
 
-def parse_pattern(pattern, slots):
-    letters = string.ascii_uppercase[:len(slots)]
+def branch_order(pattern, counts, piece, need):
+    """The branch of each letter of a one-row pattern, with every branch holding its count of pieces."""
+    letters = string.ascii_uppercase[:len(counts)]
     if not isinstance(pattern, str) or not pattern:
-        raise ValueError(f"pattern must be a string of branch letters {letters}, one a drain, not {pattern!r}")
+        raise ValueError(f"pattern must be a string of branch letters {letters}, one a {piece}, not {pattern!r}")
     if stray := sorted(set(pattern) - set(letters)):
         raise ValueError(f"pattern {pattern!r}: {''.join(stray)} names no branch of {letters}")
     order = tuple(letters.index(letter) for letter in pattern)
-    for n, count in enumerate(slots):
+    for n, count in enumerate(counts):
         if order.count(n) != count:
-            raise ValueError(f"pattern {pattern!r}: branch {letters[n]} has {order.count(n)} drains, not the "
-                             f"{count} that its units and fingers need")
+            raise ValueError(f"pattern {pattern!r}: branch {letters[n]} has {order.count(n)} {piece}s, not the "
+                             f"{count} {need}")
     return order
+
+
+def parse_pattern(pattern, slots):
+    return branch_order(pattern, slots, "drain", "that its units and fingers need")
 
 
 def mos_mirror(device, ratio, fingers, width=UNIT_WIDTH, length=UNIT_LENGTH, pattern=None):

@@ -1,9 +1,13 @@
 from .layout import UNIT_PARAMETERS
 
 
-def unit_line(device, number):
-    parameters = " ".join(f"{key}={value}" for key, value in UNIT_PARAMETERS.items())
-    return f"XQ{device.letter}{number} {device.collector} {device.base} {device.emitter} VSS npn13G2 {parameters}"
+PARAMETERS = " ".join(f"{key}={value}" for key, value in UNIT_PARAMETERS.items())
+
+
+def unit_line(device, number, nodes=None):
+    """One unit instance, on the device's nets or on the given collector, base and emitter nodes."""
+    collector, base, emitter = nodes or (device.collector, device.base, device.emitter)
+    return f"XQ{device.letter}{number} {collector} {base} {emitter} VSS npn13G2 {PARAMETERS}"
 
 
 def write(cell):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 
 from .. import kit
-from .mirror import common_centroid, is_whole, number_text, on_grid
+from .mirror import branch_order, common_centroid, is_whole, number_text, on_grid
 
 CONNECTIONS = ("series", "parallel")
 BRANCH_LETTERS = string.ascii_uppercase
@@ -181,16 +181,7 @@ def default_order(ratio):
 
 
 def parse_pattern(pattern, ratio):
-    letters = BRANCH_LETTERS[:len(ratio)]
-    if not isinstance(pattern, str) or not pattern:
-        raise ValueError(f"pattern must be a string of branch letters {letters}, one a segment, not {pattern!r}")
-    if stray := sorted(set(pattern) - set(letters)):
-        raise ValueError(f"pattern {pattern!r}: {''.join(stray)} names no branch of {letters}")
-    order = tuple(letters.index(letter) for letter in pattern)
-    for n, count in enumerate(ratio):
-        if order.count(n) != count:
-            raise ValueError(f"pattern {pattern!r}: branch {letters[n]} has {order.count(n)} segments, not the "
-                             f"{count} of its ratio")
+    order = branch_order(pattern, ratio, "segment", "of its ratio")
     if off := off_centre(order, len(ratio)):
         verb = "is" if len(off) == 1 else "are"
         raise ValueError(f"pattern {pattern!r} is not common-centroid: {listed(off)} {verb} off the centre of the row")

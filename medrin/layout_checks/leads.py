@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import kit
 from ..cells import layout
-from ..cells.layout import UNIT_PARAMETERS
+from ..cells.netlist import PARAMETERS, unit_line
 from .matching import magic_elements
 from .network import ReportError, solve
 from .resistance import Drawing, Stack, magic_values, route_network
@@ -14,7 +14,6 @@ from .resistance import Drawing, Stack, magic_values, route_network
 LEAD_STACK = Stack((kit.METAL1, kit.METAL2, kit.METAL3, kit.METAL4, kit.METAL5), kit.METAL4_PIN, kit.METAL4_LABEL,
                    kit.METAL4, kit.METAL1)
 ROLES = ("collector", "base", "emitter")
-MODEL = "npn13G2"
 MAGIC_MODEL = "npn13g2"
 COMMAND = "medrin extract"
 
@@ -36,21 +35,6 @@ def terminal_boxes():
         (x0, y0), (x1, y1) = under[0].bounding_box()
         boxes[role] = (x0, y0, x1, y1)
     return boxes
-
-
-def unit_places(cell):
-    """(device, number, x, y) of every core unit, numbered for each device along the pattern rows."""
-    by_letter = {device.letter: device for device in cell.devices}
-    counts = Counter()
-    places = []
-    for core_row, row in enumerate(cell.rows):
-        for core_column, letter in enumerate(row):
-            if letter not in by_letter:
-                continue
-            counts[letter] += 1
-            x, y = layout.core_origin(core_row, core_column, len(cell.rows), cell.dummies)
-            places.append((by_letter[letter], counts[letter], x, y))
-    return places
 
 
 # LEAD EXTRACTION
@@ -80,7 +64,7 @@ def unit_leads(gds_path, cell, tech=None):
     drawing = Drawing(gds_path, cell.name, LEAD_STACK)
     resist, contact = magic_values(tech)
     boxes = terminal_boxes()
-    places = unit_places(cell)
+    places = layout.core_units(cell)
     if not places:
         raise ReportError(f"{cell.name}: the pattern rows hold no unit")
     table = {f"{device.letter}{number}": {} for device, number, _, _ in places}
@@ -133,7 +117,7 @@ def netlist(cell, magic_path, leads, gds_path):
     """The cell with Magic's capacitors and one lead resistor from each unit terminal to its net. A unit
     terminal is the piece NET__n of its net, numbered along the units."""
     devices, capacitors = magic_subcircuit(magic_path, cell)
-    places = unit_places(cell)
+    places = layout.core_units(cell)
     check_devices(magic_path, cell, devices, places)
     drawn = {f"{device.letter}{number}" for device, number, _, _ in places}
     if set(leads) != drawn:
@@ -141,7 +125,6 @@ def netlist(cell, magic_path, leads, gds_path):
         raise ReportError(f"{cell.name}: the lead table names units {', '.join(stray) or 'none'} that the pattern "
                           f"does not draw, and misses {', '.join(lost) or 'none'}")
 
-    parameters = " ".join(f"{key}={value}" for key, value in UNIT_PARAMETERS.items())
     pieces = Counter()
     units, resistors = [], []
     for device, number, _, _ in places:
@@ -155,8 +138,8 @@ def netlist(cell, magic_path, leads, gds_path):
             node = f"{net}__{pieces[net]}"
             nodes.append(node)
             resistors.append(f"R{net}_{pieces[net]} {node} {net} {leads[name][role]:.6g}")
-        units.append(f"XQ{name} {' '.join(nodes)} VSS {MODEL} {parameters}")
-    dummies = [f"XD{number} VSS VSS VSS VSS {MODEL} {parameters}"
+        units.append(unit_line(device, number, nodes))
+    dummies = [f"XD{number} VSS VSS VSS VSS npn13G2 {PARAMETERS}"
                for number in range(1, sum(set(device) == {"VSS"} for device in devices) + 1)]
     wiring = [f"Cw{number} {a} {b} {value:.6g}" for number, (a, b, value) in enumerate(capacitors)]
 

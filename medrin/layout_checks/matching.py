@@ -8,7 +8,7 @@ import klayout.db as db
 from .. import kit
 from ..cells import mirror as mirrors
 from ..cells import mirror_layout
-from .network import ReportError, solve
+from .network import ReportError, solve, spice_number
 from .resistance import Drawing, Stack, magic_values, reached, route_network
 
 MIRROR_STACK = Stack((kit.METAL1, kit.METAL2, kit.METAL3), kit.METAL2_PIN, kit.METAL2_LABEL, kit.METAL2,
@@ -120,17 +120,6 @@ def mirror_routes(gds_path, mirror, tech=None):
 
 
 # SECOND METHOD
-SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    lowered = text.lower()
-    for suffix, scale in SUFFIXES.items():
-        if lowered.endswith(suffix):
-            return float(lowered[:-len(suffix)]) * scale
-    return float(lowered)
-
-
 def magic_elements(path, terminals, model=None):
     """Devices as their first `terminals` nodes, and resistors and capacitors as (a, b, value), of a flat netlist
     that Magic extracted. Where a model is given, every device must be one."""

@@ -206,14 +206,7 @@ class Drawing:
 
 def emitter_units(cell, net):
     """(letter, x, y) of every unit whose emitter is on net, origins in um."""
-    letters = {device.letter for device in cell.devices if device.emitter == net}
-    units = []
-    for core_row, row in enumerate(cell.rows):
-        for core_column, letter in enumerate(row):
-            if letter in letters:
-                x, y = layout.core_origin(core_row, core_column, len(cell.rows), cell.dummies)
-                units.append((letter, x, y))
-    return units
+    return [(device.letter, x, y) for device, _, x, y in layout.core_units(cell) if device.emitter == net]
 
 
 def emitter_geometry(drawing, cell, net):

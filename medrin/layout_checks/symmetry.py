@@ -9,7 +9,8 @@ from pathlib import Path
 
 from .. import kit
 from ..cells import layout
-from .network import ReportError, device_leads
+from .leads import ROLES
+from .network import ReportError, device_leads, spice_number
 from .resistance import emitter_leads, method_gap
 
 # The layout and route figures of an emitter lead must agree this closely
@@ -29,18 +30,9 @@ UNIT_AREA_SIGMA = 0.1
 BASE_V = 1.5
 COLLECTOR_V = 2.0
 SEEDS = range(1, 41)
-SPICE_VALUE = re.compile(r"^([-+0-9.eE]+)(meg|[fpnumkgt])?$", re.I)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 # WIRING CAPACITANCE
-def spice_number(text):
-    match = SPICE_VALUE.match(text)
-    if not match:
-        raise ValueError(text)
-    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
-
-
 def capacitors(text):
     """Every capacitor of an extracted netlist as (net, net, farads).
 
@@ -366,12 +358,12 @@ def netlist_leads(cell, text):
     if not resistors:
         raise ReportError("the netlist holds no lead resistors; it is not one that medrin extract wrote")
     by_letter = {device.letter: device for device in cell.devices}
-    sums = {letter: {"collector": [], "base": [], "emitter": []} for letter in by_letter}
+    sums = {letter: {role: [] for role in ROLES} for letter in by_letter}
     for number, letter, nodes in units:
         if letter not in by_letter:
             raise ReportError(f"line {number}: unit of device {letter}, which {cell.name} does not have")
         device = by_letter[letter]
-        for role, node in zip(("collector", "base", "emitter"), nodes):
+        for role, node in zip(ROLES, nodes):
             if node.split("__")[0] != getattr(device, role):
                 raise ReportError(f"line {number}: the {role} of a unit of {letter} is on {node}, not on a piece "
                                   f"of {getattr(device, role)}")
@@ -421,12 +413,12 @@ def units_a_net(cell):
 
 
 def unit_wiring(cell, totals, between):
-    """Wiring capacitance of each collector and emitter net, and between the two emitter nets, over the units
-    on one net, in farads."""
+    """The units on one collector or emitter net, and the wiring capacitance of each such net and between the
+    two emitter nets over that count, in farads."""
     count = units_a_net(cell)
     table = {group[role]: totals[group[role]] / count for role in ("collector", "emitter") for group in cell.groups}
     table[" to ".join(group["emitter"] for group in cell.groups)] = between / count
-    return table
+    return count, table
 
 
 # REPORT
@@ -482,8 +474,8 @@ def report(cells, extracted, layouts):
         figures = [totals[group[role]] for role in ("collector", "emitter") for group in cell.groups]
         figures += [between] + [effective[group["emitter"]] for group in cell.groups]
         tails.append(f"| {cell.name} | {' | '.join(f'{value * 1e15:.2f}' for value in figures)} |")
-        per_unit = unit_wiring(cell, totals, between)
-        units.append(f"| {cell.name} | {units_a_net(cell)} | "
+        count, per_unit = unit_wiring(cell, totals, between)
+        units.append(f"| {cell.name} | {count} | "
                      f"{' | '.join(f'{value * 1e15:.3f}' for value in per_unit.values())} |")
 
         collectors = sorted({device.collector for device in cell.devices})
