@@ -10,7 +10,7 @@ import pytest
 
 import medrin as m
 from medrin.analysis import corners, measure, response, sizing, study
-from medrin.cells import multiplier
+from medrin.cells import configuration, multiplier
 from medrin.__main__ import main
 
 from conftest import ROOT
@@ -35,18 +35,35 @@ def test_ports_follow_the_port_table(text):
     assert ".subckt synapse VDD VSS XP XN WP WN IBIAS IOUTP IOUTN" in text
 
 
+def subcircuit(text, name):
+    lines = text.splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {name} ")))
+    return lines[start + 1:lines.index(f".ends {name}", start)]
+
+
 def test_every_unit_is_its_own_instance(cell, text):
-    quad = [line for line in instances(text, "npn13G2") if re.match(r"XQ[ABCD]\d", line)]
+    quad = [line for line in subcircuit(text, "hbt_quad_nx88") if " npn13G2 " in line]
     assert len(quad) == 4 * cell["n_unit"] == 352
-    assert len([line for line in instances(text, "npn13G2") if line.startswith("XQW")]) == 2 * cell["n_w"]
+    assert len([line for line in subcircuit(text, "hbt_pair_nx8") if " npn13G2 " in line]) == 2 * cell["n_w"]
     assert not [line for line in text.splitlines() if re.search(r"\bm\s*=", line)]
 
 
-def test_quad_is_cross_coupled(text):
-    devices = {re.sub(r"\d+$", "", line.split()[0]): tuple(line.split()[1:4]) for line in instances(text, "npn13G2")}
-    assert devices["XQA"] == ("C1", "WP", "XP") and devices["XQB"] == ("C2", "WN", "XP")
-    assert devices["XQC"] == ("C1", "WN", "XN") and devices["XQD"] == ("C2", "WP", "XN")
-    assert devices["XQWP"] == ("VB1", "VB1", "WP") and devices["XQWN"] == ("VB1", "VB1", "WN")
+def test_primitives_take_the_synapse_nets(text):
+    body = subcircuit(text, "synapse")
+    assert "XQUAD C1 WP XP C2 WN XN VSS hbt_quad_nx88" in body
+    assert "XWPAIR VB1 VB1 WP VB1 VB1 WN VSS hbt_pair_nx8" in body
+    assert "XBIAS IBIAS VB1 REF NB VDD hv_pmos_mirror_r2_6_2_1_f2" in body
+    assert "XTAILS NB TP TN VSS hv_nmos_mirror_r5_1_1_f4_w2" in body
+    assert "XRREF REF RD VSS rppd_array_r2_w0p5_l46p25" in body
+    assert "XRZ ZP VSS ZN VSS VSS rppd_array_r2_2_w0p5_l37p5" in body
+    assert "XCC GP ZP GN ZN VSS cmim_array_r2_2_s11p5" in body
+
+
+def test_every_primitive_is_a_listed_cell(text):
+    listed = set(configuration.library_cells(ROOT / "signoff" / "synapse.toml"))
+    defined = {line.split()[1] for line in text.splitlines() if line.startswith(".subckt ")}
+    assert defined - {"synapse"} <= listed and "synapse" in listed
+    assert len(defined) == 8
 
 
 def test_no_ideal_element_in_the_block(text):
@@ -111,10 +128,17 @@ def test_bad_sizing_table_names_file_and_key(tmp_path, old, new, key):
         m.synapse(sizing=path)
 
 
-def test_smallest_unit_counts_are_built(tmp_path):
-    path = edited_sizing(tmp_path, r"^n_unit = \d+$", "n_unit = 1")
+def test_smallest_quad_is_built(tmp_path):
+    path = edited_sizing(tmp_path, r"^n_unit = \d+$", "n_unit = 2")
     text = multiplier.netlist(m.synapse(sizing=path))
-    assert len([line for line in text.splitlines() if line.startswith("XQA")]) == 1
+    assert "XQUAD C1 WP XP C2 WN XN VSS hbt_quad_nx2" in text
+    assert len([line for line in subcircuit(text, "hbt_quad_nx2") if line.startswith("XQA")]) == 2
+
+
+def test_quad_that_no_primitive_draws_is_refused(tmp_path):
+    path = edited_sizing(tmp_path, r"^n_unit = \d+$", "n_unit = 1")
+    with pytest.raises(ValueError, match="nx=1: the ABBA pattern needs an even nx"):
+        multiplier.netlist(m.synapse(sizing=path))
 
 
 def test_table_with_no_quad_is_refused_as_a_table(cell):

@@ -225,13 +225,17 @@ def test_mismatch_table_keeps_corners_apart(cell, monkeypatch):
     assert lines[3] == "| slow_hot_low | -39.00 | 1 | -59.50 | -41.00 | 1 of 2 |"
 
 
-def test_matched_switches_off_only_the_named_devices():
-    text = ".subckt s a b\nXQXP1 a a b 0 npn13G2 Nx=1\nXQA1 a b 0 0 npn13G2 Nx=1\nXMCP a b 0 0 sg13_hv_nmos w=1u\n.ends s\n"
-    lines = study.matched(text, ("XQX",)).splitlines()
-    assert lines[1].endswith(" mm_ok=0") and not lines[2].endswith(" mm_ok=0")
+def test_matched_switches_off_only_the_named_subcircuits():
+    text = (".subckt hbt_pair_nx2 a b\nXQA1 a a b 0 npn13G2 Nx=1\n.ends hbt_pair_nx2\n"
+            ".subckt hbt_quad_nx2 a b\nXQA1 a b 0 0 npn13G2 Nx=1\n.ends hbt_quad_nx2\n"
+            ".subckt s a b\nXQS1 a a b 0 npn13G2 Nx=1\nXMCP a b 0 0 sg13_hv_nmos w=1u\n.ends s\n")
+    lines = study.matched(text, ("hbt_quad",)).splitlines()
+    assert [n for n, line in enumerate(lines) if line.endswith(" mm_ok=0")] == [4]
+    lines = study.matched(text, ("hbt_pair",)).splitlines()
+    assert [n for n, line in enumerate(lines) if line.endswith(" mm_ok=0")] == [1]
     assert study.matched(text, ()) == text
-    with pytest.raises(study.StudyError, match="no npn13G2 instance starts with XMC"):
-        study.matched(text, ("XMC",))
+    with pytest.raises(study.StudyError, match="no npn13G2 unit in a subcircuit of hv_nmos_mirror"):
+        study.matched(text, ("hv_nmos_mirror",))
 
 
 @pytest.mark.parametrize("order", [[0, 1], [1, 0]])

@@ -99,17 +99,18 @@ RESISTOR_HEAD_AREA = 10.0
 # BIAS SIZES AS DRAWN
 BIAS_SIZES = {
     "i_fs": 2e-05, "supply": 3.3, "i_shunt": 1e-05, "i_ref": 1e-05, "n_shunt": 8,
-    "mirror": {"ibias_units": 2, "w": 4.0, "l": 2.0},
+    "mirror": {"ibias_units": 2, "fingers": 2, "w": 4.0, "l": 2.0},
     "reference": {"squares": 185, "segments": 2, "width": 0.5, "diode_units": 2},
     "cascode": {"kind": "regulated", "w": 20.0, "l": 0.45, "ng": 4},
-    "booster": {"i_bias": 5e-06, "i_tail": 1e-06, "bias_w": 10.0, "tail_l": 2.0, "input_w": 8.0, "input_l": 1.0,
-                "load_w": 2.0, "load_l": 1.0, "cc_side": 16.3, "rz_squares": 150, "rz_width": 0.5},
+    "booster": {"i_bias": 5e-06, "i_tail": 1e-06, "bias_w": 10.0, "tail_l": 2.0, "tail_fingers": 4, "input_w": 8.0,
+                "input_l": 1.0, "load_w": 2.0, "load_l": 1.0, "cc_units": 2, "cc_side": 11.5, "rz_squares": 150,
+                "rz_width": 0.5, "rz_segments": 2},
 }
 KEYS = ("i_fs", "supply", "i_w", "i_x", "i_shunt", "i_ref", "n_unit", "n_w", "n_shunt")
-TABLES = {"mirror": ("ibias_units", "w", "l"), "reference": ("squares", "segments", "width", "diode_units"),
+TABLES = {"mirror": ("ibias_units", "fingers", "w", "l"), "reference": ("squares", "segments", "width", "diode_units"),
           "cascode": ("kind", "w", "l", "ng"),
-          "booster": ("i_bias", "i_tail", "bias_w", "tail_l", "input_w", "input_l", "load_w", "load_l", "cc_side",
-                      "rz_squares", "rz_width")}
+          "booster": ("i_bias", "i_tail", "bias_w", "tail_l", "tail_fingers", "input_w", "input_l", "load_w",
+                      "load_l", "cc_units", "cc_side", "rz_squares", "rz_width", "rz_segments")}
 CASCODE_KINDS = ("regulated", "plain", "none")
 
 
@@ -270,12 +271,13 @@ def resistance(name, temperature):
 
 def device_geometry(sizing):
     booster, cascode, mirror = sizing["booster"], sizing["cascode"], sizing["mirror"]
-    tail_w = booster["bias_w"] * booster["i_tail"] / booster["i_bias"]
+    tail_units = round(booster["i_bias"] / booster["i_tail"])
+    tail_w = booster["bias_w"] / tail_units
     return {"cascode": (cascode["w"], cascode["l"], cascode["ng"]),
             "input": (booster["input_w"], booster["input_l"], 1),
-            "bias": (booster["bias_w"], booster["tail_l"], 1),
-            "tail": (tail_w, booster["tail_l"], 1),
-            "mirror": (mirror["w"], mirror["l"], 1),
+            "bias": (booster["bias_w"], booster["tail_l"], tail_units * booster["tail_fingers"]),
+            "tail": (tail_w, booster["tail_l"], booster["tail_fingers"]),
+            "mirror": (mirror["w"], mirror["l"], mirror["fingers"]),
             "load": (booster["load_w"], booster["load_l"], 1)}
 
 
@@ -309,7 +311,8 @@ def reference_resistance(sizing, temperature):
 
 
 def zero_resistance(sizing, temperature):
-    return measured_resistance("zero", (sizing["booster"]["rz_squares"], 1, sizing["booster"]["rz_width"]),
+    booster = sizing["booster"]
+    return measured_resistance("zero", (booster["rz_squares"], booster["rz_segments"], booster["rz_width"]),
                                temperature)
 
 
@@ -705,10 +708,11 @@ def small_signal(sizing, corner, kind=None, wiring=ALLOWED_WIRING):
     follower = mos_capacitances("input", process, temperature)
     load = mos_capacitances("load", process, temperature)
     tail_device = mos_capacitances("tail", process, temperature)
-    side = sizing["booster"]["cc_side"] * 1e-6
+    booster = sizing["booster"]
+    capacitor = booster["cc_units"] * cmim_capacitance(booster["cc_side"] * 1e-6)
     values.update(
         gm_f=gm_f, gmb_f=gmb_f, gm_i=gm_f, gmb_i=gmb_f, gm_l=gm_l,
-        C_gf=follower["gs"], C_cc=cmim_capacitance(side), R_z=zero_resistance(sizing, temperature),
+        C_gf=follower["gs"], C_cc=capacitor, R_z=zero_resistance(sizing, temperature),
         C_g=cascode["gb"] + cascode["gd"] + load["db"] + load["gd"] + follower["db"] + follower["gd"],
         C_d=2 * (load["gs"] + load["gb"]) + load["db"] + follower["db"] + follower["gd"],
         C_t=tail_device["db"] + 2 * follower["sb"] + follower["gs"])
@@ -863,13 +867,14 @@ def area(sizing, exact=True):
         + round(sizing["i_ref"] / unit) + round(sizing["booster"]["i_bias"] / unit)
     booster = sizing["booster"]
     plate = booster["cc_side"] + 2 * CAPACITOR_MARGIN
+    plates = 2 * booster["cc_units"]
     reference = sizing["reference"]
     blocks = {
         "quad": quad, "w pair": pair, "shunt": shunt, "reference diode": diode,
         "mirror": mirror_units * PMOS_UNIT_AREA,
-        "boosters": 2 * BOOSTER_AREA, "capacitors": 2 * plate ** 2,
+        "boosters": 2 * BOOSTER_AREA, "capacitors": plates * plate ** 2,
         "resistors": resistor_area(reference["squares"], reference["width"], reference["segments"])
-        + 2 * resistor_area(booster["rz_squares"], booster["rz_width"], 1),
+        + 2 * resistor_area(booster["rz_squares"], booster["rz_width"], booster["rz_segments"]),
     }
     blocks["total"] = sum(blocks.values())
     blocks["stretch"] = AREA_STRETCH

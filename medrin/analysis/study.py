@@ -165,8 +165,11 @@ def bandwidth(cell, corner, wiring=WIRING, x=0.0, w=1.0):
 NODES = ("VB1", "S1", "S2", "C1", "C2", "REF", "GP", "GN", "TP", "TN", "NB")
 PINS = ("XP", "XN", "WP", "WN", "IBIAS")
 QUAD = {letter: (collector, base, tail) for letter, collector, base, tail in multiplier.QUAD}
-SOURCES = {"MPV1": "pmos", "MPR1": "pmos", "MPN1": "pmos", "MTP": "nmos", "MTN": "nmos", "MOP": "pmos",
-           "MON": "pmos", "MCP": "nmos", "MCN": "nmos"}
+# Each current source by its unit or device under the synapse instance. The VB1, REF and booster bias
+# sources are the bias mirror's branches 2 to 4, the booster tails the nmos mirror's branches 2 and 3.
+SOURCES = {"MPV1": ("xbias.xm2_1", "pmos"), "MPR1": ("xbias.xm3_1", "pmos"), "MPN1": ("xbias.xm4_1", "pmos"),
+           "MTP": ("xtails.xm2_1", "nmos"), "MTN": ("xtails.xm3_1", "nmos"), "MOP": ("xmop", "pmos"),
+           "MON": ("xmon", "pmos"), "MCP": ("xmcp", "nmos"), "MCN": ("xmcn", "nmos")}
 
 
 def op_deck(cell, corner, x=0.0, w=0.0):
@@ -177,10 +180,10 @@ def op_deck(cell, corner, x=0.0, w=0.0):
         lines.append(f'echo "v_{pin.lower()} = $&v({pin.lower()})"')
     kind = cell["cascode"]["kind"]
     skipped = {"regulated": (), "plain": ("MT", "MO", "MPN"), "none": ("MT", "MO", "MPN", "MC")}[kind]
-    for name, kind in SOURCES.items():
+    for name, (path, kind) in SOURCES.items():
         if name.startswith(skipped):
             continue
-        device = f"@n.xdut.x{name.lower()}.nsg13_hv_{kind}"
+        device = f"@n.xdut.{path}.nsg13_hv_{kind}"
         lines += [f"let vds_{name.lower()} = abs({device}[vds])",
                   f"let vdss_{name.lower()} = {device}[vdss]",
                   f'echo "vds_{name.lower()} = $&vds_{name.lower()}"',
@@ -638,15 +641,25 @@ def thd_mismatch_table(cell, workers, seeds=range(1, 41), names=THD_MISMATCH_COR
 
 
 # The kit's npn13G2 draws its mismatch unless the instance sets mm_ok=0.
-MISMATCH_PARTS = {"every device": (), "w pair matched": ("XQW",), "quad matched": ("XQA", "XQB", "XQC", "XQD")}
+MISMATCH_PARTS = {"every device": (), "w pair matched": ("hbt_pair",), "quad matched": ("hbt_quad",)}
 
 
-def matched(netlist_text, prefixes):
-    """The netlist with mismatch switched off on the npn13G2 instances whose names start with a prefix."""
-    lines = [line + " mm_ok=0" if line.startswith(prefixes) and " npn13G2 " in line else line
-             for line in netlist_text.splitlines()]
-    if prefixes and lines == netlist_text.splitlines():
-        raise StudyError(f"no npn13G2 instance starts with {', '.join(prefixes)}")
+def matched(netlist_text, kinds):
+    """The netlist with mismatch switched off on the npn13G2 units of the subcircuits whose names start with one
+    of the primitive kinds given."""
+    lines, inside, changed = [], False, 0
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            inside = bool(kinds) and words[1].startswith(tuple(kinds))
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and " npn13G2 " in line:
+            line += " mm_ok=0"
+            changed += 1
+        lines.append(line)
+    if kinds and not changed:
+        raise StudyError(f"no npn13G2 unit in a subcircuit of {', '.join(kinds)}")
     return "\n".join(lines) + "\n"
 
 

@@ -4,8 +4,14 @@ import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
+from . import views
+from .capacitor_array import cmim_array
 from .layout import UNIT_PARAMETERS
+from .mirror import mos_mirror
+from .primitives import hbt_pair, hbt_quad
+from .resistor_array import rppd_array
 
 SIZING_FILE = Path(__file__).with_name("synapse_sizing.toml")
 PORTS = ("VDD", "VSS", "XP", "XN", "WP", "WN", "IBIAS", "IOUTP", "IOUTN")
@@ -51,8 +57,9 @@ def read_sizing(path=SIZING_FILE):
 # SIZING TABLE
 # The netlist reads these keys, by table. Counts are whole numbers of units or fingers, values positive
 # numbers. The booster table is read only for the regulated cascode.
-SIZING_COUNTS = {"": ("n_unit", "n_w", "n_shunt"), "mirror": ("ibias_units",),
-                 "reference": ("segments", "diode_units"), "cascode": ("ng",)}
+SIZING_COUNTS = {"": ("n_unit", "n_w", "n_shunt"), "mirror": ("ibias_units", "fingers"),
+                 "reference": ("segments", "diode_units"), "cascode": ("ng",),
+                 "booster": ("tail_fingers", "cc_units", "rz_segments")}
 SIZING_VALUES = {"": ("i_fs", "supply", "i_w", "i_x", "i_shunt", "i_ref"), "mirror": ("w", "l"),
                  "reference": ("squares", "width"), "cascode": ("w", "l"),
                  "booster": ("i_bias", "i_tail", "bias_w", "tail_l", "input_w", "input_l", "load_w", "load_l",
@@ -87,6 +94,8 @@ def check_sizing(table, source):
             if not is_number(value) or value <= 0:
                 raise ValueError(f"{source}: {name} must be a positive number, not {value!r}")
     for section, keys in SIZING_COUNTS.items():
+        if section == "booster" and kind != "regulated":
+            continue
         for key in keys:
             name, value = sizing_value(table, source, section, key)
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
@@ -100,9 +109,18 @@ def check_sizing(table, source):
     if kind == "regulated":
         branches["booster.i_bias"] = table["booster"]["i_bias"]
     for name, current in branches.items():
-        if current / unit < 0.5 or not math.isclose(current / unit, round(current / unit), rel_tol=1e-6):
+        if not whole_units(current, unit):
             raise ValueError(f"{source}: {name} = {current:g} A is not a whole number of mirror units of "
                              f"{unit:g} A")
+
+    # The booster tails are one unit each of the nmos mirror, whose diode takes the booster bias.
+    if kind == "regulated" and not whole_units(table["booster"]["i_bias"], table["booster"]["i_tail"]):
+        raise ValueError(f"{source}: booster.i_bias = {table['booster']['i_bias']:g} A is not a whole number of "
+                         f"booster tails of {table['booster']['i_tail']:g} A")
+
+
+def whole_units(current, unit):
+    return current / unit >= 0.5 and math.isclose(current / unit, round(current / unit), rel_tol=1e-6)
 
 
 def synapse(i_fs=20e-6, supply=3.3, sizing=None):
@@ -124,7 +142,75 @@ def synapse(i_fs=20e-6, supply=3.3, sizing=None):
     return Synapse("synapse", "synapse", i_fs, supply, table)
 
 
-# NETLIST
+# PRIMITIVES
+class Part(NamedTuple):
+    """One primitive of the synapse: its instance name, the cell its generator draws, and the synapse net on each
+    of the cell's ports."""
+    instance: str
+    cell: object
+    nets: tuple
+
+
+def bias_mirror(cell):
+    """The hv pmos mirror from IBIAS into VB1, the collector reference and, with boosters, the booster bias."""
+    s = cell.sizing
+    mirror = s["mirror"]
+    unit = I_BIAS / mirror["ibias_units"]
+    kind = s["cascode"]["kind"]
+    branches = [(mirror["ibias_units"], "IBIAS"), (round((2 * s["i_w"] + s["i_shunt"]) / unit), "VB1"),
+                (round(s["i_ref"] / unit), "VCG" if kind == "plain" else "REF")]
+    if kind == "regulated":
+        branches.append((round(s["booster"]["i_bias"] / unit), "NB"))
+    drawn = mos_mirror("sg13_hv_pmos", [units for units, _ in branches], mirror["fingers"], mirror["w"],
+                       mirror["l"])
+    return Part("XBIAS", drawn, tuple(net for _, net in branches) + ("VDD",))
+
+
+def tail_mirror(cell):
+    """The hv nmos mirror from the booster bias into the two booster tails, one unit each."""
+    booster = cell["booster"]
+    units = round(booster["i_bias"] / booster["i_tail"])
+    width = round(booster["bias_w"] / units, 6)
+    drawn = mos_mirror("sg13_hv_nmos", (units, 1, 1), booster["tail_fingers"], width, booster["tail_l"])
+    return Part("XTAILS", drawn, ("NB", "TP", "TN", "VSS"))
+
+
+def segment_length(squares, width, segments):
+    return round(squares * width / segments, 6)
+
+
+def parts(cell):
+    """Every primitive that the synapse places, in netlist order. With emitter degeneration, which no primitive
+    draws, the quad and the w pair are left to the unit lines."""
+    s = cell.sizing
+    reference = s["reference"]
+    found = [bias_mirror(cell)]
+    if not s.get("r_e", 0):
+        found += [Part("XQUAD", hbt_quad(nx=s["n_unit"]), ("C1", "WP", "XP", "C2", "WN", "XN", "VSS")),
+                  Part("XWPAIR", hbt_pair(nx=s["n_w"]), ("VB1", "VB1", "WP", "VB1", "VB1", "WN", "VSS"))]
+    length = segment_length(reference["squares"], reference["width"], reference["segments"])
+    found.append(Part("XRREF", rppd_array((reference["segments"],), reference["width"], length), ("REF", "RD", "VSS")))
+    if s["cascode"]["kind"] == "regulated":
+        booster = s["booster"]
+        segments = booster["rz_segments"]
+        length = segment_length(booster["rz_squares"], booster["rz_width"], segments)
+        found += [tail_mirror(cell),
+                  Part("XRZ", rppd_array((segments, segments), booster["rz_width"], length),
+                       ("ZP", "VSS", "ZN", "VSS", "VSS")),
+                  Part("XCC", cmim_array((booster["cc_units"], booster["cc_units"]), booster["cc_side"]),
+                       ("GP", "ZP", "GN", "ZN", "VSS"))]
+    return found
+
+
+def definitions(found):
+    """The subcircuit of each primitive, as its own generator writes it, once for each cell."""
+    written = {}
+    for part in found:
+        written.setdefault(part.cell.name, views.schematic(part.cell))
+    return list(written.values())
+
+
+# GLUE DEVICES
 def npn_units(prefix, collector, base, emitter, count):
     parameters = " ".join(f"{key}={value}" for key, value in UNIT_PARAMETERS.items())
     return [f"X{prefix}{n} {collector} {base} {emitter} VSS npn13G2 {parameters}" for n in range(1, count + 1)]
@@ -133,19 +219,6 @@ def npn_units(prefix, collector, base, emitter, count):
 def mos(name, drain, gate, source, body, device, width, length, fingers=1):
     line = f"X{name} {drain} {gate} {source} {body} {device} w={width:g}u l={length:g}u"
     return line + (f" ng={fingers}" if fingers != 1 else "")
-
-
-def mirror_units(prefix, drain, count, size):
-    return [mos(f"{prefix}{n}", drain, "IBIAS", "VDD", "VDD", "sg13_hv_pmos", size["w"], size["l"])
-            for n in range(1, count + 1)]
-
-
-def resistor_segments(prefix, start, end, squares, segments, width):
-    """An rppd resistor as equal straight segments in series, each with its own terminals."""
-    length = squares * width / segments
-    nodes = [start] + [f"{prefix}_{n}" for n in range(1, segments)] + [end]
-    return [f"XR{prefix}{n} {nodes[n - 1]} {nodes[n]} VSS rppd w={width:g}u l={length:g}u b=0"
-            for n in range(1, segments + 1)]
 
 
 @dataclass(frozen=True)
@@ -188,45 +261,38 @@ def wiring_capacitors(wiring, units):
 
 
 def netlist(cell, wiring=Wiring()):
-    """The schematic of the synapse, one instance for every unit. A Wiring adds capacitors for the sizing study
-    only; the signed-off netlist has none."""
+    """The schematic of the synapse: each primitive by its generator's subcircuit, and the devices that no
+    primitive draws as lines of their own, one instance for every npn13G2 unit. A Wiring adds capacitors for the
+    sizing study only; the signed-off netlist has none."""
     s = cell.sizing
-    mirror, booster, cascode, reference = s["mirror"], s["booster"], s["cascode"], s["reference"]
+    booster, cascode = s["booster"], s["cascode"]
     kind = cascode["kind"]
-    unit = I_BIAS / mirror["ibias_units"]
-    reference_drain = "VCG" if kind == "plain" else "REF"
+    found = parts(cell)
     lines = [f"* synapse: i_fs = {cell.i_fs * 1e6:g} uA at {cell.supply:g} V, written by medrin.cells.multiplier "
-             "from medrin/cells/synapse_sizing.toml",
-             f".subckt synapse {' '.join(PORTS)}"]
+             "from medrin/cells/synapse_sizing.toml and the primitives' generators", ""]
+    lines += definitions(found)
+    lines.append(f".subckt synapse {' '.join(PORTS)}")
 
-    # BIAS MIRROR
-    lines += mirror_units("MPB", "IBIAS", mirror["ibias_units"], mirror)
-    lines += mirror_units("MPV", "VB1", round((2 * s["i_w"] + s["i_shunt"]) / unit), mirror)
-    lines += mirror_units("MPR", reference_drain, round(s["i_ref"] / unit), mirror)
-    if kind == "regulated":
-        lines += mirror_units("MPN", "NB", round(booster["i_bias"] / unit), mirror)
+    # PRIMITIVES
+    lines += [f"{part.instance} {' '.join(part.nets)} {part.cell.name}" for part in found]
 
-    # VB1 SHUNT AND W PAIR
-    w_emitter = {"WP": "WP", "WN": "WN"}
-    degeneration = s.get("r_e", 0)
-    if degeneration:
-        w_emitter = {"WP": "WPE", "WN": "WNE"}
-        w_resistor = degeneration * s["i_x"] / 2 / s["i_w"]
-        lines += [f"RDWP WPE WP {w_resistor:g}", f"RDWN WNE WN {w_resistor:g}"]
+    # VB1 SHUNT
     lines += npn_units("QS1_", "VB1", "VB1", "S1", s["n_shunt"])
     lines += npn_units("QS2_", "S1", "S1", "S2", s["n_shunt"])
     lines += npn_units("QS3_", "S2", "S2", "VSS", s["n_shunt"])
-    lines += npn_units("QWP", "VB1", "VB1", w_emitter["WP"], s["n_w"])
-    lines += npn_units("QWN", "VB1", "VB1", w_emitter["WN"], s["n_w"])
 
-    # QUAD
-    n = s["n_unit"]
-    for letter, collector, base, tail in QUAD:
-        emitter = tail
-        if degeneration:
-            emitter = f"E{letter}"
+    # DEGENERATED CORE
+    # A study case only: each quad device and w-pair side gets its own emitter resistor, the pair's scaled to the
+    # same current-resistance product.
+    degeneration = s.get("r_e", 0)
+    if degeneration:
+        w_resistor = degeneration * s["i_x"] / 2 / s["i_w"]
+        lines += [f"RDWP WPE WP {w_resistor:g}", f"RDWN WNE WN {w_resistor:g}"]
+        lines += npn_units("QWP", "VB1", "VB1", "WPE", s["n_w"])
+        lines += npn_units("QWN", "VB1", "VB1", "WNE", s["n_w"])
+        for letter, collector, base, tail in QUAD:
             lines.append(f"RD{letter} E{letter} {tail} {degeneration:g}")
-        lines += npn_units(f"Q{letter}", collector, base, emitter, n)
+            lines += npn_units(f"Q{letter}", collector, base, f"E{letter}", s["n_unit"])
 
     # COLLECTOR REFERENCE
     if kind == "plain":
@@ -235,18 +301,13 @@ def netlist(cell, wiring=Wiring()):
         lines.append(mos("MR", "VCG", "VCG", "REF", "VSS", "sg13_hv_nmos", replica_w, cascode["l"], cascode["ng"]))
     # A diode under the resistor makes REF fall about 1 mV/K, which follows the collector window: its lower
     # edge sits highest when cold and the cascodes' VDS(sat) grows when hot.
-    lines += resistor_segments("REF", "REF", "RD", reference["squares"], reference["segments"], reference["width"])
-    lines += npn_units("QR", "RD", "RD", "VSS", reference["diode_units"])
+    lines += npn_units("QR", "RD", "RD", "VSS", s["reference"]["diode_units"])
 
     # BOOSTERS
     gates = {"P": "VCG", "N": "VCG"}
     if kind == "regulated":
-        lines.append(mos("MNB", "NB", "NB", "VSS", "VSS", "sg13_hv_nmos", booster["bias_w"], booster["tail_l"]))
-        tail_w = booster["bias_w"] * booster["i_tail"] / booster["i_bias"]
-        capacitor = booster["cc_side"]
         for side, collector in (("P", "C1"), ("N", "C2")):
             lines += [
-                mos(f"MT{side}", f"T{side}", "NB", "VSS", "VSS", "sg13_hv_nmos", tail_w, booster["tail_l"]),
                 mos(f"MI{side}", f"D{side}", "REF", f"T{side}", "VSS", "sg13_hv_nmos", booster["input_w"],
                     booster["input_l"]),
                 mos(f"MF{side}", f"G{side}", collector, f"T{side}", "VSS", "sg13_hv_nmos", booster["input_w"],
@@ -255,9 +316,7 @@ def netlist(cell, wiring=Wiring()):
                     booster["load_l"]),
                 mos(f"MO{side}", f"G{side}", f"D{side}", "VDD", "VDD", "sg13_hv_pmos", booster["load_w"],
                     booster["load_l"]),
-                f"XC{side} G{side} Z{side} cap_cmim w={capacitor:g}u l={capacitor:g}u",
             ]
-            lines += resistor_segments(f"Z{side}", f"Z{side}", "VSS", booster["rz_squares"], 1, booster["rz_width"])
             gates[side] = f"G{side}"
 
     # CASCODES
@@ -268,6 +327,6 @@ def netlist(cell, wiring=Wiring()):
             lines.append(mos(f"MC{side}", output, gates[side], collector, "VSS", "sg13_hv_nmos", cascode["w"],
                              cascode["l"], cascode["ng"]))
 
-    lines += wiring_capacitors(wiring, 2 * n)
+    lines += wiring_capacitors(wiring, 2 * s["n_unit"])
     lines += [".ends synapse", ""]
     return "\n".join(lines)
