@@ -203,6 +203,18 @@ def test_command_refuses_an_unknown_cell(tmp_path, capsys):
     assert "nokit_cell" in capsys.readouterr().err
 
 
+def test_degenerated_core_draws_the_primitives_mismatch(cell, kit_present):
+    # With 1 mOhm of degeneration the unit lines must draw each unit's area from the same place in the seed's
+    # sequence as the quad and pair subcircuits, or the degeneration table would compare different samples.
+    corner = corners.locked()["typ"]
+    degenerated = study.variant(cell, r_e=1e-3)
+    for seed in (1, 2):
+        plain = study.bench_run(multiplier.netlist(cell), "offset", corner, True, seed, False)
+        loaded = study.bench_run(multiplier.netlist(degenerated), "offset", corner, True, seed, False)
+        assert loaded["offset_pct_fs"] == pytest.approx(plain["offset_pct_fs"], rel=1e-4, abs=1e-5)
+    assert "hbt_quad_nx88" not in multiplier.netlist(degenerated)
+
+
 # REVIEW CASES ON THE SCHEMATIC
 def test_half_scale_output_is_five_microamperes(cell, kit_present):
     point = study.operating_point(cell, corners.locked()["typ"], 0.5, 0.5)

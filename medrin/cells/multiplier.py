@@ -9,6 +9,7 @@ from typing import NamedTuple
 from . import views
 from .capacitor_array import cmim_array
 from .layout import UNIT_PARAMETERS
+from .netlist import unit_line
 from .mirror import mos_mirror
 from .primitives import hbt_pair, hbt_quad
 from .resistor_array import rppd_array
@@ -180,14 +181,12 @@ def segment_length(squares, width, segments):
 
 
 def parts(cell):
-    """Every primitive that the synapse places, in netlist order. With emitter degeneration, which no primitive
-    draws, the quad and the w pair are left to the unit lines."""
+    """Every primitive that the synapse places, in netlist order."""
     s = cell.sizing
     reference = s["reference"]
-    found = [bias_mirror(cell)]
-    if not s.get("r_e", 0):
-        found += [Part("XQUAD", hbt_quad(nx=s["n_unit"]), ("C1", "WP", "XP", "C2", "WN", "XN", "VSS")),
-                  Part("XWPAIR", hbt_pair(nx=s["n_w"]), ("VB1", "VB1", "WP", "VB1", "VB1", "WN", "VSS"))]
+    found = [bias_mirror(cell),
+             Part("XQUAD", hbt_quad(nx=s["n_unit"]), ("C1", "WP", "XP", "C2", "WN", "XN", "VSS")),
+             Part("XWPAIR", hbt_pair(nx=s["n_w"]), ("VB1", "VB1", "WP", "VB1", "VB1", "WN", "VSS"))]
     length = segment_length(reference["squares"], reference["width"], reference["segments"])
     found.append(Part("XRREF", rppd_array((reference["segments"],), reference["width"], length), ("REF", "RD", "VSS")))
     if s["cascode"]["kind"] == "regulated":
@@ -200,6 +199,19 @@ def parts(cell):
                   Part("XCC", cmim_array((booster["cc_units"], booster["cc_units"]), booster["cc_side"]),
                        ("GP", "ZP", "GN", "ZN", "VSS"))]
     return found
+
+
+def degenerated(part, resistance):
+    """A quad or pair with its own resistor in each device's emitter, as unit lines in the order of its subcircuit,
+    so that each unit draws the same mismatch sample as in the primitive. No primitive draws it."""
+    nets = dict(zip(part.cell.ports, part.nets))
+    lines = []
+    for device in part.cell.devices:
+        emitter = f"{nets[device.emitter]}E{device.letter}"
+        lines.append(f"RD{part.instance}{device.letter} {emitter} {nets[device.emitter]} {resistance:g}")
+        nodes = (nets[device.collector], nets[device.base], emitter)
+        lines += [f"{part.instance}_{unit_line(device, number, nodes)[1:]}" for number in range(1, part.cell.nx + 1)]
+    return lines
 
 
 def definitions(found):
@@ -268,31 +280,27 @@ def netlist(cell, wiring=Wiring()):
     booster, cascode = s["booster"], s["cascode"]
     kind = cascode["kind"]
     found = parts(cell)
+
+    # A study case only: each quad device and w-pair side gets its own emitter resistor, the pair's scaled to the
+    # same current-resistance product.
+    degeneration = s.get("r_e", 0)
+    resistances = {"XQUAD": degeneration, "XWPAIR": degeneration * s["i_x"] / 2 / s["i_w"]} if degeneration else {}
     lines = [f"* synapse: i_fs = {cell.i_fs * 1e6:g} uA at {cell.supply:g} V, written by medrin.cells.multiplier "
              "from medrin/cells/synapse_sizing.toml and the primitives' generators", ""]
-    lines += definitions(found)
+    lines += definitions([part for part in found if part.instance not in resistances])
     lines.append(f".subckt synapse {' '.join(PORTS)}")
 
     # PRIMITIVES
-    lines += [f"{part.instance} {' '.join(part.nets)} {part.cell.name}" for part in found]
+    for part in found:
+        if part.instance in resistances:
+            lines += degenerated(part, resistances[part.instance])
+        else:
+            lines.append(f"{part.instance} {' '.join(part.nets)} {part.cell.name}")
 
     # VB1 SHUNT
     lines += npn_units("QS1_", "VB1", "VB1", "S1", s["n_shunt"])
     lines += npn_units("QS2_", "S1", "S1", "S2", s["n_shunt"])
     lines += npn_units("QS3_", "S2", "S2", "VSS", s["n_shunt"])
-
-    # DEGENERATED CORE
-    # A study case only: each quad device and w-pair side gets its own emitter resistor, the pair's scaled to the
-    # same current-resistance product.
-    degeneration = s.get("r_e", 0)
-    if degeneration:
-        w_resistor = degeneration * s["i_x"] / 2 / s["i_w"]
-        lines += [f"RDWP WPE WP {w_resistor:g}", f"RDWN WNE WN {w_resistor:g}"]
-        lines += npn_units("QWP", "VB1", "VB1", "WPE", s["n_w"])
-        lines += npn_units("QWN", "VB1", "VB1", "WNE", s["n_w"])
-        for letter, collector, base, tail in QUAD:
-            lines.append(f"RD{letter} E{letter} {tail} {degeneration:g}")
-            lines += npn_units(f"Q{letter}", collector, base, f"E{letter}", s["n_unit"])
 
     # COLLECTOR REFERENCE
     if kind == "plain":
