@@ -2,7 +2,7 @@ import pytest
 
 import medrin as m
 from medrin.cells import configuration, multiplier, views
-from medrin.cells.consistency import ConsistencyError, differences, flatten
+from medrin.analysis.consistency import ConsistencyError, differences, flatten
 from medrin.cells.names import from_name
 
 from conftest import ROOT

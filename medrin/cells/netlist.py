@@ -1,5 +1,6 @@
-from .layout import UNIT_PARAMETERS
+import re
 
+from .layout import UNIT_PARAMETERS
 
 PARAMETERS = " ".join(f"{key}={value}" for key, value in UNIT_PARAMETERS.items())
 
@@ -18,3 +19,16 @@ def write(cell):
     lines += [unit_line(device, number) for device, number in cell.units]
     lines += [f".ends {cell.name}", ""]
     return "\n".join(lines)
+
+
+# SPICE VALUES
+SPICE_VALUE = re.compile(r"^([-+0-9.eE]+)(meg|[fpnumkgt])?$", re.I)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix; ValueError for anything else."""
+    match = SPICE_VALUE.match(text)
+    if not match:
+        raise ValueError(text)
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)

@@ -8,7 +8,8 @@ import klayout.db as db
 from .. import kit
 from ..cells import mirror as mirrors
 from ..cells import mirror_layout
-from .network import ReportError, solve, spice_number
+from ..cells.netlist import spice_number
+from .network import ReportError, solve
 from .resistance import Drawing, Stack, magic_values, reached, route_network
 
 MIRROR_STACK = Stack((kit.METAL1, kit.METAL2, kit.METAL3), kit.METAL2_PIN, kit.METAL2_LABEL, kit.METAL2,

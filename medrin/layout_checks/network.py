@@ -1,21 +1,8 @@
-import re
-
 import numpy as np
-
-SPICE_VALUE = re.compile(r"^([-+0-9.eE]+)(meg|[fpnumkgt])?$", re.I)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class ReportError(RuntimeError):
     pass
-
-
-def spice_number(text):
-    """A SPICE value with its scale suffix; ValueError for anything else."""
-    match = SPICE_VALUE.match(text)
-    if not match:
-        raise ValueError(text)
-    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
 
 
 def solve(resistors, injections):

@@ -9,8 +9,9 @@ from pathlib import Path
 
 from .. import kit
 from ..cells import layout
+from ..cells.netlist import spice_number
 from .leads import ROLES
-from .network import ReportError, device_leads, spice_number
+from .network import ReportError, device_leads
 from .resistance import emitter_leads, method_gap
 
 # The layout and route figures of an emitter lead must agree this closely

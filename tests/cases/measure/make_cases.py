@@ -21,10 +21,14 @@ XQT1 c b e1 0 npn13G2 Nx=1 le=0.9u
 RE e1 0 10k
 .ends tail
 
+.subckt quad C1 B1 E1 B2 E2 VSS
+XQA1 C1 B1 E1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQB1 C1 B2
++ E2 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+.ends quad
+
 .subckt synapse VDD VSS XP XN WP WN IBIAS IOUTP IOUTN
-XQA1 C1 XP WP VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQB1 C1 XN
-+ WN VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQUAD C1 XP WP XN WN VSS quad
 RC VDD C1 20k
 XT1 VDD IBIAS tail
 * outputs from x = 10 v(XP,XN) and w = 10 v(WP,WN)

@@ -1,8 +1,8 @@
 import math
 from typing import NamedTuple
 
-from ..analysis.measure import GROUND, MeasureError, connection_words, subcircuits
-from ..layout_checks.network import spice_number
+from ..cells.netlist import spice_number
+from .measure import GROUND, MeasureError, connection_words, subcircuits
 
 # Kit devices whose w is the total over ng fingers
 MOS_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
