@@ -1,4 +1,5 @@
 import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
@@ -86,6 +87,31 @@ def test_kit_device_that_mirrors_do_not_draw_fails():
 def test_more_gates_than_the_pcell_draws_fails():
     with pytest.raises(ValueError, match="gates"):
         m.mos_mirror("sg13_hv_pmos", ratio=(25, 25), fingers=2)
+
+
+# The gate count must be refused before the slot order is built, which for 2**40 units would not end. The child
+# reports its own time and peak memory, and the run limit turns a hang into a failure.
+OVERSIZED = """
+import resource, time
+import medrin as m
+start, memory = time.perf_counter(), resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
+try:
+    m.mos_mirror("sg13_hv_pmos", ratio=(1, {units}), fingers=4)
+except ValueError as error:
+    print(error)
+print(time.perf_counter() - start, resource.getrusage(resource.RUSAGE_SELF).ru_maxrss - memory)
+"""
+
+
+@pytest.mark.parametrize("units", [2**40, 10**7])
+def test_oversized_ratio_is_refused_at_once(units):
+    result = subprocess.run([sys.executable, "-c", OVERSIZED.format(units=units)], capture_output=True, text=True,
+                            timeout=20)
+    assert result.returncode == 0, result.stderr
+    refusal, figures = result.stdout.splitlines()
+    seconds, kilobytes = (float(figure) for figure in figures.split())
+    assert f"needs {units * 4 + 6} gates" in refusal and "draws at most 100" in refusal
+    assert seconds < 1.0 and kilobytes < 50_000
 
 
 def test_pattern_with_wrong_counts_fails():

@@ -216,9 +216,12 @@ def mos_mirror(device, ratio, fingers, width=UNIT_WIDTH, length=UNIT_LENGTH, pat
     fingers = check_fingers(fingers)
     pcell = check_device(device)
     check_size(pcell, width, length, fingers)
+
+    # Every unit's fingers take a gate each, beside the two dummies. The count is refused before the slot order
+    # is built, since that order holds one entry a drain.
+    check_gates(pcell, sum(ratio) * fingers + 2)
     slots = [units * fingers // 2 for units in ratio]
     order = common_centroid(slots) if pattern is None else parse_pattern(pattern, slots)
-    check_gates(pcell, 2 * len(order) + 2)
     name = mirror_name(device, ratio, fingers, width, length, pattern)
     return Mirror(name, device, pcell, ratio, fingers, float(width), float(length), order)
 
