@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -112,6 +113,23 @@ def test_oversized_ratio_is_refused_at_once(units):
     seconds, kilobytes = (float(figure) for figure in figures.split())
     assert f"needs {units * 4 + 6} gates" in refusal and "draws at most 100" in refusal
     assert seconds < 1.0 and kilobytes < 50_000
+
+
+@pytest.mark.parametrize("size, fault", [({"width": 4.000000001}, "width 4.000000001 um makes no plain cell name"),
+                                         ({"width": 4.0000001}, "width 4.0000001 um over 4 fingers"),
+                                         ({"width": 1e23}, "width 1e+23 um makes no plain cell name"),
+                                         ({"length": 2.000000001}, "length 2.000000001 um makes no plain cell name")])
+def test_size_without_a_plain_name_is_refused(size, fault):
+    with pytest.raises(ValueError, match=re.escape(fault)):
+        m.mos_mirror("sg13_hv_pmos", ratio=(1, 1), fingers=4, **size)
+
+
+@pytest.mark.parametrize("size, name", [({"width": 0.3 * 4}, "hv_pmos_mirror_r1_1_f4_w1p2"),
+                                        ({"width": 1e6}, "hv_pmos_mirror_r1_1_f4_w1000000"),
+                                        ({"length": 1234.565}, "hv_pmos_mirror_r1_1_f4_l1234p565")])
+def test_size_on_the_grid_gives_a_plain_name(size, name):
+    cell = m.mos_mirror("sg13_hv_pmos", ratio=(1, 1), fingers=4, **size)
+    assert cell.name == name and from_name(name).name == name
 
 
 def test_pattern_with_wrong_counts_fails():

@@ -17,6 +17,10 @@ UNIT_LENGTH = 2.0
 NARROW_FINGER = 0.3
 NARROW_GRID = 0.01
 
+# Cell names give sizes to the nm, and a double keeps 15 significant digits, so a longer name would not read back
+# as the size it names.
+NAME_DIGITS = 15
+
 
 @dataclass(frozen=True)
 class Mirror:
@@ -70,7 +74,8 @@ def on_grid(value, grid):
 
 
 def number_text(value):
-    return f"{value:g}".replace(".", "p")
+    """A size in um to the nm, with p for the point, such as 0p45 or 1234p565."""
+    return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
 
 
 def mirror_name(device, ratio, fingers, width, length, pattern):
@@ -128,12 +133,25 @@ def check_size(pcell, width, length, fingers):
                          f"kit's minimum of {minimum_width:g} um")
     if not on_grid(finger, kit.GRID) or (finger < NARROW_FINGER and not on_grid(finger, NARROW_GRID)):
         grid = NARROW_GRID if finger < NARROW_FINGER else kit.GRID
-        raise ValueError(f"width {width:g} um over {fingers} fingers gives a finger of {finger:g} um, which is "
-                         f"not on the {grid * 1000:g} nm grid")
+        raise ValueError(f"width {width:.10g} um over {fingers} fingers gives a finger of {finger:.10g} um, which "
+                         f"is not on the {grid * 1000:g} nm grid")
     if length < minimum_length - 1e-9:
         raise ValueError(f"length {length:g} um is under the kit's minimum of {minimum_length:g} um")
     if not on_grid(length, kit.GRID):
-        raise ValueError(f"length {length:g} um is not on the {kit.GRID * 1000:g} nm grid")
+        raise ValueError(f"length {length:.10g} um is not on the {kit.GRID * 1000:g} nm grid")
+
+
+def check_name_sizes(width, length):
+    """Refuse a width or length that the cell name cannot spell as a plain number of um."""
+    for name, value in (("width", width), ("length", length)):
+        text = number_text(value)
+        digits = len(text.replace("p", "").lstrip("0"))
+        if digits > NAME_DIGITS:
+            raise ValueError(f"{name} {value:g} um makes no plain cell name, since to the nm it has {digits} "
+                             f"digits and a name holds at most {NAME_DIGITS}")
+        if not math.isclose(float(text.replace("p", ".")), value, rel_tol=1e-12, abs_tol=0):
+            raise ValueError(f"{name} {value!r} um makes no plain cell name, since the name gives it to the nm "
+                             f"as {text}; give the {name} to the nm")
 
 
 def kit_length(table, key):
@@ -216,6 +234,7 @@ def mos_mirror(device, ratio, fingers, width=UNIT_WIDTH, length=UNIT_LENGTH, pat
     fingers = check_fingers(fingers)
     pcell = check_device(device)
     check_size(pcell, width, length, fingers)
+    check_name_sizes(width, length)
 
     # Every unit's fingers take a gate each, beside the two dummies. The count is refused before the slot order
     # is built, since that order holds one entry a drain.
