@@ -80,6 +80,17 @@ def test_offset_without_its_raw_file_fails(tmp_path, locked, monkeypatch):
         check.run_job("", locked["typ"], check.Job("offset", "typ", 11))
 
 
+# FAILED RUNS
+def test_failed_run_shows_the_ngspice_error_line(built, tmp_path, capsys, kit_present):
+    text = (built / "synapse.spice").read_text().replace("sg13_hv_pmos", "sg13_nokit_pmos", 1)
+    (tmp_path / "synapse.spice").write_text(text)
+    assert main(["check", str(tmp_path), "--mc", "2", "--workers", "2", "--signoff", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "4 of 4 runs failed" in error
+    assert "offset at typ: ngspice exited with 1: Error: unknown subckt: " in error and "sg13_nokit_pmos" in error
+    assert "no simulations run" not in error
+
+
 # SIGNOFF FIGURES
 def write_report(folder, name="synapse", values="row,where,value,unit,netlist\n"):
     (folder / "spec").mkdir(parents=True)

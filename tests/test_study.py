@@ -3,6 +3,7 @@ import pytest
 
 import medrin as m
 from medrin.analysis import corners, sizing, study
+from medrin.cells import multiplier
 
 from conftest import ROOT
 
@@ -78,6 +79,36 @@ def test_timed_bench_with_failing_post_fails(kit_present):
     # A netlist with no synapse leaves the thd bench's instance unresolved, so ngspice stops and writes no raw file.
     with pytest.raises(study.StudyError, match="thd_typ"):
         study.timed_bench(".subckt other a b\nR1 a b 1k\n.ends other\n", "thd", corners.locked()["typ"])
+
+
+def test_timed_bench_shows_the_ngspice_error_line(cell, kit_present):
+    text = multiplier.netlist(cell).replace("sg13_hv_pmos", "sg13_nokit_pmos", 1)
+    with pytest.raises(study.StudyError, match="thd_typ: ngspice exited with 1: Error: unknown subckt: .*nokit"):
+        study.timed_bench(text, "thd", corners.locked()["typ"])
+
+
+# A cut netlist at typ, as ngspice 45 reports it, with the last line saying less than the first error line.
+CUT_OUTPUT = """
+Note: No compatibility mode selected!
+
+Error: Mismatch of .subckt ... .ends statements!
+    in file run.sp
+    This will cause subsequent errors.
+
+Check line .subckt synapse vdd vss xp xn wp wn ibias ioutp ioutn
+
+ERROR: fatal error in ngspice, exit(1)
+"""
+
+
+@pytest.mark.parametrize("output, line", [
+    (CUT_OUTPUT, "Error: Mismatch of .subckt ... .ends statements!"),
+    ("Warning: cannot load psp103.osdi\nError: osdi library psp103.osdi not found\n",
+     "Error: osdi library psp103.osdi not found"),
+    ("Circuit: rc\nDoing analysis at TEMP = 27\n", "Doing analysis at TEMP = 27"),
+    ("", "no output")])
+def test_failure_line_is_the_first_error_line(output, line):
+    assert study.failure_line(output) == line
 
 
 def test_missing_bandwidth_fails(cell, monkeypatch, kit_present):

@@ -50,8 +50,7 @@ def ngspice_run(netlist_text, bench, corner, mismatch=False, seed=1):
     code, output = study.ngspice(folder, f"{bench}_{corner['name']}")
     if code:
         shutil.rmtree(folder, ignore_errors=True)
-        last = output.strip().splitlines()[-1:] or ["no output"]
-        raise CheckError(f"{bench} at {corner['name']}: ngspice exited with {code}: {last[0]}")
+        raise CheckError(f"{bench} at {corner['name']}: ngspice exited with {code}: {study.failure_line(output)}")
     return folder
 
 

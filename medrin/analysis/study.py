@@ -77,16 +77,30 @@ def ngspice(folder, name):
     return result.returncode, result.stdout + result.stderr
 
 
+# ngspice names the cause on a line of its own, such as "Error: unknown subckt: ..." or "ERROR: fatal error", and
+# then often more lines of consequences, so the first such line is the one to show.
+ERROR_LINE = re.compile(r"\s*(error\b|.*\berror:|.*simulation\(s\) aborted|.*could not find)", re.I)
+
+
+def error_lines(output):
+    """ngspice's error lines, leaving out those about the kit's OSDI models."""
+    return [line.strip() for line in output.splitlines() if ERROR_LINE.match(line) and "osdi" not in line.lower()]
+
+
+def failure_line(output):
+    """The line of ngspice's output that says why it failed: its first error line, else its last line."""
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    errors = error_lines(output) or [line for line in lines if ERROR_LINE.match(line)]
+    return (errors or lines[-1:] or ["no output"])[0]
+
+
 def run(deck, name):
     """Run one deck in its own folder and return the figures it printed."""
     folder = make_run_folder(name, {"run.sp": deck})
     try:
         code, output = ngspice(folder, name)
-        errors = [line for line in output.splitlines()
-                  if re.match(r"\s*(Error|.*simulation\(s\) aborted|.*could not find)", line, re.I)
-                  and "osdi" not in line.lower()]
-        if code or errors:
-            raise StudyError(f"{name}: ngspice failed: {(errors or output.splitlines()[-3:])[0]}")
+        if code or error_lines(output):
+            raise StudyError(f"{name}: ngspice failed: {failure_line(output)}")
         figures = {}
         for line in output.splitlines():
             if match := FIGURE.match(line):
@@ -258,11 +272,16 @@ def post_script(bench, folder):
 def bench_run(netlist_text, bench, corner, mismatch=False, seed=1, post=True):
     """Run benches/BENCH.sp on a synapse netlist in its own folder, as signoff would at one corner, then either
     its post script, giving (exit code, output, error text), or medrin.analysis.measure's figures from the raw files."""
+    name = f"{bench}_{corner['name']}"
     folder = bench_folder(netlist_text, bench, corner, mismatch, seed)
     try:
-        ngspice(folder, f"{bench}_{corner['name']}")
+        code, output = ngspice(folder, name)
+        failed = f"{name}: ngspice exited with {code}: {failure_line(output)}" if code else ""
         if post:
-            return post_script(bench, folder)
+            post_code, post_output, post_error = post_script(bench, folder)
+            return post_code, post_output, (failed + "\n" if failed else "") + post_error
+        if failed:
+            raise StudyError(failed)
         return raw_figures(bench, folder)
     finally:
         shutil.rmtree(folder, ignore_errors=True)
@@ -277,7 +296,7 @@ def timed_bench(netlist_text, bench, corner, edit=None):
         code, output = ngspice(folder, name)
         seconds = time.perf_counter() - start
         if code:
-            raise StudyError(f"{name}: ngspice exited with {code}: {output.splitlines()[-1:]}")
+            raise StudyError(f"{name}: ngspice exited with {code}: {failure_line(output)}")
         code, output, error = post_script(bench, folder)
         if code:
             raise StudyError(f"{name}: the post script failed: {error.strip()}")
@@ -407,7 +426,7 @@ def sink_case(cell, corner):
     try:
         code, output = ngspice(folder, name)
         if code:
-            raise StudyError(f"{name}: ngspice stopped with code {code}: {' '.join(output.splitlines()[-3:])}")
+            raise StudyError(f"{name}: ngspice stopped with code {code}: {failure_line(output)}")
 
         figures = raw_figures("dc", folder)
         try:
@@ -688,7 +707,7 @@ def resistor_noise():
     try:
         code, output = ngspice(folder, "noise_resistor")
         if code:
-            raise StudyError(f"noise_resistor: ngspice exited with {code}")
+            raise StudyError(f"noise_resistor: ngspice exited with {code}: {failure_line(output)}")
         _, sweep = measure.read_raw(folder / "noise_x0_w0.raw")
         low, high = spectrum.NOISE_BAND
         return spectrum.output_noise(sweep), spectrum.thermal_noise(RESISTOR, corner["temp"], high - low)
