@@ -91,6 +91,14 @@ def test_failed_run_shows_the_ngspice_error_line(built, tmp_path, capsys, kit_pr
     assert "no simulations run" not in error
 
 
+def test_netlist_that_is_not_utf8_names_its_file(tmp_path, capsys):
+    netlist = tmp_path / "synapse.spice"
+    netlist.write_bytes(".subckt synapse VDD VSS\n* Größe\n.ends synapse\n".encode("latin-1"))
+    assert main(["check", str(tmp_path), "--mc", "2", "--signoff", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert f"medrin: the built netlist {netlist} is not UTF-8 text: invalid start byte at byte 28" in error
+
+
 # SIGNOFF FIGURES
 def write_report(folder, name="synapse", values="row,where,value,unit,netlist\n"):
     (folder / "spec").mkdir(parents=True)

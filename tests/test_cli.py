@@ -145,3 +145,10 @@ def test_bad_cell_tables_fail(tmp_path, table):
     configuration.write_text(f'{table}[library]\ncells = ["a", "b"]\nlayout = "cells/{{cell}}.gds"\n')
     with pytest.raises(cli.ConfigurationError, match=r"\[\[cell\]\]"):
         cell_layouts(configuration)
+
+
+def test_extracted_netlist_that_is_not_utf8_names_its_file(quad_configuration, tmp_path, capsys):
+    netlist = tmp_path / "hbt_quad_nx2.spice"
+    netlist.write_bytes(".subckt hbt_quad_nx2 C1 C2 B1 B2 E1 E2 VSS\n* Größe\n.ends\n".encode("latin-1"))
+    assert main(["symmetry", str(quad_configuration), str(tmp_path), "hbt_quad_nx2"]) == 1
+    assert f"medrin: the extracted netlist {netlist} is not UTF-8 text" in capsys.readouterr().err

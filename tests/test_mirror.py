@@ -277,6 +277,13 @@ def test_garbled_magic_netlist_fails(tmp_path):
         matching.magic_netlist(netlist)
 
 
+def test_magic_netlist_that_is_not_utf8_names_its_file(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_bytes(".subckt cell D1 D2 VDD\n* Größe\nX0 D1 D1 VDD VDD sg13_hv_pmos w=1u l=2u\n".encode("latin-1"))
+    with pytest.raises(ReportError, match=re.escape(f"the extracted netlist {netlist} is not UTF-8 text")):
+        matching.magic_netlist(netlist)
+
+
 def test_missing_magic_netlist_fails(tmp_path):
     with pytest.raises(ReportError, match="cannot read the extracted netlist"):
         matching.magic_netlist(tmp_path / "none.spice")

@@ -111,6 +111,13 @@ def test_failure_line_is_the_first_error_line(output, line):
     assert study.failure_line(output) == line
 
 
+def test_gain_netlist_that_is_not_utf8_names_its_file(tmp_path):
+    netlist = tmp_path / "synapse.spice"
+    netlist.write_bytes(".subckt synapse VDD VSS\n* Größe\n.ends synapse\n".encode("latin-1"))
+    with pytest.raises(study.StudyError, match=f"the built netlist {netlist} is not UTF-8 text"):
+        study.gain_check(netlist)
+
+
 def test_missing_bandwidth_fails(cell, monkeypatch, kit_present):
     monkeypatch.setattr(study, "run", lambda deck, name: {"peaking_db": 0.1})
     with pytest.raises(study.StudyError, match="no -3 dB point"):

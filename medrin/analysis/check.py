@@ -174,6 +174,16 @@ def table(names, results, samples, seed, theirs):
 
 
 # COMMAND
+def netlist_text(netlist):
+    try:
+        return netlist.read_text()
+    except OSError as error:
+        raise CheckError(f"cannot read the built netlist {netlist}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise CheckError(f"the built netlist {netlist} is not UTF-8 text: {error.reason} at byte "
+                         f"{error.start}") from None
+
+
 def check(folder, corners_text, samples, seed, workers, signoff=SIGNOFF, output=None, progress=None):
     """Run the project's own checks on a built synapse; 0 when every run gave its figures and the tanh model agrees
     at typ."""
@@ -190,7 +200,7 @@ def check(folder, corners_text, samples, seed, workers, signoff=SIGNOFF, output=
     names = corner_names(corners_text, locked)
     theirs = signoff_figures(Path(signoff))
 
-    results = run_all(netlist.read_text(), locked, names, samples, seed, workers, progress)
+    results = run_all(netlist_text(netlist), locked, names, samples, seed, workers, progress)
     print(table(names, results, samples, seed, theirs), file=output)
     print(f"\nOffset over seeds {seed} to {seed + samples - 1}. Nonlinearity is the dc bench's plane fit; the tanh "
           "model must agree with it within the allowance at typ.", file=output)

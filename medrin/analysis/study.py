@@ -786,6 +786,9 @@ def gain_check(netlist):
         text = netlist.read_text()
     except OSError as error:
         raise StudyError(f"cannot read the built netlist {netlist}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise StudyError(f"the built netlist {netlist} is not UTF-8 text: {error.reason} at byte "
+                         f"{error.start}") from None
     code, output, error = bench_run(text, "dc", corners.locked()["typ"])
     print(output + error, end="")
     return code

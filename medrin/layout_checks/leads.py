@@ -8,7 +8,7 @@ from .. import kit
 from ..cells import layout
 from ..cells.netlist import PARAMETERS, unit_line
 from .matching import magic_elements
-from .network import ReportError, solve
+from .network import ReportError, extracted_text, solve
 from .resistance import Drawing, Stack, magic_values, route_network
 
 LEAD_STACK = Stack((kit.METAL1, kit.METAL2, kit.METAL3, kit.METAL4, kit.METAL5), kit.METAL4_PIN, kit.METAL4_LABEL,
@@ -83,7 +83,7 @@ def magic_subcircuit(path, cell):
     """Magic's devices and capacitors of one cell, with its .subckt line checked against the cell's ports."""
     path = Path(path)
     devices, resistors, capacitors = magic_elements(path, 4, MAGIC_MODEL)
-    heads = [line.split() for line in path.read_text().splitlines() if line.lower().startswith(".subckt")]
+    heads = [line.split() for line in extracted_text(path).splitlines() if line.lower().startswith(".subckt")]
     if len(heads) != 1:
         raise ReportError(f"{path}: {len(heads)} .subckt lines, not one")
     if heads[0][1:] != [cell.name, *cell.ports]:

@@ -8,7 +8,7 @@ import klayout.db as db
 from .. import kit
 from ..cells import mirror as mirrors
 from ..cells import mirror_layout
-from .network import ReportError, solve, spice_number
+from .network import ReportError, extracted_text, solve, spice_number
 from .resistance import Drawing, Stack, magic_values, reached, route_network
 
 MIRROR_STACK = Stack((kit.METAL1, kit.METAL2, kit.METAL3), kit.METAL2_PIN, kit.METAL2_LABEL, kit.METAL2,
@@ -124,10 +124,7 @@ def magic_elements(path, terminals, model=None):
     """Devices as their first `terminals` nodes, and resistors and capacitors as (a, b, value), of a flat netlist
     that Magic extracted. Where a model is given, every device must be one."""
     devices, resistors, capacitors = [], [], []
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise ReportError(f"cannot read the extracted netlist {path}: {error.strerror}") from None
+    lines = extracted_text(path).splitlines()
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words or words[0].startswith(("*", ".")):

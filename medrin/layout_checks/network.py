@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -8,6 +9,17 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 
 class ReportError(RuntimeError):
     pass
+
+
+def extracted_text(path):
+    """The text of an extracted netlist, or ReportError naming the file when it cannot be read as UTF-8 text."""
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ReportError(f"cannot read the extracted netlist {path}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise ReportError(f"the extracted netlist {path} is not UTF-8 text: {error.reason} at byte "
+                          f"{error.start}") from None
 
 
 def spice_number(text):

@@ -10,7 +10,7 @@ from pathlib import Path
 from .. import kit
 from ..cells import layout
 from .leads import ROLES
-from .network import ReportError, device_leads, spice_number
+from .network import ReportError, device_leads, extracted_text, spice_number
 from .resistance import emitter_leads, method_gap
 
 # The layout and route figures of an emitter lead must agree this closely
@@ -459,7 +459,7 @@ def report(cells, extracted, layouts):
         netlist = Path(extracted) / f"{cell.name}.spice"
         if not netlist.is_file():
             raise ReportError(f"no extracted netlist {netlist}")
-        text = netlist.read_text()
+        text = extracted_text(netlist)
         table = base_coupling(cell, text)
         for device in cell.devices:
             row = table[device.letter]
