@@ -5,8 +5,6 @@ import pytest
 from medrin.analysis import check, corners, gilbert, study
 from medrin.__main__ import main
 
-from conftest import ROOT
-
 
 @pytest.fixture
 def locked():
@@ -53,6 +51,14 @@ def test_seed_that_is_not_a_number_fails(built, capsys):
         main(["check", str(built), "--seed", "eleven"])
     assert stop.value.code != 0
     assert "--seed: invalid int value: 'eleven'" in capsys.readouterr().err
+
+
+def test_missing_signoff_folder_is_refused(built, tmp_path, capsys):
+    missing = tmp_path / "nokit_signoff"
+    assert main(["check", str(built), "--mc", "2", "--signoff", str(missing)]) == 1
+    error = capsys.readouterr().err
+    assert f"medrin: the signoff folder {missing} given by --signoff does not exist" in error
+    assert "[1/" not in error
 
 
 def test_a_single_sample_is_refused(built, capsys):
@@ -131,9 +137,9 @@ def test_garbled_signoff_value_fails(tmp_path):
 
 
 # ONE CORNER
-def test_check_at_typ_prints_its_table(built, capsys, kit_present):
+def test_check_at_typ_prints_its_table(built, tmp_path, capsys, kit_present):
     assert main(["check", str(built), "--corners", "typ", "--mc", "2", "--seed", "11", "--workers", "4",
-                 "--signoff", str(ROOT / "nokit_signoff")]) == 0
+                 "--signoff", str(tmp_path)]) == 0
     captured = capsys.readouterr()
     row = next(line for line in captured.out.splitlines() if line.startswith("| typ |"))
     cells = [cell.strip() for cell in row.strip("|").split("|")]

@@ -184,9 +184,9 @@ def netlist_text(netlist):
                          f"{error.start}") from None
 
 
-def check(folder, corners_text, samples, seed, workers, signoff=SIGNOFF, output=None, progress=None):
+def check(folder, corners_text, samples, seed, workers, signoff=None, output=None, progress=None):
     """Run the project's own checks on a built synapse; 0 when every run gave its figures and the tanh model agrees
-    at typ."""
+    at typ. A signoff folder that is given must exist, while the default one may be missing."""
     output, progress = output or sys.stdout, progress or sys.stderr
     netlist = Path(folder) / "synapse.spice"
     if not netlist.is_file():
@@ -198,7 +198,10 @@ def check(folder, corners_text, samples, seed, workers, signoff=SIGNOFF, output=
         raise CheckError(f"workers must be at least 1, not {workers}")
     locked = corners.locked()
     names = corner_names(corners_text, locked)
-    theirs = signoff_figures(Path(signoff))
+    if signoff is not None and not Path(signoff).is_dir():
+        raise CheckError(f"the signoff folder {signoff} given by --signoff does not exist or is not a folder")
+    signoff = Path(signoff or SIGNOFF)
+    theirs = signoff_figures(signoff)
 
     results = run_all(netlist_text(netlist), locked, names, samples, seed, workers, progress)
     print(table(names, results, samples, seed, theirs), file=output)
