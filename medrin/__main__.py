@@ -1,10 +1,11 @@
 import argparse
 import os
+import signal
 import sys
 import warnings
 from pathlib import Path
 
-from .analysis.check import SIGNOFF, CheckError, check
+from .analysis.check import SIGNOFF, CheckError, Stopped, check
 from .cells.build import BuildError, build
 from .cells.capacitor_array import CapacitorArray
 from .cells.configuration import ConfigurationError, layout_path, library_cells
@@ -126,6 +127,9 @@ def main(arguments=None):
             return extract_netlists(options)
         else:
             return symmetry_report(options)
+    except Stopped as stop:
+        print(f"medrin: {stop}", file=sys.stderr)
+        return 128 + stop.number
     except (KitError, BuildError, ReportError, CheckError, ValueError, KeyError, OSError) as error:
         print(f"medrin: {error}", file=sys.stderr)
         return 1
@@ -133,7 +137,11 @@ def main(arguments=None):
 
 
 def entry():
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except KeyboardInterrupt:
+        print("medrin: stopped by SIGINT", file=sys.stderr)
+        sys.exit(128 + signal.SIGINT)
 
 
 if __name__ == "__main__":

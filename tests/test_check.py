@@ -1,4 +1,10 @@
 import json
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
 
 import pytest
 
@@ -146,3 +152,76 @@ def test_check_at_typ_prints_its_table(built, tmp_path, capsys, kit_present):
     assert float(cells[1]) < 0.05 and float(cells[2]) < 0.05 and float(cells[5]) < -80
     assert "Offset over seeds 11 to 12" in captured.out and "No signoff report" in captured.out
     assert "[4/4]" in captured.err
+
+
+# STOPPING
+# The fake ngspice notes its own pid and its worker's, then sleeps far past any bound of these tests.
+FAKE_NGSPICE = """#!/bin/sh
+echo "$$ $PPID" > "$MEDRIN_FAKE_RUNS/$$.part" && mv "$MEDRIN_FAKE_RUNS/$$.part" "$MEDRIN_FAKE_RUNS/$$"
+exec sleep 600
+"""
+BOUND = 10
+
+
+def running(pid):
+    """True while a process lives and is not yet a zombie."""
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+    except FileNotFoundError:
+        return False
+    return stat.rsplit(")", 1)[1].split()[0] not in ("Z", "X")
+
+
+def fake_runs(folder):
+    return [int(pid) for name in os.listdir(folder) if name.isdigit()
+            for pid in (folder / name).read_text().split()]
+
+
+@pytest.mark.parametrize("number, code", [(signal.SIGINT, 130), (signal.SIGTERM, 143)])
+def test_stopped_check_ends_its_workers_and_run_folders(built, tmp_path, number, code):
+    tools, runs, scratch, signoff = (tmp_path / name for name in ("tools", "runs", "scratch", "signoff"))
+    for folder in (tools, runs, scratch, signoff):
+        folder.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(0o755)
+    environment = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}", TMPDIR=str(scratch),
+                       MEDRIN_FAKE_RUNS=str(runs))
+    command = [sys.executable, "-m", "medrin", "check", str(built), "--mc", "2", "--workers", "2",
+               "--signoff", str(signoff)]
+    process = subprocess.Popen(command, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    try:
+        # Python and the kit tables load first, so the two runs get a longer bound than the stop.
+        deadline = time.monotonic() + 6 * BOUND
+        while len(os.listdir(runs)) < 2 or any(name.endswith(".part") for name in os.listdir(runs)):
+            assert process.poll() is None, process.communicate()
+            assert time.monotonic() < deadline, "the check started no two ngspice runs"
+            time.sleep(0.05)
+        assert list(scratch.iterdir())
+
+        # SIGINT goes to the check's process group, as Ctrl-C on a terminal sends it, and SIGTERM to the check.
+        if number == signal.SIGINT:
+            os.killpg(process.pid, number)
+        else:
+            process.send_signal(number)
+        start = time.monotonic()
+        output, error = process.communicate(timeout=BOUND)
+        seconds = time.monotonic() - start
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        for pid in fake_runs(runs):
+            if running(pid):
+                os.kill(pid, signal.SIGKILL)
+
+    assert process.returncode == code and seconds < BOUND
+    assert error.splitlines() == [f"medrin: check stopped by {signal.Signals(number).name}; its workers are ended "
+                                  "and their run folders removed"]
+    assert output == ""
+    deadline = time.monotonic() + BOUND
+    while (left := [pid for pid in fake_runs(runs) if running(pid)]) and time.monotonic() < deadline:
+        time.sleep(0.05)
+    assert len(fake_runs(runs)) == 4 and left == []
+    assert list(scratch.iterdir()) == []

@@ -152,3 +152,14 @@ def test_extracted_netlist_that_is_not_utf8_names_its_file(quad_configuration, t
     netlist.write_bytes(".subckt hbt_quad_nx2 C1 C2 B1 B2 E1 E2 VSS\n* Größe\n.ends\n".encode("latin-1"))
     assert main(["symmetry", str(quad_configuration), str(tmp_path), "hbt_quad_nx2"]) == 1
     assert f"medrin: the extracted netlist {netlist} is not UTF-8 text" in capsys.readouterr().err
+
+
+def test_interrupt_outside_a_check_exits_130(monkeypatch, capsys):
+    def interrupted():
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(cli, "main", interrupted)
+    with pytest.raises(SystemExit) as stop:
+        cli.entry()
+    assert stop.value.code == 130
+    assert capsys.readouterr().err == "medrin: stopped by SIGINT\n"

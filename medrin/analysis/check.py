@@ -1,8 +1,14 @@
 import concurrent.futures
+import contextlib
 import csv
 import json
+import multiprocessing
+import os
 import shutil
+import signal
 import sys
+import tempfile
+import threading
 from pathlib import Path
 from typing import NamedTuple
 
@@ -98,24 +104,98 @@ def run_job(netlist_text, corner, job):
         raise CheckError(f"{job.kind} at {job.corner}: {error}") from None
 
 
+# STOPPING
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+
+# The pool is polled rather than waited on, so that a stop signal is acted on within this many seconds.
+POLL_SECONDS = 0.2
+
+
+class Stopped(Exception):
+    def __init__(self, number):
+        self.number = number
+        super().__init__(f"check stopped by {signal.Signals(number).name}; its workers are ended and their run "
+                         "folders removed")
+
+
+@contextlib.contextmanager
+def stop_signals():
+    """The stop signals caught while the block runs, in the order they came."""
+    caught = []
+    if threading.current_thread() is not threading.main_thread():
+        yield caught
+        return
+    def note(number, frame):
+        caught.append(number)
+
+    previous = {number: signal.signal(number, note) for number in STOP_SIGNALS}
+    try:
+        yield caught
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
+def start_worker(scratch):
+    """Give a worker a process group of its own and put its run folders in the check's scratch folder.
+
+    A Ctrl-C on the terminal then reaches only the check, and killing the group also kills the ngspice run
+    and post script that the worker waits on.
+    """
+    os.setpgid(0, 0)
+    for number in STOP_SIGNALS:
+        signal.signal(number, signal.SIG_DFL)
+    os.environ["TMPDIR"] = scratch
+    tempfile.tempdir = scratch
+
+
+def end_workers(pool, others):
+    """Kill the process group of every child that the pool started, then let the pool reap them."""
+    for process in set(multiprocessing.active_children()) - others:
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            # A worker that has not yet made its own group has started no run either.
+            process.kill()
+    pool.shutdown(wait=True, cancel_futures=True)
+
+
+# JOBS
 def run_all(netlist_text, table, names, samples, seed, workers, progress=None):
-    """Every job's result by job, with a progress line on the terminal as each ends."""
+    """Every job's result by job, with a progress line on the terminal as each ends. SIGINT and SIGTERM end the
+    workers, remove the run folders and raise Stopped."""
     jobs = [Job(kind, name, 0) for name in names for kind in ("tanh", "thd")]
     jobs += [Job("offset", name, seed + index) for name in names for index in range(samples)]
     progress = progress or sys.stderr
     results, failures = {}, []
-    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
-        futures = {pool.submit(run_job, netlist_text, table[job.corner], job): job for job in jobs}
-        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
-            job = futures[future]
-            try:
-                results[job] = future.result()
-                state = "done"
-            except CheckError as error:
-                failures.append(str(error))
-                state = "failed"
-            sample = f" seed {job.seed}" if job.kind == "offset" else ""
-            print(f"[{done}/{len(jobs)}] {job.kind} {job.corner}{sample} {state}", file=progress, flush=True)
+    with stop_signals() as caught, tempfile.TemporaryDirectory(prefix="medrin_check_",
+                                                                ignore_cleanup_errors=True) as scratch:
+        others = set(multiprocessing.active_children())
+        pool = concurrent.futures.ProcessPoolExecutor(workers, initializer=start_worker, initargs=(scratch,))
+        try:
+            futures = {pool.submit(run_job, netlist_text, table[job.corner], job): job for job in jobs}
+            pending = set(futures)
+            while pending and not caught:
+                finished, pending = concurrent.futures.wait(pending, POLL_SECONDS,
+                                                            concurrent.futures.FIRST_COMPLETED)
+                for future in finished:
+                    job = futures[future]
+                    try:
+                        results[job] = future.result()
+                        state = "done"
+                    except CheckError as error:
+                        failures.append(str(error))
+                        state = "failed"
+                    sample = f" seed {job.seed}" if job.kind == "offset" else ""
+                    print(f"[{len(results) + len(failures)}/{len(jobs)}] {job.kind} {job.corner}{sample} {state}",
+                          file=progress, flush=True)
+        except BaseException:
+            end_workers(pool, others)
+            raise
+        if caught:
+            end_workers(pool, others)
+            raise Stopped(caught[0])
+        pool.shutdown()
     if failures:
         raise CheckError(f"{len(failures)} of {len(jobs)} runs failed:\n  " + "\n  ".join(sorted(failures)))
     return results
