@@ -103,7 +103,8 @@ def main(arguments=None):
     checks.add_argument("--corners", default="typ", help="locked corner names, or fast and slow, comma-separated")
     checks.add_argument("--mc", type=int, default=40, metavar="N", help="offset mismatch samples")
     checks.add_argument("--seed", type=int, default=1, help="first mismatch seed")
-    checks.add_argument("--workers", type=int, default=min(8, os.cpu_count() or 1))
+    checks.add_argument("--workers", type=int, default=min(8, os.cpu_count() or 1),
+                        help="runs at a time, each in a worker process of its own (default the CPU count, at most 8)")
     checks.add_argument("--signoff", type=Path, help=f"signoff's run folder for its figures (default {SIGNOFF}, "
                         "where a missing folder shows none)")
     options = parser.parse_args(arguments)

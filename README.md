@@ -52,22 +52,40 @@ core. Two earlier runs of `make test` on a clone of dd7be69, before the arrays a
 and 8 min 30 s with `JOBS=2`. `JOBS` sets the cores of `signoff run` and defaults to what `nproc` gives, for example
 `make test JOBS=4`.
 
-KLayout draws each kit PCell once, and we keep its GDS in build/pcells, or in the folder that `MEDRIN_PCELL_CACHE`
-names. An entry's name holds a hash of the kit's PCell library and of our drawing script, so a changed kit is drawn
-afresh. The folder may be removed at any time.
+KLayout draws each kit PCell once, and we keep its GDS in the PCell cache. The cache is build/pcells under the
+working folder, the folder where the command runs, unless `MEDRIN_PCELL_CACHE` names another. A relative name in
+`MEDRIN_PCELL_CACHE` is also taken from the working folder, and an empty one counts as unset. A command run from
+another folder therefore draws the PCells again into that folder's build/pcells. The tests set `MEDRIN_PCELL_CACHE`
+to the project's build/pcells. An entry's name holds a hash of the kit's PCell library and of our drawing script, so
+a changed kit is drawn afresh. The folder may be removed at any time.
 
 After `. .venv/bin/activate` the `medrin` command is on PATH, for example `medrin build synapse build/synapse`.
 
 ```sh
-medrin check build/synapse --corners typ,fast,slow --mc 40 --seed 11
+medrin check build/synapse --corners typ,fast,slow --mc 40 --seed 11 --workers 4
 ```
 
 runs the project's own checks on the built synapse, each on one ngspice thread: the tanh-product model of the dc
 sweep against its plane fit, the THD of the second record at each corner (`fast` and `slow` stand for their four
 locked corners), and the offset over 40 mismatch samples from seed 11. It prints one table, with signoff's figures
 beside its own when `build/signoff/synapse/report.json` exists. It judges no limit of the specification. It exits
-non-zero when a run fails, a figure is missing, or the tanh model and the plane fit disagree at typ by more than
-0.05 % FS or 20 % of the figure.
+with 1 when a run fails, a figure is missing, or the tanh model and the plane fit disagree at typ by more than
+0.05 % FS or 20 % of the figure. A failed run shows ngspice's first error line.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--corners` | typ | locked corner names and the groups `fast` and `slow`, comma-separated |
+| `--mc` | 40 | offset mismatch samples at each corner, at least 2 |
+| `--seed` | 1 | first mismatch seed |
+| `--workers` | the machine's CPU count, at most 8 | runs at a time, each in a worker process of its own |
+| `--signoff` | build/signoff/synapse | signoff's run folder for its figures |
+
+A corner takes one dc run, one THD run and `--mc` offset runs, so more workers than runs gain nothing. A `--signoff`
+folder that is given must exist. The default one may be missing, and then the table shows only our own figures.
+
+Ctrl-C (SIGINT) or SIGTERM stops the check within a second. It kills every worker with its ngspice run, removes the
+scratch folder medrin_check_* in the temp folder that holds all run folders, prints one line on stderr and exits with
+130 or 143.
 
 `python -m medrin.analysis.sizing` rewrites medrin/cells/synapse_sizing.toml from the sympy analysis, prints its figures per
 corner and the route allowance that the synapse layout must keep on the quad's collector and tail nets.
