@@ -1,10 +1,11 @@
 import argparse
 import os
+import signal
 import sys
 import warnings
 from pathlib import Path
 
-from .analysis.check import SIGNOFF, CheckError, check
+from .analysis.check import SIGNOFF, CheckError, Stopped, check
 from .cells.build import BuildError, build
 from .cells.capacitor_array import CapacitorArray
 from .cells.configuration import ConfigurationError, layout_path, library_cells
@@ -102,8 +103,10 @@ def main(arguments=None):
     checks.add_argument("--corners", default="typ", help="locked corner names, or fast and slow, comma-separated")
     checks.add_argument("--mc", type=int, default=40, metavar="N", help="offset mismatch samples")
     checks.add_argument("--seed", type=int, default=1, help="first mismatch seed")
-    checks.add_argument("--workers", type=int, default=min(8, os.cpu_count() or 1))
-    checks.add_argument("--signoff", type=Path, default=SIGNOFF, help="signoff's run folder for its figures")
+    checks.add_argument("--workers", type=int, default=min(8, os.cpu_count() or 1),
+                        help="runs at a time, each in a worker process of its own (default the CPU count, at most 8)")
+    checks.add_argument("--signoff", type=Path, help=f"signoff's run folder for its figures (default {SIGNOFF}, "
+                        "where a missing folder shows none)")
     options = parser.parse_args(arguments)
 
     try:
@@ -125,6 +128,9 @@ def main(arguments=None):
             return extract_netlists(options)
         else:
             return symmetry_report(options)
+    except Stopped as stop:
+        print(f"medrin: {stop}", file=sys.stderr)
+        return 128 + stop.number
     except (KitError, BuildError, ReportError, CheckError, ValueError, KeyError, OSError) as error:
         print(f"medrin: {error}", file=sys.stderr)
         return 1
@@ -132,7 +138,11 @@ def main(arguments=None):
 
 
 def entry():
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except KeyboardInterrupt:
+        print("medrin: stopped by SIGINT", file=sys.stderr)
+        sys.exit(128 + signal.SIGINT)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
+import re
 import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
@@ -86,6 +88,48 @@ def test_kit_device_that_mirrors_do_not_draw_fails():
 def test_more_gates_than_the_pcell_draws_fails():
     with pytest.raises(ValueError, match="gates"):
         m.mos_mirror("sg13_hv_pmos", ratio=(25, 25), fingers=2)
+
+
+# The gate count must be refused before the slot order is built, which for 2**40 units would not end. The child
+# reports its own time and peak memory, and the run limit turns a hang into a failure.
+OVERSIZED = """
+import resource, time
+import medrin as m
+start, memory = time.perf_counter(), resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
+try:
+    m.mos_mirror("sg13_hv_pmos", ratio=(1, {units}), fingers=4)
+except ValueError as error:
+    print(error)
+print(time.perf_counter() - start, resource.getrusage(resource.RUSAGE_SELF).ru_maxrss - memory)
+"""
+
+
+@pytest.mark.parametrize("units", [2**40, 10**7])
+def test_oversized_ratio_is_refused_at_once(units):
+    result = subprocess.run([sys.executable, "-c", OVERSIZED.format(units=units)], capture_output=True, text=True,
+                            timeout=20)
+    assert result.returncode == 0, result.stderr
+    refusal, figures = result.stdout.splitlines()
+    seconds, kilobytes = (float(figure) for figure in figures.split())
+    assert f"needs {units * 4 + 6} gates" in refusal and "draws at most 100" in refusal
+    assert seconds < 1.0 and kilobytes < 50_000
+
+
+@pytest.mark.parametrize("size, fault", [({"width": 4.000000001}, "width 4.000000001 um makes no plain cell name"),
+                                         ({"width": 4.0000001}, "width 4.0000001 um over 4 fingers"),
+                                         ({"width": 1e23}, "width 1e+23 um makes no plain cell name"),
+                                         ({"length": 2.000000001}, "length 2.000000001 um makes no plain cell name")])
+def test_size_without_a_plain_name_is_refused(size, fault):
+    with pytest.raises(ValueError, match=re.escape(fault)):
+        m.mos_mirror("sg13_hv_pmos", ratio=(1, 1), fingers=4, **size)
+
+
+@pytest.mark.parametrize("size, name", [({"width": 0.3 * 4}, "hv_pmos_mirror_r1_1_f4_w1p2"),
+                                        ({"width": 1e6}, "hv_pmos_mirror_r1_1_f4_w1000000"),
+                                        ({"length": 1234.565}, "hv_pmos_mirror_r1_1_f4_l1234p565")])
+def test_size_on_the_grid_gives_a_plain_name(size, name):
+    cell = m.mos_mirror("sg13_hv_pmos", ratio=(1, 1), fingers=4, **size)
+    assert cell.name == name and from_name(name).name == name
 
 
 def test_pattern_with_wrong_counts_fails():
@@ -230,6 +274,13 @@ def test_garbled_magic_netlist_fails(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt cell D1 D2 VDD\nX0 D1 D1 VDD VDD sg13_hv_pmos w=1u l=2u\nR0 D1 D1__a one\n")
     with pytest.raises(ReportError, match="cannot read"):
+        matching.magic_netlist(netlist)
+
+
+def test_magic_netlist_that_is_not_utf8_names_its_file(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_bytes(".subckt cell D1 D2 VDD\n* Größe\nX0 D1 D1 VDD VDD sg13_hv_pmos w=1u l=2u\n".encode("latin-1"))
+    with pytest.raises(ReportError, match=re.escape(f"the extracted netlist {netlist} is not UTF-8 text")):
         matching.magic_netlist(netlist)
 
 

@@ -1,8 +1,21 @@
+from pathlib import Path
+
 import numpy as np
 
 
 class ReportError(RuntimeError):
     pass
+
+
+def extracted_text(path):
+    """The text of an extracted netlist, or ReportError naming the file when it cannot be read as UTF-8 text."""
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ReportError(f"cannot read the extracted netlist {path}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise ReportError(f"the extracted netlist {path} is not UTF-8 text: {error.reason} at byte "
+                          f"{error.start}") from None
 
 
 def solve(resistors, injections):

@@ -11,7 +11,7 @@ from .. import kit
 from ..cells import layout
 from ..cells.netlist import spice_number
 from .leads import ROLES
-from .network import ReportError, device_leads
+from .network import ReportError, device_leads, extracted_text
 from .resistance import emitter_leads, method_gap
 
 # The layout and route figures of an emitter lead must agree this closely
@@ -460,7 +460,7 @@ def report(cells, extracted, layouts):
         netlist = Path(extracted) / f"{cell.name}.spice"
         if not netlist.is_file():
             raise ReportError(f"no extracted netlist {netlist}")
-        text = netlist.read_text()
+        text = extracted_text(netlist)
         table = base_coupling(cell, text)
         for device in cell.devices:
             row = table[device.letter]
