@@ -94,7 +94,7 @@ def test_offset_without_its_raw_file_fails(tmp_path, locked, monkeypatch):
 
 # FAILED RUNS
 def test_failed_run_shows_the_ngspice_error_line(built, tmp_path, capsys, kit_present):
-    text = (built / "synapse.spice").read_text().replace("sg13_hv_pmos", "sg13_nokit_pmos", 1)
+    text = (built / "synapse.spice").read_text().replace(" sg13_hv_pmos w=", " sg13_nokit_pmos w=", 1)
     (tmp_path / "synapse.spice").write_text(text)
     assert main(["check", str(tmp_path), "--mc", "2", "--workers", "2", "--signoff", str(tmp_path)]) == 1
     error = capsys.readouterr().err

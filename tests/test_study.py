@@ -82,7 +82,7 @@ def test_timed_bench_with_failing_post_fails(kit_present):
 
 
 def test_timed_bench_shows_the_ngspice_error_line(cell, kit_present):
-    text = multiplier.netlist(cell).replace("sg13_hv_pmos", "sg13_nokit_pmos", 1)
+    text = multiplier.netlist(cell).replace(" sg13_hv_pmos w=", " sg13_nokit_pmos w=", 1)
     with pytest.raises(study.StudyError, match="thd_typ: ngspice exited with 1: Error: unknown subckt: .*nokit"):
         study.timed_bench(text, "thd", corners.locked()["typ"])
 
