@@ -16,3 +16,12 @@ def locked(limits=LIMITS):
     if not found:
         raise CornerError(f"{limits} has no [[corner]] entries")
     return found
+
+
+def row_bound(name, bound, limits=LIMITS):
+    """A bound, min or max, of a [[spec]] row of the locked specification."""
+    table = read_table(limits, "spec rows", CornerError)
+    rows = [row for row in table.get("spec", []) if row.get("name") == name]
+    if len(rows) != 1 or bound not in rows[0]:
+        raise CornerError(f"{limits} has no single [[spec]] row {name} with a {bound}")
+    return rows[0][bound]
