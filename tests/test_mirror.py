@@ -193,6 +193,23 @@ def test_drain_route_against_hand_figure(tmp_path):
     assert figure == pytest.approx(hand_drain_route(cell), rel=0.05)
 
 
+def test_source_drops_at_the_synapse_currents(tmp_path):
+    cell = m.mos_mirror("sg13_hv_pmos", ratio=(2, 6, 2, 1), fingers=2)
+    gds, _ = m.build(cell, tmp_path)
+    currents = [10e-6, 30e-6, 10e-6, 5e-6]
+    routes = matching.mirror_routes(gds, cell)
+    # Every unit carries 5 uA, so every finger draws the same and each drop is the route times the current.
+    expected = [source * current for (_, source), current in zip(routes, currents)]
+    assert matching.source_drops(gds, cell, currents) == pytest.approx(expected, rel=1e-9)
+
+
+def test_source_drops_need_a_current_a_branch(tmp_path):
+    cell = m.mos_mirror("sg13_hv_pmos", ratio=(1, 1), fingers=2)
+    gds, _ = m.build(cell, tmp_path)
+    with pytest.raises(ReportError, match="2 positive branch currents"):
+        matching.source_drops(gds, cell, [10e-6])
+
+
 def test_magic_values_hold_the_hand_figures():
     resist, contact = magic_values()
     assert (resist["allm1"], resist["allm2"], contact["via1"], contact["alldiffcont"]) == (

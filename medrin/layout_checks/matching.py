@@ -14,7 +14,7 @@ from .resistance import Drawing, Stack, magic_values, reached, route_network
 MIRROR_STACK = Stack((kit.METAL1, kit.METAL2, kit.METAL3), kit.METAL2_PIN, kit.METAL2_LABEL, kit.METAL2,
                      kit.METAL1)
 
-# The figures are ratios of drop to current, so any finger current gives them.
+# The route figures are ratios of drop to current, so any finger current gives them.
 FINGER_CURRENT = 1e-6
 DIFFUSION_CONTACT = "alldiffcont"
 
@@ -65,16 +65,19 @@ def contact_ohms(drawn, regions, contact):
     return ohms
 
 
-def finger_drops(resistors, nodes, contacts, regions):
-    """Drop from the pin to the diffusion of each finger, every finger drawing FINGER_CURRENT through the
-    S/D region given for it."""
-    load = Counter(regions)
+def finger_drops(resistors, nodes, contacts, regions, currents=None):
+    """Drop from the pin to the diffusion of each finger, each finger drawing its entry of currents, or
+    FINGER_CURRENT where none are given, through the S/D region given for it."""
+    if currents is None:
+        currents = [FINGER_CURRENT] * len(regions)
+    load = {}
+    for region, current in zip(regions, currents):
+        load[region] = load.get(region, 0.0) + current
     injections = {}
-    for region, count in load.items():
-        injections[nodes[region]] = injections.get(nodes[region], 0.0) + count * FINGER_CURRENT
+    for region, current in load.items():
+        injections[nodes[region]] = injections.get(nodes[region], 0.0) + current
     voltages = solve(resistors, injections)
-    return [float(voltages[nodes[region]]) + contacts[region] * load[region] * FINGER_CURRENT
-            for region in regions]
+    return [float(voltages[nodes[region]]) + contacts[region] * load[region] for region in regions]
 
 
 def branch_routes(mirror, drain_drops, source_drops):
@@ -117,6 +120,26 @@ def mirror_routes(gds_path, mirror, tech=None):
         resistors, nodes = net_regions(drawing, drain_net, drawn, sorted(set(drains)), resist, contact)
         drain_drops.append(finger_drops(resistors, nodes, contacts, drains))
     return branch_routes(mirror, drain_drops, source_drops)
+
+
+def source_drops(gds_path, mirror, currents, tech=None):
+    """Per branch, the mean drop in V from the rail pin to the diffusion of its sources, with each branch's
+    current in A, diode first, shared evenly by its fingers."""
+    if len(currents) != len(mirror.ratio) or not all(math.isfinite(current) and current > 0
+                                                     for current in currents):
+        raise ReportError(f"{mirror.name}: {len(mirror.ratio)} positive branch currents needed, not {currents!r}")
+    drawing = Drawing(gds_path, mirror.name, MIRROR_STACK)
+    drawn = mirror_layout.pcell_device(mirror)
+    resist, contact = magic_values(tech)
+    placed = fingers(mirror)
+    counts = Counter(branch for branch, _, _ in placed)
+    sources = [source for _, source, _ in placed]
+    contacts = contact_ohms(drawn, sorted(set(sources)), contact)
+    resistors, nodes = net_regions(drawing, mirror.rail, drawn, sorted(set(sources)), resist, contact)
+    drops = finger_drops(resistors, nodes, contacts, sources,
+                         [currents[branch] / counts[branch] for branch, _, _ in placed])
+    return [sum(drop for (each, _, _), drop in zip(placed, drops) if each == branch) / counts[branch]
+            for branch in range(len(mirror.ratio))]
 
 
 # SECOND METHOD
