@@ -62,15 +62,17 @@ symmetry: extract
 # klayout.pex and Magic's RC extraction give a mirror route more than 20 % apart, where an array's branch lies off
 # the centre, where the rppd arrays' branches carry wiring more than 1000 ppm of themselves apart, where a cmim
 # array's plate net is missing from Magic's extraction, or where its branches' plate wiring lies more than 500 ppm
-# of a branch apart. The rppd arrays need no extraction.
+# of a branch apart. The rppd arrays need no extraction. The synapse's two mirrors are also run in ngspice at its
+# working point and over 40 mismatch seeds, JOBS runs at a time, and a run that fails or prints no figure fails
+# the command. Their ratios are tabled and not judged.
 MIRRORS := hv_pmos_mirror_r1_1_1_1_f4 hv_pmos_mirror_r2_6_2_1_f2 hv_nmos_mirror_r5_1_1_f4_w2 \
 	hv_nmos_mirror_r1_1_1_f2_l0p45
 RESISTORS := rppd_array_r2_w0p5_l46p25 rppd_array_r2_2_w0p5_l37p5
 CAPACITORS := cmim_array_r2_2_s11p5
 
 matching: cells
-	signoff extract $(CONFIG) $(MIRRORS) $(CAPACITORS)
-	$(PYTHON) -m medrin matching $(CONFIG) build/extracted $(MIRRORS) $(RESISTORS) $(CAPACITORS)
+	signoff extract -j $(JOBS) $(CONFIG) $(MIRRORS) $(CAPACITORS)
+	$(PYTHON) -m medrin matching --workers $(JOBS) $(CONFIG) build/extracted $(MIRRORS) $(RESISTORS) $(CAPACITORS)
 
 # SYNAPSE GAIN
 # The dc bench and its post at typ on the built netlist; the post fails unless k lies within 5 % of +1.

@@ -5,6 +5,8 @@ import warnings
 from pathlib import Path
 
 from .analysis.check import SIGNOFF, CheckError, check
+from .analysis.mirror_ratios import mirror_report
+from .analysis.study import StudyError
 from .cells.build import BuildError, build
 from .cells.capacitor_array import CapacitorArray
 from .cells.configuration import ConfigurationError, layout_path, library_cells
@@ -15,7 +17,7 @@ from .cells.resistor_array import ResistorArray
 from .kit import KitError
 from .layout_checks import leads
 from .layout_checks.capacitor_matching import capacitor_table
-from .layout_checks.matching import matching_table
+from .layout_checks.matching import matching_table, source_drops
 from .layout_checks.network import ReportError
 from .layout_checks.resistor_matching import resistor_table
 from .layout_checks.symmetry import report
@@ -61,6 +63,12 @@ def matching_report(options):
     tables = []
     if mirrors:
         tables.append(matching_table(mirrors, layouts, options.extracted))
+
+        def drops(mirror, currents):
+            return source_drops(layouts.format(cell=mirror.name), mirror, currents)
+
+        if working := mirror_report(mirrors, options.workers, drops):
+            tables.append((working, []))
     if arrays:
         tables.append(resistor_table(arrays, layouts))
     if capacitors:
@@ -92,11 +100,14 @@ def main(arguments=None):
     extract.add_argument("folder", type=Path)
     extract.add_argument("cells", nargs="+")
     matching = commands.add_parser("matching", help="centroid and route tables of mirrors, from the GDS and "
-                                   "Magic's RC netlists, of rppd arrays, from the GDS, and of cmim arrays, from the "
-                                   "GDS and Magic's RC netlists")
+                                   "Magic's RC netlists, with the synapse's mirrors also run in ngspice at its "
+                                   "working point and over mismatch, of rppd arrays, from the GDS, and of cmim "
+                                   "arrays, from the GDS and Magic's RC netlists")
     matching.add_argument("configuration", type=Path)
     matching.add_argument("extracted", type=Path)
     matching.add_argument("cells", nargs="+")
+    matching.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1),
+                          help="ngspice runs at once for the synapse's mirrors")
     checks = commands.add_parser("check", help="the project's own checks on a built synapse, beside signoff's figures")
     checks.add_argument("folder", type=Path)
     checks.add_argument("--corners", default="typ", help="locked corner names, or fast and slow, comma-separated")
@@ -125,7 +136,7 @@ def main(arguments=None):
             return extract_netlists(options)
         else:
             return symmetry_report(options)
-    except (KitError, BuildError, ReportError, CheckError, ValueError, KeyError, OSError) as error:
+    except (KitError, BuildError, ReportError, CheckError, StudyError, ValueError, KeyError, OSError) as error:
         print(f"medrin: {error}", file=sys.stderr)
         return 1
     return 0
