@@ -84,7 +84,9 @@ couples to the two collectors or the two emitters more than 5 % apart or when a 
 0.05 % FS. `make matching` extracts the
 mirrors and the cap_cmim arrays and prints their centroid and route tables, and the same for the rppd arrays, also
 kept in doc/primitives.md. It fails when klayout.pex and Magic give a mirror route more than 20 % apart, or when an
-array branch is off centre or its wiring differs from another branch's. `make margins` measures the LU.b and wide-metal spacing margins of every
+array branch is off centre or its wiring differs from another branch's. It also runs the synapse's two mirrors in
+ngspice at the synapse's working point and over 40 mismatch seeds, JOBS runs at a time (`medrin matching
+--workers`), and fails when a run fails or prints no figure. `make margins` measures the LU.b and wide-metal spacing margins of every
 listed cell and proves each guard and body ring one closed loop around its devices (doc/margins.md). It fails past a
 kit limit or on an open ring.
 
@@ -97,7 +99,7 @@ table. `tests/test_package.py` holds the order.
 |---|---|
 | medrin/kit | the kit's layers, rules and technology parameters, and the KLayout PCell runner with its cache |
 | medrin/cells | the drawn cells: the pattern grid, the layout and netlist of the HBT primitives, the mirror, the rppd and cap_cmim arrays and the guard rings, the synapse schematic and its sizing table, the build that writes their views, and the reader of a signoff configuration's cells and layouts |
-| medrin/analysis | the locked corners, the sizing analysis, the ngspice studies, the bench measurements, the spectrum and response figures, `medrin check` and the datasheet generator |
+| medrin/analysis | the locked corners, the sizing analysis, the ngspice studies, the mirror ratios at the synapse's working point, the bench measurements, the spectrum and response figures, `medrin check` and the datasheet generator |
 | medrin/layout_checks | the quad's symmetry report, the emitter-lead resistance from the drawn metal, the quads' own extracted netlists with their lead resistors, the mirror and array matching tables, and the kit rule margins with ring continuity |
 
 `import medrin as m` gives `m.hbt_pair`, `m.hbt_quad`, `m.mos_mirror`, `m.rppd_array`, `m.cmim_array`,

@@ -413,7 +413,8 @@ branch's centroid offset from the array centre and two route figures, each from 
 Our figure comes from the drawn Metal1 to Metal3 with klayout.pex, with Magic's sheet and via values and its 17 ohm
 a diffusion contact, divided among the contacts of each S/D strip. The second is from Magic's RC netlist of the same
 cell. Both end a route at the middle of the S/D strip. The command fails where the two differ by more than 20 %.
-All figures are from one run of `make matching` at commit 6011d6c.
+For the synapse's two mirrors it also runs ngspice, as the next sections describe. Every figure of this section is
+from one run of `make matching JOBS=4` at commit 55a471a, which passed.
 
 | cell | branch | units | drains | centroid offset (um) | drain route (ohm) | drain, Magic (ohm) | source route (ohm) | source, Magic (ohm) |
 |---|---|---|---|---|---|---|---|---|
@@ -434,9 +435,10 @@ All figures are from one run of `make matching` at commit 6011d6c.
 
 Every branch of the first three mirrors sits on the array centre. In the fourth, B and C lie one drain, two gates
 of 0.83 um, either side of A. The two extractions agree within 1.3 % on the drain routes, and Magic's source routes
-read 1 to 13 % lower. At 1 uA a finger, the source drops of one mirror's branches lie within 21 uV of each other in
-the user's mirror, 17 uV in the bias mirror, 15 uV in the boosters' nmos mirror and 8 uV in the fourth. The
-branches in the middle of the row see the most, as the rail is fed from its two ends.
+read 1 to 13 % lower. The branches in the middle of the row see the most source drop, as the rail is fed from its
+two ends. The two mirrors outside the synapse have no working current, so we give their drops at 1 uA a finger.
+There, the source drops of one mirror's branches lie within 21 uV of each other in the user's mirror and 8 uV in the
+fourth. The synapse's mirrors are given at their own currents below.
 
 tests/test_mirror.py compares one drain route with a hand figure. For the branch of hv_pmos_mirror_r1_1_f2 that
 holds one drain, that is 0.088 ohm a square over the Metal2 track from the pin, one 9 ohm Via1, 0.11 ohm a square
@@ -444,6 +446,123 @@ over the Metal1 strip up to the middle of the diffusion, and 17 ohm over the str
 figure lies within 5 % of it. It also holds the centroid offsets of a lopsided pattern AABB at two gate pitches,
 with the pitch worked from the kit's rules as the gate length plus twice the 0.11 um contact-to-gate space plus
 the 0.16 um contact, 2.38 um at a 2 um gate.
+
+#### Ratios at the synapse's working point
+
+The mirrors that the synapse places (medrin.cells.multiplier.parts) are run in ngspice one subcircuit at a time, as
+medrin.cells.mirror.netlist writes it. The diode is fed its current in the synapse, and each output is held by a
+voltage source at the voltage of its net in the synapse's operating point at x = w = 0 at the same corner. We
+follow the currents from the 10 uA of the IBIAS pin, so the bias mirror's units carry 5 uA and the nmos mirror's
+diode takes the 5 uA of the bias mirror's NB branch, 1 uA a unit. A ratio is an output's current over the diode's,
+per unit, so 1.000 is exact. Each run has its own folder and one ngspice thread, and `--workers` sets how many run
+at once (JOBS in the Makefile). The command fails where a run fails or where a figure it needs is missing or not a
+number. It does not judge the ratios, since the specification sets no limit on them.
+
+From the run of 55a471a:
+
+| cell | branch | net | units | current (uA) | drain at typ (V) | ratio at typ | drain at slow_cold_low (V) | ratio at slow_cold_low | drain at fast_hot_high (V) | ratio at fast_hot_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| hv_pmos_mirror_r2_6_2_1_f2 | D2 | VB1 | 6 | 30 | 2.014 | 1.0011 | 2.225 | 0.9974 | 1.746 | 1.0039 |
+| hv_pmos_mirror_r2_6_2_1_f2 | D3 | REF | 2 | 10 | 1.183 | 1.0041 | 1.243 | 1.0025 | 1.106 | 1.0057 |
+| hv_pmos_mirror_r2_6_2_1_f2 | D4 | NB | 1 | 5 | 0.694 | 1.0054 | 0.763 | 1.0040 | 0.610 | 1.0069 |
+| hv_nmos_mirror_r5_1_1_f4_w2 | D2 | TP | 1 | 1 | 0.480 | 0.9690 | 0.458 | 0.9501 | 0.503 | 0.9863 |
+| hv_nmos_mirror_r5_1_1_f4_w2 | D3 | TN | 1 | 1 | 0.480 | 0.9690 | 0.458 | 0.9501 | 0.503 | 0.9863 |
+
+Each output runs high where its drain sits further from the rail than the diode's, and low where it sits nearer. In
+the bias mirror the diode's drain is at 2.239 V at typ, so NB, 2.6 V below VDD, runs highest. The worst of the bias
+mirror is NB at fast_hot_high, 1.0069. The booster tails sit 0.21 V below their diode at typ and run 3.1 % low. The
+worst of the nmos mirror is TP, and TN with it, at slow_cold_low, 0.9501.
+
+#### Spread over mismatch
+
+The same benches at typ carry the kit's mismatch sections (mos_tt_mismatch of cornerMOShv.lib), with the fixed seeds
+1 to 40. Sigma is the sample standard deviation of each output's ratio, and gm/Id is that of the branch's first unit
+at typ without mismatch. From the run of 55a471a:
+
+| cell | branch | net | gm/Id at typ (1/V) | mean ratio | sigma (%) | 3 sigma (%) | Pelgrom sigma (%) | sigma over Pelgrom |
+|---|---|---|---|---|---|---|---|---|
+| hv_pmos_mirror_r2_6_2_1_f2 | D2 | VB1 | 4.69 | 1.0017 | 0.80 | 2.40 | 0.63 | 1.26 |
+| hv_pmos_mirror_r2_6_2_1_f2 | D3 | REF | 4.69 | 1.0038 | 0.86 | 2.59 | 0.78 | 1.11 |
+| hv_pmos_mirror_r2_6_2_1_f2 | D4 | NB | 4.69 | 1.0055 | 0.99 | 2.96 | 0.95 | 1.04 |
+| hv_nmos_mirror_r5_1_1_f4_w2 | D2 | TP | 12.60 | 0.9704 | 4.07 | 12.21 | 4.84 | 0.84 |
+| hv_nmos_mirror_r5_1_1_f4_w2 | D3 | TN | 12.60 | 0.9732 | 5.07 | 15.22 | 4.84 | 1.05 |
+
+The widest spread of the bias mirror is NB, 2.96 % at 3 sigma, and that of the nmos mirror TN, 15.22 %. TP and TN
+are drawn alike and differ only by their samples. Forty samples leave a sigma about 11 % of itself uncertain, so the
+largest departure from the Pelgrom estimate, VB1 at 1.26, lies 2.3 of those high.
+
+#### Pelgrom estimate
+
+sg13g2_moshv_mismatch.lib of the kit gives the one-sigma mismatch of the hv devices, and sg13g2_moshv_mod_mismatch.lib
+draws it for every instance, with W and L the instance's whole width and length in um:
+
+| Parameter | sg13_hv_nmos | sg13_hv_pmos | Drawn as |
+|---|---|---|---|
+| delvto_mm | 7 mV um | 4.5 mV um | threshold shift, over sqrt(W L) |
+| factuo_mm | 0.5 % um | 0.4 % um | mobility factor, over sqrt(W L) |
+| dw_mm | 3 nm | 3 nm | width |
+| dl_mm | 3 nm | 3 nm | length |
+
+A unit's current error then has the sigma below, and a branch of n_b units against a diode of n_d, whose units
+share one gate voltage, takes it times sqrt(1/n_b + 1/n_d).
+
+```
+sigma_unit^2 = ((gm/Id * delvto_mm)^2 + factuo_mm^2) / (W L) + (dw_mm / W)^2 + (dl_mm / L)^2
+```
+
+We work TP of the nmos mirror by hand, a 2 um by 2 um unit against the diode's five, at its gm/Id of 12.60 /V.
+
+- The threshold term is 7 mV um over 2 um, 3.5 mV, which at 12.60 /V is 4.41 %.
+- The current factor term is 0.5 % um over 2 um, 0.25 %.
+- Width and length each give 3 nm over 2 um, 0.15 %.
+- The unit's sigma is the root sum of squares, 4.42 %, and the branch's is that times sqrt(1 + 1/5), 4.84 %.
+
+The Monte Carlo gives 4.07 %, 0.84 of the hand figure. tests/test_mirror_ratios.py runs the same 40 seeds and holds
+the simulated sigma of TP within a third of the hand figure, which catches a factor of 2 either way, and checks that
+the command's estimate for TP, the Pelgrom column above, equals it. The threshold term carries 99 % of the variance
+in the nmos mirror and 92 % in the bias mirror.
+
+#### Source drops at the synapse's currents
+
+Each branch's current in the synapse is shared evenly by its fingers and the rail's network of klayout.pex is solved
+again. Both mirrors carry the same current in every unit, so each drop is the source route above times the branch's
+current. The current error is the drop's excess over the diode's times the branch's gm/Id, with the sign of the
+current it takes from the branch. From the run of 55a471a:
+
+| cell | branch | net | current (uA) | source drop (uV) | less the diode's (uV) | current error (ppm) |
+|---|---|---|---|---|---|---|
+| hv_pmos_mirror_r2_6_2_1_f2 | D1 | IBIAS | 10 | 263.7 | +0.0 | +0 |
+| hv_pmos_mirror_r2_6_2_1_f2 | D2 | VB1 | 30 | 269.6 | +5.9 | -28 |
+| hv_pmos_mirror_r2_6_2_1_f2 | D3 | REF | 10 | 295.1 | +31.4 | -147 |
+| hv_pmos_mirror_r2_6_2_1_f2 | D4 | NB | 5 | 305.6 | +41.9 | -196 |
+| hv_nmos_mirror_r5_1_1_f4_w2 | D1 | NB | 5 | 44.0 | +0.0 | +0 |
+| hv_nmos_mirror_r5_1_1_f4_w2 | D2 | TP | 1 | 44.0 | -0.1 | +1 |
+| hv_nmos_mirror_r5_1_1_f4_w2 | D3 | TN | 1 | 47.6 | +3.6 | -45 |
+
+The bias mirror's drops lie within 41.9 uV of each other, 0.011 % of its diode's VGS - VT of 375 mV at typ, and the
+nmos mirror's within 3.7 uV, 0.004 % of 97 mV. The largest current error, 196 ppm on NB, is a fiftieth of NB's
+sigma, so the source routes do not matter at these currents.
+
+#### Edge dummies, gate link and rows
+
+The kit's hv models take no diffusion-length, well-proximity or metal-cover parameter, so none of our simulations
+shows an edge or cover effect. We judge the three features from the figures above and find that none needs mending.
+
+- **Single edge dummies.** The outermost real finger at each end belongs to the largest branch, VB1 in the bias
+  mirror (2 of its 12 fingers) and the diode in the nmos mirror (2 of 20). A current error on those two fingers
+  moves VB1 by a sixth of it and both tails together by a tenth. For VB1 to move by its Pelgrom sigma of 0.63 %, each
+  edge finger would have to be 3.8 % off, and for the tails to move by theirs, 48 % off.
+- **Metal3 gate link over one finger.** The link crosses the gate right of the array centre. In the bias mirror that
+  is one of NB's two fingers, and in the nmos mirror one of the diode's 20. The gates draw no dc current, so the
+  link adds no drop. A threshold shift of the covered finger moves NB by half the shift times NB's gm/Id of 4.69 /V,
+  so it would take 4.0 mV to match NB's sigma of 0.95 %. Under the diode finger it would take 77 mV to match the
+  tails' sigma.
+- **Single long rows.** The gate rows run 54.7 um in the bias mirror and 69.0 um in the nmos mirror. Every branch's
+  centroid lies on the row's centre, so a linear gradient along the row cancels, and the source drops along it
+  give at most 196 ppm. A curved gradient does not cancel in one row, and the kit gives no figure for one.
+
+The mirrors' larger errors come from their drain voltages and their unit areas. The booster tails run 5.0 % low at
+slow_cold_low and spread 12 to 15 % at 3 sigma, and NB runs 0.4 to 0.7 % high with 3.0 % at 3 sigma.
 
 ## rppd array
 
@@ -712,7 +831,8 @@ folder and a hash of the kit's PCell library, and draws a cut or garbled entry a
 | base coupling sums and the 5 % limit, tail wiring sums, the pair's emitter lead against a hand figure, the nx = 2 offset sigma against the hand figure | tests/test_symmetry.py |
 | emitter lead from the layout against a hand figure and against the route model | tests/test_resistance.py |
 | the own extracted netlist of two units against the drawn squares worked by hand, a deleted Via1 against the hand rise of the lead and of the systematic offset, unequal leads in both orders, the 0.05 % FS limit from either side, a unit cut off its net, a missing terminal lead, an unknown unit, garbled Magic and own netlists, and the cells that `medrin extract` refuses | tests/test_leads.py |
-| mirror parameter refusals, slot order and centroids against the hand figures, netlist, the drain route against a hand figure, both extractions at one point, unreadable Magic netlists | tests/test_mirror.py |
+| mirror parameter refusals, slot order and centroids against the hand figures, netlist, the drain route against a hand figure, both extractions at one point, the source drops at the bias mirror's currents, unreadable Magic netlists | tests/test_mirror.py |
+| the synapse mirrors' branch currents, the worst ratio and widest spread in both orders of error, Monte Carlo runs with a missing, garbled, non-finite and failed ngspice output, the kit's hv nmos mismatch parameters and the booster tail's sigma over 40 seeds against the hand Pelgrom figure | tests/test_mirror_ratios.py |
 | LU.b and wide-metal spacing margins on drawn cases at each limit | tests/test_margins.py |
 | ring names, ports and netlist, gap, width and strap; continuity with a one-step gap in the diffusion only and in the Metal1 only, a closed ring against its hand figure, two holes, a device outside, a listed ring not drawn, the contact reach at its limit, a missing layer and a garbled GDS | tests/test_rings.py |
 | rppd parameter refusals, names, netlists, centroids, ports and ring, the branch resistance from ngspice and one port route against hand figures, the centroid and wiring limits in both orders, missing and garbled GDS | tests/test_rppd_array.py |
