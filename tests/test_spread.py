@@ -113,3 +113,22 @@ def test_wider_tails_match_an_ideal_tail_current(cell, factor, kit_present):
     sourced, _ = study.bandwidth(cell, corner, edit=functools.partial(tail_sources, current=current))
     assert widened == pytest.approx(sourced, rel=0.005)
     assert (widened - nominal) * (factor - 1) > 0
+
+
+# SPREADS
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_spread_of_a_case_is_its_widest_branch(cell, monkeypatch, order):
+    # Each mirror's samples are its output ratios; the two booster tails get unequal spreads in the order given.
+    tails = [[1.0, 1.0], [1.1, 0.98], [0.9, 1.02]]
+    tails = [[sample[index] for index in order] for sample in tails]
+    bias = [[1.0, 1.0, 1.0], [1.01, 1.02, 1.03], [0.99, 0.98, 0.97]]
+    seeds = len(tails)
+    monkeypatch.setattr(spread.mirror_ratios, "SEEDS", range(1, seeds + 1))
+    monkeypatch.setattr(study, "operating_point", lambda cell, corner: {"voltage": {}})
+    monkeypatch.setattr(study, "parallel", lambda jobs, workers: bias + tails)
+    monkeypatch.setattr(spread.mirror_ratios, "ratios", lambda mirror, currents, figures: figures)
+    found = spread.three_sigma(cell, 1)
+    assert found["booster tails"] == pytest.approx(3 * 0.1)
+    assert found["VB1 source"] == pytest.approx(3 * 0.01)
+    assert found["collector reference"] == pytest.approx(3 * 0.02)
+    assert found["booster bias"] == pytest.approx(3 * 0.03)

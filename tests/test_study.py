@@ -56,6 +56,19 @@ def test_ngspice_error_fails(kit_present):
         study.run("* broken\nX1 a 0 nokit_device\n.end\n", "broken")
 
 
+@pytest.mark.parametrize("printed, figures", [("gain = 2.5", {"gain": 2.5}), ("gain = unknown", {})])
+def test_printed_figures_are_read_or_left_out(monkeypatch, printed, figures):
+    monkeypatch.setattr(study, "ngspice", lambda folder, name: (0, f"Circuit: fake\n{printed}\n"))
+    assert study.run("* fake\n.end\n", "fake") == figures
+
+
+@pytest.mark.parametrize("printed", ["gain = nan", "gain = inf", "gain = -inf"])
+def test_figure_that_is_not_finite_fails(monkeypatch, printed):
+    monkeypatch.setattr(study, "ngspice", lambda folder, name: (0, f"{printed}\n"))
+    with pytest.raises(study.StudyError, match="not a finite figure"):
+        study.run("* fake\n.end\n", "fake")
+
+
 def test_thd_step_keeps_the_record_and_grid():
     deck = (ROOT / "benches" / "thd.sp").read_text()
     edited = study.thd_step(deck, 512)

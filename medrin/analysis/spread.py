@@ -5,7 +5,7 @@ import sys
 
 from .. import kit
 from ..cells import multiplier
-from . import corners, sizing, study
+from . import corners, mirror_ratios, sizing, study
 from .study import StudyError
 
 # CASES
@@ -114,6 +114,31 @@ def spread_table(cell, workers, spreads, names=None):
                          f"{lost:.1%} | {name}, {end} |")
     lines += ["", f"The other {folded} figures of the cases lose less than {SHOWN_LOSS:.0%} of their margin."]
     return "\n".join(lines)
+
+
+# SPREADS
+def three_sigma(cell, workers):
+    """Each case's 3-sigma ratio spread, the widest of its branches, over the mismatch seeds of the mirror table
+    at the synapse's drain voltages."""
+    placed = {part.instance: (part, currents) for part, currents in mirror_ratios.synapse_mirrors(cell)}
+    instances = sorted({instance for instance, _ in SPREAD_CASES.values()})
+    if missing := [instance for instance in instances if instance not in placed]:
+        raise StudyError(f"the synapse places no mirror {', '.join(missing)}")
+    corner = corners.locked()[mirror_ratios.MISMATCH_CORNER]
+    voltages = study.operating_point(cell, corner)["voltage"]
+    seeds = list(mirror_ratios.SEEDS)
+    jobs = [(mirror_ratios.simulate, (*placed[instance], voltages, corner, True, seed))
+            for instance in instances for seed in seeds]
+    results = iter(study.parallel(jobs, workers))
+    sigmas = {}
+    for instance in instances:
+        part, currents = placed[instance]
+        samples = [mirror_ratios.ratios(part.cell, currents, next(results)) for _ in seeds]
+        sigmas[instance] = mirror_ratios.spread(samples)[1]
+
+    # The sigmas hold the outputs, branch 2 first.
+    return {case: 3 * max(float(sigmas[instance][branch - 2]) for branch in branches)
+            for case, (instance, branches) in SPREAD_CASES.items()}
 
 
 # COMMAND

@@ -2,6 +2,7 @@ import argparse
 import concurrent.futures
 import copy
 import functools
+import math
 import os
 import re
 import shutil
@@ -101,13 +102,18 @@ def run(deck, name):
         code, output = ngspice(folder, name)
         if code or error_lines(output):
             raise StudyError(f"{name}: ngspice failed: {failure_line(output)}")
+        # ngspice echoes other name = text lines too, so a value that is no number is left out and its caller
+        # finds the figure missing. A number that is not finite is a failed measure and stops the run.
         figures = {}
         for line in output.splitlines():
             if match := FIGURE.match(line):
                 try:
-                    figures[match[1].lower()] = float(match[2])
+                    value = float(match[2])
                 except ValueError:
                     continue
+                if not math.isfinite(value):
+                    raise StudyError(f"{name}: ngspice printed {line.strip()!r}, not a finite figure")
+                figures[match[1].lower()] = value
         return figures
     finally:
         shutil.rmtree(folder, ignore_errors=True)
