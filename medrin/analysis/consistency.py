@@ -2,7 +2,7 @@ import math
 from typing import NamedTuple
 
 from ..cells.netlist import spice_number
-from .measure import GROUND, MeasureError, connection_words, subcircuits
+from .measure import MeasureError, connection_words, local_node, subcircuits
 
 # Kit devices whose w is the total over ng fingers
 MOS_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
@@ -58,10 +58,7 @@ def flatten(text, top):
 
     def walk(name, nets, prefix, path):
         def node(word):
-            word = word.lower()
-            if word in nets:
-                return nets[word]
-            return word if word in GROUND else prefix + word
+            return local_node(word, nets, prefix)
 
         for number, line in circuits[name].lines:
             words = connection_words(line)

@@ -272,12 +272,17 @@ def instance_nets(deck_text, instance, cell, ports):
     return {port.lower(): net.lower() for port, net in zip(ports, nets)}
 
 
+def local_node(word, nets, prefix):
+    """A subcircuit's node as the net its port is bound to, as ground, or as its path under the instance."""
+    word = word.lower()
+    if word in nets:
+        return nets[word]
+    return word if word in GROUND else prefix + word
+
+
 def expand(circuits, name, nets, prefix, path):
     def node(word):
-        word = word.lower()
-        if word in nets:
-            return nets[word]
-        return word if word in GROUND else prefix + word
+        return local_node(word, nets, prefix)
 
     for number, line in circuits[name].lines:
         if line[0].lower() != "x":
