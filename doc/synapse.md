@@ -49,9 +49,8 @@ run at.
 
 ## Figures at every corner
 
-The tables of this section and the plots of the next come from one run of
-`signoff run signoff/synapse.toml --only spec` with signoff 1.6c at commit a8b9754. Signoff's verdict on that run
-was PARTIAL. Every figure is on the schematic.
+The tables of this section and the plots of the next come from one run of `signoff run signoff/synapse.toml` with
+signoff 1.6c at commit 96b998b. Signoff's verdict on that run was OPEN. Every figure is on the schematic.
 
 The table gives each row of the locked specification with its limit and its value at every corner. Worst is the
 least value of a row with a lower limit and the greatest of a row with an upper limit. The offset row has both, and
@@ -61,21 +60,21 @@ is not run.
 
 | Row | Limit | Unit | typ | slow_cold_low | slow_cold_high | slow_hot_low | slow_hot_high | fast_cold_low | fast_cold_high | fast_hot_low | fast_hot_high | Worst | Where | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| supply_current | at most 250 | uA | 77.07 | 76.93 | 77.08 | 76.95 | 77.06 | 77.02 | 77.17 | 77.07 | 77.18 | 77.18 | fast_hot_high | schematic |
-| nonlinearity | at most 1 | % FS | 0.01418 | 0.02259 | 0.02259 | 0.01435 | 0.01432 | 0.01222 | 0.01222 | 0.008870 | 0.008852 | 0.02259 | slow_cold_high | schematic |
-| thd | at most -40 | dB | -92.64 | -91.99 | -92.03 | -87.92 | -87.96 | -97.74 | -97.80 | -93.02 | -93.07 | -87.92 | slow_hot_low | schematic |
+| supply_current | at most 250 | uA | 77.02 | 76.84 | 76.99 | 76.93 | 77.04 | 76.96 | 77.11 | 77.06 | 77.17 | 77.17 | fast_hot_high | schematic |
+| nonlinearity | at most 1 | % FS | 0.01418 | 0.02258 | 0.02259 | 0.01435 | 0.01432 | 0.01222 | 0.01223 | 0.008870 | 0.008851 | 0.02259 | slow_cold_high | schematic |
+| thd | at most -40 | dB | -92.61 | -91.93 | -91.97 | -87.91 | -87.94 | -97.68 | -97.75 | -93.02 | -93.06 | -87.91 | slow_hot_low | schematic |
 | dynamic_range | at least 60 | dB | 71.89 | 71.88 | 71.88 | 71.90 | 71.90 | 71.89 | 71.89 | 71.90 | 71.90 | 71.88 | slow_cold_low | schematic |
-| bandwidth | at least 20 | MHz | 81.81 | 86.14 | 87.36 | 59.93 | 60.44 | 106.7 | 108.2 | 76.04 | 76.72 | 59.93 | slow_hot_low | schematic |
-| offset | -2 to 2 | % FS | -1.783 to 1.715 |  |  |  | -1.779 to 1.712 |  |  |  | -1.784 to 1.716 | -1.784 | fast_hot_high, mean - 3 sigma | schematic |
+| bandwidth | at least 20 | MHz | 81.80 | 85.72 | 86.92 | 59.96 | 60.47 | 106.8 | 108.3 | 76.31 | 77.01 | 59.96 | slow_hot_low | schematic |
+| offset | -2 to 2 | % FS | -1.728 to 1.515 |  |  |  | -1.725 to 1.511 |  |  |  | -1.729 to 1.515 | -1.729 | fast_hot_high, mean - 3 sigma | schematic |
 | vce_dc | at most 1.5 | V | 0.7082 | 0.7727 | 0.7727 | 0.6430 | 0.6430 | 0.7608 | 0.7609 | 0.6260 | 0.6261 | 0.7727 | slow_cold_high | schematic |
 | vce_offset | at most 1.5 | V | 0.7082 | 0.7727 | 0.7727 | 0.6430 | 0.6430 | 0.7608 | 0.7609 | 0.6260 | 0.6261 | 0.7727 | slow_cold_high | schematic |
 | vce_thd | at most 1.5 | V | 0.7082 | 0.7727 | 0.7727 | 0.6430 | 0.6430 | 0.7608 | 0.7609 | 0.6260 | 0.6261 | 0.7727 | slow_cold_high | schematic |
 | vce_noise | at most 1.5 | V | 0.7082 | 0.7727 | 0.7727 | 0.6430 | 0.6430 | 0.7608 | 0.7609 | 0.6260 | 0.6261 | 0.7727 | slow_cold_high | schematic |
 | vce_ac | at most 1.5 | V | 0.7082 | 0.7727 | 0.7727 | 0.6430 | 0.6430 | 0.7608 | 0.7609 | 0.6260 | 0.6261 | 0.7727 | slow_cold_high | schematic |
 | area (stretch) | at most 10000 | um2 |  |  |  |  |  |  |  |  |  | not measured |  |  |
-| weight_feedthrough (stretch) | at most -50 | dB | -190.2 | -211.0 | -178.5 | -202.0 | -202.8 | -186.4 | -170.6 | -177.0 | -183.5 | -170.6 | fast_cold_high | schematic |
-| psrr (stretch) | at least 40 | dB | 44.70 | 44.82 | 43.59 | 44.08 | 42.80 | 46.43 | 45.14 | 45.71 | 44.37 | 42.80 | slow_hot_high | schematic |
-| thd_mismatch | at most -40 | dB | -89.47 |  |  |  |  |  |  |  |  | -89.47 | typ, sample 16 | schematic |
+| weight_feedthrough (stretch) | at most -50 | dB | -176.9 | -191.9 | -189.0 | -182.6 | -188.9 | -185.6 | -169.4 | -181.7 | -192.6 | -169.4 | fast_cold_high | schematic |
+| psrr (stretch) | at least 40 | dB | 44.70 | 44.77 | 43.56 | 44.10 | 42.83 | 46.41 | 45.14 | 45.75 | 44.41 | 42.83 | slow_hot_high | schematic |
+| thd_mismatch | at most -40 | dB | -88.93 |  |  |  |  |  |  |  |  | -88.93 | typ, sample 31 | schematic |
 
 ### Rows over mismatch
 
@@ -86,13 +85,13 @@ thd_mismatch:
 
 | Row | Corner | Samples | Mean - 3 sigma | Mean + 3 sigma | Unit |
 |---|---|---|---|---|---|
-| offset | typ | 40 | -1.783 | 1.715 | % FS |
-| offset | slow_hot_high | 40 | -1.779 | 1.712 | % FS |
-| offset | fast_hot_high | 40 | -1.784 | 1.716 | % FS |
+| offset | typ | 40 | -1.728 | 1.515 | % FS |
+| offset | slow_hot_high | 40 | -1.725 | 1.511 | % FS |
+| offset | fast_hot_high | 40 | -1.729 | 1.515 | % FS |
 
 | Row | Corner | Samples | Worst | Worst sample | Median | Unit |
 |---|---|---|---|---|---|---|
-| thd_mismatch | typ | 40 | -89.47 | 16 | -92.07 | dB |
+| thd_mismatch | typ | 40 | -88.93 | 31 | -91.53 | dB |
 
 ### What the rows measure
 
@@ -120,17 +119,17 @@ Each row takes one figure that a bench's post script prints, named by bench and 
 
 ![dc transfer at typ](synapse_dc.png)
 
-*The dc bench at typ in the signoff 1.6c run at commit a8b9754. On the left the output current IOUTN - IOUTP against
+*The dc bench at typ in the signoff 1.6c run at commit 96b998b. On the left the output current IOUTN - IOUTP against
 x for w from -0.8 to 0.8, on the right its deviation from the best-fit plane in x times w, in % of full scale.*
 
 ![harmonics at typ](synapse_thd.png)
 
-*The thd bench at typ in the signoff 1.6c run at commit a8b9754. Harmonics 1 to 10 of the first record, in dB under
+*The thd bench at typ in the signoff 1.6c run at commit 96b998b. Harmonics 1 to 10 of the first record, in dB under
 the fundamental, with the THD of harmonics 2 to 10 and the thd row's limit.*
 
 ![x to output at typ and slow_hot_low](synapse_ac.png)
 
-*The ac bench at typ and slow_hot_low in the signoff 1.6c run at commit a8b9754, slow_hot_low being the corner of
+*The ac bench at typ and slow_hot_low in the signoff 1.6c run at commit 96b998b, slow_hot_low being the corner of
 least bandwidth in the figures above. The x-to-output response in dB relative to its level at the lowest frequency,
 with w at full scale, and the -3 dB line.*
 
