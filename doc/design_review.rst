@@ -5,12 +5,13 @@ This is our table of the design review of the synapse plan. Each finding in
 that review, section Findings, has one row here. A row gives the case that
 fails, its severity, the fix we adopted in the plan and the test or run that
 covers it. So far the project holds the ``hbt_pair`` and ``hbt_quad``
-primitives, the sized synapse schematic with its dc, offset, thd, noise and ac
-benches, their pytest files, four planted faults and a signoff run of drc, lvs
-and pex on five primitive cells. The synapse rows run on its schematic, as its
-layout is not drawn yet. Where the covering test belongs to a part we have not
+primitives, the sg13_hv mirror, the rppd and cap_cmim arrays, the guard rings,
+the sized synapse schematic built from those cells with its dc, offset, thd,
+noise and ac benches, their pytest files, seven planted faults and a signoff
+run of drc, lvs and pex on fifteen cells. The synapse rows run on its
+schematic, as its layout is not drawn yet. Where the covering test belongs to a part we have not
 built yet, the row says so and names the part. The runs named here are those of
-the sizing note and the synapse datasheet, at commit 7b6aea6 unless a row
+the sizing note and the synapse datasheet, at commit 96b998b unless a row
 names another.
 
 Findings
@@ -35,11 +36,11 @@ Findings
        subtracts the two currents once per row. Bandwidth is planned at the
        slow and hot corners, which are the worst.
      - The ac bench, whose bandwidth row ``signoff run`` judges on the
-       schematic at every corner. It reads 59.9 MHz at slow_hot_low and
-       60.4 MHz at slow_hot_high, 39.9 and 40.4 MHz above the row. With the
-       sizing study's route allowance, ``python -m medrin.analysis.study ac`` at
-       commit 19706bf gives 30.6 and 30.8 MHz, margins of 10.6 and
-       10.8 MHz. Not yet built: the same bench after extraction.
+       schematic at every corner. It reads 60.0 MHz at slow_hot_low and
+       60.5 MHz at slow_hot_high, 40.0 and 40.5 MHz above the row. With the
+       sizing study's route allowance, ``python -m medrin.analysis.study ac``
+       gives 30.5 and 30.7 MHz, margins of 10.5 and
+       10.7 MHz. Not yet built: the same bench after extraction.
    * - **R2** Offset sized with no margin
      - The quad alone sets the offset at x = w = 0, and the 30-seed probe read
        4 to 6 % below the analytic figure. A design sized to exactly 2 % with
@@ -199,7 +200,7 @@ they were found. Their severities are our own.
      - High
      - x drives the quad tails (R19), and thd_mismatch became a binding
        row (R22). Over the same 40 seeds the worst sample now reads
-       -89.47 dB at typ and -85.79 dB at slow_hot_low, none past the row.
+       -88.87 dB at typ and -85.13 dB at slow_hot_low, none past the row.
      - The thd_mismatch row, ``python -m medrin.analysis.study thd_mismatch`` and
        ``mismatch_parts``, whose tables are in the datasheet, and
        seed 39 in ``tests/test_multiplier.py``, which now meets -40 dB with
@@ -207,7 +208,7 @@ they were found. Their severities are our own.
    * - **M2** The x bandwidth falls away from x = 0
      - With x on the tails, at x = w = 0.8 one tail carries 18 uA and the
        other 2 uA, and the slow tail carries half of the x signal. At
-       slow_hot_low the x bandwidth there is 11.9 MHz against 30.6 MHz at
+       slow_hot_low the x bandwidth there is 11.8 MHz against 30.5 MHz at
        x = 0, under the 20 MHz bandwidth row, which drives x about zero.
      - Low, as no row judges it and the THD row's 100 kHz lies far below
      - None. The datasheet gives the large-signal bandwidth beside the
@@ -366,11 +367,11 @@ and the dc and offset benches. R15 is answered by the ac bench.
        emitter tracks and the route allowance of R21 keep it above 30 MHz.
      - ``python -m medrin.analysis.study remedies``: seven cases at slow_hot_low with
        the allowed wiring, each beside its analytic figure. The chosen
-       point gives 30.6 MHz with 0.37 dB of peaking. ``tests/test_study.py``
+       point gives 30.5 MHz with 0.37 dB of peaking. ``tests/test_study.py``
        compares the ngspice and analytic bandwidth there. The ac bench with
-       the allowance (``python -m medrin.analysis.study ac`` at 19706bf) gives
-       30.6 MHz at slow_hot_low and 30.8 MHz at slow_hot_high, 10.6 and
-       10.8 MHz above the row, and ``tests/test_multiplier.py`` holds it
+       the allowance (``python -m medrin.analysis.study ac``) gives
+       30.5 MHz at slow_hot_low and 30.7 MHz at slow_hot_high, 10.5 and
+       10.7 MHz above the row, and ``tests/test_multiplier.py`` holds it
        within 1 % of the study's deck at typ. Not yet built: the ac bench
        after extraction.
    * - **R15** PSRR can read a balance point
@@ -475,9 +476,9 @@ are those of the sizing note and the datasheet, at the commit they name.
      - The quad's emitter tracks are half as wide and 0.9 um apart, which
        takes the effective tail capacitance from 819 fF to 657 fF. The sizing
        study plans routes of 0.4 fF a unit on each collector and tail net,
-       where 0.444 fF reaches 30 MHz.
+       where 0.450 fF reaches 30 MHz.
      - ``python -m medrin.analysis.study remedies`` and ``bandwidth`` with that
-       allowance: 30.6 MHz and 0.37 dB at slow_hot_low.
+       allowance: 30.5 MHz and 0.37 dB at slow_hot_low.
        ``tests/test_sizing.py`` holds the analysis within 5 % of it and
        checks the route allowance. The tail wiring table of ``make
        symmetry`` and its sums in ``tests/test_symmetry.py``. Not yet built:
@@ -491,8 +492,8 @@ are those of the sizing note and the datasheet, at the commit they name.
        typ within -40 dB.
      - The row in every CI run of ``signoff run``, which stands in
        ``signoff/pending`` until the synapse layout exists.
-       ``signoff sim signoff/synapse.toml thd --schematic`` meets it on the
-       schematic, the worst of the 40 samples at -89.47 dB.
+       The whole ``signoff run`` meets it on the schematic, the worst of the
+       40 samples at -88.93 dB.
    * - **R23** The quad runs below the model's VCE range too
      - At the trough of the THD record at 85 C a quad VCE falls below the
        0.4 V from which the kit fits its HBT model.
@@ -504,3 +505,66 @@ are those of the sizing note and the datasheet, at the commit they name.
        which holds it within 5 mV of the dc point at the trough at typ.
        ``python -m medrin.analysis.study op_full_scale`` gives the quad VBC at full
        scale.
+
+The schematic and the cells
+---------------------------
+
+The review of the synapse netlist against the signed-off cells raised R24 and
+R25. Both are answered on the schematic. The runs named here are those of the
+sizing note and the primitives note, at the commit they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - **R24** The synapse simulates transistors that the layout does not
+       draw
+     - The netlist wrote the bias mirror as single 4 um fingers and the
+       booster tail mirror as one 10 um finger with 2 um outputs, while
+       hv_pmos_mirror_r2_6_2_1_f2 and hv_nmos_mirror_r5_1_1_f4_w2 draw 2 um
+       and 0.5 um fingers. LVS compares total width after merging, so it
+       passes either way.
+     - High
+     - The synapse netlist instantiates the quad, the w pair, both mirrors
+       and the rppd and cap_cmim arrays by the subcircuits that their own
+       generators write, each a cell of ``signoff/synapse.toml``. The
+       shunt, the reference diode, the booster pairs and loads and the
+       cascodes keep lines of their own with the finger split the layout
+       will draw. The sizing table and the analysis's device fits follow
+       the drawn split.
+     - ``tests/test_consistency.py``: the flattened netlist against the
+       listed cells' subcircuits and a typed list of the other devices,
+       device by device, and copies with one finger width changed, one
+       finger count changed, one device on a wrong net and the old tail
+       mirror, each of which must fail naming the device.
+       ``tests/test_multiplier.py`` holds the primitives on their nets,
+       every instantiated subcircuit listed in the configuration, and the
+       degeneration case drawing the primitives' mismatch samples. The
+       whole ``signoff run`` meets every row on the new schematic.
+   * - **R25** The mirror ratios are tabled at one drain voltage and
+       without mismatch
+     - At the synapse's drain voltages the NB branch runs about 0.5 % high
+       and the booster tails about 3 % low, and the tails' unit ratio has a
+       sigma near 5 %. Neither reached a row of the synapse, so a weak
+       mirror would go unseen.
+     - ``make matching`` tables each output ratio of the synapse's mirrors
+       at the operating point's drain voltages at typ, slow_cold_low and
+       fast_hot_high, and its spread over 40 fixed seeds beside the
+       Pelgrom estimate. ``python -m medrin.analysis.spread`` runs the
+       bandwidth, peaking, headroom and window figures with each mirror
+       case at the two ends of its 3-sigma spread, at every corner. No
+       figure loses a third of its margin, so no mirror is mended.
+     - ``tests/test_mirror_ratios.py``: the branch currents from IBIAS, the
+       worst branch in both orders of error, a Monte Carlo with a failed,
+       missing or garbled run, which must fail, and the simulated sigma of
+       TP against the hand Pelgrom figure, with a sigma twice the hand
+       figure caught. ``tests/test_spread.py``: the branch scaling, the
+       margin lost in both senses and at its edge, the end that loses most
+       in both orders, the widest branch of a case in both orders, and the
+       widened tails against an ideal source of the same tail current at
+       slow_hot_low.

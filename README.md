@@ -4,7 +4,8 @@ Medrin is a Python library of IHP SG13G2 layout primitives and the analog comput
 cell is the synapse, a four-quadrant current-mode translinear multiplier. This release holds the two matched npn13G2
 primitives that the synapse's quad is made of, the interdigitated sg13_hv mirror of its bias chain and boosters, the
 matched rppd and cap_cmim arrays of its reference and damping networks, substrate and collector guard rings, and the
-sized synapse schematic with its dc, offset, thd, noise and ac benches. The synapse layout is not drawn yet.
+sized synapse schematic with its dc, offset, thd, noise and ac benches. The schematic instantiates those primitives
+by their own subcircuits, each a cell that signoff signs off. The synapse layout is not drawn yet.
 
 ```python
 import medrin as m
@@ -91,7 +92,9 @@ scratch folder medrin_check_* in the temp folder that holds all run folders, pri
 corner and the route allowance that the synapse layout must keep on the quad's collector and tail nets.
 `python -m medrin.analysis.study op`, `op_full_scale`, `remedies`, `bandwidth`, `damping`, `degeneration`, `sinks` and
 `sink_widths` print the ngspice tables of the sizing note, and `thd`, `thd_step`, `thd_mismatch`, `mismatch_parts`,
-`noise`, `ac` and `ac_mismatch` those of the synapse datasheet. `make gain` runs the dc bench and its gain check at
+`noise`, `ac` and `ac_mismatch` those of the synapse datasheet. `python -m medrin.analysis.spread` runs the rows that
+the synapse's mirror ratios reach with each ratio at both ends of its 3-sigma spread, the table of the sizing note's
+section Mirror ratios at their spread. `make gain` runs the dc bench and its gain check at
 typ on the built netlist.
 
 `make extract` writes the quads' own extracted netlists into build/leads, which signoff signs off instead of

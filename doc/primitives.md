@@ -6,7 +6,7 @@ guard rings that close around any of them. All are built from the kit's own PCel
 
 ## HBT pair and quad
 
-`hbt_pair` and `hbt_quad` are the matched npn13G2 cells that the synapse's x pair and cross-coupled quad are built
+`hbt_pair` and `hbt_quad` are the matched npn13G2 cells that the synapse's w pair and cross-coupled quad are built
 from. Each device is nx separate unit instances of the kit's npn13G2 (Nx = 1, le = 0.9 um, we = 0.07 um). The kit
 draws one mismatch sample per instance, so a device's area sigma falls as 1/sqrt(nx) only when its units are
 separate instances, which is why no unit is ever merged into a larger Nx.
@@ -77,12 +77,14 @@ are equal for both nets of each kind.
 
 ### Sizes
 
-Areas are from `signoff run signoff/synapse.toml` (signoff 1.6c) at commit b2b4aa6.
+Areas are from `signoff run signoff/synapse.toml` (signoff 1.6c) at commit b2b4aa6, and that of hbt_pair_nx8, the
+synapse's w pair, from the same command at commit 96b998b.
 
 | Cell | Core rows x columns | With dummies | Area (um2) |
 |---|---|---|---:|
 | hbt_pair_nx2 | 2 x 2 | 4 x 4 | 620.33 |
 | hbt_quad_nx2 | 4 x 2 | 6 x 4 | 919.66 |
+| hbt_pair_nx8 | 4 x 4 | 6 x 6 | 1362.3 |
 | hbt_pair_nx16 | 4 x 8 | 6 x 10 | 2247.6 |
 | hbt_quad_nx16 | 8 x 8 | 10 x 10 | 3710.7 |
 | hbt_quad_nx88 | 16 x 22 | 18 x 24 | 15786 |
@@ -510,7 +512,8 @@ share one gate voltage, takes it times sqrt(1/n_b + 1/n_d).
 sigma_unit^2 = ((gm/Id * delvto_mm)^2 + factuo_mm^2) / (W L) + (dw_mm / W)^2 + (dl_mm / L)^2
 ```
 
-We work TP of the nmos mirror by hand, a 2 um by 2 um unit against the diode's five, at its gm/Id of 12.60 /V.
+The hand figure is that of TP in the nmos mirror, a 2 um by 2 um unit against the diode's five, at its gm/Id of
+12.60 /V.
 
 - The threshold term is 7 mV um over 2 um, 3.5 mV, which at 12.60 /V is 4.41 %.
 - The current factor term is 0.5 % um over 2 um, 0.25 %.

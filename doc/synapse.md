@@ -147,24 +147,24 @@ weight_feedthrough figure says only that they cancel. Mismatch and the layout wi
 
 The figures above are on the schematic, which has no wiring. The sizing study plans a route allowance on the quad's
 collector and tail nets, and the tail pole it adds sets the x bandwidth. `python -m medrin.analysis.study ac --workers 4` at
-commit 19706bf runs the bench at every corner on the schematic and with that allowance:
+commit 96b998b runs the bench at every corner on the schematic and with that allowance:
 
 | Corner | Bandwidth, MHz | With allowance, MHz | Peaking with allowance, dB | At x = w = 0.8 with allowance, MHz | PSRR, dB | PSRR with allowance, dB |
 |---|---|---|---|---|---|---|
-| typ | 81.8 | 40.3 | 0.34 | 15.0 | 44.7 | 44.7 |
-| slow_cold_low | 86.1 | 45.4 | 0.35 | 17.3 | 44.8 | 44.6 |
-| slow_cold_high | 87.4 | 45.9 | 0.35 | 17.4 | 43.6 | 43.6 |
-| slow_hot_low | 59.9 | 30.6 | 0.37 | 11.9 | 44.1 | 44.0 |
-| slow_hot_high | 60.4 | 30.8 | 0.37 | 11.9 | 42.8 | 42.9 |
-| fast_cold_low | 106.7 | 52.3 | 0.33 | 18.7 | 46.4 | 46.2 |
-| fast_cold_high | 108.2 | 52.9 | 0.32 | 18.8 | 45.1 | 45.1 |
-| fast_hot_low | 76.0 | 35.0 | 0.34 | 12.7 | 45.7 | 45.6 |
-| fast_hot_high | 76.7 | 35.2 | 0.34 | 12.8 | 44.4 | 44.5 |
+| typ | 81.8 | 40.2 | 0.34 | 14.9 | 44.7 | 44.7 |
+| slow_cold_low | 85.7 | 45.0 | 0.35 | 17.2 | 44.8 | 44.5 |
+| slow_cold_high | 86.9 | 45.5 | 0.34 | 17.3 | 43.6 | 43.6 |
+| slow_hot_low | 60.0 | 30.5 | 0.37 | 11.8 | 44.1 | 44.0 |
+| slow_hot_high | 60.5 | 30.7 | 0.36 | 11.9 | 42.8 | 42.9 |
+| fast_cold_low | 106.8 | 52.0 | 0.33 | 18.6 | 46.4 | 46.2 |
+| fast_cold_high | 108.3 | 52.6 | 0.32 | 18.7 | 45.1 | 45.1 |
+| fast_hot_low | 76.3 | 35.0 | 0.34 | 12.7 | 45.8 | 45.7 |
+| fast_hot_high | 77.0 | 35.2 | 0.34 | 12.8 | 44.4 | 44.5 |
 
-- The bandwidth row is worst at slow_hot_low. With the allowance it stands at 30.6 MHz, 10.6 MHz above the row, and
+- The bandwidth row is worst at slow_hot_low. With the allowance it stands at 30.5 MHz, 10.5 MHz above the row, and
   the synapse layout must keep its routes inside the allowance to hold that margin.
 - The bench also drives x at x = w = 0.8, where one tail carries 18 uA and the other 2 uA. The slow tail carries half
-  of the x signal there, and the x bandwidth with the allowance falls to 11.9 MHz at the slow hot corners. No row
+  of the x signal there, and the x bandwidth with the allowance falls to 11.8 MHz at slow_hot_low. No row
   judges this point, and the thd row's 100 kHz lies far below it.
 - PSRR is least at slow_hot_high, 2.8 dB above the stretch row. The allowance hardly moves it.
 
@@ -174,16 +174,16 @@ seeds 1 to 40 at typ:
 
 | Figure at typ | Least | Median | Greatest | Worst seed |
 |---|---|---|---|---|
-| w feedthrough, dB | -85.09 | -65.87 | -54.22 | 12 |
-| Bandwidth, MHz | 80.54 | 81.77 | 83.58 | 36 |
-| PSRR, dB | 44.13 | 44.67 | 45.23 | 14 |
+| w feedthrough, dB | -84.55 | -66.73 | -53.05 | 12 |
+| Bandwidth, MHz | 80.16 | 81.87 | 83.33 | 13 |
+| PSRR, dB | 43.72 | 44.60 | 45.39 | 17 |
 
-Mismatch sets the feedthrough, and no sample reads above the stretch row's -50 dB. The worst lies 4.2 dB inside it.
+Mismatch sets the feedthrough, and no sample reads above the stretch row's -50 dB. The worst lies 3.0 dB inside it.
 
 Three cases in `tests/test_multiplier.py` hold the bench's figures against a second reading at typ:
 
-- **Bandwidth.** On the netlist with the allowance the bench reads 40.34 MHz, and the study's own deck, which drives
-  the tails from two current sources and reads the -3 dB point with ngspice's `meas`, reads 40.36 MHz. The test
+- **Bandwidth.** On the netlist with the allowance the bench reads 40.19 MHz, and the study's own deck, which drives
+  the tails from two current sources and reads the -3 dB point with ngspice's `meas`, reads 40.19 MHz. The test
   allows 1 %.
 - **Feedthrough.** With XP's sink 1 % high, the w drive meets 0.01 I_X of tail difference at x = 0 and 2.01 I_X at
   x = 1, so the feedthrough is 20 log10(0.01 / 2.01), or -46.06 dB. The bench reads -46.06 dB, and the test allows
@@ -208,23 +208,23 @@ at VDD/2, and takes IOUTN - IOUTP. The transient settles for one period and keep
 - **Second record.** The simulator's own time points of the last three periods are spline-interpolated onto 600
   samples, and scipy's FFT gives the same sum. It shares the run but not the grid, the record length or the FFT.
 
-The study tables of this and the following sections each come from one command run at commit 7b6aea6, with one
+The study tables of this and the following sections each come from one command run at commit 96b998b, with one
 ngspice thread a run, and the command is given with each table. The design review gives each bench's time per
 corner in its bench times, under R10.
 
-From `python -m medrin.analysis.study thd --workers 1`:
+From `python -m medrin.analysis.study thd --workers 4`:
 
 | Corner | THD, first record, dB | THD, second record, dB | Difference, dB | Fundamental, uA | Quad VCE min, V |
 |---|---|---|---|---|---|
-| typ | -92.64 | -92.63 | 0.015 | 12.740 | 0.364 |
-| slow_cold_low | -91.99 | -91.97 | 0.015 | 12.729 | 0.375 |
-| slow_cold_high | -92.03 | -92.01 | 0.015 | 12.729 | 0.380 |
-| slow_hot_low | -87.92 | -87.91 | 0.016 | 12.658 | 0.344 |
-| slow_hot_high | -87.96 | -87.94 | 0.016 | 12.658 | 0.349 |
-| fast_cold_low | -97.74 | -97.73 | 0.011 | 12.777 | 0.377 |
-| fast_cold_high | -97.80 | -97.79 | 0.011 | 12.777 | 0.382 |
-| fast_hot_low | -93.02 | -93.01 | 0.015 | 12.753 | 0.345 |
-| fast_hot_high | -93.07 | -93.05 | 0.015 | 12.753 | 0.350 |
+| typ | -92.61 | -92.59 | 0.015 | 12.740 | 0.364 |
+| slow_cold_low | -91.93 | -91.92 | 0.015 | 12.729 | 0.375 |
+| slow_cold_high | -91.97 | -91.96 | 0.015 | 12.729 | 0.380 |
+| slow_hot_low | -87.91 | -87.89 | 0.016 | 12.658 | 0.344 |
+| slow_hot_high | -87.94 | -87.92 | 0.016 | 12.658 | 0.349 |
+| fast_cold_low | -97.68 | -97.67 | 0.011 | 12.777 | 0.377 |
+| fast_cold_high | -97.75 | -97.74 | 0.011 | 12.777 | 0.382 |
+| fast_hot_low | -93.02 | -93.00 | 0.014 | 12.753 | 0.345 |
+| fast_hot_high | -93.06 | -93.05 | 0.015 | 12.753 | 0.350 |
 
 The study's worst corner is slow_hot_low, 47.9 dB under the thd row's limit. The two records agree within 0.02 dB
 at every corner, against the 1 dB that `tests/test_multiplier.py` allows at typ. The first record reads about
@@ -235,17 +235,17 @@ at every corner, against the 1 dB that `tests/test_multiplier.py` allows at typ.
 The post also prints the least VCE of any quad device over the record. It falls at the trough, x = +-0.8 with
 w = 0.8, and `tests/test_multiplier.py` holds it within 5 mV of the dc operating point there at typ.
 
-We chose the step with `python -m medrin.analysis.study thd_step --workers 5`, which runs the bench at typ with the same
+We chose the step with `python -m medrin.analysis.study thd_step --workers 4`, which runs the bench at typ with the same
 record and a smaller largest step:
 
 | Largest step, periods | THD, first record, dB | THD, second record, dB | ngspice, s |
 |---|---|---|---|
-| 1/64 | -92.587 | -92.546 | 2.1 |
-| 1/128 | -92.644 | -92.629 | 5.1 |
-| 1/256 | -92.656 | -92.652 | 7.1 |
-| 1/512 | -92.659 | -92.657 | 10.2 |
+| 1/64 | -92.551 | -92.510 | 1.9 |
+| 1/128 | -92.608 | -92.593 | 3.1 |
+| 1/256 | -92.620 | -92.616 | 5.8 |
+| 1/512 | -92.623 | -92.620 | 10.2 |
 
-At 1/128 both figures stand within 0.03 dB of the finest step at half its time. The four runs shared the machine
+At 1/128 both figures stand within 0.03 dB of the finest step at under a third of its time. The four runs shared the machine
 with other runs, so their times are longer than the bench times of the design review. One period of settling is
 enough. In a scratch run of six periods at 1/512 and typ, in the first sizing, every window from the first period
 on gave the same THD within 1e-5 dB. That run is not kept as a command.
@@ -254,16 +254,17 @@ on gave the same THD within 1e-5 dB. That run is not kept as a command.
 
 The thd_mismatch row runs the thd bench over 40 fixed mismatch seeds at typ and judges every sample against the thd
 row's limit. The rows over mismatch above give signoff's worst sample and median.
-`python -m medrin.analysis.study thd_mismatch --workers 5` runs seeds 1 to 40 at typ and at slow_hot_low:
+`python -m medrin.analysis.study thd_mismatch --workers 4` runs seeds 1 to 40 at typ and at slow_hot_low:
 
 | Corner | Worst THD, dB | Worst seed | Median THD, dB | Worst second harmonic, dB | Samples past the limit |
 |---|---|---|---|---|---|
-| typ | -89.49 | 16 | -92.09 | -94.10 | 0 of 40 |
-| slow_hot_low | -85.79 | 16 | -87.58 | -90.76 | 0 of 40 |
+| typ | -88.87 | 31 | -91.60 | -96.21 | 0 of 40 |
+| slow_hot_low | -85.13 | 31 | -87.22 | -92.89 | 0 of 40 |
 
-The study's worst figure at typ lies 0.02 dB from signoff's, and both put it at seed 16. Mismatch costs at most
-3.2 dB of THD at either corner, and the second harmonic, which the matched schematic cancels to about -149 dB,
-stays 50 dB under the limit.
+The study's worst figure at typ lies 0.06 dB from signoff's, and both put it at seed 31. Mismatch costs at most
+3.7 dB of THD at either corner, and the second harmonic, which the matched schematic cancels to about -149 dB,
+stays 56 dB under the limit. The netlist from the cells puts the bias mirror ahead of the quad, so each seed draws
+other areas for the quad's units than it did up to b3e8334, when the worst sample was seed 16 at -89.49 dB.
 
 With x on the diode pair, as in the first sizing, the same bench put 7 of 40 samples past the limit at typ, the
 worst at -32.2 dB (seed 39), with a median of -45.2 dB (`thd_mismatch` at commit 1b74dc4). A VBE mismatch shifted
@@ -273,17 +274,17 @@ I_XP T1(w) - I_XN T2(w), a straight line in the x currents, and mismatch leaves 
 `tests/test_multiplier.py` runs seed 39 at typ, which must meet the limit with its second harmonic under -60 dB.
 
 The kit's npn13G2 takes mm_ok=0 to drop an instance's mismatch, and `python -m medrin.analysis.study mismatch_parts
---workers 5` splits the record's mean over the same 40 seeds at typ:
+--workers 4` splits the record's mean over the same 40 seeds at typ:
 
 | Mismatch at typ | Mean output sigma, uA | Worst THD, dB | Samples past the limit |
 |---|---|---|---|
-| every device | 0.0430 | -89.49 | 0 of 40 |
-| w pair matched | 0.0393 | -90.85 | 0 of 40 |
-| quad matched | 0.0001 | -89.62 | 0 of 40 |
+| every device | 0.0399 | -88.87 | 0 of 40 |
+| w pair matched | 0.0393 | -90.93 | 0 of 40 |
+| quad matched | 0.0001 | -87.90 | 0 of 40 |
 
 The quad now sets the whole mean, and the w pair's mismatch reaches it only through the quad's imbalance. In the
 first sizing the mean's sigma was 0.222 uA, most of it from the x pair. Matching the w pair improves the worst THD
-by 1.36 dB and matching the quad by 0.13 dB, and neither brings it back to the matched -92.64 dB.
+by 2.06 dB, while matching the quad leaves it 0.97 dB worse, and neither brings it back to the matched -92.61 dB.
 
 ## Noise and dynamic range
 
@@ -294,14 +295,14 @@ decade, at x = w = 0 and at each of the eight combinations of x and w at 0 and f
 density squared over the band, takes the largest total and gives the dynamic range as the rms of a full-scale sine,
 14.14 uA, over it. It fails on a total that is zero, negative or not finite.
 
-From `python -m medrin.analysis.study noise --workers 5`:
+From `python -m medrin.analysis.study noise --workers 4`:
 
 | Corner | Noise at x = w = 0, nA rms | Largest noise, nA rms | Dynamic range, dB |
 |---|---|---|---|
 | typ | 2.538 | 3.598 | 71.89 |
-| slow_cold_low | 2.537 | 3.604 | 71.88 |
-| slow_cold_high | 2.537 | 3.603 | 71.88 |
-| slow_hot_low | 2.540 | 3.593 | 71.90 |
+| slow_cold_low | 2.538 | 3.604 | 71.88 |
+| slow_cold_high | 2.538 | 3.604 | 71.88 |
+| slow_hot_low | 2.541 | 3.593 | 71.90 |
 | slow_hot_high | 2.540 | 3.593 | 71.90 |
 | fast_cold_low | 2.537 | 3.599 | 71.89 |
 | fast_cold_high | 2.537 | 3.599 | 71.89 |
