@@ -83,7 +83,7 @@ so we re-sized the netlist to what the signed-off cells draw and gave mos_mirror
 gained the finger counts (`mirror.fingers`, `booster.tail_fingers`), the capacitor's units of 11.5 um
 (`booster.cc_units`, `booster.cc_side`) and the damping resistor's segments (`booster.rz_segments`), and we fitted
 the analysis's devices of medrin/analysis/mos_fit.toml again at the drawn split. At 0.5 um the tail mirror's fingers
-fit a threshold 21 mV lower than the single 10 um finger did.
+fit a threshold 21 mV lower in the diode and 17 mV lower in the tails than the single fingers did at typ.
 
 `tests/test_consistency.py` flattens the synapse netlist and compares it device by device (model, finger width,
 length, finger count and the net of each terminal) with the subcircuits of the listed cells and a typed list of
