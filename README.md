@@ -48,7 +48,7 @@ make synapse    # makes .venv, installs medrin into it, writes build/synapse and
 make test       # runs pytest, make margins and make extract, then signoff run signoff/synapse.toml
 ```
 
-`.ci/run` took 6 min 27 s on this machine's 8 cores on a clean clone of aef14f7, with 2 min 43 s of pytest on one
+`.ci/run` took 6 min 11 s on this machine's 8 cores on a clean clone of 775f9ce, with 2 min 35 s of pytest on one
 core. Two earlier runs of `make test` on a clone of dd7be69, before the arrays and rings, took 4 min 55 s on 8 cores
 and 8 min 30 s with `JOBS=2`. `JOBS` sets the cores of `signoff run` and defaults to what `nproc` gives, for example
 `make test JOBS=4`.
