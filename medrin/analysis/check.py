@@ -15,6 +15,7 @@ from typing import NamedTuple
 import numpy as np
 
 from .. import kit
+from ..cells.netlist import netlist_text
 from . import corners, gilbert, measure, study
 
 GROUPS = {"fast": "fast_", "slow": "slow_"}
@@ -254,16 +255,6 @@ def table(names, results, samples, seed, theirs):
 
 
 # COMMAND
-def netlist_text(netlist):
-    try:
-        return netlist.read_text()
-    except OSError as error:
-        raise CheckError(f"cannot read the built netlist {netlist}: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        raise CheckError(f"the built netlist {netlist} is not UTF-8 text: {error.reason} at byte "
-                         f"{error.start}") from None
-
-
 def check(folder, corners_text, samples, seed, workers, signoff=None, output=None, progress=None):
     """Run the project's own checks on a built synapse; 0 when every run gave its figures and the tanh model agrees
     at typ. A signoff folder that is given must exist, while the default one may be missing."""
@@ -283,7 +274,7 @@ def check(folder, corners_text, samples, seed, workers, signoff=None, output=Non
     signoff = Path(signoff or SIGNOFF)
     theirs = signoff_figures(signoff)
 
-    results = run_all(netlist_text(netlist), locked, names, samples, seed, workers, progress)
+    results = run_all(netlist_text(netlist, "built netlist", CheckError), locked, names, samples, seed, workers, progress)
     print(table(names, results, samples, seed, theirs), file=output)
     print(f"\nOffset over seeds {seed} to {seed + samples - 1}. Nonlinearity is the dc bench's plane fit; the tanh "
           "model must agree with it within the allowance at typ.", file=output)

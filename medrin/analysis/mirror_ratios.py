@@ -17,7 +17,6 @@ SEEDS = range(1, 41)
 MISMATCH_FILE = "sg13g2_moshv_mismatch.lib"
 MISMATCH_KEYS = ("delvto", "factuo", "dw", "dl")
 FIGURE = re.compile(r"^\s*([a-z]+_d\d+)\s*=(.*)$", re.I)
-FAILURE = re.compile(r"\s*(Error|.*simulation\(s\) aborted|.*could not find)", re.I)
 
 
 # SYNAPSE MIRRORS
@@ -104,10 +103,14 @@ def simulate(part, currents, voltages, corner, mismatch=False, seed=1):
         code, output = study.ngspice(folder, run)
     finally:
         shutil.rmtree(folder, ignore_errors=True)
-    errors = [line for line in output.splitlines() if FAILURE.match(line) and "osdi" not in line.lower()]
-    if code or errors:
-        raise StudyError(f"{run}: ngspice failed: {(errors or output.splitlines()[-1:] or ['no output'])[0]}")
+    if code or study.error_lines(output):
+        raise StudyError(f"{run}: ngspice failed: {study.failure_line(output)}")
     return read_figures(output, figure_names(part.cell), run)
+
+
+def seed_jobs(part, currents, voltages, corner):
+    """The mismatch runs of one mirror, one a seed, as jobs for study.parallel."""
+    return [(simulate, (part, currents, voltages, corner, True, seed)) for seed in SEEDS]
 
 
 # FIGURES
@@ -267,8 +270,8 @@ def mirror_report(cells, workers, source_drops, cell=None):
 
     jobs = [(simulate, (part, currents, voltages[name], table[name])) for part, currents in placed
             for name in CORNERS]
-    jobs += [(simulate, (part, currents, voltages[MISMATCH_CORNER], table[MISMATCH_CORNER], True, seed))
-             for part, currents in placed for seed in SEEDS]
+    jobs += [job for part, currents in placed
+             for job in seed_jobs(part, currents, voltages[MISMATCH_CORNER], table[MISMATCH_CORNER])]
     results = iter(study.parallel(jobs, workers))
     nominal = [{name: next(results) for name in CORNERS} for _ in placed]
     samples = [[next(results) for _ in SEEDS] for _ in placed]

@@ -24,23 +24,20 @@ SHOWN_LOSS = 0.01
 def scaled_branches(netlist_text, cell_name, branches, factor):
     """The netlist with each unit of the given branches of one mirror subcircuit made factor times as wide, which
     moves the branch's ratio by about as much."""
-    lines, inside, changed = [], False, 0
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            inside = words[1] == cell_name
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0].startswith(tuple(f"XM{branch}_" for branch in branches)):
-            match = re.search(r" w=([0-9.]+)u ", line)
-            if not match:
-                raise StudyError(f"{cell_name}: {words[0]} gives no width in um")
-            line = line.replace(match[0], f" w={float(match[1]) * factor:.6g}u ")
-            changed += 1
-        lines.append(line)
+    units = tuple(f"XM{branch}_" for branch in branches)
+
+    def widened(line):
+        if not line.startswith(units):
+            return line
+        match = re.search(r" w=([0-9.]+)u ", line)
+        if not match:
+            raise StudyError(f"{cell_name}: {line.split()[0]} gives no width in um")
+        return line.replace(match[0], f" w={float(match[1]) * factor:.6g}u ")
+
+    text, changed = study.subcircuit_lines(netlist_text, lambda name: name == cell_name, widened)
     if not changed:
         raise StudyError(f"{cell_name} has no unit of branch {', '.join(str(branch) for branch in branches)}")
-    return "\n".join(lines) + "\n"
+    return text
 
 
 def spread_edit(cell, case, factor):
@@ -126,14 +123,12 @@ def three_sigma(cell, workers):
         raise StudyError(f"the synapse places no mirror {', '.join(missing)}")
     corner = corners.locked()[mirror_ratios.MISMATCH_CORNER]
     voltages = study.operating_point(cell, corner)["voltage"]
-    seeds = list(mirror_ratios.SEEDS)
-    jobs = [(mirror_ratios.simulate, (*placed[instance], voltages, corner, True, seed))
-            for instance in instances for seed in seeds]
+    jobs = [job for instance in instances for job in mirror_ratios.seed_jobs(*placed[instance], voltages, corner)]
     results = iter(study.parallel(jobs, workers))
     sigmas = {}
     for instance in instances:
         part, currents = placed[instance]
-        samples = [mirror_ratios.ratios(part.cell, currents, next(results)) for _ in seeds]
+        samples = [mirror_ratios.ratios(part.cell, currents, next(results)) for _ in mirror_ratios.SEEDS]
         sigmas[instance] = mirror_ratios.spread(samples)[1]
 
     # The sigmas hold the outputs, branch 2 first.

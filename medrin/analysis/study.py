@@ -16,6 +16,7 @@ import numpy as np
 
 from .. import kit
 from ..cells import multiplier
+from ..cells.netlist import netlist_text
 from . import corners, measure, sizing, spectrum
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
@@ -674,23 +675,32 @@ def thd_mismatch_table(cell, workers, seeds=range(1, 41), names=THD_MISMATCH_COR
 MISMATCH_PARTS = {"every device": (), "w pair matched": ("hbt_pair",), "quad matched": ("hbt_quad",)}
 
 
-def matched(netlist_text, kinds):
-    """The netlist with mismatch switched off on the npn13G2 units of the subcircuits whose names start with one
-    of the primitive kinds given."""
+def subcircuit_lines(netlist_text, chosen, change):
+    """The netlist with change(line) applied to each line inside a subcircuit whose name chosen(name) accepts, and
+    the count of lines that it altered."""
     lines, inside, changed = [], False, 0
     for line in netlist_text.splitlines():
         words = line.split()
         if words[:1] == [".subckt"]:
-            inside = bool(kinds) and words[1].startswith(tuple(kinds))
+            inside = chosen(words[1])
         elif words[:1] == [".ends"]:
             inside = False
-        elif inside and " npn13G2 " in line:
-            line += " mm_ok=0"
-            changed += 1
+        elif inside:
+            altered = change(line)
+            changed += altered != line
+            line = altered
         lines.append(line)
+    return "\n".join(lines) + "\n", changed
+
+
+def matched(netlist_text, kinds):
+    """The netlist with mismatch switched off on the npn13G2 units of the subcircuits whose names start with one
+    of the primitive kinds given."""
+    text, changed = subcircuit_lines(netlist_text, lambda name: bool(kinds) and name.startswith(tuple(kinds)),
+                                     lambda line: line + " mm_ok=0" if " npn13G2 " in line else line)
     if kinds and not changed:
         raise StudyError(f"no npn13G2 unit in a subcircuit of {', '.join(kinds)}")
-    return "\n".join(lines) + "\n"
+    return text
 
 
 def mismatch_parts_table(cell, workers, seeds=range(1, 41)):
@@ -806,13 +816,7 @@ FEEDTHROUGH_ROW = -50.0
 
 def gain_check(netlist):
     """The dc bench and its post at typ on a built netlist, for the gain fault: the post's exit code."""
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise StudyError(f"cannot read the built netlist {netlist}: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        raise StudyError(f"the built netlist {netlist} is not UTF-8 text: {error.reason} at byte "
-                         f"{error.start}") from None
+    text = netlist_text(netlist, "built netlist", StudyError)
     code, output, error = bench_run(text, "dc", corners.locked()["typ"])
     print(output + error, end="")
     return code

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 from .layout import UNIT_PARAMETERS
 
@@ -32,3 +33,14 @@ def spice_number(text):
     if not match:
         raise ValueError(text)
     return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+
+
+# NETLIST FILES
+def netlist_text(path, what, error):
+    """The text of a netlist file, or the given error naming the file and why it cannot be read as UTF-8 text."""
+    try:
+        return Path(path).read_text()
+    except OSError as fault:
+        raise error(f"cannot read the {what} {path}: {fault.strerror}") from None
+    except UnicodeDecodeError as fault:
+        raise error(f"the {what} {path} is not UTF-8 text: {fault.reason} at byte {fault.start}") from None

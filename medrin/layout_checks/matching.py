@@ -109,18 +109,23 @@ def mirror_routes(gds_path, mirror, tech=None):
     resist, contact = magic_values(tech)
     placed = fingers(mirror)
     contacts = contact_ohms(drawn, range(len(drawn.regions)), contact)
-
-    sources = [source for _, source, _ in placed]
-    source_resistors, source_nodes = net_regions(drawing, mirror.rail, drawn, sorted(set(sources)), resist,
-                                                 contact)
-    source_drops = finger_drops(source_resistors, source_nodes, contacts, sources)
+    rail_drops = source_finger_drops(drawing, drawn, mirror, resist, contact)
 
     drain_drops = []
     for branch, drain_net in enumerate(mirror.drains):
         drains = [drain for each, _, drain in placed if each == branch]
         resistors, nodes = net_regions(drawing, drain_net, drawn, sorted(set(drains)), resist, contact)
         drain_drops.append(finger_drops(resistors, nodes, contacts, drains))
-    return branch_routes(mirror, drain_drops, source_drops)
+    return branch_routes(mirror, drain_drops, rail_drops)
+
+
+def source_finger_drops(drawing, drawn, mirror, resist, contact, currents=None):
+    """Drop from the rail pin to the diffusion of each real finger's source, left to right, each finger drawing
+    its entry of currents or FINGER_CURRENT."""
+    sources = [source for _, source, _ in fingers(mirror)]
+    contacts = contact_ohms(drawn, sorted(set(sources)), contact)
+    resistors, nodes = net_regions(drawing, mirror.rail, drawn, sorted(set(sources)), resist, contact)
+    return finger_drops(resistors, nodes, contacts, sources, currents)
 
 
 def source_drops(gds_path, mirror, currents, tech=None):
@@ -134,11 +139,8 @@ def source_drops(gds_path, mirror, currents, tech=None):
     resist, contact = magic_values(tech)
     placed = fingers(mirror)
     counts = Counter(branch for branch, _, _ in placed)
-    sources = [source for _, source, _ in placed]
-    contacts = contact_ohms(drawn, sorted(set(sources)), contact)
-    resistors, nodes = net_regions(drawing, mirror.rail, drawn, sorted(set(sources)), resist, contact)
-    drops = finger_drops(resistors, nodes, contacts, sources,
-                         [currents[branch] / counts[branch] for branch, _, _ in placed])
+    drops = source_finger_drops(drawing, drawn, mirror, resist, contact,
+                                [currents[branch] / counts[branch] for branch, _, _ in placed])
     return [sum(drop for (each, _, _), drop in zip(placed, drops) if each == branch) / counts[branch]
             for branch in range(len(mirror.ratio))]
 

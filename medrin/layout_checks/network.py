@@ -1,6 +1,6 @@
-from pathlib import Path
-
 import numpy as np
+
+from ..cells.netlist import netlist_text
 
 
 class ReportError(RuntimeError):
@@ -9,13 +9,7 @@ class ReportError(RuntimeError):
 
 def extracted_text(path):
     """The text of an extracted netlist, or ReportError naming the file when it cannot be read as UTF-8 text."""
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise ReportError(f"cannot read the extracted netlist {path}: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        raise ReportError(f"the extracted netlist {path} is not UTF-8 text: {error.reason} at byte "
-                          f"{error.start}") from None
+    return netlist_text(path, "extracted netlist", ReportError)
 
 
 def solve(resistors, injections):
