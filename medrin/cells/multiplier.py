@@ -18,8 +18,8 @@ SIZING_FILE = Path(__file__).with_name("synapse_sizing.toml")
 PORTS = ("VDD", "VSS", "XP", "XN", "WP", "WN", "IBIAS", "IOUTP", "IOUTN")
 I_BIAS = 10e-6
 
-# Each quad device as its collector, base and tail. x drives the tails and w the bases, so that a VBE mismatch
-# anywhere gives a gain error and an offset but no harmonic of x.
+# Each quad device as its collector, base and tail. x drives the tails and w the bases, so that at a fixed w a VBE
+# mismatch anywhere gives a gain error and an offset but no harmonic of x.
 QUAD = (("A", "C1", "WP", "XP"), ("B", "C2", "WN", "XP"), ("C", "C1", "WN", "XN"), ("D", "C2", "WP", "XN"))
 
 

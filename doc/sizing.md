@@ -100,9 +100,9 @@ both netlists with 1 mOhm of degeneration.
 The first sizing drove x into the diode pair and w into the tails. Mismatch in the pair or the quad shifts each quad
 pair's tanh argument by some theta, and with x on the pair tanh(atanh(x) + theta) is about x + theta (1 - x^2), a
 second harmonic of x. Over 40 mismatch samples at typ that put 7 past the -40 dB THD row. With x on the tails the
-output is I_XP T1(w) - I_XN T2(w), where T1 and T2 depend on w and the mismatch only, so mismatch gives a gain error
-and an offset but no harmonic of x. The offset at x = w = 0 is unchanged, since the quad alone sets it. The x path
-now runs through the tail node, whose pole is I_X / (2 pi n V_T C_tail), and the pair node carries only w.
+output is I_XP T1(w) - I_XN T2(w), where T1 and T2 depend on w and the mismatch only, so at a fixed w mismatch gives
+a gain error and an offset but no harmonic of x. The offset at x = w = 0 is unchanged, since the quad alone sets it.
+The x path now runs through the tail node, whose pole is I_X / (2 pi n V_T C_tail), and the pair node carries only w.
 
 ## Operating points
 

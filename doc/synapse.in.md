@@ -43,6 +43,10 @@ their current down to the compliance:
 The sizing note gives the runs behind these figures and an hv nmos sink that meets them. A sink whose current falls
 by more than about 1 % at its compliance uses up the dc bench's gain margin.
 
+IBIAS must be on whenever the x and w sinks run, so the driver enables it with or before them and removes it with or
+after them. If the x and w sinks run while IBIAS is off, a quad VCE rises past the limit of the vce rows below when
+IBIAS returns. Every bench holds IBIAS on from its first time point, so those rows assume this order.
+
 The nine locked corners combine these conditions. The figures and plots below are given at each corner they are
 run at.
 
@@ -72,6 +76,10 @@ thd_mismatch:
 Each row takes one figure that a bench's post script prints, named by bench and figure:
 
 {{rows}}
+
+The nonlinearity figures are without mismatch, since the dc bench runs its sweep without mismatch. Mismatch in the
+w pair adds an x feedthrough in proportion to x (1 - w^2), which no best-fit x\*w plane absorbs. Over mismatch at
+typ, most samples deviate from the plane by more than the nonlinearity row allows.
 
 ## Plots
 
@@ -218,7 +226,8 @@ With x on the diode pair, as in the first sizing, the same bench put 7 of 40 sam
 worst at -32.2 dB (seed 39), with a median of -45.2 dB (`thd_mismatch` at commit 1b74dc4). A VBE mismatch shifted
 the pair's tanh argument by some theta, and tanh(atanh(x) + theta) is about x + theta (1 - x^2), so the second
 harmonic was 0.468 times the record's mean output in every sample. With x on the tails the output is
-I_XP T1(w) - I_XN T2(w), a straight line in the x currents, and mismatch leaves a gain error and an offset.
+I_XP T1(w) - I_XN T2(w), a straight line in the x currents, and at a fixed w mismatch leaves a gain error and an
+offset.
 `tests/test_multiplier.py` runs seed 39 at typ, which must meet the limit with its second harmonic under -60 dB.
 
 The kit's npn13G2 takes mm_ok=0 to drop an instance's mismatch, and `python -m medrin.analysis.study mismatch_parts
