@@ -119,9 +119,9 @@ Each row takes one figure that a bench's post script prints, named by bench and 
 | psrr (stretch) | `ac.psrr_db` | at 1 MHz |
 | thd_mismatch | `thd.thd_db` | the thd row's stimulus over 40 fixed mismatch seeds at typical, every sample |
 
-The nonlinearity figures are without mismatch, since the dc bench runs its sweep without mismatch. Mismatch in the
-w pair adds an x feedthrough in proportion to x (1 - w^2), which no best-fit x\*w plane absorbs. Over mismatch at
-typ, most samples deviate from the plane by more than the nonlinearity row allows.
+The dc bench sweeps without mismatch, so the nonlinearity figures are without it. Mismatch in the w pair adds an x
+feedthrough in proportion to x (1 - w^2), which no best-fit x\*w plane absorbs. Over mismatch at typ, most samples
+deviate from the plane by more than the nonlinearity row allows.
 
 ## Plots
 
